@@ -15,7 +15,8 @@ set ngbehavior=hsa
 """
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
-FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal|fatal)\b|simulation\(s\) aborted|doAnalyses: TRAN:  Timestep too small|cannot be evaluated|failed!")
+FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal|fatal)\b|simulation\(s\) aborted|doAnalyses: TRAN:  Timestep too small|"
+                     r"cannot be evaluated|failed!|Unable to open input file")
 
 
 class SimulationError(RuntimeError):
@@ -40,6 +41,26 @@ def header():
         lines.append(".param vdd=1.8")
         lines.append(".temp 27")
         lines.extend(f".include {path}" for path in sorted((ROOT / "build" / "cells").glob("*.spice")))
+    return "\n".join(lines)
+
+
+def inline(path, folder, seen=()):
+    """A SPICE file with its .include files read in, and $ROOT as a path relative to the run folder.
+
+    ngspice lowercases the d_cosim image path, so the root is given as a chain of '..' that
+    survives it, and the project's includes are read in because ngspice never expands $ROOT.
+    """
+    path = Path(path).resolve()
+    if path in seen:
+        raise SimulationError(f"{path} includes itself")
+    root = os.path.relpath(ROOT, Path(folder).resolve())
+    lines = []
+    for line in path.read_text().splitlines():
+        match = re.match(r"""\s*\.include\s+['"]?([^'"\s]+)""", line, re.I)
+        if match and not match[1].startswith(("/", "$")):
+            lines.append(inline(path.parent / match[1], folder, (*seen, path)))
+        else:
+            lines.append(line.replace("$ROOT", root))
     return "\n".join(lines)
 
 

@@ -5,17 +5,28 @@ V {}
 S {}
 E {}
 T {Edge capture: receiver and static edge flop with asynchronous set and clear} 0 -700 0 0 0.4 0.4 {}
-T {receiver: two inverters, 1.68/0.84 so the 100 ps pin edge is sharpened before the flop} -100 -640 0 0 0.15 0.15 {}
+T {receiver: NAND with enable, then an inverter, 1.68/0.84 so the 100 ps pin edge is sharpened.
+With enable low no pin edge reaches the flop, so the ring and the flops stand still} -100 -660 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -560 0 0 {name=M1 L=0.15 W=1.68 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -530 0 0 {name=l1 lab=in_b}
 C {lab_pin.sym} -20 -560 0 0 {name=l2 lab=in}
 C {lab_pin.sym} 20 -590 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 -560 0 0 {name=l4 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -460 0 0 {name=M2 L=0.15 W=0.84 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -460 0 0 {name=M2 L=0.15 W=1.68 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -490 0 0 {name=l5 lab=in_b}
 C {lab_pin.sym} -20 -460 0 0 {name=l6 lab=in}
-C {lab_pin.sym} 20 -430 0 0 {name=l7 lab=vss}
+C {lab_pin.sym} 20 -430 0 0 {name=l7 lab=rx}
 C {lab_pin.sym} 20 -460 0 0 {name=l8 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} -200 -560 0 0 {name=M49 L=0.15 W=0.84 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -180 -530 0 0 {name=l201 lab=in_b}
+C {lab_pin.sym} -220 -560 0 0 {name=l202 lab=en}
+C {lab_pin.sym} -180 -590 0 0 {name=l203 lab=vdd}
+C {lab_pin.sym} -180 -560 0 0 {name=l204 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} -200 -460 0 0 {name=M50 L=0.15 W=1.68 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -180 -490 0 0 {name=l205 lab=rx}
+C {lab_pin.sym} -220 -460 0 0 {name=l206 lab=en}
+C {lab_pin.sym} -180 -430 0 0 {name=l207 lab=vss}
+C {lab_pin.sym} -180 -460 0 0 {name=l208 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -560 0 0 {name=M3 L=0.15 W=1.68 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -530 0 0 {name=l9 lab=ck}
 C {lab_pin.sym} 180 -560 0 0 {name=l10 lab=in_b}
@@ -251,6 +262,7 @@ C {lab_pin.sym} 180 580 0 0 {name=l190 lab=q_b}
 C {lab_pin.sym} 220 610 0 0 {name=l191 lab=vss}
 C {lab_pin.sym} 220 580 0 0 {name=l192 lab=vss}
 C {ipin.sym} -400 -640 0 0 {name=p1 lab=in}
+C {ipin.sym} -400 -670 0 0 {name=p8 lab=en}
 C {ipin.sym} -400 -610 0 0 {name=p2 lab=d}
 C {ipin.sym} -400 -580 0 0 {name=p3 lab=clr}
 C {ipin.sym} -400 -550 0 0 {name=p4 lab=set}

@@ -1,0 +1,65 @@
+bias noise: ring stage current noise from bias_core and trim_dac, and a poly resistor check
+* The stage current is read from an nfet on vbn with the starving W/L at ten times W and L, so
+* its own noise (which belongs to each stage, not to the shared bias) drops out; a noiseless
+* current-controlled source turns it into a voltage. Noise is integrated from 1 Hz to 1.25 MHz.
+
+.param wsn=4 lstarve=1.5
+
+vdd vdd 0 dc {vdd} ac 1
+vddl vddl 0 {vdd}
+vmid vmid 0 {vdd/2}
+ven en 0 {vdd}
+vtrim0 t0 0 0
+vtrim1 t1 0 0
+vtrim2 t2 0 0
+vtrim3 t3 0 0
+vtrim4 t4 0 {vdd}
+
+xbias en vbias vdd 0 bias_core
+xdac en t0 t1 t2 t3 t4 vbias vbn vbp vdd 0 trim_dac
+
+xmonn monn vbn 0 0 sky130_fd_pr__nfet_01v8 L={10*lstarve} W={10*wsn} nf=1 ad={10*wsn*0.29} as={10*wsn*0.29} pd={2*(10*wsn+0.29)} ps={2*(10*wsn+0.29)}
+vmonn vmid monn 0
+hmon iout 0 vmonn 1meg
+
+* lone resistor of the R2 type across 1 pF, and a copy on 1 V to read its value
+vrin rin 0 dc 0 ac 1
+xrcheck rin rout 0 sky130_fd_pr__res_high_po_0p35 l=79 mult=1
+crcheck rout 0 1p
+vrdc rdc 0 1
+xrdc rdc 0 0 sky130_fd_pr__res_high_po_0p35 l=79 mult=1
+
+.option klu=0
+
+.control
+set num_threads=1
+op
+let ibias = i(vmonn)
+let rvalue = -1/i(vrdc)
+set ibias = "$&ibias"
+set rvalue = "$&rvalue"
+
+* stage current, 1 Hz to 1.25 MHz; points 80 and 120 fall on 10 kHz and 1 MHz
+noise v(iout) vdd dec 20 1 1.25meg
+setplot noise2
+let inoise_ppm = onoise_total/1meg/$ibias*1e6
+setplot noise1
+let white_pa = onoise_spectrum[120]/1meg*1e12
+let at10k_pa = onoise_spectrum[80]/1meg*1e12
+
+* resistor check: the density at 10 Hz (point 10) against 4kTR at 300 K
+noise v(rout) vrin dec 10 1 1k
+setplot noise3
+let rnoise_ratio = onoise_spectrum[10]/sqrt(4*1.380649e-23*300*$rvalue)
+
+let ibias_ua = $ibias*1e6
+let rvalue_kohm = $rvalue/1k
+echo "ibias_ua = $&ibias_ua"
+echo "inoise_ppm = $&noise2.inoise_ppm"
+echo "in_1meg_pa_rthz = $&noise1.white_pa"
+echo "in_10k_pa_rthz = $&noise1.at10k_pa"
+echo "rcheck_kohm = $&rvalue_kohm"
+echo "rnoise_ratio = $&rnoise_ratio"
+.endc
+
+.end

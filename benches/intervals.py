@@ -1,0 +1,76 @@
+"""Five conversions placed on the ring's own phase crossings.
+
+A probe conversion first records when each step of the ring falls after its Start edge,
+and how long the Stop edge takes to reach the latch clock. The five intervals are then
+placed from those times, and the expected code of each comes from the crossings of the
+measured run itself, so the error isolates the readout and the decoder.
+"""
+
+import sys
+
+import conversion
+import ngspice
+import readout
+
+PROBE = 63e-9
+
+# (step event, offset of the sample from it, reason)
+TARGETS = [
+    (9, 10e-12, "just after a P0 edge, inner count one"),
+    (95, -10e-12, "just before a phase boundary, inner count eleven"),
+    (128, -10e-12, "just before the first outer increment"),
+    (200, 102e-12, "mid-step"),
+    (280, 10e-12, "just after a phase boundary, near 57 ns"),
+]
+
+
+def placed_intervals(events, start, latency, targets=TARGETS):
+    """Stop-to-Start intervals that put the sample at each target, from a probe's step times."""
+    intervals = []
+    for event, offset, _ in targets:
+        if event > len(events):
+            raise readout.MeasureError(f"the probe saw only {len(events)} steps, not {event}")
+        intervals.append(events[event - 1] + offset - latency - start)
+    return intervals
+
+
+def margin(events, sample):
+    """Signed distance of the sample from the nearest step event."""
+    if not events:
+        raise readout.MeasureError("no step events")
+    nearest = min(events, key=lambda time: abs(time - sample))
+    return sample - nearest
+
+
+def main():
+    vdd = ngspice.corner()["vdd"]
+    try:
+        probe = conversion.schedule([PROBE])
+        _, table = conversion.session("intervals_probe", probe, vdd)
+        _, _, sample, events = conversion.conversion_result(table, probe[0], vdd)
+        latency = sample - probe[0].stop
+        intervals = placed_intervals(events, probe[0].start, latency)
+
+        conversions = conversion.schedule(intervals)
+        values, table = conversion.session("intervals", conversions, vdd)
+        errors, margins = [], []
+        for one in conversions:
+            code, expected, sample, _ = conversion.conversion_result(table, one, vdd)
+            errors.append((code, expected))
+            all_events = readout.ring_events(table["time"], [table[node] for node in conversion.PHASES], one.start, one.read)
+            margins.append(margin(all_events, sample))
+    except (ngspice.SimulationError, readout.MeasureError) as error:
+        print(error, file=sys.stderr)
+        return 1
+    print(f"trim_code = {values['trim_code']:g}")
+    for index, ((code, expected), interval, distance) in enumerate(zip(errors, intervals, margins), 1):
+        print(f"interval{index}_ns = {interval * 1e9:.4f}")
+        print(f"code{index} = {code}")
+        print(f"expected{index} = {expected}")
+        print(f"margin{index}_ps = {distance * 1e12:.1f}")
+    print(f"code_error_steps = {readout.worst_error(errors)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

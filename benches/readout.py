@@ -1,0 +1,73 @@
+"""Waveform measurements of the whole-circuit benches."""
+
+import math
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def read_table(path, names):
+    """Columns of an ngspice wrdata file, keyed by the given names (time first, then one per saved vector)."""
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split()
+            if not words:
+                continue
+            try:
+                values = [float(word) for word in words]
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number in {line.strip()!r}")
+            rows.append(values)
+    if not rows:
+        raise MeasureError(f"{path}: no data")
+    width = 2 * len(names)
+    if any(len(row) != width for row in rows):
+        raise MeasureError(f"{path}: expected {width} columns")
+    columns = {"time": [row[0] for row in rows]}
+    for index, name in enumerate(names):
+        columns[name] = [row[2 * index + 1] for row in rows]
+    return columns
+
+
+def crossings(time, values, level, rising=True):
+    """Interpolated times where values cross level in one direction."""
+    if len(time) != len(values) or len(time) < 2:
+        raise MeasureError("a waveform needs at least two points and one value per time")
+    found = []
+    for index in range(1, len(time)):
+        before, after = values[index - 1] - level, values[index] - level
+        if rising and before < 0 <= after or not rising and before > 0 >= after:
+            share = before / (before - after)
+            found.append(time[index - 1] + share * (time[index] - time[index - 1]))
+    return found
+
+
+def ring_events(time, phases, start, end):
+    """Times of the ring's step events in (start, end]: phase k rising through phase k+4, for k = 0..7."""
+    if len(phases) != 8:
+        raise MeasureError("the ring has eight phases")
+    events = []
+    for k in range(8):
+        difference = [a - b for a, b in zip(phases[k], phases[(k + 4) % 8])]
+        events.extend(t for t in crossings(time, difference, 0.0) if start < t <= end)
+    return sorted(events)
+
+
+def read_code(bits, vdd):
+    """The output word from its bit voltages, LSB first. A bit between 30% and 70% of the supply is no logic level."""
+    code = 0
+    for position, volts in enumerate(bits):
+        if math.isnan(volts) or 0.3 * vdd < volts < 0.7 * vdd:
+            raise MeasureError(f"code bit {position} sits at {volts:.3f} V, no logic level")
+        code |= (volts >= 0.5 * vdd) << position
+    return code
+
+
+def worst_error(pairs):
+    """Largest |code - expected| over (code, expected) pairs."""
+    pairs = list(pairs)
+    if not pairs:
+        raise MeasureError("no conversion to judge")
+    return max(abs(code - expected) for code, expected in pairs)

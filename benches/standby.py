@@ -1,0 +1,48 @@
+"""Standby: a finished conversion, then enable low while Start and Stop keep toggling."""
+
+import sys
+
+import conversion
+import ngspice
+import power
+import readout
+
+INTERVAL = 6e-9
+TOGGLES = 8
+TOGGLE_PERIOD = 5e-9
+QUIET = 30e-9
+RESET = "xdut.xcore.xinner.rst"
+
+
+def main():
+    vdd = ngspice.corner()["vdd"]
+    conversions = conversion.schedule([INTERVAL])
+    one = conversions[0]
+    enable_low = one.read + 1e-9
+    toggles = [enable_low + 2e-9 + TOGGLE_PERIOD * index for index in range(TOGGLES)]
+    end = toggles[-1] + QUIET
+
+    enable = conversion.edges([enable_low], vdd, high_first=True)
+    try:
+        # pins keep toggling with enable low, and the host sends no arm
+        values, table = conversion.session("standby", conversions, vdd, end=end, enable=enable, saves=[RESET],
+                                           more_starts=toggles, more_stops=[time + 1e-9 for time in toggles])
+        code, expected, _, _ = conversion.conversion_result(table, one, vdd)
+        time = table["time"]
+        phases = [table[node] for node in conversion.PHASES]
+        edges = readout.ring_events(time, phases, enable_low, end)
+        current = -power.average(time, table["supply"], end - QUIET / 2, end)
+        reset = table[RESET][-1] > 0.9 * vdd
+    except (ngspice.SimulationError, readout.MeasureError) as error:
+        print(error, file=sys.stderr)
+        return 1
+    print(f"trim_code = {values['trim_code']:g}")
+    print(f"code_error_steps = {abs(code - expected)}")
+    print(f"ring_edges = {len(edges)}")
+    print(f"supply_ua = {current * 1e6:.4f}")
+    print(f"counter_reset = {int(reset)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,268 @@
+#!/usr/bin/env python3
+"""Ring trim search: the code whose step is nearest 204 ps, and the time error after release."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import ngspice  # noqa: E402
+
+TARGET_PS = 204.0
+RELEASE_NS = 1.5
+SETTLE_NS = 20.0
+STOP_NS = 40.0
+CODES = 32
+
+STANDARD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def search_control(phase="p0", supply="vdd", stop_ns=STOP_NS, settle_ns=SETTLE_NS,
+                   target_ps=TARGET_PS, waves=False, current=None):
+    """The .control lines of the trim search, for a deck with `.param trim_code`.
+
+    `phase` is the P0 node as the deck sees it (xcore.xring.p0 in a whole circuit). The search
+    leaves the chosen code in the vector trim_found and its step in trim_found_ps. With `waves`,
+    each run writes P0 to trim_wave_CODE, and with `current` (a source name) each run also
+    prints the source's mean current after settling.
+    """
+    node = f"v({phase})"
+    lines = [
+        "let trim_steps = vector(32)*0",
+        "let trim_lo = 0",
+        f"let trim_hi = {CODES - 1}",
+        "let trim_pass = 0",
+    ]
+
+    # One run at the code in trim_code_next: the settled step in trim_steps, 0 when it fails.
+    probe = [
+        "alterparam trim_code = $&trim_code_next",
+        "reset",
+        f"tran 5p {stop_ns}n",
+        f"let trim_vhalf = 0.5*v({supply})[0]",
+        "let trim_t1 = -1",
+        "let trim_t2 = -1",
+        "let trim_tn = -1",
+        f"meas tran trim_t1 when {node}=$&trim_vhalf rise=1 td={settle_ns}n",
+        f"meas tran trim_t2 when {node}=$&trim_vhalf rise=2 td={settle_ns}n",
+        f"meas tran trim_tn when {node}=$&trim_vhalf rise=last",
+        "let trim_step = 0",
+        "if trim_t1 > 0 and trim_t2 > trim_t1 and trim_tn > trim_t2",
+        "  let trim_periods = floor((trim_tn - trim_t1)/(trim_t2 - trim_t1) + 0.5)",
+        "  let trim_step = 1e12*(trim_tn - trim_t1)/trim_periods/8",
+        "end",
+        "let trim_steps[$&trim_code_next] = trim_step",
+        "echo trim_run $&trim_code_next $&trim_step",
+    ]
+    if current:
+        probe += [
+            f"meas tran trim_current avg i({current}) from={settle_ns}n to={stop_ns}n",
+            "echo trim_current $&trim_code_next $&trim_current",
+        ]
+    if waves:
+        probe += [
+            "set trim_wave = trim_wave_$&trim_code_next",
+            f"wrdata $trim_wave {node}",
+        ]
+
+    # Binary search for the boundary. The step falls as the code rises, so lo keeps the side at or
+    # above the target. Five runs close 0..31 to two adjacent codes.
+    lines += ["while trim_hi - trim_lo > 1 and trim_pass < 8",
+              "  let trim_code_next = floor((trim_lo + trim_hi)/2)"]
+    lines += ["  " + line for line in probe]
+    lines += [
+        "  if trim_step = 0",
+        "    let trim_pass = 99",
+        f"  else",
+        f"    if trim_step >= {target_ps}",
+        "      let trim_lo = trim_code_next",
+        "    else",
+        "      let trim_hi = trim_code_next",
+        "    end",
+        "  end",
+        "  let trim_pass = trim_pass + 1",
+        "end",
+    ]
+
+    # An end code is only assumed by the search, so run it when the boundary lands there.
+    for end in ("trim_lo", "trim_hi"):
+        lines += [f"if trim_pass < 99 and trim_steps[$&{end}] = 0",
+                  f"  let trim_code_next = {end}"]
+        lines += ["  " + line for line in probe]
+        lines += ["end"]
+
+    lines += [
+        "let trim_found = -1",
+        "let trim_found_ps = 0",
+        "let trim_lo_ps = trim_steps[$&trim_lo]",
+        "let trim_hi_ps = trim_steps[$&trim_hi]",
+        "if trim_lo_ps > 0 and trim_hi_ps > 0",
+        f"  if abs(trim_lo_ps - {target_ps}) <= abs(trim_hi_ps - {target_ps})",
+        "    let trim_found = trim_lo",
+        "  else",
+        "    let trim_found = trim_hi",
+        "  end",
+        "  let trim_found_ps = trim_steps[$&trim_found]",
+        "end",
+        "echo trim_found $&trim_found $&trim_found_ps",
+    ]
+    return lines
+
+
+def trim_pins(code=16, prefix="trim"):
+    """Deck lines that drive pins PREFIX0..PREFIX4 through 50 ohm from `.param trim_code`."""
+    lines = [f".param trim_code = {code}"]
+    for k in range(5):
+        lines.append(f".param trim_bit{k} = {{floor(trim_code/{2**k}) - 2*floor(trim_code/{2**(k + 1)})}}")
+    for k in range(5):
+        lines.append(f"v{prefix}{k} {prefix}{k}_src 0 {{vdd*trim_bit{k}}}")
+        lines.append(f"r{prefix}{k} {prefix}{k}_src {prefix}{k} 50")
+    return lines
+
+
+def deck(header):
+    root = ngspice.ROOT
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    release = RELEASE_NS
+    pins = "\n".join(trim_pins())
+    control = "\n".join(search_control(waves=True, current="vring"))
+    return f"""* trim search, ring with bias, trim DAC and its real loads
+{header}
+.include {pdk}/{STANDARD_CELLS}
+.include {root}/spice/ring.spice
+.include {root}/spice/sampler.spice
+
+* supplies: the ring on its own source for its current
+vdd vdd 0 {{vdd}}
+vring vdd_ring 0 {{vdd}}
+
+* static pins
+venable enable_src 0 {{vdd}}
+renable enable_src enable 50
+{pins}
+
+* bias and trim
+xbias enable vbias vdd 0 bias_core
+xdac enable trim0 trim1 trim2 trim3 trim4 vbias vbn vbp vdd 0 trim_dac
+
+* preset, then release through standard-cell drivers
+vpreset preset_src 0 pwl(0 {{vdd}} 0.5n {{vdd}} 0.6n 0)
+rpreset preset_src preset_in 50
+xpreset_b preset_in 0 0 vdd vdd preset_b sky130_fd_sc_hd__inv_4
+xpreset preset_b 0 0 vdd vdd preset sky130_fd_sc_hd__inv_4
+vrun run_src 0 pwl(0 0 {release}n 0 {release + 0.1}n {{vdd}})
+rrun run_src run_in 50
+xrun_b run_in 0 0 vdd vdd run_b sky130_fd_sc_hd__inv_4
+xrun run_b 0 0 vdd vdd run sky130_fd_sc_hd__inv_4
+
+xring run run_b preset preset_b vbn vbp p0 p1 p2 p3 p4 p5 p6 p7 clk0 clk4 vdd_ring 0 ring
+
+* latches held in precharge, as while converting
+vsample sample 0 0
+xsampler sample p0 p1 p2 p3 p4 p5 p6 p7 lp0 lp1 lp2 lp3 lp4 lp5 lp6 lp7 ln0 ln1 ln2 ln3 ln4 ln5 ln6 ln7 vdd 0 sampler
+
+* counter clock loads, estimated: nine TSPC clock inputs and wiring on clk0, one on clk4
+cclk0 clk0 0 12f
+cclk4 clk4 0 12f
+
+.control
+set num_threads=1
+save p0 i(vring)
+{control}
+.endc
+.end
+"""
+
+
+def rising_edges(times, values, level):
+    """Times where values cross level going up, by linear interpolation."""
+    if len(times) != len(values) or len(times) < 2:
+        raise MeasureError("waveform too short or ragged")
+    edges = []
+    for k in range(1, len(times)):
+        if times[k] <= times[k - 1]:
+            raise MeasureError(f"time does not increase at row {k}")
+        if values[k - 1] < level <= values[k]:
+            share = (level - values[k - 1]) / (values[k] - values[k - 1])
+            edges.append(times[k - 1] + share * (times[k] - times[k - 1]))
+    return edges
+
+
+def settled_step(edges, settle):
+    """Step from the whole periods after settle: (last - first) / periods / 8."""
+    late = [t for t in edges if t > settle]
+    if len(late) < 3:
+        raise MeasureError(f"only {len(late)} edges after {settle}")
+    return (late[-1] - late[0]) / (len(late) - 1) / 8
+
+
+def release_error(edges, settle):
+    """Largest distance of an edge before settle from the line fitted to the edges after it."""
+    early = [(n, t) for n, t in enumerate(edges) if t <= settle]
+    late = [(n, t) for n, t in enumerate(edges) if t > settle]
+    if not early:
+        raise MeasureError("no edge before the settling time")
+    if len(late) < 3:
+        raise MeasureError(f"only {len(late)} edges after {settle}")
+    count = len(late)
+    mean_n = sum(n for n, _ in late) / count
+    mean_t = sum(t for _, t in late) / count
+    slope = (sum((n - mean_n) * (t - mean_t) for n, t in late)
+             / sum((n - mean_n) ** 2 for n, _ in late))
+    return max(abs(t - (mean_t + slope * (n - mean_n))) for n, t in early)
+
+
+def read_wave(path):
+    times, values = [], []
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 2:
+            raise MeasureError(f"{path}: expected two columns, got {line!r}")
+        times.append(float(words[0]))
+        values.append(float(words[1]))
+    return times, values
+
+
+def found(text):
+    """The code and step that the search printed, or an error when it found none."""
+    result = None
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] == "trim_found":
+            result = (int(round(float(words[1]))), float(words[2]))
+    if result is None:
+        raise MeasureError("the search printed no result")
+    if result[0] < 0:
+        raise MeasureError("no code brackets the target step")
+    return result
+
+
+def main():
+    folder = ngspice.run_folder("trim")
+    try:
+        text = ngspice.run(deck(ngspice.header()), folder, "trim")
+        code, step_ps = found(text)
+        times, values = read_wave(folder / f"trim_wave_{code}")
+        vdd = ngspice.corner()["vdd"]
+        edges = rising_edges(times, values, vdd / 2)
+        check_ps = settled_step(edges, SETTLE_NS * 1e-9) * 1e12
+        if abs(check_ps - step_ps) > 0.5:
+            raise MeasureError(f"step {step_ps} ps from ngspice, {check_ps} ps from the waveform")
+        error_ps = release_error(edges, SETTLE_NS * 1e-9) * 1e12
+    except (ngspice.SimulationError, MeasureError, OSError, ValueError) as failure:
+        print(f"trim: {failure}", file=sys.stderr)
+        return 1
+    print(f"step_ps = {step_ps:.2f}")
+    print(f"code = {code}")
+    print(f"release_error_ps = {error_ps:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

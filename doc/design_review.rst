@@ -1,0 +1,125 @@
+Design review
+=============
+
+The plan of the converter was reviewed before any circuit work, by reviewers who had only the
+specification and the plan. They worked concrete cases through it by hand and reported only
+faults they could show. A second reading of the plan found five more cases (S1 to S5). The table
+keeps each failing case, its severity, the fix, and the test or run that covers it. Where no run
+covers a case yet, the entry says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With the Stop flop's D tied to ``start_q``, Start and Stop together gave code 2047, and so
+       did every interval under about two steps.
+     - high
+     - Both capture flops take D from ``armed``. A Stop before Start leaves the ring preset and
+       gives code 0.
+     - ``zero`` bench: zero interval and Stop one step early, every corner.
+   * - R2
+     - The outer counter clocked on the rising last inner stage (inner state 8). At 15 ns the code
+       read 203 instead of 75, and overflow came at 1984 steps.
+     - high
+     - Outer counter on the falling edge of the last inner stage (wrap 15 to 0), ``ovf`` from its
+       own wrap.
+     - ``intervals``: one interval at inner count 11, one 10 ps before the first outer increment.
+   * - R3
+     - ``ready`` rose one gate after ``capture`` while the code still settled.
+     - high
+     - The decoded code is registered on ``capture``, and ``ready`` comes from a later flop.
+     - Not run yet: the flow's slack of ``code`` against ``ready`` is later work.
+   * - R4
+     - ``capture`` raced the outer counter. A Stop at fine code 7 could read inner 0 with the old
+       outer count and give 2047 for 127.
+     - high
+     - ``capture`` is ``done`` through kit delay cells kept by synthesis.
+     - Not run yet: the chain's margin needs the flow's timing and an SDF netlist, both later
+       work. ``intervals`` places one sample 10 ps before the first outer increment with zero
+       cell delays.
+   * - R5
+     - TSPC nodes drift while the converter waits for Start, and the count then starts from an
+       illegal state.
+     - medium
+     - Inner counter and ``h`` held in reset until ``start_q`` (and, after S3, while ``enable``
+       is low).
+     - Not run yet: the 100 us wait at ff_hot is not in CI.
+   * - R6
+     - ``done`` waited for every mirror pair to disagree, which two latches on a crossing need not
+       do, so ``done`` could never come.
+     - high
+     - ``done`` uses each latch's own output pair. The decoder reads a pair that decided alike as
+       a boundary.
+     - ``intervals`` boundary cases, and the decoder test in ``tests/logic``. The fault that swaps
+       one latch's inputs is later work.
+   * - R7
+     - A plain beta multiplier spreads about 4 to 1 with the stage, and ss_cold needed more than
+       code 31.
+     - high
+     - Ring reference from Vgs/R. The needed code must lie within 2 to 29.
+     - ``trim`` at every corner. The crossings are not run yet.
+   * - R8
+     - Flicker of short starving and bias devices gave about 47 ps and 90 ps at 400 ns.
+     - high
+     - Starving L of at least 1.5 um, about 2000 um\ :sup:`2` of gate in the shared bias, and a
+       start-up that drives the larger lines.
+     - ``bias`` settling at every corner. The sigma row needs the model, which is later work.
+   * - R9
+     - Source-side gating put about 14 fC on the bias lines, about 2 steps of INL.
+     - medium
+     - Drain-side gating with dummy switches. Release error at most 0.3 step.
+     - ``trim`` prints ``release_error_ps`` at every corner.
+   * - R10
+     - A lag of untrimmed gates between sample and freeze reached 2 steps at ss_cold.
+     - medium
+     - The lag comes from replica delay cells on the ring's bias lines.
+     - ``intervals`` at every corner. A Stop late in fine code 1 at ss_cold is not placed yet.
+   * - R11
+     - CI CPU was 3 to 10 times the plan.
+     - medium
+     - One ngspice session a bench, the trim search by ``alterparam``.
+     - CI wall time of each landing.
+   * - R12
+     - Power counted 1.2 to 1.9 mW with heavy phase buffers.
+     - low
+     - Two-stage phase buffers with equal first stages.
+     - ``power`` at typical.
+   * - S1
+     - A freeze on the inner wrap can catch P0 mid-edge. The TSPC output stops halfway, the outer
+       clock and the decoder read it differently, and the code is 128 steps off.
+     - high
+     - Regenerating keepers on every TSPC output, so a runt ends at a rail. The second fix, an
+       outer parity bit from the rising last inner stage, is not built.
+     - Not run yet: no bench freezes the ring on the inner wrap.
+   * - S2
+     - Drain-side gating collapses the starving drains while frozen, so release puts about ten
+       times the budgeted charge on the bias lines.
+     - high
+     - While frozen, each starving device is steered into a short dummy path, so its drain stays
+       near its running level.
+     - ``trim`` prints ``release_error_ps``. The model's INL does not take it yet.
+   * - S3
+     - With ``enable`` low after a conversion, ``start_q`` stays high, and the TSPC nodes drift and
+       draw static current.
+     - medium
+     - Inner counter and ``h`` in reset whenever ``enable`` is low. The pin receivers are gated by
+       ``enable`` too, so pin edges in standby reach nothing.
+     - ``standby`` starts from a finished conversion and prints ``counter_reset``.
+   * - S4
+     - A short arm pulse leaves an old ``done`` edge in the ``capture`` chain, which raises a
+       false ``ready`` for the new conversion.
+     - medium
+     - Every stage of the chain is gated by ``arm``.
+     - Not run yet: the logic bench with cell delays is later work.
+   * - S5
+     - A negative zero offset reads as code 0 and passes the row.
+     - medium
+     - The ``zero`` bench adds a Stop four steps after Start, and reports its code less four when
+       the zero-interval code is 0.
+     - ``zero`` at every corner.

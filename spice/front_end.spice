@@ -1,0 +1,44 @@
+* Start and Stop capture, replica lag and ring gating
+
+.subckt front_end start stop enable arm armed ovf vbn vbp run run_b preset preset_b start_q stop_q sample vdd vss
+
+* identical capture on both pins, D from armed, so a Stop before Start leaves the ring preset.
+* The receivers are gated by enable, so pin edges in standby reach nothing.
+xstart start enable armed arm vss start_q vdd vss edge_capture
+xstop stop enable armed arm ovf stop_q vdd vss edge_capture
+
+* replica stages on the ring's own bias lines. The sample clock and the freeze both follow
+* the trimmed step, so the sample-to-freeze lag stays near one step at every corner.
+xstop_b stop_q vss vss vdd vdd stop_q_b sky130_fd_sc_hd__inv_1
+xr1 stop_q_b stop_q r1p r1n vdd vss vss vdd vbn vbp vdd vss delay_cell
+xr2 r1n r1p r2p r2n vdd vss vss vdd vbn vbp vdd vss delay_cell
+
+* replica loads copy a ring node: two latch inputs and a phase buffer on every output
+xl1a vss r1p r1n l1a_p l1a_n vdd vss sa_latch
+xl1b vss r1n r1p l1b_p l1b_n vdd vss sa_latch
+xb1p r1p b1p vdd vss phase_buffer
+xb1n r1n b1n vdd vss phase_buffer
+xl2a vss r2p r2n l2a_p l2a_n vdd vss sa_latch
+xl2b vss r2n r2p l2b_p l2b_n vdd vss sa_latch
+xb2p r2p b2p vdd vss phase_buffer
+xb2n r2n b2n vdd vss phase_buffer
+cw1p r1p vss 3f
+cw1n r1n vss 3f
+cw2p r2p vss 3f
+cw2n r2n vss 3f
+
+* latch clock after one replica step, freeze after two
+xsample r1p vss vss vdd vdd sample sky130_fd_sc_hd__buf_2
+xlate_b r2p vss vss vdd vdd stop_late_b sky130_fd_sc_hd__inv_1
+
+* run = start_q & ~stop_late. The switch gates load run with about 30 fF and run_b with
+* about 55 fF, so each gets its own strong inverter, and run_b trails run by one small gate.
+xgate start_q stop_late_b vss vss vdd vdd gate_b sky130_fd_sc_hd__nand2_2
+xgate_p gate_b vss vss vdd vdd gate_p sky130_fd_sc_hd__inv_2
+xrun gate_b vss vss vdd vdd run sky130_fd_sc_hd__inv_4
+xrun_b gate_p vss vss vdd vdd run_b sky130_fd_sc_hd__inv_8
+
+* preset until Start
+xpreset start_q vss vss vdd vdd preset sky130_fd_sc_hd__inv_1
+xpreset_b preset vss vss vdd vdd preset_b sky130_fd_sc_hd__inv_1
+.ends front_end

@@ -1,0 +1,72 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import conversion  # noqa: E402
+import intervals  # noqa: E402
+import power  # noqa: E402
+import readout  # noqa: E402
+import zero  # noqa: E402
+
+
+def test_offset_takes_zero_code_when_positive():
+    assert zero.offset(2, 6) == 2
+    assert zero.offset(1, 9) == 1
+
+
+def test_offset_shows_negative_offset():
+    # sampling two steps before release: zero interval reads 0, four steps read 2
+    assert zero.offset(0, 2) == -2
+    assert zero.offset(0, 4) == 0
+
+
+def test_average_of_a_ramp_and_a_step():
+    time = [0.0, 1.0, 2.0, 3.0]
+    assert power.average(time, [0.0, 1.0, 2.0, 3.0], 0.0, 2.0) == pytest.approx(1.0)
+    assert power.average(time, [1.0, 1.0, 3.0, 3.0], 0.5, 1.5) == pytest.approx(1.25)
+    assert power.average(time, [2.0, 2.0, 2.0, 2.0], 0.25, 2.75) == pytest.approx(2.0)
+
+
+def test_average_rejects_window_outside():
+    with pytest.raises(readout.MeasureError):
+        power.average([0.0, 1.0], [0.0, 1.0], 0.5, 2.0)
+
+
+def test_placed_intervals_follow_the_probe():
+    step = 200e-12
+    start = 1e-9
+    events = [start + 0.5e-9 + k * step for k in range(1, 301)]
+    found = intervals.placed_intervals(events, start, 0.3e-9, [(9, 10e-12, ""), (128, -10e-12, "")])
+    assert found[0] == pytest.approx(0.5e-9 + 9 * step + 10e-12 - 0.3e-9)
+    assert found[1] == pytest.approx(0.5e-9 + 128 * step - 10e-12 - 0.3e-9)
+
+
+def test_placed_intervals_need_enough_steps():
+    with pytest.raises(readout.MeasureError):
+        intervals.placed_intervals([1e-9, 2e-9], 0.0, 0.0, [(5, 0.0, "")])
+
+
+def test_margin_is_signed_both_ways():
+    events = [1.0, 2.0, 3.0]
+    assert intervals.margin(events, 2.1) == pytest.approx(0.1)
+    assert intervals.margin(events, 1.9) == pytest.approx(-0.1)
+    with pytest.raises(readout.MeasureError):
+        intervals.margin([], 1.0)
+
+
+def test_schedule_spacing_and_order():
+    plan = conversion.schedule([5e-9, -0.2e-9])
+    assert plan[0].start == pytest.approx(5e-9)
+    assert plan[0].stop == pytest.approx(10e-9)
+    assert plan[1].arm > plan[0].read
+    assert plan[1].stop < plan[1].start
+    assert plan[1].read > plan[1].start
+
+
+def test_pulses_give_monotonic_pwl():
+    text = conversion.pulses([3e-9, 1e-9], 1e-9, 1.8)
+    times = [float(word) for word in text[4:-1].split()[0::2]]
+    assert times == sorted(times)
+    assert text.startswith("pwl(0.000000e+00 0")

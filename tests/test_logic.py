@@ -1,0 +1,86 @@
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CAPTURE_STAGES = 8
+READY_STAGES = 2
+
+CELL = re.compile(r"^\s*(sky130_fd_sc_hd__\w+)\s+(\S+)\s*\((.*?)\);", re.M | re.S)
+PIN = re.compile(r"\.(\w+)\(\s*([^()]*?)\s*\)")
+OUTPUTS = {"X", "Y", "Q", "Q_N", "HI", "LO", "SUM", "COUT"}
+
+
+def run(command, **options):
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, **options)
+
+
+@pytest.mark.parametrize("bench, least_checks", [("decoder_tb", 30), ("decoder_sweep_tb", 40000)])
+def test_decoder(tmp_path, bench, least_checks):
+    image = tmp_path / f"{bench}.vvp"
+    compiled = run(["iverilog", "-g2012", "-o", str(image), f"tests/logic/{bench}.sv", "rtl/decoder.sv"])
+    assert compiled.returncode == 0, compiled.stderr
+
+    result = run(["vvp", "-n", str(image)])
+    assert result.returncode == 0, result.stdout + result.stderr
+    failed = [line for line in result.stdout.splitlines() if line.startswith("FAIL")]
+    assert not failed, "\n".join(failed)
+
+    counts = dict(re.findall(r"^(checks|failures) = (\d+)$", result.stdout, re.M))
+    assert counts.get("failures") == "0", result.stdout
+    assert int(counts.get("checks", "0")) >= least_checks, result.stdout
+
+
+@pytest.fixture(scope="module")
+def cells():
+    built = run(["make", "-s", "rtl"])
+    assert built.returncode == 0, built.stdout + built.stderr
+    text = (ROOT / "build" / "rtl" / "tailtimer_logic.v").read_text()
+    found = [(kind, name, dict(PIN.findall(body))) for kind, name, body in CELL.findall(text)]
+    assert found, "no kit cells in the gate netlist"
+    return found
+
+
+def driver(cells, net):
+    """The cell that drives a net, looking through plain buffers."""
+    for kind, name, pins in cells:
+        if any(pin in OUTPUTS and value == net for pin, value in pins.items()):
+            if re.fullmatch(r"sky130_fd_sc_hd__(buf|clkbuf)_\d+", kind):
+                return driver(cells, pins["A"])
+            return kind, name, pins
+    return None
+
+
+def test_delay_chain_is_kept_and_gated(cells):
+    gates = [pins for kind, _, pins in cells if kind == "sky130_fd_sc_hd__and2b_1"]
+    delays = [pins for kind, _, pins in cells if kind == "sky130_fd_sc_hd__dlygate4sd3_1"]
+    assert len(delays) == CAPTURE_STAGES + READY_STAGES
+
+    # Walk from done through each gate and its delay cell
+    delay_outputs = {pins["X"] for pins in delays}
+    heads = [pins for pins in gates if pins["B"] not in delay_outputs]
+    assert len(heads) == 1, "the chain must start at exactly one gate"
+
+    taps = []
+    net = heads[0]["B"]
+    while True:
+        gate = [pins for pins in gates if pins["B"] == net]
+        if not gate:
+            break
+        assert len(gate) == 1, f"{net} feeds more than one chain gate"
+        assert gate[0]["A_N"] == "arm", "every chain stage must be cleared by arm"
+        delay = [pins for pins in delays if pins["A"] == gate[0]["X"]]
+        assert len(delay) == 1, f"gate output {gate[0]['X']} must feed one delay cell"
+        net = delay[0]["X"]
+        taps.append(net)
+    assert len(taps) == CAPTURE_STAGES + READY_STAGES
+
+    # Code register on capture, ready on the last tap
+    capture = taps[CAPTURE_STAGES - 1]
+    for bit in range(11):
+        flop = driver(cells, f"code[{bit}]")
+        assert flop is not None and flop[2].get("CLK") == capture, f"code[{bit}] is not registered on capture"
+    flop = driver(cells, "ready")
+    assert flop is not None and flop[2].get("CLK") == taps[-1], "ready must come from a flop on the last tap"

@@ -1,0 +1,137 @@
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import trim  # noqa: E402
+
+PERIOD = 1.632e-9
+SETTLE = 20e-9
+
+
+def square_wave(edge_times, stop, points_per_ns=200, high=1.8):
+    """A waveform that rises at each given time and falls half a period later, with 20 ps ramps."""
+    ramp = 20e-12
+    times = [k / (points_per_ns * 1e9) for k in range(int(stop * points_per_ns * 1e9) + 1)]
+    values = []
+    for t in times:
+        level = 0.0
+        for edge in edge_times:
+            if edge - ramp / 2 <= t < edge + PERIOD / 2:
+                level = min(1.0, (t - edge + ramp / 2) / ramp)
+                break
+        values.append(level * high)
+    return times, values
+
+
+def synthetic_edges(early_error, count=24, first=2e-9):
+    """Evenly spaced edges, with the first ones late by early_error, fading by half at each edge."""
+    return [first + n * PERIOD + early_error * 0.5 ** n for n in range(count)]
+
+
+def test_step_from_even_edges():
+    edges = synthetic_edges(0.0)
+    assert trim.settled_step(edges, SETTLE) == pytest.approx(PERIOD / 8, rel=1e-9)
+
+
+def test_release_error_known():
+    edges = synthetic_edges(40e-12)
+    assert trim.release_error(edges, SETTLE) == pytest.approx(40e-12, rel=1e-6)
+
+
+def test_release_error_sign_does_not_matter():
+    late = trim.release_error(synthetic_edges(30e-12), SETTLE)
+    early = trim.release_error(synthetic_edges(-30e-12), SETTLE)
+    assert late == pytest.approx(early) == pytest.approx(30e-12, rel=1e-6)
+
+
+def test_release_error_takes_the_worst_edge():
+    for first, second in ((10e-12, -25e-12), (-25e-12, 10e-12)):
+        edges = synthetic_edges(0.0)
+        edges[1] += first
+        edges[3] += second
+        assert trim.release_error(edges, SETTLE) == pytest.approx(25e-12, rel=1e-6)
+
+
+def test_edges_from_waveform():
+    wanted = synthetic_edges(50e-12, count=20)
+    times, values = square_wave(wanted, 34e-9)
+    found = trim.rising_edges(times, values, 0.9)
+    assert len(found) == len(wanted)
+    assert max(abs(a - b) for a, b in zip(found, wanted)) < 1e-12
+    assert trim.settled_step(found, SETTLE) == pytest.approx(PERIOD / 8, rel=1e-4)
+    assert trim.release_error(found, SETTLE) == pytest.approx(50e-12, abs=1e-12)
+
+
+def test_falling_edges_are_not_counted():
+    times, values = square_wave(synthetic_edges(0.0, count=20), 34e-9)
+    inverted = [1.8 - v for v in values]
+    edges = trim.rising_edges(times, inverted, 0.9)
+    assert edges[0] == pytest.approx(2e-9 + PERIOD / 2, abs=5e-12)
+
+
+def test_too_few_settled_edges_fails():
+    edges = [2e-9 + n * PERIOD for n in range(13)]
+    with pytest.raises(trim.MeasureError):
+        trim.settled_step(edges, SETTLE)
+    with pytest.raises(trim.MeasureError):
+        trim.release_error(edges, SETTLE)
+
+
+def test_no_early_edge_fails():
+    edges = [21e-9 + n * PERIOD for n in range(10)]
+    with pytest.raises(trim.MeasureError):
+        trim.release_error(edges, SETTLE)
+
+
+def test_garbled_waveform_fails(tmp_path):
+    path = tmp_path / "wave"
+    path.write_text("0 0\n1e-12 0.5 7\n")
+    with pytest.raises(trim.MeasureError):
+        trim.read_wave(path)
+    path.write_text("0 0\n1e-12 x\n")
+    with pytest.raises(ValueError):
+        trim.read_wave(path)
+    with pytest.raises(trim.MeasureError):
+        trim.rising_edges([0.0, 0.0, 1.0], [0.0, 1.0, 0.0], 0.5)
+    with pytest.raises(trim.MeasureError):
+        trim.rising_edges([0.0], [0.0], 0.5)
+
+
+def test_missing_waveform_fails(tmp_path):
+    with pytest.raises(OSError):
+        trim.read_wave(tmp_path / "absent")
+
+
+def test_search_result_parsed():
+    text = "trim_run 15 205.4\ntrim_run 16 202.7\ntrim_found 16 202.7\n"
+    assert trim.found(text) == (16, 202.7)
+
+
+def test_search_without_result_fails():
+    with pytest.raises(trim.MeasureError):
+        trim.found("trim_run 15 205.4\n")
+    with pytest.raises(trim.MeasureError):
+        trim.found("trim_found -1 0\n")
+
+
+def test_search_lines_name_the_phase_node():
+    lines = trim.search_control(phase="xcore.xring.p0")
+    assert any("v(xcore.xring.p0)" in line for line in lines)
+    assert not any("v(p0)" in line for line in lines)
+    assert any(line.startswith("let trim_found = ") for line in lines)
+    assert math.isclose(trim.TARGET_PS, 204.0)
+
+
+def test_trim_pins_decode_the_code():
+    lines = trim.trim_pins(code=21)
+    assert lines[0] == ".param trim_code = 21"
+    bits = [line for line in lines if line.startswith(".param trim_bit")]
+    assert len(bits) == 5
+    code = 21
+    for k, line in enumerate(bits):
+        expression = line.split("=", 1)[1].strip().strip("{}")
+        value = eval(expression.replace("floor", "math.floor"), {"math": math, "trim_code": code})
+        assert value == (code >> k) & 1

@@ -1,0 +1,7 @@
+# Release kick on the bias lines
+
+With plain drain-side gating and half-size dummy switches, a prototype ring on a diode-fed 2 pF line pair at typical ran fast for the first periods after release and gave a release time error of 89 ps (0.47 step, against 0.3). The period-averaged line excursion after release corresponded to about 11 fC on vbn and 26 fC on vbp. While gated, the starving drains sit at the rail in deep triode, and their gate charge differs from the average while running, so the lines take a kick at every release.
+
+Each side of the delay cell now steers its starving current into a short path between its own starved rails while frozen (a pfet and an nfet, each W = 0.42 um, L = 0.3 um, gated by `run` and `run_b`). The steering pair also serves as the complementary dummy of the gate switches. Full steering with minimum-length devices overshot the other way (-111 ps), so the length was swept (0.2 um gave -41 ps, 0.3 um 2 ps, 0.4 um 18 ps, 0.6 um 29 ps, 1 um 62 ps).
+
+The trim bench with the real bias and trim DAC then measured 5.8 ps at typical (code 17) and 4.3 ps at ss_cold (code 31). At ff_hot (code 6) it measured 286 ps, with the second period 180 ps long and the period still drifting at 40 ns, so the fix does not hold at a low starving current and that case stays open.
