@@ -20,6 +20,7 @@ CELLS = ["delay_cell", "phase_buffer", "sa_latch", "tspc_dff", "edge_capture", "
 
 PHASES = [f"xdut.xcore.p{k}" for k in range(8)]
 SAMPLE = "xdut.xcore.xsampler.clk_a"
+RUN = "xdut.xcore.run"
 CODE = [f"code{bit}" for bit in range(11)]
 IMAGE = ngspice.ROOT / "build" / "rtl" / "tailtimer_logic.vvp"
 
@@ -42,15 +43,16 @@ class Conversion:
         return self.stop - self.start
 
 
-def schedule(intervals, first_arm=1e-9):
-    """Pin times for back-to-back conversions. Arm is high from time 0, so the operating point is cleared."""
+def schedule(intervals, first_arm=1e-9, rest=1e-9):
+    """Pin times for back-to-back conversions, `rest` apart. Arm is high from time 0, so the
+    operating point is cleared."""
     found, arm = [], first_arm
     for interval in intervals:
         start = arm + ARM_WIDTH + ARM_TO_START
         stop = start + interval
         read = max(start, stop) + SETTLE
         found.append(Conversion(start, stop, arm, read))
-        arm = read + 1e-9
+        arm = read + rest
     return found
 
 
@@ -119,10 +121,67 @@ cload_ready ready 0 10f
 """
 
 
+APERTURE_RUNS = 10
+
+
+def aperture_circuit(vdd):
+    """One latch on a branch of the sampler's clock tree, its inputs a complementary pair of
+    ring-like edges that cross at t_cross."""
+    return f"""* latch aperture
+{ngspice.header()}
+.include {STD_CELLS}
+.param t_cross = 1.2n
+vsupply vdd 0 dc {vdd}
+vclock clock_pin 0 pwl(0 0 1n 0 1.1n {vdd})
+xroot clock_pin 0 0 vdd vdd clock_root sky130_fd_sc_hd__clkbuf_4
+xbranch clock_root 0 0 vdd vdd clock sky130_fd_sc_hd__clkbuf_4
+vpositive inp 0 pwl(0 0 {{t_cross - 75p}} 0 {{t_cross + 75p}} {vdd})
+vnegative inn 0 pwl(0 {vdd} {{t_cross - 75p}} {vdd} {{t_cross + 75p}} 0)
+xlatch clock inp inn outp outn vdd 0 sa_latch
+xload1 clock inn inp load1p load1n vdd 0 sa_latch
+xload2 clock inn inp load2p load2n vdd 0 sa_latch
+xload3 clock inp inn load3p load3n vdd 0 sa_latch
+cwire clock 0 5f
+.end
+"""
+
+
+def aperture_control(path):
+    """Bisection on t_cross for the instant at which the latch decision flips, against the
+    latch clock's half-supply crossing. Leaves the aperture in seconds in $latch_aperture.
+    Every tran starts a new plot, so the search keeps its state in variables, not vectors."""
+    lines = [
+        f"source {path}",
+        "set ap_low = 1.0e-9",
+        "set ap_high = 1.6e-9",
+        f"repeat {APERTURE_RUNS}",
+        "  let ap_mid = 0.5*($ap_low + $ap_high)",
+        "  set ap_middle = \"$&ap_mid\"",
+        "  alterparam t_cross = $ap_middle",
+        "  reset",
+        "  tran 2p 2.2n",
+        "  let ap_out = v(outn)[length(v(outn)) - 1]",
+        "  let ap_half = 0.5*v(vdd)[0]",
+        "  if ap_out < ap_half",
+        "    set ap_low = $ap_middle",
+        "  else",
+        "    set ap_high = $ap_middle",
+        "  end",
+        "end",
+        "let ap_half = 0.5*v(vdd)[0]",
+        "meas tran ap_clock when v(clock)=$&ap_half rise=1",
+        "let ap_value = 0.5*($ap_low + $ap_high) - ap_clock",
+        "let ap_ps = ap_value*1e12",
+        "echo \"latch_aperture_ps = $&ap_ps\"",
+        "set latch_aperture = \"$&ap_value\"",
+    ]
+    return "\n".join(lines)
+
+
 def session_deck(vdd, after):
     """The trim search deck, with the found code put on the trim pins and the lines of `after` run next."""
     search = trim.deck(ngspice.header())
-    pins = ["echo \"trim_code = $&trim_found\""]
+    pins = ["echo \"trim_code = $&trim_found\"", "echo \"trim_step_ps = $&trim_found_ps\""]
     for bit in range(5):
         pins += [f"let trim_bit = floor(trim_found/{2 ** bit}) - 2*floor(trim_found/{2 ** (bit + 1)})",
                  f"let trim_volts = trim_bit*{vdd}",
@@ -134,15 +193,17 @@ def session_deck(vdd, after):
     return head + "\n".join(body) + "\n.endc" + tail
 
 
-def session(name, conversions, vdd, end=None, enable=None, extra="", saves=(), more_starts=(), more_stops=()):
+def session(name, conversions, vdd, end=None, enable=None, extra="", saves=(), more_starts=(), more_stops=(), step=10e-12):
     """Trim search, then one transient of the whole circuit. Returns the trim result and the waveform table."""
     folder = ngspice.run_folder(name)
     end = end or conversions[-1].read + 1e-9
     whole = folder / "whole.cir"
+    latch = folder / "aperture.cir"
+    latch.write_text(aperture_circuit(vdd))
     whole.write_text(deck(conversions, vdd, folder, enable=enable, end=end, extra=extra, more_starts=more_starts, more_stops=more_stops))
-    nodes = [*PHASES, SAMPLE, *CODE, "ready", *saves]
+    nodes = [*PHASES, SAMPLE, RUN, *CODE, "ready", *saves]
     vectors = " ".join(f"v({node})" for node in nodes)
-    control = f"""
+    control = aperture_control(latch) + f"""
 source {whole}
 alter vtrim0 dc = $trim_v0
 alter vtrim1 dc = $trim_v1
@@ -150,7 +211,7 @@ alter vtrim2 dc = $trim_v2
 alter vtrim3 dc = $trim_v3
 alter vtrim4 dc = $trim_v4
 save {vectors} i(vsupply)
-tran 10p {end:.6e}
+tran {step:.3e} {end:.6e}
 wrdata waves.txt {vectors} i(vsupply)
 echo "whole_circuit_done = 1"
 """
@@ -158,14 +219,18 @@ echo "whole_circuit_done = 1"
     values = ngspice.figures(text)
     if values.get("trim_code", -1) < 0:
         raise ngspice.SimulationError(f"{name}: the trim search found no code")
+    if "latch_aperture_ps" not in values:
+        raise ngspice.SimulationError(f"{name}: the latch aperture was not measured")
+    values["aperture"] = values["latch_aperture_ps"] * 1e-12
     if values.get("whole_circuit_done") != 1:
         raise ngspice.SimulationError(f"{name}: the whole-circuit transient did not finish")
     table = readout.read_table(folder / "waves.txt", [*nodes, "supply"])
     return values, table
 
 
-def conversion_result(table, conversion, vdd):
-    """(code, expected) of one conversion: the code read on the pins, and the ring's own steps before the sample."""
+def conversion_result(table, conversion, vdd, aperture=0.0):
+    """(code, expected) of one conversion: the code read on the pins, and the ring's own steps before
+    the latches decide (their clock's crossing plus their aperture)."""
     time = table["time"]
     at = min(range(len(time)), key=lambda index: abs(time[index] - conversion.read))
     if table["ready"][at] < 0.5 * vdd:
@@ -174,7 +239,16 @@ def conversion_result(table, conversion, vdd):
     samples = [t for t in readout.crossings(time, table[SAMPLE], 0.5 * vdd) if conversion.stop - 1e-9 < t < conversion.read]
     if not samples:
         raise readout.MeasureError(f"no latch clock after the Stop at {conversion.stop * 1e9:.2f} ns")
-    sample = samples[0]
+    sample = samples[0] + aperture
     phases = [table[node] for node in PHASES]
     events = readout.ring_events(time, phases, conversion.start, sample)
     return code, len(events), sample, events
+
+
+def freeze_lag(table, conversion, sample, vdd):
+    """Time from the latches' decision to the ring's freeze (run falling) after this Stop."""
+    falls = [t for t in readout.crossings(table["time"], table[RUN], 0.5 * vdd, rising=False)
+             if conversion.stop - 1e-9 < t < conversion.read]
+    if not falls:
+        raise readout.MeasureError(f"run never fell after the Stop at {conversion.stop * 1e9:.2f} ns")
+    return falls[0] - sample

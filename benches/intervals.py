@@ -14,6 +14,10 @@ import readout
 
 PROBE = 63e-9
 
+# The ring's steps after a Start depend a little on how far the bias lines have recovered
+# from the last conversion, so the conversions rest long enough to match the probe.
+REST = 30e-9
+
 # (step event, offset of the sample from it, reason)
 TARGETS = [
     (9, 10e-12, "just after a P0 edge, inner count one"),
@@ -46,17 +50,18 @@ def main():
     vdd = ngspice.corner()["vdd"]
     try:
         probe = conversion.schedule([PROBE])
-        _, table = conversion.session("intervals_probe", probe, vdd)
-        _, _, sample, events = conversion.conversion_result(table, probe[0], vdd)
+        values, table = conversion.session("intervals_probe", probe, vdd)
+        _, _, sample, events = conversion.conversion_result(table, probe[0], vdd, values["aperture"])
         latency = sample - probe[0].stop
         intervals = placed_intervals(events, probe[0].start, latency)
 
-        conversions = conversion.schedule(intervals)
+        conversions = conversion.schedule(intervals, rest=REST)
         values, table = conversion.session("intervals", conversions, vdd)
-        errors, margins = [], []
+        errors, margins, lags = [], [], []
         for one in conversions:
-            code, expected, sample, _ = conversion.conversion_result(table, one, vdd)
+            code, expected, sample, _ = conversion.conversion_result(table, one, vdd, values["aperture"])
             errors.append((code, expected))
+            lags.append(conversion.freeze_lag(table, one, sample, vdd) / (values["trim_step_ps"] * 1e-12))
             all_events = readout.ring_events(table["time"], [table[node] for node in conversion.PHASES], one.start, one.read)
             margins.append(margin(all_events, sample))
     except (ngspice.SimulationError, readout.MeasureError) as error:
@@ -68,6 +73,8 @@ def main():
         print(f"code{index} = {code}")
         print(f"expected{index} = {expected}")
         print(f"margin{index}_ps = {distance * 1e12:.1f}")
+    print(f"freeze_lag_min_steps = {min(lags):.3f}")
+    print(f"freeze_lag_max_steps = {max(lags):.3f}")
     print(f"code_error_steps = {readout.worst_error(errors)}")
     return 0
 

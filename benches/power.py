@@ -35,7 +35,7 @@ def main():
     one = conversions[0]
     try:
         values, table = conversion.session("power", conversions, vdd)
-        code, expected, _, _ = conversion.conversion_result(table, one, vdd)
+        code, expected, _, _ = conversion.conversion_result(table, one, vdd, values["aperture"])
         current = -average(table["time"], table["supply"], one.start + 2e-9, one.stop)
     except (ngspice.SimulationError, readout.MeasureError) as error:
         print(error, file=sys.stderr)

@@ -10,7 +10,9 @@ import readout
 INTERVAL = 6e-9
 TOGGLES = 8
 TOGGLE_PERIOD = 5e-9
-QUIET = 30e-9
+QUIET = 200e-9
+WINDOW = 100e-9
+SETTLE = 5e-9
 RESET = "xdut.xcore.xinner.rst"
 
 
@@ -19,7 +21,7 @@ def main():
     conversions = conversion.schedule([INTERVAL])
     one = conversions[0]
     enable_low = one.read + 1e-9
-    toggles = [enable_low + 2e-9 + TOGGLE_PERIOD * index for index in range(TOGGLES)]
+    toggles = [enable_low + SETTLE + TOGGLE_PERIOD * index for index in range(TOGGLES)]
     end = toggles[-1] + QUIET
 
     enable = conversion.edges([enable_low], vdd, high_first=True)
@@ -27,11 +29,11 @@ def main():
         # pins keep toggling with enable low, and the host sends no arm
         values, table = conversion.session("standby", conversions, vdd, end=end, enable=enable, saves=[RESET],
                                            more_starts=toggles, more_stops=[time + 1e-9 for time in toggles])
-        code, expected, _, _ = conversion.conversion_result(table, one, vdd)
+        code, expected, _, _ = conversion.conversion_result(table, one, vdd, values["aperture"])
         time = table["time"]
         phases = [table[node] for node in conversion.PHASES]
-        edges = readout.ring_events(time, phases, enable_low, end)
-        current = -power.average(time, table["supply"], end - QUIET / 2, end)
+        edges = readout.ring_events(time, phases, toggles[0], end)
+        current = -power.average(time, table["supply"], end - WINDOW, end)
         reset = table[RESET][-1] > 0.9 * vdd
     except (ngspice.SimulationError, readout.MeasureError) as error:
         print(error, file=sys.stderr)

@@ -12,6 +12,7 @@ TARGET_PS = 204.0
 RELEASE_NS = 1.5
 SETTLE_NS = 20.0
 STOP_NS = 40.0
+TIME_STEP_PS = 20
 CODES = 32
 
 STANDARD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -22,7 +23,7 @@ class MeasureError(ValueError):
 
 
 def search_control(phase="p0", supply="vdd", stop_ns=STOP_NS, settle_ns=SETTLE_NS,
-                   target_ps=TARGET_PS, waves=False, current=None):
+                   target_ps=TARGET_PS, waves=False, current=None, time_step_ps=TIME_STEP_PS):
     """The .control lines of the trim search, for a deck with `.param trim_code`.
 
     `phase` is the P0 node as the deck sees it (xcore.xring.p0 in a whole circuit). The search
@@ -32,17 +33,17 @@ def search_control(phase="p0", supply="vdd", stop_ns=STOP_NS, settle_ns=SETTLE_N
     """
     node = f"v({phase})"
     lines = [
-        "let trim_steps = vector(32)*0",
+        f"let trim_steps = vector({CODES})*0",
         "let trim_lo = 0",
         f"let trim_hi = {CODES - 1}",
         "let trim_pass = 0",
     ]
 
-    # One run at the code in trim_code_next: the settled step in trim_steps, 0 when it fails.
+    # one run at trim_code_next, its step kept in trim_steps (0 when the ring did not settle)
     probe = [
         "alterparam trim_code = $&trim_code_next",
         "reset",
-        f"tran 5p {stop_ns}n",
+        f"tran {time_step_ps}p {stop_ns}n",
         f"let trim_vhalf = 0.5*v({supply})[0]",
         "let trim_t1 = -1",
         "let trim_t2 = -1",

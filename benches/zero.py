@@ -20,7 +20,7 @@ def main():
     conversions = conversion.schedule([0.0, -STEP, 4 * STEP])
     try:
         values, table = conversion.session("zero", conversions, vdd)
-        codes = [conversion.conversion_result(table, one, vdd)[0] for one in conversions]
+        codes = [conversion.conversion_result(table, one, vdd, values["aperture"])[0] for one in conversions]
     except (ngspice.SimulationError, readout.MeasureError) as error:
         print(error, file=sys.stderr)
         return 1

@@ -10,8 +10,8 @@ xstop stop enable armed arm ovf stop_q vdd vss edge_capture
 * replica stages on the ring's own bias lines. The sample clock and the freeze both follow
 * the trimmed step, so the sample-to-freeze lag stays near one step at every corner.
 xstop_b stop_q vss vss vdd vdd stop_q_b sky130_fd_sc_hd__inv_1
-xr1 stop_q_b stop_q r1p r1n vdd vss vss vdd vbn vbp vdd vss delay_cell
-xr2 r1n r1p r2p r2n vdd vss vss vdd vbn vbp vdd vss delay_cell
+xr1 stop_q_b stop_q r1p r1n vdd vss hold enable vbn vbp vdd vss delay_cell
+xr2 r1n r1p r2p r2n vdd vss hold enable vbn vbp vdd vss delay_cell
 
 * replica loads copy a ring node: two latch inputs and a phase buffer on every output
 xl1a vss r1p r1n l1a_p l1a_n vdd vss sa_latch
@@ -31,14 +31,18 @@ cw2n r2n vss 3f
 xsample r1p vss vss vdd vdd sample sky130_fd_sc_hd__buf_2
 xlate_b r2p vss vss vdd vdd stop_late_b sky130_fd_sc_hd__inv_1
 
-* run = start_q & ~stop_late. The switch gates load run with about 30 fF and run_b with
+* With enable low the bias is off and the starved rails float, so the ring and the replicas
+* are held in their preset states by devices on the real rails.
+xhold enable vss vss vdd vdd hold sky130_fd_sc_hd__inv_1
+
+* run = start_q & enable & ~stop_late. The switch gates load run with about 30 fF and run_b with
 * about 55 fF, so each gets its own strong inverter, and run_b trails run by one small gate.
-xgate start_q stop_late_b vss vss vdd vdd gate_b sky130_fd_sc_hd__nand2_2
+xgate start_q enable stop_late_b vss vss vdd vdd gate_b sky130_fd_sc_hd__nand3_2
 xgate_p gate_b vss vss vdd vdd gate_p sky130_fd_sc_hd__inv_2
 xrun gate_b vss vss vdd vdd run sky130_fd_sc_hd__inv_4
 xrun_b gate_p vss vss vdd vdd run_b sky130_fd_sc_hd__inv_8
 
-* preset until Start
-xpreset start_q vss vss vdd vdd preset sky130_fd_sc_hd__inv_1
+* preset until Start, and in standby
+xpreset start_q enable vss vss vdd vdd preset sky130_fd_sc_hd__nand2_1
 xpreset_b preset vss vss vdd vdd preset_b sky130_fd_sc_hd__inv_1
 .ends front_end
