@@ -29,33 +29,33 @@ xbias en vbias vdd 0 bias_core
 xdac en t0 t1 t2 t3 t4 vbias vbn vbp vdd 0 trim_dac
 
 * ring gate load: 8 ring and 4 replica-cell starving gates on each line, the last one below
-xloadn1 0 vbn 0 0 sky130_fd_pr__nfet_01v8 L={lstarve} W={wsn} nf=1 ad={wsn*0.29} as={wsn*0.29} pd={2*(wsn+0.29)} ps={2*(wsn+0.29)}
-xloadn2 0 vbn 0 0 sky130_fd_pr__nfet_01v8 L={lstarve} W={wsn} nf=1 ad={wsn*0.29} as={wsn*0.29} pd={2*(wsn+0.29)} ps={2*(wsn+0.29)}
-xloadn3 0 vbn 0 0 sky130_fd_pr__nfet_01v8 L={lstarve} W={wsn} nf=1 ad={wsn*0.29} as={wsn*0.29} pd={2*(wsn+0.29)} ps={2*(wsn+0.29)}
-xloadn4 0 vbn 0 0 sky130_fd_pr__nfet_01v8 L={lstarve} W={wsn} nf=1 ad={wsn*0.29} as={wsn*0.29} pd={2*(wsn+0.29)} ps={2*(wsn+0.29)}
-xloadn5 0 vbn 0 0 sky130_fd_pr__nfet_01v8 L={lstarve} W={wsn} nf=1 ad={wsn*0.29} as={wsn*0.29} pd={2*(wsn+0.29)} ps={2*(wsn+0.29)}
-xloadn6 0 vbn 0 0 sky130_fd_pr__nfet_01v8 L={lstarve} W={wsn} nf=1 ad={wsn*0.29} as={wsn*0.29} pd={2*(wsn+0.29)} ps={2*(wsn+0.29)}
-xloadn7 0 vbn 0 0 sky130_fd_pr__nfet_01v8 L={lstarve} W={wsn} nf=1 ad={wsn*0.29} as={wsn*0.29} pd={2*(wsn+0.29)} ps={2*(wsn+0.29)}
-xloadn8 0 vbn 0 0 sky130_fd_pr__nfet_01v8 L={lstarve} W={wsn} nf=1 ad={wsn*0.29} as={wsn*0.29} pd={2*(wsn+0.29)} ps={2*(wsn+0.29)}
-xloadn9 0 vbn 0 0 sky130_fd_pr__nfet_01v8 L={lstarve} W={wsn} nf=1 ad={wsn*0.29} as={wsn*0.29} pd={2*(wsn+0.29)} ps={2*(wsn+0.29)}
-xloadn10 0 vbn 0 0 sky130_fd_pr__nfet_01v8 L={lstarve} W={wsn} nf=1 ad={wsn*0.29} as={wsn*0.29} pd={2*(wsn+0.29)} ps={2*(wsn+0.29)}
-xloadn11 0 vbn 0 0 sky130_fd_pr__nfet_01v8 L={lstarve} W={wsn} nf=1 ad={wsn*0.29} as={wsn*0.29} pd={2*(wsn+0.29)} ps={2*(wsn+0.29)}
-xloadp1 vddl vbp vddl vddl sky130_fd_pr__pfet_01v8 L={lstarve} W={wsp} nf=1 ad={wsp*0.29} as={wsp*0.29} pd={2*(wsp+0.29)} ps={2*(wsp+0.29)}
-xloadp2 vddl vbp vddl vddl sky130_fd_pr__pfet_01v8 L={lstarve} W={wsp} nf=1 ad={wsp*0.29} as={wsp*0.29} pd={2*(wsp+0.29)} ps={2*(wsp+0.29)}
-xloadp3 vddl vbp vddl vddl sky130_fd_pr__pfet_01v8 L={lstarve} W={wsp} nf=1 ad={wsp*0.29} as={wsp*0.29} pd={2*(wsp+0.29)} ps={2*(wsp+0.29)}
-xloadp4 vddl vbp vddl vddl sky130_fd_pr__pfet_01v8 L={lstarve} W={wsp} nf=1 ad={wsp*0.29} as={wsp*0.29} pd={2*(wsp+0.29)} ps={2*(wsp+0.29)}
-xloadp5 vddl vbp vddl vddl sky130_fd_pr__pfet_01v8 L={lstarve} W={wsp} nf=1 ad={wsp*0.29} as={wsp*0.29} pd={2*(wsp+0.29)} ps={2*(wsp+0.29)}
-xloadp6 vddl vbp vddl vddl sky130_fd_pr__pfet_01v8 L={lstarve} W={wsp} nf=1 ad={wsp*0.29} as={wsp*0.29} pd={2*(wsp+0.29)} ps={2*(wsp+0.29)}
-xloadp7 vddl vbp vddl vddl sky130_fd_pr__pfet_01v8 L={lstarve} W={wsp} nf=1 ad={wsp*0.29} as={wsp*0.29} pd={2*(wsp+0.29)} ps={2*(wsp+0.29)}
-xloadp8 vddl vbp vddl vddl sky130_fd_pr__pfet_01v8 L={lstarve} W={wsp} nf=1 ad={wsp*0.29} as={wsp*0.29} pd={2*(wsp+0.29)} ps={2*(wsp+0.29)}
-xloadp9 vddl vbp vddl vddl sky130_fd_pr__pfet_01v8 L={lstarve} W={wsp} nf=1 ad={wsp*0.29} as={wsp*0.29} pd={2*(wsp+0.29)} ps={2*(wsp+0.29)}
-xloadp10 vddl vbp vddl vddl sky130_fd_pr__pfet_01v8 L={lstarve} W={wsp} nf=1 ad={wsp*0.29} as={wsp*0.29} pd={2*(wsp+0.29)} ps={2*(wsp+0.29)}
-xloadp11 vddl vbp vddl vddl sky130_fd_pr__pfet_01v8 L={lstarve} W={wsp} nf=1 ad={wsp*0.29} as={wsp*0.29} pd={2*(wsp+0.29)} ps={2*(wsp+0.29)}
+xloadn1 0 vbn 0 0 sky130_fd_pr__nfet_01v8_lvt L={lstarve} W={wsn} nf=1 ad={wsn*0.29} as={wsn*0.29} pd={2*(wsn+0.29)} ps={2*(wsn+0.29)}
+xloadn2 0 vbn 0 0 sky130_fd_pr__nfet_01v8_lvt L={lstarve} W={wsn} nf=1 ad={wsn*0.29} as={wsn*0.29} pd={2*(wsn+0.29)} ps={2*(wsn+0.29)}
+xloadn3 0 vbn 0 0 sky130_fd_pr__nfet_01v8_lvt L={lstarve} W={wsn} nf=1 ad={wsn*0.29} as={wsn*0.29} pd={2*(wsn+0.29)} ps={2*(wsn+0.29)}
+xloadn4 0 vbn 0 0 sky130_fd_pr__nfet_01v8_lvt L={lstarve} W={wsn} nf=1 ad={wsn*0.29} as={wsn*0.29} pd={2*(wsn+0.29)} ps={2*(wsn+0.29)}
+xloadn5 0 vbn 0 0 sky130_fd_pr__nfet_01v8_lvt L={lstarve} W={wsn} nf=1 ad={wsn*0.29} as={wsn*0.29} pd={2*(wsn+0.29)} ps={2*(wsn+0.29)}
+xloadn6 0 vbn 0 0 sky130_fd_pr__nfet_01v8_lvt L={lstarve} W={wsn} nf=1 ad={wsn*0.29} as={wsn*0.29} pd={2*(wsn+0.29)} ps={2*(wsn+0.29)}
+xloadn7 0 vbn 0 0 sky130_fd_pr__nfet_01v8_lvt L={lstarve} W={wsn} nf=1 ad={wsn*0.29} as={wsn*0.29} pd={2*(wsn+0.29)} ps={2*(wsn+0.29)}
+xloadn8 0 vbn 0 0 sky130_fd_pr__nfet_01v8_lvt L={lstarve} W={wsn} nf=1 ad={wsn*0.29} as={wsn*0.29} pd={2*(wsn+0.29)} ps={2*(wsn+0.29)}
+xloadn9 0 vbn 0 0 sky130_fd_pr__nfet_01v8_lvt L={lstarve} W={wsn} nf=1 ad={wsn*0.29} as={wsn*0.29} pd={2*(wsn+0.29)} ps={2*(wsn+0.29)}
+xloadn10 0 vbn 0 0 sky130_fd_pr__nfet_01v8_lvt L={lstarve} W={wsn} nf=1 ad={wsn*0.29} as={wsn*0.29} pd={2*(wsn+0.29)} ps={2*(wsn+0.29)}
+xloadn11 0 vbn 0 0 sky130_fd_pr__nfet_01v8_lvt L={lstarve} W={wsn} nf=1 ad={wsn*0.29} as={wsn*0.29} pd={2*(wsn+0.29)} ps={2*(wsn+0.29)}
+xloadp1 vddl vbp vddl vddl sky130_fd_pr__pfet_01v8_lvt L={lstarve} W={wsp} nf=1 ad={wsp*0.29} as={wsp*0.29} pd={2*(wsp+0.29)} ps={2*(wsp+0.29)}
+xloadp2 vddl vbp vddl vddl sky130_fd_pr__pfet_01v8_lvt L={lstarve} W={wsp} nf=1 ad={wsp*0.29} as={wsp*0.29} pd={2*(wsp+0.29)} ps={2*(wsp+0.29)}
+xloadp3 vddl vbp vddl vddl sky130_fd_pr__pfet_01v8_lvt L={lstarve} W={wsp} nf=1 ad={wsp*0.29} as={wsp*0.29} pd={2*(wsp+0.29)} ps={2*(wsp+0.29)}
+xloadp4 vddl vbp vddl vddl sky130_fd_pr__pfet_01v8_lvt L={lstarve} W={wsp} nf=1 ad={wsp*0.29} as={wsp*0.29} pd={2*(wsp+0.29)} ps={2*(wsp+0.29)}
+xloadp5 vddl vbp vddl vddl sky130_fd_pr__pfet_01v8_lvt L={lstarve} W={wsp} nf=1 ad={wsp*0.29} as={wsp*0.29} pd={2*(wsp+0.29)} ps={2*(wsp+0.29)}
+xloadp6 vddl vbp vddl vddl sky130_fd_pr__pfet_01v8_lvt L={lstarve} W={wsp} nf=1 ad={wsp*0.29} as={wsp*0.29} pd={2*(wsp+0.29)} ps={2*(wsp+0.29)}
+xloadp7 vddl vbp vddl vddl sky130_fd_pr__pfet_01v8_lvt L={lstarve} W={wsp} nf=1 ad={wsp*0.29} as={wsp*0.29} pd={2*(wsp+0.29)} ps={2*(wsp+0.29)}
+xloadp8 vddl vbp vddl vddl sky130_fd_pr__pfet_01v8_lvt L={lstarve} W={wsp} nf=1 ad={wsp*0.29} as={wsp*0.29} pd={2*(wsp+0.29)} ps={2*(wsp+0.29)}
+xloadp9 vddl vbp vddl vddl sky130_fd_pr__pfet_01v8_lvt L={lstarve} W={wsp} nf=1 ad={wsp*0.29} as={wsp*0.29} pd={2*(wsp+0.29)} ps={2*(wsp+0.29)}
+xloadp10 vddl vbp vddl vddl sky130_fd_pr__pfet_01v8_lvt L={lstarve} W={wsp} nf=1 ad={wsp*0.29} as={wsp*0.29} pd={2*(wsp+0.29)} ps={2*(wsp+0.29)}
+xloadp11 vddl vbp vddl vddl sky130_fd_pr__pfet_01v8_lvt L={lstarve} W={wsp} nf=1 ad={wsp*0.29} as={wsp*0.29} pd={2*(wsp+0.29)} ps={2*(wsp+0.29)}
 
 * current monitors
-xmonn monn vbn 0 0 sky130_fd_pr__nfet_01v8 L={lstarve} W={wsn} nf=1 ad={wsn*0.29} as={wsn*0.29} pd={2*(wsn+0.29)} ps={2*(wsn+0.29)}
+xmonn monn vbn 0 0 sky130_fd_pr__nfet_01v8_lvt L={lstarve} W={wsn} nf=1 ad={wsn*0.29} as={wsn*0.29} pd={2*(wsn+0.29)} ps={2*(wsn+0.29)}
 vmonn vmid monn 0
-xmonp monp vbp vddl vddl sky130_fd_pr__pfet_01v8 L={lstarve} W={wsp} nf=1 ad={wsp*0.29} as={wsp*0.29} pd={2*(wsp+0.29)} ps={2*(wsp+0.29)}
+xmonp monp vbp vddl vddl sky130_fd_pr__pfet_01v8_lvt L={lstarve} W={wsp} nf=1 ad={wsp*0.29} as={wsp*0.29} pd={2*(wsp+0.29)} ps={2*(wsp+0.29)}
 vmonp monp vmid 0
 
 * wire load on the two lines

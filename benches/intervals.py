@@ -20,11 +20,11 @@ REST = 30e-9
 
 # (step event, offset of the sample from it, reason)
 TARGETS = [
-    (9, 10e-12, "just after a P0 edge, inner count one"),
+    (10, -10e-12, "late in fine code 1, where a long freeze lag would let h toggle"),
     (95, -10e-12, "just before a phase boundary, inner count eleven"),
     (128, -10e-12, "just before the first outer increment"),
     (200, 102e-12, "mid-step"),
-    (280, 10e-12, "just after a phase boundary, near 57 ns"),
+    (280, 10e-12, "just after a P0 edge, near 57 ns, where the inner count may lag"),
 ]
 
 

@@ -20,7 +20,10 @@ def main():
     conversions = conversion.schedule([0.0, -STEP, 4 * STEP])
     try:
         values, table = conversion.session("zero", conversions, vdd)
-        codes = [conversion.conversion_result(table, one, vdd, values["aperture"])[0] for one in conversions]
+        results = [conversion.conversion_result(table, one, vdd, values["aperture"]) for one in conversions]
+        codes = [result[0] for result in results]
+        step = values["trim_step_ps"] * 1e-12
+        lag = conversion.freeze_lag(table, conversions[2], results[2][2], vdd) / step
     except (ngspice.SimulationError, readout.MeasureError) as error:
         print(error, file=sys.stderr)
         return 1
@@ -29,6 +32,8 @@ def main():
     print(f"zero_code = {zero_code}")
     print(f"early_code = {early_code}")
     print(f"four_step_code = {four_code}")
+    print(f"four_step_expected = {results[2][1]}")
+    print(f"freeze_lag_steps = {lag:.3f}")
     print(f"offset_steps = {offset(zero_code, four_code)}")
     return 0
 

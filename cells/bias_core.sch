@@ -208,7 +208,7 @@ C {lab_pin.sym} 450 670 0 0 {name=l141 lab=ns}
 C {lab_pin.sym} 450 730 0 0 {name=l142 lab=vss}
 C {lab_pin.sym} 430 700 0 0 {name=l143 lab=vss}
 T {R2: Iref = V(g1)/R2; its length centres the trim code} 650 620 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 700 700 0 0 {name=R2 L=79 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 700 700 0 0 {name=R2 L=88 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 700 670 0 0 {name=l144 lab=g1}
 C {lab_pin.sym} 700 730 0 0 {name=l145 lab=vss}
 C {lab_pin.sym} 680 700 0 0 {name=l146 lab=vss}

@@ -7,50 +7,51 @@ E {}
 T {Ring delay cell: pseudo-differential, current-starved, drain-side gating} -760 -520 0 0 0.4 0.4 {}
 T {While frozen, each starving pair is steered into its own short path (M7/M8, M19/M20)
 instead of being cut, so its gate charge stays near the running average and release
-kicks the bias lines very little. L = 0.3 um on the steering pair was tuned on the release
-time error. The steering pair also serves as the gate switches' complementary dummy.} -760 -470 0 0 0.15 0.15 {}
-T {starving: L = 1.5 um for flicker, W set by the trim current} -380 -350 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} -400 -300 0 0 {name=M1 L=1.5 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+kicks the bias lines very little. L = 0.2 um on the steering pair was tuned on the release
+time error at tt and ff_hot. The steering pair also serves as the gate switches' complementary dummy.} -760 -470 0 0 0.15 0.15 {}
+T {starving: lvt for headroom at 1.62 V and -40 C, L = 1.5 um for flicker} -380 -350 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -400 -300 0 0 {name=M1 L=1.5 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -380 -270 0 0 {name=l1 lab=psp}
 C {lab_pin.sym} -420 -300 0 0 {name=l2 lab=vbp}
 C {lab_pin.sym} -380 -330 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} -380 -300 0 0 {name=l4 lab=vdd}
-T {gate switch: wide so the starving device sets the current} -350 -215 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} -400 -200 0 0 {name=M2 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {gate switch: lvt at L = 0.35 (the lvt minimum) and W = 8, so the starving device sets the current} -350 -215 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -400 -200 0 0 {name=M2 L=0.35 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -380 -170 0 0 {name=l5 lab=pvp}
 C {lab_pin.sym} -420 -200 0 0 {name=l6 lab=run_b}
 C {lab_pin.sym} -380 -230 0 0 {name=l7 lab=psp}
 C {lab_pin.sym} -380 -200 0 0 {name=l8 lab=vdd}
-T {inverter: 1/2 um, strong enough not to limit the edge} -350 -115 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} -400 -100 0 0 {name=M3 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {inverter: lvt on both sides, so both edges start near mid-supply at every corner.
+With a normal-Vt pfet here the ring at ff_hot ignored the trim current.} -350 -115 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -400 -100 0 0 {name=M3 L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -380 -70 0 0 {name=l9 lab=outp}
 C {lab_pin.sym} -420 -100 0 0 {name=l10 lab=inp}
 C {lab_pin.sym} -380 -130 0 0 {name=l11 lab=pvp}
 C {lab_pin.sym} -380 -100 0 0 {name=l12 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} -400 0 0 0 {name=M4 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -400 0 0 0 {name=M4 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -380 -30 0 0 {name=l13 lab=outp}
 C {lab_pin.sym} -420 0 0 0 {name=l14 lab=inp}
 C {lab_pin.sym} -380 30 0 0 {name=l15 lab=nvp}
 C {lab_pin.sym} -380 0 0 0 {name=l16 lab=vss}
-T {gate switch} -350 85 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} -400 100 0 0 {name=M5 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {gate switch: lvt, as the inverter nfet} -350 85 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -400 100 0 0 {name=M5 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -380 70 0 0 {name=l17 lab=nvp}
 C {lab_pin.sym} -420 100 0 0 {name=l18 lab=run}
 C {lab_pin.sym} -380 130 0 0 {name=l19 lab=nsp}
 C {lab_pin.sym} -380 100 0 0 {name=l20 lab=vss}
-T {starving: L = 1.5 um for flicker} -350 185 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} -400 200 0 0 {name=M6 L=1.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {starving: lvt, L = 1.5 um for flicker} -350 185 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -400 200 0 0 {name=M6 L=1.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -380 170 0 0 {name=l21 lab=nsp}
 C {lab_pin.sym} -420 200 0 0 {name=l22 lab=vbn}
 C {lab_pin.sym} -380 230 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} -380 200 0 0 {name=l24 lab=vss}
 T {steering pair, on while frozen} -760 -255 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} -700 -200 0 0 {name=M7 L=0.3 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -700 -200 0 0 {name=M7 L=0.2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -680 -170 0 0 {name=l25 lab=hp}
 C {lab_pin.sym} -720 -200 0 0 {name=l26 lab=run}
 C {lab_pin.sym} -680 -230 0 0 {name=l27 lab=psp}
 C {lab_pin.sym} -680 -200 0 0 {name=l28 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} -700 100 0 0 {name=M8 L=0.3 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -700 100 0 0 {name=M8 L=0.2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -680 70 0 0 {name=l29 lab=hp}
 C {lab_pin.sym} -720 100 0 0 {name=l30 lab=run_b}
 C {lab_pin.sym} -680 130 0 0 {name=l31 lab=nsp}
@@ -80,42 +81,42 @@ C {lab_pin.sym} -120 -300 0 0 {name=l46 lab=vdd}
 C {lab_pin.sym} -80 -330 0 0 {name=l47 lab=vdd}
 C {lab_pin.sym} -80 -300 0 0 {name=l48 lab=vdd}
 T {n side: a copy of the p side} 560 -350 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=M13 L=1.5 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -300 0 0 {name=M13 L=1.5 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 -270 0 0 {name=l49 lab=psn}
 C {lab_pin.sym} 580 -300 0 0 {name=l50 lab=vbp}
 C {lab_pin.sym} 620 -330 0 0 {name=l51 lab=vdd}
 C {lab_pin.sym} 620 -300 0 0 {name=l52 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -200 0 0 {name=M14 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -200 0 0 {name=M14 L=0.35 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 -170 0 0 {name=l53 lab=pvn}
 C {lab_pin.sym} 580 -200 0 0 {name=l54 lab=run_b}
 C {lab_pin.sym} 620 -230 0 0 {name=l55 lab=psn}
 C {lab_pin.sym} 620 -200 0 0 {name=l56 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -100 0 0 {name=M15 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -100 0 0 {name=M15 L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 -70 0 0 {name=l57 lab=outn}
 C {lab_pin.sym} 580 -100 0 0 {name=l58 lab=inn}
 C {lab_pin.sym} 620 -130 0 0 {name=l59 lab=pvn}
 C {lab_pin.sym} 620 -100 0 0 {name=l60 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M16 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 0 0 0 {name=M16 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l61 lab=outn}
 C {lab_pin.sym} 580 0 0 0 {name=l62 lab=inn}
 C {lab_pin.sym} 620 30 0 0 {name=l63 lab=nvn}
 C {lab_pin.sym} 620 0 0 0 {name=l64 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=M17 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 100 0 0 {name=M17 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 70 0 0 {name=l65 lab=nvn}
 C {lab_pin.sym} 580 100 0 0 {name=l66 lab=run}
 C {lab_pin.sym} 620 130 0 0 {name=l67 lab=nsn}
 C {lab_pin.sym} 620 100 0 0 {name=l68 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=M18 L=1.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 200 0 0 {name=M18 L=1.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 170 0 0 {name=l69 lab=nsn}
 C {lab_pin.sym} 580 200 0 0 {name=l70 lab=vbn}
 C {lab_pin.sym} 620 230 0 0 {name=l71 lab=vss}
 C {lab_pin.sym} 620 200 0 0 {name=l72 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -200 0 0 {name=M19 L=0.3 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -200 0 0 {name=M19 L=0.2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -170 0 0 {name=l73 lab=hn}
 C {lab_pin.sym} 280 -200 0 0 {name=l74 lab=run}
 C {lab_pin.sym} 320 -230 0 0 {name=l75 lab=psn}
 C {lab_pin.sym} 320 -200 0 0 {name=l76 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=M20 L=0.3 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=M20 L=0.2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 70 0 0 {name=l77 lab=hn}
 C {lab_pin.sym} 280 100 0 0 {name=l78 lab=run_b}
 C {lab_pin.sym} 320 130 0 0 {name=l79 lab=nsn}

@@ -135,3 +135,10 @@ def test_trim_pins_decode_the_code():
         expression = line.split("=", 1)[1].strip().strip("{}")
         value = eval(expression.replace("floor", "math.floor"), {"math": math, "trim_code": code})
         assert value == (code >> k) & 1
+
+
+def test_search_runs_at_the_given_time_step():
+    lines = trim.search_control(time_step_ps=20)
+    assert any(line.strip() == f"tran 20p {trim.STOP_NS}n" for line in lines)
+    assert not any(line.strip().startswith("tran 5p") for line in lines)
+    assert any(line.strip() == f"tran {trim.TIME_STEP_PS}p {trim.STOP_NS}n" for line in trim.search_control())
