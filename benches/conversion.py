@@ -125,16 +125,15 @@ APERTURE_RUNS = 10
 
 
 def aperture_circuit(vdd):
-    """One latch on a branch of the sampler's clock tree, its inputs a complementary pair of
-    ring-like edges that cross at t_cross."""
+    """One latch on a half of the sampler's clock, driven like the sampler from a ring-like
+    falling edge, its inputs a complementary pair of ring-like edges that cross at t_cross."""
     return f"""* latch aperture
 {ngspice.header()}
 .include {STD_CELLS}
 .param t_cross = 1.2n
 vsupply vdd 0 dc {vdd}
-vclock clock_pin 0 pwl(0 0 1n 0 1.1n {vdd})
-xroot clock_pin 0 0 vdd vdd clock_root sky130_fd_sc_hd__clkbuf_4
-xbranch clock_root 0 0 vdd vdd clock sky130_fd_sc_hd__clkbuf_4
+vclock clock_b 0 pwl(0 {vdd} 1n {vdd} 1.15n 0)
+xbranch clock_b 0 0 vdd vdd clock sky130_fd_sc_hd__clkinv_4
 vpositive inp 0 pwl(0 0 {{t_cross - 75p}} 0 {{t_cross + 75p}} {vdd})
 vnegative inn 0 pwl(0 {vdd} {{t_cross - 75p}} {vdd} {{t_cross + 75p}} 0)
 xlatch clock inp inn outp outn vdd 0 sa_latch
@@ -152,8 +151,8 @@ def aperture_control(path):
     Every tran starts a new plot, so the search keeps its state in variables, not vectors."""
     lines = [
         f"source {path}",
-        "set ap_low = 1.0e-9",
-        "set ap_high = 1.6e-9",
+        "set ap_low = 0.9e-9",
+        "set ap_high = 1.5e-9",
         f"repeat {APERTURE_RUNS}",
         "  let ap_mid = 0.5*($ap_low + $ap_high)",
         "  set ap_middle = \"$&ap_mid\"",

@@ -1,6 +1,6 @@
 * Start and Stop capture, replica lag and ring gating
 
-.subckt front_end start stop enable arm armed ovf vbn vbp run run_b preset preset_b start_q stop_q sample vdd vss
+.subckt front_end start stop enable arm armed ovf vbn vbp run run_b preset preset_b start_q stop_q sample_b vdd vss
 
 * identical capture on both pins, D from armed, so a Stop before Start leaves the ring preset.
 * The receivers are gated by enable, so pin edges in standby reach nothing.
@@ -17,7 +17,6 @@ xr2 r1n r1p r2p r2n vdd vss hold enable vbn vbp vdd vss delay_cell
 xl1a vss r1p r1n l1a_p l1a_n vdd vss sa_latch
 xl1b vss r1n r1p l1b_p l1b_n vdd vss sa_latch
 xb1p r1p b1p vdd vss phase_buffer
-xb1n r1n b1n vdd vss phase_buffer
 xl2a vss r2p r2n l2a_p l2a_n vdd vss sa_latch
 xl2b vss r2n r2p l2b_p l2b_n vdd vss sa_latch
 xb2p r2p b2p vdd vss phase_buffer
@@ -27,8 +26,7 @@ cw1n r1n vss 3f
 cw2p r2p vss 3f
 cw2n r2n vss 3f
 
-* latch clock after one replica step, freeze after two
-xsample r1p vss vss vdd vdd sample sky130_fd_sc_hd__buf_2
+* latch clock after one replica step (its falling output), freeze after two
 xlate_b r2p vss vss vdd vdd stop_late_b sky130_fd_sc_hd__inv_1
 
 * With enable low the bias is off and the starved rails float, so the ring and the replicas
@@ -42,7 +40,10 @@ xgate_p gate_b vss vss vdd vdd gate_p sky130_fd_sc_hd__inv_2
 xrun gate_b vss vss vdd vdd run sky130_fd_sc_hd__inv_4
 xrun_b gate_p vss vss vdd vdd run_b sky130_fd_sc_hd__inv_8
 
-* preset until Start, and in standby
-xpreset start_q enable vss vss vdd vdd preset sky130_fd_sc_hd__nand2_1
+* Preset while arm is high and in standby. It ends with arm rather than at Start: in a core
+* run at typical the first steps after release came 45 to 60 ps sooner that way, and the
+* keepers hold the preset state until Start.
+xarm_b arm vss vss vdd vdd arm_b sky130_fd_sc_hd__inv_1
+xpreset arm_b enable vss vss vdd vdd preset sky130_fd_sc_hd__nand2_1
 xpreset_b preset vss vss vdd vdd preset_b sky130_fd_sc_hd__inv_1
 .ends front_end

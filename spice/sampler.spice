@@ -1,12 +1,12 @@
 * Phase sampler: eight StrongARM latches on a balanced clock tree
 
-.subckt sampler sample p0 p1 p2 p3 p4 p5 p6 p7 lp0 lp1 lp2 lp3 lp4 lp5 lp6 lp7 ln0 ln1 ln2 ln3 ln4 ln5 ln6 ln7 vdd vss
+.subckt sampler sample_b p0 p1 p2 p3 p4 p5 p6 p7 lp0 lp1 lp2 lp3 lp4 lp5 lp6 lp7 ln0 ln1 ln2 ln3 ln4 ln5 ln6 ln7 vdd vss
 
-* clock tree: one root, two equal branches of four latches
-xroot sample vss vss vdd vdd clk_root sky130_fd_sc_hd__clkbuf_4
-xbranch_a clk_root vss vss vdd vdd clk_a sky130_fd_sc_hd__clkbuf_4
-xbranch_b clk_root vss vss vdd vdd clk_b sky130_fd_sc_hd__clkbuf_4
-cw_root clk_root vss 4f
+* Clock: one inverting driver per half, both from the same node, each with four latches.
+* A single gate keeps the untrimmed part of the sample path short, so the lag from the
+* sample to the freeze follows the trimmed replica step at every corner.
+xbranch_a sample_b vss vss vdd vdd clk_a sky130_fd_sc_hd__clkinv_4
+xbranch_b sample_b vss vss vdd vdd clk_b sky130_fd_sc_hd__clkinv_4
 cw_a clk_a vss 5f
 cw_b clk_b vss 5f
 
