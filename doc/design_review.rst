@@ -78,8 +78,10 @@ covers a case yet, the entry says so.
    * - R10
      - A lag of untrimmed gates between sample and freeze reached 2 steps at ss_cold.
      - medium
-     - The lag comes from replica delay cells on the ring's bias lines.
-     - ``intervals`` at every corner. A Stop late in fine code 1 at ss_cold is not placed yet.
+     - The lag comes from replica delay cells on the ring's bias lines. The latch clock is one
+       inverting gate on the first replica stage, and the freeze follows the second.
+     - ``intervals`` at every corner prints the smallest and largest lag, and its first conversion
+       samples 10 ps before the end of fine code 1.
    * - R11
      - CI CPU was 3 to 10 times the plan.
      - medium
@@ -103,14 +105,17 @@ covers a case yet, the entry says so.
      - high
      - While frozen, each starving device is steered into a short dummy path, so its drain stays
        near its running level.
-     - ``trim`` prints ``release_error_ps``. The model's INL does not take it yet.
+     - ``trim`` prints ``release_error_ps``, held by the row ``release_error`` (at most 0.3 step).
+       The model's INL does not take it yet.
    * - S3
      - With ``enable`` low after a conversion, ``start_q`` stays high, and the TSPC nodes drift and
        draw static current.
      - medium
      - Inner counter and ``h`` in reset whenever ``enable`` is low. The pin receivers are gated by
-       ``enable`` too, so pin edges in standby reach nothing.
-     - ``standby`` starts from a finished conversion and prints ``counter_reset``.
+       ``enable`` too, so pin edges in standby reach nothing, and the ring and the replica stages
+       are preset, because with the bias off their keepers hold nothing.
+     - ``standby`` starts from a finished conversion, and the row ``standby_counter_reset`` holds
+       the reset.
    * - S4
      - A short arm pulse leaves an old ``done`` edge in the ``capture`` chain, which raises a
        false ``ready`` for the new conversion.
@@ -122,4 +127,4 @@ covers a case yet, the entry says so.
      - medium
      - The ``zero`` bench adds a Stop four steps after Start, and reports its code less four when
        the zero-interval code is 0.
-     - ``zero`` at every corner.
+     - ``zero`` at every corner, through the locked row ``zero_offset``.

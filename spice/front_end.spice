@@ -10,19 +10,19 @@ xstop stop enable armed arm ovf stop_q vdd vss edge_capture
 * replica stages on the ring's own bias lines. The sample clock and the freeze both follow
 * the trimmed step, so the sample-to-freeze lag stays near one step at every corner.
 xstop_b stop_q vss vss vdd vdd stop_q_b sky130_fd_sc_hd__inv_1
-xr1 stop_q_b stop_q r1p r1n vdd vss hold enable vbn vbp vdd vss delay_cell
-xr2 r1n r1p r2p r2n vdd vss hold enable vbn vbp vdd vss delay_cell
+xr1 stop_q_b stop_q r1p sample_b vdd vss hold enable vbn vbp vdd vss delay_cell
+xr2 sample_b r1p r2p r2n vdd vss hold enable vbn vbp vdd vss delay_cell
 
 * replica loads copy a ring node: two latch inputs and a phase buffer on every output
-xl1a vss r1p r1n l1a_p l1a_n vdd vss sa_latch
-xl1b vss r1n r1p l1b_p l1b_n vdd vss sa_latch
+xl1a vss r1p sample_b l1a_p l1a_n vdd vss sa_latch
+xl1b vss sample_b r1p l1b_p l1b_n vdd vss sa_latch
 xb1p r1p b1p vdd vss phase_buffer
 xl2a vss r2p r2n l2a_p l2a_n vdd vss sa_latch
 xl2b vss r2n r2p l2b_p l2b_n vdd vss sa_latch
 xb2p r2p b2p vdd vss phase_buffer
 xb2n r2n b2n vdd vss phase_buffer
 cw1p r1p vss 3f
-cw1n r1n vss 3f
+cw1n sample_b vss 3f
 cw2p r2p vss 3f
 cw2n r2n vss 3f
 
