@@ -1,9 +1,11 @@
 """Five conversions placed on the ring's own phase crossings.
 
-A probe conversion first records when each step of the ring falls after its Start edge,
-and how long the Stop edge takes to reach the latch clock. The five intervals are then
-placed from those times, and the expected code of each comes from the crossings of the
-measured run itself, so the error isolates the readout and the decoder.
+A probe session first runs the same five conversions with late Stops, and records when
+each step of the ring falls after its Start edge and how long the Stop edge takes to reach
+the latch clock. The five intervals are then placed from those times, conversion by
+conversion, so that each sees the same history of the bias lines as in the probe. The
+expected code of each comes from the crossings of the measured run itself, so the error
+isolates the readout and the decoder.
 """
 
 import sys
@@ -12,7 +14,9 @@ import conversion
 import ngspice
 import readout
 
-PROBE = 63e-9
+# a probe Stop comes late enough for the target step even at the slowest allowed step
+SLOWEST_STEP = 212e-12
+PROBE_MARGIN = 2e-9
 
 # The ring's steps after a Start depend a little on how far the bias lines have recovered
 # from the last conversion, so the conversions rest long enough to match the probe.
@@ -28,14 +32,16 @@ TARGETS = [
 ]
 
 
-def placed_intervals(events, start, latency, targets=TARGETS):
-    """Stop-to-Start intervals that put the sample at each target, from a probe's step times."""
-    intervals = []
-    for event, offset, _ in targets:
-        if event > len(events):
-            raise readout.MeasureError(f"the probe saw only {len(events)} steps, not {event}")
-        intervals.append(events[event - 1] + offset - latency - start)
-    return intervals
+def probe_intervals(targets=TARGETS):
+    return [event * SLOWEST_STEP + PROBE_MARGIN for event, _, _ in targets]
+
+
+def placed_interval(events, start, latency, target):
+    """The Stop-to-Start interval that puts the sample at the target, from a probe's step times."""
+    event, offset, _ = target
+    if event > len(events):
+        raise readout.MeasureError(f"the probe saw only {len(events)} steps, not {event}")
+    return events[event - 1] + offset - latency - start
 
 
 def margin(events, sample):
@@ -49,11 +55,12 @@ def margin(events, sample):
 def main():
     vdd = ngspice.corner()["vdd"]
     try:
-        probe = conversion.schedule([PROBE])
+        probe = conversion.schedule(probe_intervals(), rest=REST)
         values, table = conversion.session("intervals_probe", probe, vdd)
-        _, _, sample, events = conversion.conversion_result(table, probe[0], vdd, values["aperture"])
-        latency = sample - probe[0].stop
-        intervals = placed_intervals(events, probe[0].start, latency)
+        intervals = []
+        for one, target in zip(probe, TARGETS):
+            _, _, sample, events = conversion.conversion_result(table, one, vdd, values["aperture"])
+            intervals.append(placed_interval(events, one.start, sample - one.stop, target))
 
         conversions = conversion.schedule(intervals, rest=REST)
         values, table = conversion.session("intervals", conversions, vdd)

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Ring trim search: the code whose step is nearest 204 ps, and the time error after release."""
+"""Ring trim search: the code whose step is nearest 204 ps, and the time error and start delay after release."""
 
 import os
 import sys
@@ -23,13 +23,15 @@ class MeasureError(ValueError):
 
 
 def search_control(phase="p0", supply="vdd", stop_ns=STOP_NS, settle_ns=SETTLE_NS,
-                   target_ps=TARGET_PS, waves=False, current=None, time_step_ps=TIME_STEP_PS):
+                   target_ps=TARGET_PS, waves=False, current=None, time_step_ps=TIME_STEP_PS,
+                   run=None):
     """The .control lines of the trim search, for a deck with `.param trim_code`.
 
     `phase` is the P0 node as the deck sees it (xcore.xring.p0 in a whole circuit). The search
     leaves the chosen code in the vector trim_found and its step in trim_found_ps. With `waves`,
-    each run writes P0 to trim_wave_CODE, and with `current` (a source name) each run also
-    prints the source's mean current after settling.
+    each run writes P0 to trim_wave_CODE, and with `run` (a node) also that node to
+    trim_run_CODE. With `current` (a source name) each run also prints the source's mean
+    current after settling.
     """
     node = f"v({phase})"
     lines = [
@@ -69,6 +71,11 @@ def search_control(phase="p0", supply="vdd", stop_ns=STOP_NS, settle_ns=SETTLE_N
             "set trim_wave = trim_wave_$&trim_code_next",
             f"wrdata $trim_wave {node}",
         ]
+        if run:
+            probe += [
+                "set trim_run = trim_run_$&trim_code_next",
+                f"wrdata $trim_run v({run})",
+            ]
 
     # Binary search for the boundary. The step falls as the code rises, so lo keeps the side at or
     # above the target. Five runs close 0..31 to two adjacent codes.
@@ -130,7 +137,7 @@ def deck(header):
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     release = RELEASE_NS
     pins = "\n".join(trim_pins())
-    control = "\n".join(search_control(waves=True, current="vring"))
+    control = "\n".join(search_control(waves=True, current="vring", run="run"))
     return f"""* trim search, ring with bias, trim DAC and its real loads
 {header}
 .include {pdk}/{STANDARD_CELLS}
@@ -172,7 +179,7 @@ cclk4 clk4 0 12f
 
 .control
 set num_threads=1
-save p0 i(vring)
+save p0 run i(vring)
 {control}
 .endc
 .end
@@ -217,6 +224,32 @@ def release_error(edges, settle):
     return max(abs(t - (mean_t + slope * (n - mean_n))) for n, t in early)
 
 
+def release_time(times, values, level):
+    """The one time where `run` rises through level."""
+    edges = rising_edges(times, values, level)
+    if len(edges) != 1:
+        raise MeasureError(f"run rises {len(edges)} times, expected once")
+    return edges[0]
+
+
+def start_delay(edges, release, settle):
+    """Intercept at n = 0 of the line fitted to the settled P0 edges, less the release time.
+
+    P0 is high in the preset state, so its first rise after release is step event 8, edge n = 1.
+    A ring that starts at full speed has the intercept at the release itself.
+    """
+    after = [t for t in edges if t > release]
+    late = [(n, t) for n, t in enumerate(after, start=1) if t > settle]
+    if len(late) < 3:
+        raise MeasureError(f"only {len(late)} edges after {settle}")
+    count = len(late)
+    mean_n = sum(n for n, _ in late) / count
+    mean_t = sum(t for _, t in late) / count
+    slope = (sum((n - mean_n) * (t - mean_t) for n, t in late)
+             / sum((n - mean_n) ** 2 for n, _ in late))
+    return mean_t - slope * mean_n - release
+
+
 def read_wave(path):
     times, values = [], []
     for line in Path(path).read_text().splitlines():
@@ -256,12 +289,15 @@ def main():
         if abs(check_ps - step_ps) > 0.5:
             raise MeasureError(f"step {step_ps} ps from ngspice, {check_ps} ps from the waveform")
         error_ps = release_error(edges, SETTLE_NS * 1e-9) * 1e12
+        release = release_time(*read_wave(folder / f"trim_run_{code}"), vdd / 2)
+        delay_ps = start_delay(edges, release, SETTLE_NS * 1e-9) * 1e12
     except (ngspice.SimulationError, MeasureError, OSError, ValueError) as failure:
         print(f"trim: {failure}", file=sys.stderr)
         return 1
     print(f"step_ps = {step_ps:.2f}")
     print(f"code = {code}")
     print(f"release_error_ps = {error_ps:.2f}")
+    print(f"start_delay_ps = {delay_ps:.2f}")
     return 0
 
 

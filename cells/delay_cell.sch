@@ -33,8 +33,9 @@ C {lab_pin.sym} -380 -30 0 0 {name=l13 lab=outp}
 C {lab_pin.sym} -420 0 0 0 {name=l14 lab=inp}
 C {lab_pin.sym} -380 30 0 0 {name=l15 lab=nvp}
 C {lab_pin.sym} -380 0 0 0 {name=l16 lab=vss}
-T {gate switch: lvt, as the inverter nfet} -350 85 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -400 100 0 0 {name=M5 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {gate switch: lvt, W = 1.25 so that the node below the inverter shares little charge with nsp
+when the first stage starts. 1.5 um started 85 ps later at ff_hot, 1 um ran out of codes at ss_cold.} -350 70 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -400 100 0 0 {name=M5 L=0.15 W=1.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -380 70 0 0 {name=l17 lab=nvp}
 C {lab_pin.sym} -420 100 0 0 {name=l18 lab=run}
 C {lab_pin.sym} -380 130 0 0 {name=l19 lab=nsp}
@@ -101,7 +102,7 @@ C {lab_pin.sym} 620 -30 0 0 {name=l61 lab=outn}
 C {lab_pin.sym} 580 0 0 0 {name=l62 lab=inn}
 C {lab_pin.sym} 620 30 0 0 {name=l63 lab=nvn}
 C {lab_pin.sym} 620 0 0 0 {name=l64 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 100 0 0 {name=M17 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 100 0 0 {name=M17 L=0.15 W=1.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 70 0 0 {name=l65 lab=nvn}
 C {lab_pin.sym} 580 100 0 0 {name=l66 lab=run}
 C {lab_pin.sym} 620 130 0 0 {name=l67 lab=nsn}
@@ -143,6 +144,41 @@ C {lab_pin.sym} 920 170 0 0 {name=l93 lab=outn}
 C {lab_pin.sym} 880 200 0 0 {name=l94 lab=vss}
 C {lab_pin.sym} 920 230 0 0 {name=l95 lab=vss}
 C {lab_pin.sym} 920 200 0 0 {name=l96 lab=vss}
+T {release dummies: each gate switch forms its channel at release from its starved rail,
+which left the first edges short of charge. A same-size device on the opposite signal gives
+the charge back. The pfet pair takes run_local from its own inverter, because on run itself
+its gates delayed run by about 380 ps and the two sides started apart.} -1100 -440 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1000 -300 0 0 {name=M25 L=0.35 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -980 -270 0 0 {name=l100 lab=psp}
+C {lab_pin.sym} -1020 -300 0 0 {name=l101 lab=run_local}
+C {lab_pin.sym} -980 -330 0 0 {name=l102 lab=psp}
+C {lab_pin.sym} -980 -300 0 0 {name=l103 lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -1000 200 0 0 {name=M26 L=0.15 W=1.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -980 170 0 0 {name=l104 lab=nsp}
+C {lab_pin.sym} -1020 200 0 0 {name=l105 lab=run_b}
+C {lab_pin.sym} -980 230 0 0 {name=l106 lab=nsp}
+C {lab_pin.sym} -980 200 0 0 {name=l107 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -300 0 0 {name=M27 L=0.35 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 -270 0 0 {name=l108 lab=psn}
+C {lab_pin.sym} 1180 -300 0 0 {name=l109 lab=run_local}
+C {lab_pin.sym} 1220 -330 0 0 {name=l110 lab=psn}
+C {lab_pin.sym} 1220 -300 0 0 {name=l111 lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 200 0 0 {name=M28 L=0.15 W=1.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 170 0 0 {name=l112 lab=nsn}
+C {lab_pin.sym} 1180 200 0 0 {name=l113 lab=run_b}
+C {lab_pin.sym} 1220 230 0 0 {name=l114 lab=nsn}
+C {lab_pin.sym} 1220 200 0 0 {name=l115 lab=vss}
+T {run_local: inverter for the pfet dummies} -1100 -20 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} -1000 30 0 0 {name=M29 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -980 60 0 0 {name=l116 lab=run_local}
+C {lab_pin.sym} -1020 30 0 0 {name=l117 lab=run_b}
+C {lab_pin.sym} -980 0 0 0 {name=l118 lab=vdd}
+C {lab_pin.sym} -980 30 0 0 {name=l119 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} -1000 100 0 0 {name=M30 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -980 70 0 0 {name=l120 lab=run_local}
+C {lab_pin.sym} -1020 100 0 0 {name=l121 lab=run_b}
+C {lab_pin.sym} -980 130 0 0 {name=l122 lab=vss}
+C {lab_pin.sym} -980 100 0 0 {name=l123 lab=vss}
 C {ipin.sym} -900 -600 0 0 {name=p1 lab=inp}
 C {ipin.sym} -900 -570 0 0 {name=p2 lab=inn}
 C {opin.sym} -800 -600 0 0 {name=p3 lab=outp}

@@ -26,8 +26,11 @@ cw1n sample_b vss 3f
 cw2p r2p vss 3f
 cw2n r2n vss 3f
 
-* latch clock after one replica step (its falling output), freeze after two
-xlate_b r2p vss vss vdd vdd stop_late_b sky130_fd_sc_hd__inv_1
+* Latch clock after one replica step (its falling output), freeze after two. The buffer
+* ahead of the freeze gate holds the sample-to-freeze lag above half a step at ss_cold, where
+* the latch aperture is longest against the trimmed step.
+xlate r2p vss vss vdd vdd stop_late sky130_fd_sc_hd__buf_1
+xlate_b stop_late vss vss vdd vdd stop_late_b sky130_fd_sc_hd__inv_1
 
 * With enable low the bias is off and the starved rails float, so the ring and the replicas
 * are held in their preset states by devices on the real rails.

@@ -34,18 +34,24 @@ def test_average_rejects_window_outside():
         power.average([0.0, 1.0], [0.0, 1.0], 0.5, 2.0)
 
 
-def test_placed_intervals_follow_the_probe():
+def test_placed_interval_follows_the_probe():
     step = 200e-12
     start = 1e-9
     events = [start + 0.5e-9 + k * step for k in range(1, 301)]
-    found = intervals.placed_intervals(events, start, 0.3e-9, [(9, 10e-12, ""), (128, -10e-12, "")])
-    assert found[0] == pytest.approx(0.5e-9 + 9 * step + 10e-12 - 0.3e-9)
-    assert found[1] == pytest.approx(0.5e-9 + 128 * step - 10e-12 - 0.3e-9)
+    assert intervals.placed_interval(events, start, 0.3e-9, (9, 10e-12, "")) == pytest.approx(
+        0.5e-9 + 9 * step + 10e-12 - 0.3e-9)
+    assert intervals.placed_interval(events, start, 0.3e-9, (128, -10e-12, "")) == pytest.approx(
+        0.5e-9 + 128 * step - 10e-12 - 0.3e-9)
 
 
-def test_placed_intervals_need_enough_steps():
+def test_placed_interval_needs_enough_steps():
     with pytest.raises(readout.MeasureError):
-        intervals.placed_intervals([1e-9, 2e-9], 0.0, 0.0, [(5, 0.0, "")])
+        intervals.placed_interval([1e-9, 2e-9], 0.0, 0.0, (5, 0.0, ""))
+
+
+def test_probe_stops_come_after_the_target_step():
+    for interval, (event, _, _) in zip(intervals.probe_intervals(), intervals.TARGETS):
+        assert interval > event * 212e-12
 
 
 def test_margin_is_signed_both_ways():

@@ -142,3 +142,70 @@ def test_search_runs_at_the_given_time_step():
     assert any(line.strip() == f"tran 20p {trim.STOP_NS}n" for line in lines)
     assert not any(line.strip().startswith("tran 5p") for line in lines)
     assert any(line.strip() == f"tran {trim.TIME_STEP_PS}p {trim.STOP_NS}n" for line in trim.search_control())
+
+
+def started_edges(release, delay, count=30):
+    """P0 rising edges of a ring released at `release` that starts `delay` late, edge n at 8 n steps."""
+    return [release + delay + n * PERIOD for n in range(1, count + 1)]
+
+
+def test_start_delay_known():
+    edges = started_edges(1.6e-9, 480e-12)
+    assert trim.start_delay(edges, 1.6e-9, SETTLE) == pytest.approx(480e-12, rel=1e-6)
+
+
+def test_start_delay_of_a_clean_start_is_zero():
+    edges = started_edges(1.6e-9, 0.0)
+    assert trim.start_delay(edges, 1.6e-9, SETTLE) == pytest.approx(0.0, abs=1e-15)
+
+
+def test_start_delay_ignores_slow_early_edges():
+    edges = started_edges(1.6e-9, 40e-12)
+    edges[0] += 300e-12
+    edges[1] += 150e-12
+    assert trim.start_delay(edges, 1.6e-9, SETTLE) == pytest.approx(40e-12, rel=1e-6)
+
+
+def test_start_delay_sign():
+    edges = started_edges(1.6e-9, -25e-12)
+    assert trim.start_delay(edges, 1.6e-9, SETTLE) == pytest.approx(-25e-12, rel=1e-6)
+
+
+def test_start_delay_skips_edges_before_release():
+    edges = [0.3e-9, *started_edges(1.6e-9, 60e-12)]
+    assert trim.start_delay(edges, 1.6e-9, SETTLE) == pytest.approx(60e-12, rel=1e-6)
+
+
+def test_start_delay_from_waveforms():
+    release = 1.55e-9
+    wanted = started_edges(release, 120e-12, count=20)
+    times, values = square_wave(wanted, 34e-9)
+    run = [0.0 if t < release else 1.8 for t in times]
+    found = trim.release_time(times, run, 0.9)
+    assert found == pytest.approx(release, abs=5e-12)
+    edges = trim.rising_edges(times, values, 0.9)
+    assert trim.start_delay(edges, found, SETTLE) == pytest.approx(120e-12, abs=5e-12)
+
+
+def test_missing_run_edge_fails():
+    times = [k * 1e-11 for k in range(100)]
+    with pytest.raises(trim.MeasureError):
+        trim.release_time(times, [0.0] * 100, 0.9)
+    with pytest.raises(trim.MeasureError):
+        trim.release_time(times, [1.8] * 100, 0.9)
+    twice = [1.8 if 20 <= k < 40 or k >= 60 else 0.0 for k in range(100)]
+    with pytest.raises(trim.MeasureError):
+        trim.release_time(times, twice, 0.9)
+
+
+def test_start_delay_without_settled_edges_fails():
+    edges = started_edges(1.6e-9, 0.0, count=12)
+    with pytest.raises(trim.MeasureError):
+        trim.start_delay(edges, 1.6e-9, SETTLE)
+
+
+def test_search_writes_the_run_wave():
+    lines = trim.search_control(waves=True, run="run")
+    assert any(line.strip() == "wrdata $trim_run v(run)" for line in lines)
+    assert not any("trim_run_" in line for line in trim.search_control(waves=True))
+    assert "save p0 run " in trim.deck("")
