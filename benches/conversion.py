@@ -126,7 +126,10 @@ APERTURE_RUNS = 10
 
 def aperture_circuit(vdd):
     """One latch on a half of the sampler's clock, driven like the sampler from a ring-like
-    falling edge, its inputs a complementary pair of ring-like edges that cross at t_cross."""
+    falling edge, its inputs a complementary pair of ring-like edges that cross at t_cross.
+    The phases swing from about 8% to 89% of the supply in 300 ps (bench convert at typical);
+    full-swing 150 ps ramps put the decision about 30 ps early."""
+    low, high = 0.08 * vdd, 0.89 * vdd
     return f"""* latch aperture
 {ngspice.header()}
 .include {STD_CELLS}
@@ -134,8 +137,8 @@ def aperture_circuit(vdd):
 vsupply vdd 0 dc {vdd}
 vclock clock_b 0 pwl(0 {vdd} 1n {vdd} 1.15n 0)
 xbranch clock_b 0 0 vdd vdd clock sky130_fd_sc_hd__clkinv_4
-vpositive inp 0 pwl(0 0 {{t_cross - 75p}} 0 {{t_cross + 75p}} {vdd})
-vnegative inn 0 pwl(0 {vdd} {{t_cross - 75p}} {vdd} {{t_cross + 75p}} 0)
+vpositive inp 0 pwl(0 {low:.4f} {{t_cross - 150p}} {low:.4f} {{t_cross + 150p}} {high:.4f})
+vnegative inn 0 pwl(0 {high:.4f} {{t_cross - 150p}} {high:.4f} {{t_cross + 150p}} {low:.4f})
 xlatch clock inp inn outp outn vdd 0 sa_latch
 xload1 clock inn inp load1p load1n vdd 0 sa_latch
 xload2 clock inn inp load2p load2n vdd 0 sa_latch
