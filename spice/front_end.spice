@@ -26,10 +26,11 @@ cw1n sample_b vss 3f
 cw2p r2p vss 3f
 cw2n r2n vss 3f
 
-* Latch clock after one replica step (its falling output), freeze after two. The buffer
-* ahead of the freeze gate holds the sample-to-freeze lag above half a step at ss_cold, where
-* the latch aperture is longest against the trimmed step.
-xlate r2p vss vss vdd vdd stop_late sky130_fd_sc_hd__buf_1
+* Latch clock after one replica step (its falling output), freeze after two. The two buffers
+* ahead of the freeze gate hold the sample-to-freeze lag above half a step at tt and ss_cold,
+* where the latch aperture is longest against the trimmed step.
+xlate_early r2p vss vss vdd vdd late_early sky130_fd_sc_hd__buf_1
+xlate late_early vss vss vdd vdd stop_late sky130_fd_sc_hd__buf_1
 xlate_b stop_late vss vss vdd vdd stop_late_b sky130_fd_sc_hd__inv_1
 
 * With enable low the bias is off and the starved rails float, so the ring and the replicas
