@@ -63,7 +63,8 @@ covers a case yet, the entry says so.
        code 31.
      - high
      - Ring reference from Vgs/R. The needed code must lie within 2 to 29.
-     - ``trim`` at every corner. The crossings are not run yet.
+     - ``trim`` at every corner. Four supply and resistor crossings were run outside CI on an
+       earlier delay cell, and one of them needed code 31.
    * - R8
      - Flicker of short starving and bias devices gave about 47 ps and 90 ps at 400 ns.
      - high

@@ -17,9 +17,38 @@ Tailtimer is a time-to-digital converter hard macro for a SPAD time-of-flight se
 
 ## Results
 
-Figures are from the schematic netlists (no layout yet), taken from signoff's table of RUN_NAME. A dash marks a row whose part is not built yet. Every row that is not met stands in `signoff/pending` with its reason.
+Figures are from the schematic netlists (no layout yet), taken from the table that `signoff run signoff/tailtimer.toml` wrote at commit 0d11798 on 2026-12-22. "Not measured" marks a row whose bench is not built yet (the model, the logic bench and the flow). Every row that is not met stands in `signoff/pending` with its reason.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Step, with the trim code chosen at the corner | at least 196, at most 212 | 204.95 | ps | ff_hot | 203.74 | 204.95 | met on the schematic |
+| Code error at five intervals from 1 to 60 ns, two within 20 ps of a phase boundary and one within 20 ps of an outer-counter increment | at most 1 | 1 | step | tt | 1 | 1 | met on the schematic |
+| Whole circuit converts one interval at typical | at most 1 | 0 | step | tt | 0 | 0 | met on the schematic |
+| Code at zero interval, before any offset subtraction | at least 0, at most 3 | 2 | step | tt | 2 | 2 | met on the schematic |
+| Bias at 95% of its final current after enable | at most 1000 | 360.11 | ns | ff_hot | 330.52 | 360.11 | met on the schematic |
+| Power while converting | at most 1.5 | 0.9737 | mW | tt | 0.9737 | 0.9737 | met on the schematic |
+| Ring edges with enable low while Start and Stop toggle | at most 0 | 0 | edges | tt | 0 | 0 | met on the schematic |
+| Supply current with enable low (leakage only) | at most 10 | 3.0734 | uA | ff_hot | 0.0953 | 3.0734 | met on the schematic |
+| Largest \|DNL\| over the full range, fixed-seed mismatch | at most 0.35 |  | step |  |  |  | not measured |
+| Largest \|INL\| after an endpoint fit over the full range, fixed-seed mismatch | at most 1 |  | step |  |  |  | not measured |
+| Codes that fall as the interval grows, over the full range, fixed-seed mismatch | at most 0 |  | codes |  |  |  | not measured |
+| Single-shot sigma at a 400 ns interval, quantization excluded (estimate from .noise) | at most 0.3 |  | step |  |  |  | not measured |
+| Stretch: largest \|DNL\|, fixed-seed mismatch | at most 0.2 |  | step |  |  |  | not measured (stretch) |
+| Stretch: single-shot sigma at 400 ns | at most 0.2 |  | step |  |  |  | not measured (stretch) |
+| Model step against the transistor step | at most 3 |  | % |  |  |  | not measured |
+| Model code against the whole-circuit transistor code at the same intervals | at most 1 |  | step |  |  |  | not measured |
+| Self-checking logic bench around the model | at most 0 |  | checks |  |  |  | not measured |
+| Outputs unknown after reset in Icarus | at most 0 |  | outputs |  |  |  | not measured |
+| Routing violations after the stock OpenROAD flow | at most 0 |  | violations |  |  |  | not measured |
+| Worst setup slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst setup slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Time error of the ring in the first 20 ns after release, at most 0.3 step | at most 61 | 52.17 | ps | ff_hot | 1.41 | 52.17 | met on the schematic |
+| Ripple of the ring stage current 600 ns after a 100 mV supply step (bias loop stability) | at most 0.1 | 0.0016569 | % | ff_hot | 0.00055715 | 0.0016569 | met on the schematic |
+| Noise of the bias resistor in .noise against 4kTR (the kit resistor makes noise) | at least 0.8, at most 1.2 | 0.88157 |  | ss_cold | 0.88157 | 1.0926 | met on the schematic |
+| Gate netlist of the logic in d_cosim: plain, boundary, overflow and Stop-before-Start codes | at most 0 | 0 | checks | tt | 0 | 0 | met |
+| Inner counter held in reset with enable low after a finished conversion | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 
 ## Use
 
