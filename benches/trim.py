@@ -208,12 +208,8 @@ def settled_step(edges, settle):
     return (late[-1] - late[0]) / (len(late) - 1) / 8
 
 
-def release_error(edges, settle):
-    """Largest distance of an edge before settle from the line fitted to the edges after it."""
-    early = [(n, t) for n, t in enumerate(edges) if t <= settle]
-    late = [(n, t) for n, t in enumerate(edges) if t > settle]
-    if not early:
-        raise MeasureError("no edge before the settling time")
+def fit_line(late, settle):
+    """Least-squares line through (edge number, time) pairs: mean number, mean time, slope."""
     if len(late) < 3:
         raise MeasureError(f"only {len(late)} edges after {settle}")
     count = len(late)
@@ -221,6 +217,16 @@ def release_error(edges, settle):
     mean_t = sum(t for _, t in late) / count
     slope = (sum((n - mean_n) * (t - mean_t) for n, t in late)
              / sum((n - mean_n) ** 2 for n, _ in late))
+    return mean_n, mean_t, slope
+
+
+def release_error(edges, settle):
+    """Largest distance of an edge before settle from the line fitted to the edges after it."""
+    early = [(n, t) for n, t in enumerate(edges) if t <= settle]
+    late = [(n, t) for n, t in enumerate(edges) if t > settle]
+    if not early:
+        raise MeasureError("no edge before the settling time")
+    mean_n, mean_t, slope = fit_line(late, settle)
     return max(abs(t - (mean_t + slope * (n - mean_n))) for n, t in early)
 
 
@@ -240,13 +246,7 @@ def start_delay(edges, release, settle):
     """
     after = [t for t in edges if t > release]
     late = [(n, t) for n, t in enumerate(after, start=1) if t > settle]
-    if len(late) < 3:
-        raise MeasureError(f"only {len(late)} edges after {settle}")
-    count = len(late)
-    mean_n = sum(n for n, _ in late) / count
-    mean_t = sum(t for _, t in late) / count
-    slope = (sum((n - mean_n) * (t - mean_t) for n, t in late)
-             / sum((n - mean_n) ** 2 for n, _ in late))
+    mean_n, mean_t, slope = fit_line(late, settle)
     return mean_t - slope * mean_n - release
 
 
