@@ -16,8 +16,6 @@ import trim
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 STD_CELLS = f"{PDK_ROOT}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-CELLS = ["delay_cell", "phase_buffer", "sa_latch", "tspc_dff", "edge_capture", "bias_core", "trim_dac"]
-
 PHASES = [f"xdut.xcore.p{k}" for k in range(8)]
 SAMPLE = "xdut.xcore.xsampler.clk_a"
 RUN = "xdut.xcore.run"
@@ -38,10 +36,6 @@ class Conversion:
     arm: float
     read: float
 
-    @property
-    def interval(self):
-        return self.stop - self.start
-
 
 def schedule(intervals, first_arm=1e-9, rest=1e-9):
     """Pin times for back-to-back conversions, `rest` apart. Arm is high from time 0, so the
@@ -56,6 +50,10 @@ def schedule(intervals, first_arm=1e-9, rest=1e-9):
     return found
 
 
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
+
+
 def edges(times, vdd, high_first=False):
     """PWL text of a pin that toggles at each time with the pin edge."""
     level = vdd if high_first else 0.0
@@ -64,25 +62,24 @@ def edges(times, vdd, high_first=False):
         other = 0.0 if level else vdd
         points += [(time, level), (time + PIN_EDGE, other)]
         level = other
-    return "pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
+    return pwl(points)
 
 
 def pulses(times, width, vdd):
     return edges(sorted(t for time in times for t in (time, time + width)), vdd)
 
 
-def deck(conversions, vdd, folder, enable=None, end=None, extra="", more_starts=(), more_stops=()):
+def deck(conversions, vdd, folder, enable=None, extra="", more_starts=(), more_stops=()):
     """The whole circuit with its pins driven through the pin source impedance."""
     if not IMAGE.is_file():
         raise ngspice.SimulationError(f"{IMAGE} is missing: run make rtl")
     design = ngspice.inline(ngspice.ROOT / "spice" / "tailtimer.spice", folder)
-    end = end or conversions[-1].read + 1e-9
     points = [(0.0, vdd)]
     for index, conversion in enumerate(conversions):
         if index:
             points += [(conversion.arm, 0.0), (conversion.arm + PIN_EDGE, vdd)]
         points += [(conversion.arm + ARM_WIDTH, vdd), (conversion.arm + ARM_WIDTH + PIN_EDGE, 0.0)]
-    arm = "pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
+    arm = pwl(points)
     start = pulses([c.start for c in conversions] + list(more_starts), 2e-9, vdd)
     stop = pulses([c.stop for c in conversions] + list(more_stops), 2e-9, vdd)
     enable = enable or f"dc {vdd}"
@@ -202,7 +199,7 @@ def session(name, conversions, vdd, end=None, enable=None, extra="", saves=(), m
     whole = folder / "whole.cir"
     latch = folder / "aperture.cir"
     latch.write_text(aperture_circuit(vdd))
-    whole.write_text(deck(conversions, vdd, folder, enable=enable, end=end, extra=extra, more_starts=more_starts, more_stops=more_stops))
+    whole.write_text(deck(conversions, vdd, folder, enable=enable, extra=extra, more_starts=more_starts, more_stops=more_stops))
     nodes = [*PHASES, SAMPLE, RUN, *CODE, "ready", *saves]
     vectors = " ".join(f"v({node})" for node in nodes)
     control = aperture_control(latch) + f"""
@@ -224,10 +221,16 @@ echo "whole_circuit_done = 1"
     if "latch_aperture_ps" not in values:
         raise ngspice.SimulationError(f"{name}: the latch aperture was not measured")
     values["aperture"] = values["latch_aperture_ps"] * 1e-12
+    values["step"] = values["trim_step_ps"] * 1e-12
     if values.get("whole_circuit_done") != 1:
         raise ngspice.SimulationError(f"{name}: the whole-circuit transient did not finish")
     table = readout.read_table(folder / "waves.txt", [*nodes, "supply"])
     return values, table
+
+
+def after_stop(times, conversion):
+    """The times that belong to this conversion's Stop: from 1 ns before it to the read."""
+    return [t for t in times if conversion.stop - 1e-9 < t < conversion.read]
 
 
 def conversion_result(table, conversion, vdd, aperture=0.0):
@@ -238,7 +241,7 @@ def conversion_result(table, conversion, vdd, aperture=0.0):
     if table["ready"][at] < 0.5 * vdd:
         raise readout.MeasureError(f"ready is low at {conversion.read * 1e9:.2f} ns")
     code = readout.read_code([table[bit][at] for bit in CODE], vdd)
-    samples = [t for t in readout.crossings(time, table[SAMPLE], 0.5 * vdd) if conversion.stop - 1e-9 < t < conversion.read]
+    samples = after_stop(readout.crossings(time, table[SAMPLE], 0.5 * vdd), conversion)
     if not samples:
         raise readout.MeasureError(f"no latch clock after the Stop at {conversion.stop * 1e9:.2f} ns")
     sample = samples[0] + aperture
@@ -247,10 +250,9 @@ def conversion_result(table, conversion, vdd, aperture=0.0):
     return code, len(events), sample, events
 
 
-def freeze_lag(table, conversion, sample, vdd):
-    """Time from the latches' decision to the ring's freeze (run falling) after this Stop."""
-    falls = [t for t in readout.crossings(table["time"], table[RUN], 0.5 * vdd, rising=False)
-             if conversion.stop - 1e-9 < t < conversion.read]
+def freeze_lag(table, conversion, sample, vdd, step):
+    """Steps from the latches' decision to the ring's freeze (run falling) after this Stop."""
+    falls = after_stop(readout.crossings(table["time"], table[RUN], 0.5 * vdd, rising=False), conversion)
     if not falls:
         raise readout.MeasureError(f"run never fell after the Stop at {conversion.stop * 1e9:.2f} ns")
-    return falls[0] - sample
+    return (falls[0] - sample) / step

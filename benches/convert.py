@@ -16,14 +16,14 @@ def main():
     try:
         values, table = conversion.session("convert", conversions, vdd)
         code, expected, sample, _ = conversion.conversion_result(table, conversions[0], vdd, values["aperture"])
-        lag = conversion.freeze_lag(table, conversions[0], sample, vdd)
+        lag = conversion.freeze_lag(table, conversions[0], sample, vdd, values["step"])
     except (ngspice.SimulationError, readout.MeasureError) as error:
         print(error, file=sys.stderr)
         return 1
     print(f"trim_code = {values['trim_code']:g}")
     print(f"code = {code}")
     print(f"expected_code = {expected}")
-    print(f"freeze_lag_steps = {lag / (values['trim_step_ps'] * 1e-12):.3f}")
+    print(f"freeze_lag_steps = {lag:.3f}")
     print(f"code_error_steps = {abs(code - expected)}")
     return 0
 

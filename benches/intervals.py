@@ -68,7 +68,7 @@ def main():
         for one in conversions:
             code, expected, sample, _ = conversion.conversion_result(table, one, vdd, values["aperture"])
             errors.append((code, expected))
-            lags.append(conversion.freeze_lag(table, one, sample, vdd) / (values["trim_step_ps"] * 1e-12))
+            lags.append(conversion.freeze_lag(table, one, sample, vdd, values["step"]))
             all_events = readout.ring_events(table["time"], [table[node] for node in conversion.PHASES], one.start, one.read)
             margins.append(margin(all_events, sample))
     except (ngspice.SimulationError, readout.MeasureError) as error:

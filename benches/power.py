@@ -13,22 +13,6 @@ import readout
 INTERVAL = 40e-9
 
 
-def average(time, values, start, end):
-    """Time average of a sampled waveform between start and end (trapezoids)."""
-    if not time[0] <= start < end <= time[-1]:
-        raise readout.MeasureError(f"the window {start:.3e} to {end:.3e} lies outside the waveform")
-    total = 0.0
-    for index in range(1, len(time)):
-        left, right = max(time[index - 1], start), min(time[index], end)
-        if right <= left:
-            continue
-        span = time[index] - time[index - 1]
-        at_left = values[index - 1] + (values[index] - values[index - 1]) * (left - time[index - 1]) / span
-        at_right = values[index - 1] + (values[index] - values[index - 1]) * (right - time[index - 1]) / span
-        total += 0.5 * (at_left + at_right) * (right - left)
-    return total / (end - start)
-
-
 def main():
     vdd = ngspice.corner()["vdd"]
     conversions = conversion.schedule([INTERVAL])
@@ -36,7 +20,7 @@ def main():
     try:
         values, table = conversion.session("power", conversions, vdd)
         code, expected, _, _ = conversion.conversion_result(table, one, vdd, values["aperture"])
-        current = -average(table["time"], table["supply"], one.start + 2e-9, one.stop)
+        current = -readout.average(table["time"], table["supply"], one.start + 2e-9, one.stop)
     except (ngspice.SimulationError, readout.MeasureError) as error:
         print(error, file=sys.stderr)
         return 1

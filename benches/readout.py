@@ -44,6 +44,22 @@ def crossings(time, values, level, rising=True):
     return found
 
 
+def average(time, values, start, end):
+    """Time average of a sampled waveform between start and end (trapezoids)."""
+    if not time[0] <= start < end <= time[-1]:
+        raise MeasureError(f"the window {start:.3e} to {end:.3e} lies outside the waveform")
+    total = 0.0
+    for index in range(1, len(time)):
+        left, right = max(time[index - 1], start), min(time[index], end)
+        if right <= left:
+            continue
+        span = time[index] - time[index - 1]
+        at_left = values[index - 1] + (values[index] - values[index - 1]) * (left - time[index - 1]) / span
+        at_right = values[index - 1] + (values[index] - values[index - 1]) * (right - time[index - 1]) / span
+        total += 0.5 * (at_left + at_right) * (right - left)
+    return total / (end - start)
+
+
 def ring_events(time, phases, start, end):
     """Times of the ring's step events in (start, end]: phase k rising through phase k+4, for k = 0..7."""
     if len(phases) != 8:

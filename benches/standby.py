@@ -4,7 +4,6 @@ import sys
 
 import conversion
 import ngspice
-import power
 import readout
 
 INTERVAL = 6e-9
@@ -33,7 +32,7 @@ def main():
         time = table["time"]
         phases = [table[node] for node in conversion.PHASES]
         edges = readout.ring_events(time, phases, toggles[0], end)
-        current = -power.average(time, table["supply"], end - WINDOW, end)
+        current = -readout.average(time, table["supply"], end - WINDOW, end)
         reset = table[RESET][-1] > 0.9 * vdd
     except (ngspice.SimulationError, readout.MeasureError) as error:
         print(error, file=sys.stderr)

@@ -22,8 +22,7 @@ def main():
         values, table = conversion.session("zero", conversions, vdd)
         results = [conversion.conversion_result(table, one, vdd, values["aperture"]) for one in conversions]
         codes = [result[0] for result in results]
-        step = values["trim_step_ps"] * 1e-12
-        lag = conversion.freeze_lag(table, conversions[2], results[2][2], vdd) / step
+        lag = conversion.freeze_lag(table, conversions[2], results[2][2], vdd, values["step"])
     except (ngspice.SimulationError, readout.MeasureError) as error:
         print(error, file=sys.stderr)
         return 1

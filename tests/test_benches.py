@@ -6,7 +6,6 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import conversion  # noqa: E402
 import intervals  # noqa: E402
-import power  # noqa: E402
 import readout  # noqa: E402
 import zero  # noqa: E402
 
@@ -24,14 +23,14 @@ def test_offset_shows_negative_offset():
 
 def test_average_of_a_ramp_and_a_step():
     time = [0.0, 1.0, 2.0, 3.0]
-    assert power.average(time, [0.0, 1.0, 2.0, 3.0], 0.0, 2.0) == pytest.approx(1.0)
-    assert power.average(time, [1.0, 1.0, 3.0, 3.0], 0.5, 1.5) == pytest.approx(1.25)
-    assert power.average(time, [2.0, 2.0, 2.0, 2.0], 0.25, 2.75) == pytest.approx(2.0)
+    assert readout.average(time, [0.0, 1.0, 2.0, 3.0], 0.0, 2.0) == pytest.approx(1.0)
+    assert readout.average(time, [1.0, 1.0, 3.0, 3.0], 0.5, 1.5) == pytest.approx(1.25)
+    assert readout.average(time, [2.0, 2.0, 2.0, 2.0], 0.25, 2.75) == pytest.approx(2.0)
 
 
 def test_average_rejects_window_outside():
     with pytest.raises(readout.MeasureError):
-        power.average([0.0, 1.0], [0.0, 1.0], 0.5, 2.0)
+        readout.average([0.0, 1.0], [0.0, 1.0], 0.5, 2.0)
 
 
 def test_placed_interval_follows_the_probe():
