@@ -1,12 +1,43 @@
 # Ring core layout: four delay stages, eight phase buffers, eight latches and their two clock drivers.
 # Run from the project root: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ring_core.tcl
 
-# Starving devices of delay_cell. They may be resized for noise, always together with the
-# schematic, since LVS compares the two.
-set starve_p_w 10.0
-set starve_p_l 1.5
-set starve_n_w 4.0
-set starve_n_l 1.5
+# Devices of delay_cell as in its schematic: W, L (um) and the fingers drawn. They are resized
+# together with cells/delay_cell.sch, since LVS compares the two. The outn half is drawn as the
+# mirror image of the outp half, so each device there must equal its partner (M13 = M1 and so on),
+# and devices drawn on one diffusion must share a width (M2 and M25, M5 and M26, M7 M9 M12, M8 M10 M11).
+# M6 and M18 are drawn in two fingers to keep the n band, which every stage stub crosses, short.
+array set device {
+    M1  {10.0 1.5  1}
+    M2  {8.0  0.35 1}
+    M3  {2.0  0.35 1}
+    M4  {1.0  0.15 1}
+    M5  {1.25 0.15 1}
+    M6  {4.0  1.5  2}
+    M7  {0.42 0.35 1}
+    M8  {0.42 0.35 1}
+    M9  {0.42 0.15 1}
+    M10 {0.42 0.15 1}
+    M11 {0.42 0.15 1}
+    M12 {0.42 0.15 1}
+    M13 {10.0 1.5  1}
+    M14 {8.0  0.35 1}
+    M15 {2.0  0.35 1}
+    M16 {1.0  0.15 1}
+    M17 {1.25 0.15 1}
+    M18 {4.0  1.5  2}
+    M19 {0.42 0.35 1}
+    M20 {0.42 0.35 1}
+    M21 {0.42 0.15 1}
+    M22 {0.42 0.15 1}
+    M23 {0.42 0.15 1}
+    M24 {0.42 0.15 1}
+    M25 {8.0  0.35 1}
+    M26 {1.25 0.15 1}
+    M27 {8.0  0.35 1}
+    M28 {1.25 0.15 1}
+    M29 {2.0  0.15 1}
+    M30 {1.0  0.15 1}
+}
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set out [file join $root build layout]
@@ -20,7 +51,10 @@ drc off
 set SD 0.36
 set GAP 0.27
 set PITCH 0.48
-set STUB 0.64
+set STUB 0.8
+
+# Latch input pins, off the latch axis (um)
+set LATCH_PIN 3.3
 
 proc um {value} { return [format %.3fum $value] }
 
@@ -46,6 +80,9 @@ proc frame {name width wn nn nl wp np} {
     set C(sd,p) {}
     set C(gate,n) {}
     set C(gate,p) {}
+    set C(strip,n) {}
+    set C(strip,p) {}
+    set C(strips) {}
     set top $C(top)
 
     # rails and taps
@@ -89,7 +126,8 @@ proc island_width {gates nets} {
 }
 
 # One diffusion island: gates {{L net} ...} between source and drain nets, every gate contacted on
-# the lane side. A gate tied to a neighbouring column is joined to it in local interconnect.
+# the lane side. A gate tied to a neighbouring column is joined to it in local interconnect, and a
+# gate marked {L net strip} is left for a poly line across the lane (see strips).
 proc island {side type x w gates nets} {
     global C SD
     set diff [expr {$side eq "n" ? "ndiff" : "pdiff"}]
@@ -107,16 +145,21 @@ proc island {side type x w gates nets} {
         lappend C(sd,$side) [list $net $cx $w]
         lappend columns $cx
         if {$i == [llength $gates]} break
-        lassign [lindex $gates $i] length gnet
+        lassign [lindex $gates $i] length gnet strip
         set gx [expr {$cx + $SD / 2}]
         set gc [expr {$gx + $length / 2}]
         set half [expr {max($length / 2, 0.135)}]
+        set right [expr {$gx + $length + $SD / 2}]
         rect poly $gx [band_y $side [expr {$w + 0.13}]] [expr {$gx + $length}] [lane_y $side 0.16]
         rect $type $gx [band_y $side 0] [expr {$gx + $length}] [band_y $side $w]
+        if {$strip ne ""} {
+            lappend C(strip,$side) [list $gnet $gc]
+            set cx $right
+            continue
+        }
         rect poly [expr {$gc - $half}] [lane_y $side 0.16] [expr {$gc + $half}] [lane_y $side 0.49]
         rect pc [expr {$gc - 0.085}] [lane_y $side 0.24] [expr {$gc + 0.085}] [lane_y $side 0.41]
         rect li [expr {$gc - 0.165}] [lane_y $side 0.24] [expr {$gc + 0.165}] [lane_y $side 0.41]
-        set right [expr {$gx + $length + $SD / 2}]
         if {$gnet eq $net || $gnet eq [lindex $nets [expr {$i + 1}]]} {
             set tie [expr {$gnet eq $net ? $cx : $right}]
             rect li [expr {$tie - 0.085}] [lane_y $side 0] [expr {$tie + 0.085}] [lane_y $side 0.41]
@@ -129,6 +172,31 @@ proc island {side type x w gates nets} {
         set cx $right
     }
     return [expr {$x + $width}]
+}
+
+# Poly line across the gate lane from an n gate to the p gate of the same net, with one jog at
+# height jog. The pair needs no metal risers, which would each cross half the lane tracks.
+proc strips {jog} {
+    global C
+    foreach gate $C(strip,n) {
+        lassign $gate net xn
+        set match [lsearch -index 0 -inline $C(strip,p) $net]
+        if {$match eq ""} { error "gate of $net drawn as a strip on the n side only" }
+        set xp [lindex $match 1]
+        rect poly [expr {$xn - 0.075}] [lane_y n 0.16] [expr {$xn + 0.075}] [expr {$jog + 0.075}]
+        rect poly [expr {min($xn, $xp) - 0.075}] [expr {$jog - 0.075}] [expr {max($xn, $xp) + 0.075}] [expr {$jog + 0.075}]
+        rect poly [expr {$xp - 0.075}] [expr {$jog - 0.075}] [expr {$xp + 0.075}] [lane_y p 0.16]
+        lappend C(strips) [list $net $xn $xp $jog]
+    }
+}
+
+proc poly_contact {x y} {
+    rect poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
+    rect pc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect li [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.165}] [expr {$x + 0.13}] [expr {$y + 0.165}]
+    via1 $x $y
 }
 
 proc tag {name layer x y} {
@@ -169,6 +237,12 @@ proc route {nets {full {}} {verticals {}}} {
             set y [track_y $region $index]
             set xs [expr {[info exists extra($net)] ? $extra($net) : {}}]
             if {$region eq "l"} {
+                foreach strip $C(strips) {
+                    lassign $strip snet xn xp jog
+                    if {$snet ne $net} continue
+                    poly_contact [expr {$y > $jog ? $xp : $xn}] $y
+                    lappend xs [expr {$y > $jog ? $xp : $xn}]
+                }
                 foreach side {n p} {
                     foreach gate $C(gate,$side) {
                         lassign $gate gnet gc
@@ -226,42 +300,85 @@ proc finish {pins} {
 }
 
 # ---------------------------------------------------------------------------------------------
-# Delay stage. Left half is the p output side, right half its mirror image, and the run_b
+# Delay stage. Left half is the p output side, right half its mirror image, and the run_local
 # inverter for the release dummies sits on the axis. Drawing the halves as mirror images keeps
 # the two outputs' loads equal, so the stage adds no skew between pk and pk+4.
 
-proc delay_cell {} {
-    global C starve_p_w starve_p_l starve_n_w starve_n_l GAP
-    # Starving devices wider than 10 um (p) or 4 um (n) are folded, to keep every diffusion
-    # within the latch-up distance of the rail taps.
-    foreach {side w l gate rail rail_net} [list p $starve_p_w $starve_p_l vbp vdd psp n $starve_n_w $starve_n_l vbn vss nsp] {
-        set fingers [expr {int(ceil($w / ($side eq "p" ? 10.0 : 4.0) - 1e-9))}]
-        set finger_w($side) [expr {round($w / $fingers * 200) / 200.0}]
+proc size {name field} {
+    global device
+    return [lindex $device($name) [lsearch {w l nf} $field]]
+}
+
+proc check_sizes {} {
+    global device
+    foreach {left right} {M1 M13 M2 M14 M3 M15 M4 M16 M5 M17 M6 M18 M7 M19 M8 M20 M9 M21 M10 M22
+            M11 M24 M12 M23 M25 M27 M26 M28} {
+        if {$device($left) ne $device($right)} { error "delay_cell: $right must equal its mirror image $left" }
+    }
+    foreach group {{M2 M25} {M5 M26} {M7 M9 M12} {M8 M10 M11}} {
+        foreach name [lrange $group 1 end] {
+            if {[size $name w] != [size [lindex $group 0] w]} { error "delay_cell: $group are drawn on one diffusion and must share a width" }
+        }
+    }
+    foreach name [array names device] {
+        if {$name ni {M1 M6 M13 M18} && [size $name nf] != 1} { error "delay_cell: only the starving devices are drawn in fingers" }
+    }
+}
+
+proc delay_cell {{min_width 0} {measure 0}} {
+    global C GAP
+    check_sizes
+
+    # Starving devices, one gate per finger, the rail on both outer ends of every pair
+    foreach {side name gate rail rail_net} {p M1 vbp vdd psp n M6 vbn vss nsp} {
+        set fingers [size $name nf]
+        set finger_w($side) [expr {round([size $name w] / $fingers * 200) / 200.0}]
         set starve_gates($side) {}
         set starve_nets($side) [list $rail]
         for {set i 0} {$i < $fingers} {incr i} {
-            lappend starve_gates($side) [list $l $gate]
+            lappend starve_gates($side) [list [size $name l] $gate]
             lappend starve_nets($side) [expr {$i % 2 ? $rail : $rail_net}]
         }
     }
-    set wn [expr {max($finger_w(n), 1.25)}]
-    set wp [expr {max($finger_w(p), 8.0)}]
+    set wp [expr {max($finger_w(p), [size M2 w], [size M3 w], [size M29 w])}]
+    set wn [expr {max($finger_w(n), [size M5 w], [size M4 w], [size M30 w])}]
+
+    set switch_p [list [list [size M25 l] run_local] [list [size M2 l] run_b]]
+    set switch_n [list [list [size M26 l] run_b] [list [size M5 l] run]]
+    set inverter_p [list [list [size M3 l] inp strip]]
+    set inverter_n [list [list [size M4 l] inp strip]]
+    set keeper_p [list [list [size M12 l] vdd] [list [size M9 l] outn strip] [list [size M7 l] run]]
+    set keeper_n [list [list [size M11 l] preset] [list [size M10 l] outn strip] [list [size M8 l] run_b]]
+    set axis_gates_p [list [list [size M29 l] run_b]]
+    set axis_gates_n [list [list [size M30 l] run_b]]
+    set axis_half [expr {max([island_width $axis_gates_p {vdd run_local}], [island_width $axis_gates_n {vss run_local}]) / 2}]
 
     # left half from the cell edge to the axis
     set starve [expr {max([island_width $starve_gates(p) $starve_nets(p)], [island_width $starve_gates(n) $starve_nets(n)])}]
     set start [expr {0.2 + $starve + $GAP}]
+    set x_inverter_p [expr {$start + [island_width $switch_p {psp psp pvp}] + $GAP}]
+    set x_inverter_n [expr {$start + [island_width $switch_n {nsp nsp nvp}] + $GAP}]
+    set x_keeper_p [expr {$x_inverter_p + [island_width $inverter_p {pvp outp}] + $GAP}]
+    set x_keeper_n [expr {$x_inverter_n + [island_width $inverter_n {nvp outp}] + $GAP}]
+    set end [expr {max($x_keeper_p + [island_width $keeper_p {vdd outp psp hp}], $x_keeper_n + [island_width $keeper_n {vss outp nsp hp}])}]
+    set axis [expr {$end + $GAP + $axis_half}]
+    if {$measure} { return [expr {2 * $axis}] }
+    if {2 * $axis < $min_width} {
+        # a wider slot spreads the halves apart from the axis
+        set shift [expr {$min_width / 2 - $axis}]
+        foreach name {start x_inverter_p x_inverter_n x_keeper_p x_keeper_n axis} { set $name [expr {[set $name] + $shift}] }
+    }
+    set width [expr {2 * $axis}]
     set p_left [list \
         [list 0.2 pfetlvt $finger_w(p) $starve_gates(p) $starve_nets(p)] \
-        [list $start pfetlvt 8 {{0.35 run_local} {0.35 run_b}} {psp psp pvp}] \
-        [list [expr {$start + 2.05}] pfetlvt 2 {{0.35 inp}} {pvp outp}] \
-        [list [expr {$start + 3.39}] pfet 0.42 {{0.15 vdd} {0.15 outn} {0.2 run}} {vdd outp psp hp}]]
+        [list $start pfetlvt [size M2 w] $switch_p {psp psp pvp}] \
+        [list $x_inverter_p pfetlvt [size M3 w] $inverter_p {pvp outp}] \
+        [list $x_keeper_p pfet [size M9 w] $keeper_p {vdd outp psp hp}]]
     set n_left [list \
         [list 0.2 nfetlvt $finger_w(n) $starve_gates(n) $starve_nets(n)] \
-        [list $start nfetlvt 1.25 {{0.15 run_b} {0.15 run}} {nsp nsp nvp}] \
-        [list [expr {$start + 1.65}] nfetlvt 1 {{0.15 inp}} {nvp outp}] \
-        [list [expr {$start + 2.79}] nfet 0.42 {{0.15 preset} {0.15 outn} {0.2 run_b}} {vss outp nsp hp}]]
-    set axis [expr {$start + 5.6 + 0.435}]
-    set width [expr {2 * $axis}]
+        [list $start nfetlvt [size M5 w] $switch_n {nsp nsp nvp}] \
+        [list $x_inverter_n nfetlvt [size M4 w] $inverter_n {nvp outp}] \
+        [list $x_keeper_n nfet [size M10 w] $keeper_n {vss outp nsp hp}]]
 
     frame delay_cell $width $wn 3 10 $wp 3
 
@@ -277,44 +394,46 @@ proc delay_cell {} {
             lassign $device x type w gates nets
             set mirrored {}
             foreach gate [lreverse $gates] {
-                lappend mirrored [list [lindex $gate 0] [string map $swap [lindex $gate 1]]]
+                lappend mirrored [lreplace $gate 1 1 [string map $swap [lindex $gate 1]]]
             }
             if {$side eq "p" && [lindex $gates 0 1] eq "vdd"} {
                 # M23 (preset_b) sits where M12 (dummy) sits on the left
-                set mirrored [lreplace $mirrored end end [list 0.15 preset_b]]
+                set mirrored [lreplace $mirrored end end [list [size M23 l] preset_b]]
             }
             if {$side eq "n" && [lindex $gates 0 1] eq "preset"} {
                 # and M24 (dummy) where M11 (preset) sits
-                set mirrored [lreplace $mirrored end end [list 0.15 vss]]
+                set mirrored [lreplace $mirrored end end [list [size M24 l] vss]]
             }
             set x2 [expr {$width - $x - [island_width $gates $nets]}]
             island $side $type $x2 $w $mirrored [string map $swap [lreverse $nets]]
         }
     }
-    island p pfet [expr {$axis - 0.435}] 2 {{0.15 run_b}} {vdd run_local}
-    island n nfet [expr {$axis - 0.435}] 1 {{0.15 run_b}} {vss run_local}
+    island p pfet [expr {$axis - [island_width $axis_gates_p {vdd run_local}] / 2}] [size M29 w] $axis_gates_p {vdd run_local}
+    island n nfet [expr {$axis - [island_width $axis_gates_n {vss run_local}] / 2}] [size M30 w] $axis_gates_n {vss run_local}
+    strips [track_y l 4]
 
-    # Stubs to the phase bus leave through the bottom edge at mirrored places.
-    set inp [expr {$start + 2.31}]
-    set outp [expr {$start + 3.11}]
-    set hp [expr {$start + 4.81}]
+    # Stubs to the phase channel leave through the bottom edge at mirrored places.
+    set inp [expr {$x_inverter_p - 0.6}]
+    set outp [expr {$x_inverter_p + [island_width $inverter_p {pvp outp}] + 0.04}]
+    set hp [expr {$x_keeper_p + 1.42}]
     set mirror [list [list inp $inp] [list inn [expr {$width - $inp}]] \
         [list outp $outp] [list outn [expr {$width - $outp}]] \
         [list hp $hp] [list hn [expr {$width - $hp}]] [list run_local $axis]]
+    # preset_b, which rests while the ring runs, lies between the two output lanes
     route {
-        vbn {l 0} preset {l 1} run {l 2} run_b {l 3} inp {l 4} inn {l 4} outp {n 2 p 2 l 5} outn {n 2 p 2 l 6}
-        preset_b {l 7} run_local {n 1 p 1 l 8} vbp {l 9}
+        vbn {l 0} preset {l 1} run {l 2} inp {l 3} inn {l 3} run_b {l 4} outp {n 2 p 2 l 5} outn {n 2 p 2 l 7}
+        preset_b {l 6} run_local {n 1 p 1 l 8} vbp {l 9}
         psp {p 0} psn {p 0} pvp {p 1} pvn {p 1} hp {n 1 p 1} hn {n 1 p 1}
         nsp {n 0} nsn {n 0} nvp {n 1} nvn {n 1}
     } {vbn preset run run_b preset_b vbp} $mirror
-    foreach net {inp inn} { vertical $net [lindex [lsearch -index 0 -inline $mirror $net] 1] {l 4} bottom }
-    foreach {net lane} {outp 5 outn 6} {
+    foreach net {inp inn} { vertical $net [lindex [lsearch -index 0 -inline $mirror $net] 1] {l 3} bottom }
+    foreach {net lane} {outp 5 outn 7} {
         vertical $net [lindex [lsearch -index 0 -inline $mirror $net] 1] [list n 2 p 2 l $lane] bottom
     }
     foreach net {hp hn} { vertical $net [lindex [lsearch -index 0 -inline $mirror $net] 1] {n 1 p 1} }
     vertical run_local $axis {n 1 p 1 l 8}
-    finish [list inp l 4 $inp inn l 4 [expr {$width - $inp}] outp n 2 $outp outn n 2 [expr {$width - $outp}] \
-        vbn l 0 0.5 preset l 1 0.5 run l 2 0.5 run_b l 3 0.5 preset_b l 7 0.5 vbp l 9 0.5]
+    finish [list inp l 3 $inp inn l 3 [expr {$width - $inp}] outp n 2 $outp outn n 2 [expr {$width - $outp}] \
+        vbn l 0 0.5 preset l 1 0.5 run l 2 0.5 run_b l 4 0.5 preset_b l 6 0.5 vbp l 9 0.5]
     return [list $width $C(top) [list $inp [expr {$width - $inp}] $outp [expr {$width - $outp}]]]
 }
 
@@ -324,7 +443,7 @@ proc delay_cell {} {
 # slot so that the two rows keep one pitch.
 
 proc sa_latch {width} {
-    global C GAP
+    global C GAP LATCH_PIN
     set x [expr {$width / 2 - 5.285}]
     frame sa_latch $width 1 4 5 1 2
     set axis [expr {$width / 2}]
@@ -352,36 +471,37 @@ proc sa_latch {width} {
         set x [expr {[island p $type $x $w $gates $nets] + $GAP}]
     }
 
-    set places {xn -2.025 outn -1.385 inp -0.69 clk 0 inn 0.69 outp 1.385 xp 2.025}
+    set places [list xn -2.025 outn -1.385 inp -$LATCH_PIN clk 0 inn $LATCH_PIN outp 1.385 xp 2.025]
     set verticals {}
     foreach {net offset} $places { lappend verticals [list $net [expr {$axis + $offset}]] }
     route {
         inp {l 0} inn {l 1} outp {n 3 p 0 l 2} outn {n 3 p 0 l 3} clk {l 4}
         tail {n 0} xn {n 1 p 1} xp {n 2 p 1}
     } {} $verticals
-    vertical inp [expr {$axis - 0.69}] {l 0} top
-    vertical inn [expr {$axis + 0.69}] {l 1} top
+    vertical inp [expr {$axis - $LATCH_PIN}] {l 0} top
+    vertical inn [expr {$axis + $LATCH_PIN}] {l 1} top
     vertical clk $axis {l 4} bottom
     vertical outn [expr {$axis - 1.385}] {n 3 p 0 l 3}
     vertical outp [expr {$axis + 1.385}] {n 3 p 0 l 2}
     vertical xn [expr {$axis - 2.025}] {n 1 p 1}
     vertical xp [expr {$axis + 2.025}] {n 2 p 1}
-    finish [list inp l 0 [expr {$axis - 0.69}] inn l 1 [expr {$axis + 0.69}] clk l 4 $axis \
+    finish [list inp l 0 [expr {$axis - $LATCH_PIN}] inn l 1 [expr {$axis + $LATCH_PIN}] clk l 4 $axis \
         outn p 0 [expr {$axis - 1.2}] outp p 0 [expr {$axis + 1.2}]]
     return [list $C(top) [track_y p 0]]
 }
 
 # ---------------------------------------------------------------------------------------------
-# Phase buffer, in a slot as wide as a latch. The row above is flipped, so its input leaves
-# through the bottom edge towards the bus, and the latch inputs cross the free part of the slot.
+# Phase buffer, in a slot as wide as a latch. Its row is flipped, so the input leaves through the
+# top edge and crosses the free part of the latch slot above on its way to the channel.
 
 proc phase_buffer {width} {
     global C GAP
     frame phase_buffer $width 1.26 2 3 2.52 2
-    set x [island n nfet 1.3 0.42 {{0.15 in}} {mid vss}]
+    set x [island n nfet 1.3 0.42 {{0.15 in strip}} {mid vss}]
     island n nfet [expr {$x + $GAP}] 1.26 {{0.15 mid}} {vss out}
-    set x [island p pfet 1.3 0.84 {{0.15 in}} {mid vdd}]
+    set x [island p pfet 1.3 0.84 {{0.15 in strip}} {mid vdd}]
     island p pfet [expr {$x + $GAP}] 2.52 {{0.15 mid}} {vdd out}
+    strips [track_y l 1]
     route {in {l 0} mid {n 0 p 0 l 1} out {n 1 p 1}} {} {{in 0.7} {mid 3.7} {out 4.35}}
     vertical in 0.7 {l 0} bottom
     vertical mid 3.7 {n 0 p 0 l 1}
@@ -391,69 +511,95 @@ proc phase_buffer {width} {
 }
 
 # ---------------------------------------------------------------------------------------------
-# Top level, from the bottom: latch clock drivers, clock channel, latches, phase buffers (flipped),
-# the phase bus, and the ring. Every row ends in a dummy at both sides.
+# Top level, from the bottom: latch clock drivers, clock channel, phase buffers (flipped), latches,
+# the phase channel, and the ring. Every row ends in a dummy at both sides.
+#
+# Column c holds one stage and, below it, the two latches and the two buffers of that stage's
+# phase pair. The stages stand in the folded order 1, 2, 4, 3, so every link spans one or two
+# columns, and every phase track is drawn to the two-column length.
 
-# Two stages span about three latch slots, so the stubs of the two rows repeat together along the bus.
-lassign [delay_cell] stage_width stage_height stage_pins
-foreach {net index} {vbn 0 preset 1 run 2 run_b 3 preset_b 7 vbp 9} { set ring_lane($net) [track_y l $index] }
+set order {1 2 4 3}
+set natural_width [delay_cell 0 1]
+set slot [expr {max(11.63, ceil($natural_width / 2 * 100) / 100.0)}]
+set pitch [expr {2 * $slot}]
+lassign [delay_cell $pitch] stage_width stage_height stage_pins
+foreach {net index} {vbn 0 preset 1 run 2 run_b 4 preset_b 6 vbp 9} { set ring_lane($net) [track_y l $index] }
 lassign $stage_pins stage_inp stage_inn stage_outp stage_outn
+
+# phases of stage k: outp, outn, inp, inn
+proc stage_phases {k} {
+    return [list [expr {$k % 4 == 0 ? 4 : $k}] [expr {($k + 4) % 8}] [expr {($k + 3) % 8}] [expr {($k - 1) % 8}]]
+}
 
 # Stubs: {x phase}, phase -1 for the vss shield and -2 for the vdd shield
 proc stage_stubs {ring_x} {
-    global stage_width stage_inp stage_inn stage_outp stage_outn
+    global pitch order stage_inp stage_inn stage_outp stage_outn
     set stubs {}
-    for {set k 0} {$k < 6} {incr k} {
-        set x [expr {$ring_x + $k * $stage_width}]
-        if {$k == 0 || $k == 5} {
+    for {set c -1} {$c <= 4} {incr c} {
+        set x [expr {$ring_x + ($c + 1) * $pitch}]
+        if {$c < 0 || $c > 3} {
             lappend stubs [list [expr {$x + $stage_inp}] -1] [list [expr {$x + $stage_inn}] -2]
             continue
         }
-        # stage k drives pk and pk+4 (stage 4 drives p4 and p0) from p(k+3) and p(k-1)
-        lappend stubs [list [expr {$x + $stage_outp}] [expr {$k % 4 == 0 ? 4 : $k}]]
-        lappend stubs [list [expr {$x + $stage_outn}] [expr {($k + 4) % 8}]]
-        lappend stubs [list [expr {$x + $stage_inp}] [expr {($k + 3) % 8}]]
-        lappend stubs [list [expr {$x + $stage_inn}] [expr {($k - 1) % 8}]]
-    }
-    return $stubs
-}
-proc lower_stubs {slot} {
-    set stubs {}
-    for {set k 0} {$k < 10} {incr k} {
-        set x [expr {$k * $slot}]
-        set axis [expr {$x + $slot / 2}]
-        if {$k == 0 || $k == 9} {
-            lappend stubs [list [expr {$axis - 0.69}] -1] [list [expr {$axis + 0.69}] -1] [list [expr {$x + 0.7}] -1]
-            continue
-        }
-        set phase [expr {$k - 1}]
-        lappend stubs [list [expr {$axis - 0.69}] $phase] [list [expr {$axis + 0.69}] [expr {($phase + 4) % 8}]]
-        lappend stubs [list [expr {$x + 0.7}] $phase]
+        lassign [stage_phases [lindex $order $c]] outp outn inp inn
+        lappend stubs [list [expr {$x + $stage_outp}] $outp] [list [expr {$x + $stage_outn}] $outn]
+        lappend stubs [list [expr {$x + $stage_inp}] $inp] [list [expr {$x + $stage_inn}] $inn]
     }
     return $stubs
 }
 
-# The slot (from two thirds of the stage pitch up) and the ring row's offset within a slot are
-# the pair that leaves the most room between stubs.
-set clearance 0
-set base [expr {max(11.0, round($stage_width / 1.5 * 100) / 100.0)}]
-for {set extra 0} {$extra <= 10} {incr extra} {
-    set width [expr {$base + $extra * 0.01}]
-    set lower [lower_stubs $width]
-    for {set step 0} {$step < $width / 0.05} {incr step} {
-        set x [expr {$step * 0.05}]
-        set all [lsort -real [lmap stub [concat [stage_stubs $x] $lower] {lindex $stub 0}]]
-        set least [tcl::mathfunc::min {*}[lmap a [lrange $all 0 end-1] b [lrange $all 1 end] {expr {$b - $a}}]]
-        if {$least > $clearance + 1e-6} {
-            set clearance $least
-            set ring_x $x
-            set slot $width
+# latch and buffer of slot j: the latch index (-1 for a dummy)
+proc slot_latch {j} {
+    global order
+    if {$j == 0 || $j == 9} { return -1 }
+    set k [expr {[lindex $order [expr {($j - 1) / 2}]] % 4}]
+    return [expr {$j % 2 ? $k : $k + 4}]
+}
+proc lower_stubs {slot} {
+    global LATCH_PIN
+    set stubs {}
+    for {set j 0} {$j < 10} {incr j} {
+        set x [expr {$j * $slot}]
+        set axis [expr {$x + $slot / 2}]
+        set latch [slot_latch $j]
+        if {$latch < 0} {
+            lappend stubs [list [expr {$axis - $LATCH_PIN}] -1 latch] [list [expr {$axis + $LATCH_PIN}] -1 latch] [list [expr {$x + 0.7}] -1 buffer]
+            continue
         }
+        lappend stubs [list [expr {$axis - $LATCH_PIN}] $latch latch] [list [expr {$axis + $LATCH_PIN}] [expr {($latch + 4) % 8}] latch]
+        lappend stubs [list [expr {$x + 0.7}] $latch buffer]
+    }
+    return $stubs
+}
+
+# Span of the longest phase track for a set of stubs
+proc longest_span {stubs} {
+    set longest 0
+    for {set k 0} {$k < 8} {incr k} {
+        set xs [lsort -real [lmap stub $stubs {expr {[lindex $stub 1] == $k ? [lindex $stub 0] : [continue]}}]]
+        set longest [expr {max($longest, [lindex $xs end] - [lindex $xs 0])}]
+    }
+    return $longest
+}
+
+# The ring row's offset is the one with the shortest phase tracks that keeps the stubs apart.
+set lower_stubs [lower_stubs $slot]
+set best_length Inf
+for {set step 0} {$step < 2 * $slot / 0.05} {incr step} {
+    set x [expr {$step * 0.05 - 2 * $slot}]
+    set stubs [concat [stage_stubs $x] $lower_stubs]
+    set all [lsort -real [lmap stub $stubs {lindex $stub 0}]]
+    set least [tcl::mathfunc::min {*}[lmap a [lrange $all 0 end-1] b [lrange $all 1 end] {expr {$b - $a}}]]
+    if {$least < $STUB} continue
+    set length [longest_span $stubs]
+    if {$length < $best_length - 0.01} {
+        set best_length $length
+        set clearance $least
+        set ring_x $x
     }
 }
-if {$clearance < $STUB} { error "no ring offset keeps the bus stubs $STUB um apart" }
+if {$best_length == Inf} { error "no ring offset keeps the channel stubs $STUB um apart" }
 set stage_stubs [stage_stubs $ring_x]
-set lower_stubs [lower_stubs $slot]
 
 lassign [sa_latch $slot] latch_height latch_out_y
 lassign [phase_buffer $slot] buffer_height buffer_out_y
@@ -470,66 +616,91 @@ proc place {cell x y {flip ""}} {
     }
 }
 
-set latch_y 6.4
-set buffer_top [expr {$latch_y + $latch_height - 0.48 + $buffer_height}]
-set bus_pitch 1.0
-set bus_bottom [expr {$buffer_top + 0.6}]
-set bus_top [expr {$bus_bottom + 9 * $bus_pitch}]
-set ring_y [expr {$bus_top + 0.6}]
-set right [expr {10 * $slot}]
-set vss_spine {-1.5 -0.5}
-set vdd_spine [list [expr {$right + 1.0}] [expr {$right + 2.0}]]
+# The buffers sit below the latches, so that only one stub a phase crosses a row of cells.
+set buffer_y 6.4
+set buffer_top [expr {$buffer_y + $buffer_height}]
+set latch_y [expr {$buffer_top - 0.48}]
+set latch_top [expr {$latch_y + $latch_height}]
 
-for {set k 0} {$k < 10} {incr k} {
-    place sa_latch [expr {$k * $slot}] $latch_y
-    place phase_buffer [expr {$k * $slot}] $buffer_top v
+# Phase channel from the top, shields named by their rail and a free track marked -. Every phase
+# lies between the phases one step before and after it, never next to its complement, and the
+# free tracks keep the full-length shields off the two edge phases.
+set channel_tracks {vdd - 0 1 2 3 4 5 6 7 - vss}
+set bus_pitch 1.2
+set bus_bottom [expr {$latch_top + 0.6}]
+set bus_top [expr {$bus_bottom + ([llength $channel_tracks] - 1) * $bus_pitch}]
+set ring_y [expr {$bus_top + 0.6}]
+set ring_right [expr {$ring_x + 6 * $pitch}]
+set right [expr {10 * $slot}]
+set vss_spine [list [expr {min(0, $ring_x) - 1.5}] [expr {min(0, $ring_x) - 0.5}]]
+set vdd_spine [list [expr {max($right, $ring_right) + 1.0}] [expr {max($right, $ring_right) + 2.0}]]
+
+for {set j 0} {$j < 10} {incr j} {
+    place sa_latch [expr {$j * $slot}] $latch_y
+    place phase_buffer [expr {$j * $slot}] $buffer_top v
 }
 
-# Bus: a vdd shield on top, p0 to p7, a vss shield at the bottom
 proc bus_y {index} {
     global bus_top bus_pitch
     return [expr {$bus_top - $index * $bus_pitch}]
 }
-set shield_top [bus_y 0]
-set shield_bottom [bus_y 9]
 
-for {set k 0} {$k < 6} {incr k} {
-    place delay_cell [expr {$ring_x + $k * $stage_width}] $ring_y
+for {set c 0} {$c < 6} {incr c} {
+    place delay_cell [expr {$ring_x + $c * $pitch}] $ring_y
 }
 
-proc stub_via {x phase} {
-    set y [expr {$phase == -1 ? [bus_y 9] : ($phase == -2 ? [bus_y 0] : [bus_y [expr {$phase + 1}]])}]
+# Dummy stubs drop to the lowest vss shield (-1) or the highest vdd shield (-2).
+proc phase_y {phase} {
+    global channel_tracks
+    switch -- $phase {
+        -1 { return [bus_y [lindex [lsearch -exact -all $channel_tracks vss] end]] }
+        -2 { return [bus_y [lsearch -exact $channel_tracks vdd]] }
+    }
+    return [bus_y [lsearch -exact $channel_tracks $phase]]
+}
+
+# Each stub runs from its cell only to its own track.
+foreach stub $stage_stubs {
+    lassign $stub x phase
+    set y [phase_y $phase]
+    m3line $x [expr {$y - 0.17}] $ring_y
+    via2 $x $y
+}
+foreach stub $lower_stubs {
+    lassign $stub x phase cell
+    set y [phase_y $phase]
+    m3line $x [expr {$cell eq "latch" ? $latch_top : $buffer_top}] [expr {$y + 0.17}]
     via2 $x $y
 }
 
-set low [expr {$shield_bottom - 0.17}]
-set high [expr {$shield_top + 0.17}]
-foreach stub $stage_stubs {
-    lassign $stub x phase
-    m3line $x $low $ring_y
-    stub_via $x $phase
-}
-set latch_top [expr {$latch_y + $latch_height}]
-foreach stub $lower_stubs {
-    lassign $stub x phase
-    m3line $x $latch_top $high
-    stub_via $x $phase
-}
-
-# Each phase track spans the same length, from the first lower stub to the last stage stub.
-set phase_xs {}
-foreach stub [concat $stage_stubs $lower_stubs] {
-    if {[lindex $stub 1] >= 0} { lappend phase_xs [lindex $stub 0] }
-}
-set phase_xs [lsort -real $phase_xs]
+# Every phase track is as long as the longest, measured from its own first stub.
 for {set k 0} {$k < 8} {incr k} {
-    m2track [bus_y [expr {$k + 1}]] [lindex $phase_xs 0] [lindex $phase_xs end]
-    tag p$k m2 [expr {[lindex $phase_xs 0] - 0.1}] [bus_y [expr {$k + 1}]]
+    set xs [lsort -real [lmap stub [concat $stage_stubs $lower_stubs] {expr {[lindex $stub 1] == $k ? [lindex $stub 0] : [continue]}}]]
+    set track_from($k) [lindex $xs 0]
+    set span($k) [expr {[lindex $xs end] - [lindex $xs 0]}]
 }
-rect m2 [expr {[lindex $vss_spine 0] + 0.1}] [expr {$shield_bottom - 0.14}] [expr {$right + 0.19}] [expr {$shield_bottom + 0.14}]
-rect m2 -0.19 [expr {$shield_top - 0.14}] [expr {[lindex $vdd_spine 1] - 0.1}] [expr {$shield_top + 0.14}]
-via1 [expr {[lindex $vss_spine 0] + 0.5}] $shield_bottom
-via1 [expr {[lindex $vdd_spine 0] + 0.5}] $shield_top
+set track_length [tcl::mathfunc::max {*}[lmap k {0 1 2 3 4 5 6 7} {set span($k)}]]
+set channel_end [expr {max($right, $ring_right)}]
+for {set k 0} {$k < 8} {incr k} {
+    # a track that would run past the end of the channel is extended to the left instead
+    set track_from($k) [expr {min($track_from($k), $channel_end - $track_length)}]
+    m2track [phase_y $k] $track_from($k) [expr {$track_from($k) + $track_length}]
+    tag p$k m2 [expr {$track_from($k) + 0.1}] [phase_y $k]
+}
+# shields run the whole channel, from their own spine
+for {set index 0} {$index < [llength $channel_tracks]} {incr index} {
+    set y [bus_y $index]
+    switch [lindex $channel_tracks $index] {
+        vss {
+            rect m2 [expr {[lindex $vss_spine 0] + 0.1}] [expr {$y - 0.14}] [expr {max($right, $ring_right) + 0.19}] [expr {$y + 0.14}]
+            via1 [expr {[lindex $vss_spine 0] + 0.5}] $y
+        }
+        vdd {
+            rect m2 [expr {min(0, $ring_x) - 0.19}] [expr {$y - 0.14}] [expr {[lindex $vdd_spine 1] - 0.1}] [expr {$y + 0.14}]
+            via1 [expr {[lindex $vdd_spine 0] + 0.5}] $y
+        }
+    }
+}
 
 # Clock channel: sample_b, vss (for the dummy latches), clk_b and clk_a
 set channel {sample_b 3.5 vss 4.2 clk_b 4.9 clk_a 5.6}
@@ -539,9 +710,10 @@ via1 [expr {[lindex $vss_spine 0] + 0.5}] $channel_y(vss)
 foreach net {clk_b clk_a} {
     rect m2 0 [expr {$channel_y($net) - 0.14}] $right [expr {$channel_y($net) + 0.14}]
 }
-for {set k 0} {$k < 10} {incr k} {
-    set x [expr {$k * $slot + $slot / 2}]
-    set net [expr {$k == 0 || $k == 9 ? "vss" : ($k <= 4 ? "clk_a" : "clk_b")}]
+for {set j 0} {$j < 10} {incr j} {
+    set x [expr {$j * $slot + $slot / 2}]
+    set latch [slot_latch $j]
+    set net [expr {$latch < 0 ? "vss" : ($latch < 4 ? "clk_a" : "clk_b")}]
     m3line $x [expr {$channel_y(vss) - 0.17}] $latch_y
     via2 $x $channel_y($net)
 }
@@ -571,39 +743,39 @@ foreach {cell net} {0.46 clk_a 3.68 clk_b} {
 m2track $channel_y(sample_b) [lindex $sample_xs 0] [lindex $sample_xs 1]
 
 # Supplies: a vss spine on the left and a vdd spine on the right, each row's rails run out to them
-rect m1 [lindex $vss_spine 0] -0.24 [lindex $vss_spine 1] [expr {$ring_y + $stage_height}]
-rect m1 [lindex $vdd_spine 0] -0.24 [lindex $vdd_spine 1] [expr {$ring_y + $stage_height}]
+set ring_top [expr {$ring_y + $stage_height}]
+rect m1 [lindex $vss_spine 0] -0.24 [lindex $vss_spine 1] $ring_top
+rect m1 [lindex $vdd_spine 0] -0.24 [lindex $vdd_spine 1] $ring_top
 set spine_left [lindex $vss_spine 0]
 set spine_right [lindex $vdd_spine 1]
-set ring_right [expr {$ring_x + 6 * $stage_width}]
-set ring_top [expr {$ring_y + $stage_height}]
 rect m1 $spine_left -0.24 $driver_x 0.24
 rect m1 [expr {$driver_x + 7.36}] 2.48 $spine_right 2.96
 rect m1 $spine_left $latch_y 0 [expr {$latch_y + 0.48}]
 rect m1 $right [expr {$latch_top - 0.48}] $spine_right $latch_top
-rect m1 $spine_left [expr {$buffer_top - 0.48}] 0 $buffer_top
-rect m1 $spine_left $ring_y $ring_x [expr {$ring_y + 0.48}]
-rect m1 $ring_right [expr {$ring_top - 0.48}] $spine_right $ring_top
+rect m1 $right $buffer_y $spine_right [expr {$buffer_y + 0.48}]
+if {$ring_x > $spine_left} { rect m1 $spine_left $ring_y $ring_x [expr {$ring_y + 0.48}] }
+if {$ring_right < $spine_right} { rect m1 $ring_right [expr {$ring_top - 0.48}] $spine_right $ring_top }
 
 # Port labels
 tag vss m1 [expr {$spine_left + 0.5}] 10
 tag vdd m1 [expr {$spine_right - 0.5}] 10
 foreach {net y} [array get ring_lane] {
-    tag $net m2 [expr {$ring_x + $stage_width + 1.0}] [expr {$ring_y + $y}]
+    tag $net m2 [expr {$ring_x + $pitch + 1.0}] [expr {$ring_y + $y}]
 }
 foreach {net y} $channel {
     tag $net m2 [expr {$net eq "sample_b" ? [lindex $sample_xs 0] + 0.4 : 10.0}] $y
 }
-tag clk0 m2 [expr {$slot + 3.8}] [expr {$buffer_top - $buffer_out_y}]
-tag clk4 m2 [expr {5 * $slot + 3.8}] [expr {$buffer_top - $buffer_out_y}]
-for {set k 0} {$k < 8} {incr k} {
-    set axis [expr {($k + 1.5) * $slot}]
-    tag lp$k m2 [expr {$axis + 1.2}] [expr {$latch_y + $latch_out_y}]
-    tag ln$k m2 [expr {$axis - 1.2}] [expr {$latch_y + $latch_out_y}]
+for {set j 1} {$j < 9} {incr j} {
+    set latch [slot_latch $j]
+    set axis [expr {($j + 0.5) * $slot}]
+    if {$latch == 0} { tag clk0 m2 [expr {$j * $slot + 3.8}] [expr {$buffer_top - $buffer_out_y}] }
+    if {$latch == 4} { tag clk4 m2 [expr {$j * $slot + 3.8}] [expr {$buffer_top - $buffer_out_y}] }
+    tag lp$latch m2 [expr {$axis + 1.2}] [expr {$latch_y + $latch_out_y}]
+    tag ln$latch m2 [expr {$axis - 1.2}] [expr {$latch_y + $latch_out_y}]
 }
 
 save ring_core
 select top cell
 gds write ring_core
-puts "ring_core: [format %.2f [expr {$spine_right - $spine_left}]] x [format %.2f [expr {$ring_top + 0.24}]] um, stage [format %.2f $stage_width] um, slot $slot um, ring offset $ring_x um, stubs [format %.2f $clearance] um apart"
+puts "ring_core: [format %.2f [expr {$spine_right - $spine_left}]] x [format %.2f [expr {$ring_top + 0.24}]] um, stage [format %.2f $stage_width] um, slot $slot um, ring offset [format %.2f $ring_x] um, stubs [format %.2f $clearance] um apart, phase track [format %.2f $track_length] um"
 quit -noprompt

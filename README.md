@@ -17,7 +17,7 @@ Tailtimer is a time-to-digital converter hard macro for a SPAD time-of-flight se
 
 ## Results
 
-The whole converter is signed off in `signoff/tailtimer.toml`, with the ring core simulated from its schematic and an estimated 2.5 fF of wiring on each phase. The ring core is also drawn (`layout/ring_core.tcl`, 6021 um2), DRC clean and LVS matched, but on its extraction the ring is far too slow to trim, so no figure below comes from the extracted core (see `doc/layout.md` and `signoff/pending`). Every figure below is from the schematic, from the table that `signoff run signoff/tailtimer.toml` wrote in the fresh-clone `.ci/run` of commit 72587d2 on 2026-12-23, which took 24 min 12 s on 8 cores. "Not measured" marks a row whose bench is not built yet (the model, the logic bench and the flow). Every row that is not met stands in `signoff/pending` with its reason. The mismatch samples of the fine-step row run at tt only.
+The whole converter is signed off in `signoff/tailtimer.toml`, with the ring core simulated from its schematic and an estimated 2.5 fF of wiring on each phase. The ring core is also drawn (`layout/ring_core.tcl`, 7505 um2), DRC clean and LVS matched, but on its extraction the ring is far too slow to trim, so no figure below comes from the extracted core (see `doc/layout.md` and `signoff/pending`). Every figure below is from the schematic, from the table that `signoff run signoff/tailtimer.toml` wrote in the fresh-clone `.ci/run` of commit 72587d2 on 2026-12-23, which took 24 min 12 s on 8 cores. "Not measured" marks a row whose bench is not built yet (the model, the logic bench and the flow). Every row that is not met stands in `signoff/pending` with its reason. The mismatch samples of the fine-step row run at tt only.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

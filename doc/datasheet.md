@@ -51,7 +51,7 @@ These two plots are still from the earlier signoff run at commit 0d11798 (trim s
 
 ## Layout
 
-The ring core (four delay cells with a dummy at each end, eight phase buffers, eight latches with their two clock drivers) is drawn by `layout/ring_core.tcl` in Magic. It measures 119.9 um by 50.3 um (6021 um2), is DRC clean in the kit's KLayout deck and in Magic's full rules, and matches its schematic in LVS. The eight phases run as an equal bus with a shield at each edge, and their extracted wiring lies between 35.5 and 37.2 fF each. That is about four times the phase node's own capacitance, so the drawn ring runs at about 883 ps a step at code 31, and the stage and its trim DAC must be resized before the extracted core can be used (`doc/failures/ring_phase_wiring.md`).
+The ring core (four delay cells with a dummy at each end, eight phase buffers, eight latches with their two clock drivers) is drawn by `layout/ring_core.tcl` in Magic, in columns of one stage with its two latches and two buffers. It measures 143 um by 52 um (7505 um2), is DRC clean in the kit's KLayout deck and in Magic's full rules, and matches its schematic in LVS. The eight phases run as equal tracks in one channel, and their extracted wiring lies between 22.6 and 23.5 fF each. That is about three times the phase node's own capacitance, so the drawn ring runs at 565 ps a step at code 31 at tt, and the extracted core cannot be trimmed (`doc/failures/ring_phase_wiring.md`).
 
 ![Ring core layout](plots/ring_core.png)
 
