@@ -188,6 +188,18 @@ def session_deck(vdd, after):
     return head + "\n".join(body) + "\n.endc" + tail
 
 
+def trim_values(text, name):
+    """The trim code, its step and the latch aperture that a search run printed, in seconds too."""
+    values = ngspice.figures(text)
+    if values.get("trim_code", -1) < 0:
+        raise ngspice.SimulationError(f"{name}: the trim search found no code")
+    if "latch_aperture_ps" not in values:
+        raise ngspice.SimulationError(f"{name}: the latch aperture was not measured")
+    values["aperture"] = values["latch_aperture_ps"] * 1e-12
+    values["step"] = values["trim_step_ps"] * 1e-12
+    return values
+
+
 def session(name, conversions, vdd, end=None, enable=None, extra="", saves=(), more_starts=(), more_stops=(), step=10e-12,
             known=None):
     """Trim search, then one transient of the whole circuit. Returns the trim result and the waveform table.
@@ -234,13 +246,7 @@ wrdata waves.txt {vectors} i(vsupply)
 echo "whole_circuit_done = 1"
 """
     text = ngspice.run(session_deck(vdd, control), folder, name)
-    values = ngspice.figures(text)
-    if values.get("trim_code", -1) < 0:
-        raise ngspice.SimulationError(f"{name}: the trim search found no code")
-    if "latch_aperture_ps" not in values:
-        raise ngspice.SimulationError(f"{name}: the latch aperture was not measured")
-    values["aperture"] = values["latch_aperture_ps"] * 1e-12
-    values["step"] = values["trim_step_ps"] * 1e-12
+    values = trim_values(text, name)
     if values.get("whole_circuit_done") != 1:
         raise ngspice.SimulationError(f"{name}: the whole-circuit transient did not finish")
     table = readout.read_table(folder / "waves.txt", [*nodes, "supply"])
@@ -253,13 +259,7 @@ def calibrate(name, vdd):
     latch = folder / "aperture.cir"
     latch.write_text(aperture_circuit(vdd))
     text = ngspice.run(session_deck(vdd, aperture_control(latch)), folder, name)
-    values = ngspice.figures(text)
-    if values.get("trim_code", -1) < 0:
-        raise ngspice.SimulationError(f"{name}: the trim search found no code")
-    if "latch_aperture_ps" not in values:
-        raise ngspice.SimulationError(f"{name}: the latch aperture was not measured")
-    values["aperture"] = values["latch_aperture_ps"] * 1e-12
-    values["step"] = values["trim_step_ps"] * 1e-12
+    values = trim_values(text, name)
     return values
 
 

@@ -96,17 +96,6 @@ def latch_deck(header, level, low, high, slope):
     return "\n".join(lines + control) + "\n"
 
 
-def typed_events(time, phases, first, last):
-    """Step events between first and last as (time, k): phase k rising through phase k+4."""
-    if len(phases) != 8:
-        raise MeasureError("the ring has eight phases")
-    events = []
-    for k in range(8):
-        difference = [a - b for a, b in zip(phases[k], phases[(k + 4) % 8])]
-        events += [(t, k) for t in readout.crossings(time, difference, 0.0) if first < t < last]
-    return sorted(events)
-
-
 def slope_at(time, values, at, span=SLOPE_SPAN):
     """Slope of a sampled waveform at a time, by linear interpolation span either side."""
     def value(moment):
@@ -197,7 +186,7 @@ def main():
         table = readout.read_table(folder / "phases.txt", [*PHASES, CLOCK, *OUTPUTS])
         time = table["time"]
         phases = [table[node] for node in PHASES]
-        events = typed_events(time, phases, SETTLE, STOP)
+        events = readout.typed_events(time, phases, SETTLE, STOP)
         level = crossing_level(time, phases, events)
 
         slopes = [[] for _ in range(8)]

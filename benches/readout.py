@@ -60,15 +60,20 @@ def average(time, values, start, end):
     return total / (end - start)
 
 
-def ring_events(time, phases, start, end):
-    """Times of the ring's step events in (start, end]: phase k rising through phase k+4, for k = 0..7."""
+def typed_events(time, phases, start, end):
+    """The ring's step events in (start, end] as (time, k): phase k rising through phase k+4."""
     if len(phases) != 8:
         raise MeasureError("the ring has eight phases")
     events = []
     for k in range(8):
         difference = [a - b for a, b in zip(phases[k], phases[(k + 4) % 8])]
-        events.extend(t for t in crossings(time, difference, 0.0) if start < t <= end)
+        events.extend((t, k) for t in crossings(time, difference, 0.0) if start < t <= end)
     return sorted(events)
+
+
+def ring_events(time, phases, start, end):
+    """Times of the ring's step events in (start, end]."""
+    return [t for t, _ in typed_events(time, phases, start, end)]
 
 
 def read_code(bits, vdd):

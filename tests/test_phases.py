@@ -6,6 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import phases  # noqa: E402
+import readout  # noqa: E402
 
 STEP = 204e-12
 
@@ -24,7 +25,7 @@ def ring(widths, periods=4, dt=2e-12, vdd=1.8):
 
 def test_equal_widths_give_no_dnl():
     time, waves = ring([STEP] * 8)
-    events = phases.typed_events(time, waves, 0.0, time[-1])
+    events = readout.typed_events(time, waves, 0.0, time[-1])
     first = events[0][1]
     assert [k for _, k in events[:8]] == [(first + k) % 8 for k in range(8)]
     found = phases.widths(events, [0.0] * 8)
@@ -48,7 +49,7 @@ def test_latch_flip_moves_its_boundary_both_ways():
 
 def test_shift_widens_one_step_and_narrows_the_next():
     time, waves = ring([STEP] * 8)
-    events = phases.typed_events(time, waves, 0.0, time[-1])
+    events = readout.typed_events(time, waves, 0.0, time[-1])
     shifts = [0.0, 20e-12, 0, 0, 0, 0, 0, 0]
     found = phases.widths(events, shifts)
     assert found[0] == pytest.approx(STEP + 20e-12, rel=1e-3)
@@ -59,7 +60,7 @@ def test_shift_widens_one_step_and_narrows_the_next():
 def test_unequal_ring_widths_are_found():
     widths = [STEP * 1.1, STEP * 0.9] + [STEP] * 6
     time, waves = ring(widths)
-    events = phases.typed_events(time, waves, 0.0, time[-1])
+    events = readout.typed_events(time, waves, 0.0, time[-1])
     found = phases.widths(events, [0.0] * 8)
     # a sine ring bends the crossings a little, so only the order and rough size are held
     assert found[0] > found[2] > found[1]
@@ -67,11 +68,11 @@ def test_unequal_ring_widths_are_found():
 
 def test_widths_need_two_periods_and_the_same_order():
     time, waves = ring([STEP] * 8, periods=1.5)
-    events = phases.typed_events(time, waves, 0.0, time[-1])
+    events = readout.typed_events(time, waves, 0.0, time[-1])
     with pytest.raises(phases.MeasureError):
         phases.widths(events, [0.0] * 8)
     time, waves = ring([STEP] * 8)
-    events = phases.typed_events(time, waves, 0.0, time[-1])
+    events = readout.typed_events(time, waves, 0.0, time[-1])
     swapped = list(events)
     swapped[9], swapped[10] = (swapped[9][0], swapped[10][1]), (swapped[10][0], swapped[9][1])
     with pytest.raises(phases.MeasureError):
