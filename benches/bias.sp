@@ -87,23 +87,18 @@ meas tran vbnfin avg v(vbn) from=2250n to=2550n
 meas tran vbpfin avg v(vbp) from=2250n to=2550n
 meas tran vbiasfin avg v(vbias) from=2250n to=2550n
 
-* last exits from the 5% band; a band that is never left from above keeps -1
+* last time outside the 5% band, entered from either side; a vector sum rather than a measure,
+* since a current that enters the band from below never crosses its upper edge
 let nlo = 0.95*ifin
 let nhi = 1.05*ifin
 let plo = 0.95*ipfin
 let phi = 1.05*ipfin
-let tnlo = -1
-let tnhi = -1
-let tplo = -1
-let tphi = -1
-meas tran tnlo when in=$&nlo cross=last
-meas tran tnhi when in=$&nhi cross=last
-meas tran tplo when ip=$&plo cross=last
-meas tran tphi when ip=$&phi cross=last
+let nout = time*(((in lt nlo) + (in gt nhi)) gt 0)
+let pout = time*(((ip lt plo) + (ip gt phi)) gt 0)
 
 * a bias stuck at zero, or still moving at the end, never settled: report the whole window
 let window = 2550n - tmark
-let tlast = max(vecmax(tnlo), max(vecmax(tnhi), max(vecmax(tplo), vecmax(tphi))))
+let tlast = max(vecmax(nout), vecmax(pout))
 let settle = tlast - tmark
 if tmark le 0
   let settle = window
@@ -111,7 +106,7 @@ end
 if ifin lt 5u
   let settle = window
 end
-if tnlo lt 0
+if tlast lt tmark
   let settle = window
 end
 if (inmax - inmin) gt 0.01*ifin
