@@ -14,9 +14,11 @@ import conversion
 import ngspice
 import readout
 
-# The ring's position at a given time after Start moves by tens of picoseconds with the
-# length of the conversions before it, so each probe stops only this much after its target.
-PROBE_MARGIN = 0.4e-9
+# Each probe stops one ring period after its target. The Stop then meets the bias lines at the
+# same point of their ripple as in the final session, which moves the Stop-to-sample and
+# Stop-to-freeze latencies by up to 25 ps at ff_hot. The ring's position after Start also moves
+# with the length of the conversions before it, so the margin is kept to that one period.
+PROBE_PERIODS = 1
 REST = 10e-9
 
 # (step event, offset of the sample from it, reason)
@@ -34,6 +36,11 @@ WRAP_RISE = 16
 WRAP_OFFSETS = [-5e-12, 5e-12]
 WRAP_WINDOW = 15e-12
 
+# A target is kept within this of its aim, so a sample aimed 10 ps from a step event stays within
+# 20 ps of it. A session that misses is placed again once from its own waveforms.
+PLACE_WINDOW = 10e-12
+PLACEMENT_RETRIES = 1
+
 # The bias lines recover slowly from each conversion, and the ring runs up to 0.6% faster
 # after a few of them than the trim search saw. The longest conversions therefore come
 # first, where that error, which grows with the interval, is smallest.
@@ -41,10 +48,10 @@ ORDER = [("target", 4), ("target", 3), ("wrap", 0), ("wrap", 1), ("target", 2), 
 
 
 def probe_intervals(step, order=ORDER):
-    """A zero-interval conversion, then each target and each wrap in order, with its Stop just
-    after it at the trimmed step."""
+    """A zero-interval conversion, then each target and each wrap in order, with its Stop one ring
+    period after it at the trimmed step."""
     events = [TARGETS[index][0] if kind == "target" else 8 * WRAP_RISE for kind, index in order]
-    return [0.0] + [event * step + PROBE_MARGIN for event in events]
+    return [0.0] + [(event + 8 * PROBE_PERIODS) * step for event in events]
 
 
 def placed_interval(events, start, latency, target):
@@ -75,25 +82,52 @@ def p0_rises(table, vdd):
     return readout.crossings(table["time"], table[conversion.PHASES[0]], 0.5 * vdd)
 
 
+def placement(table, conversions, vdd, values):
+    """The intervals that put each conversion of a session on its target, from that session's own
+    step times and latencies, and how far each sample or freeze missed its target there."""
+    rises = p0_rises(table, vdd)
+    intervals, misses = [0.0], []
+    for one, (kind, index) in zip(conversions[1:], ORDER):
+        if kind == "target":
+            # every step before the freeze, since a placed sample comes just before its target
+            _, _, sample, _ = conversion.conversion_result(table, one, vdd, values["aperture"])
+            events = readout.ring_events(table["time"], [table[node] for node in conversion.PHASES], one.start, one.read)
+            interval = placed_interval(events, one.start, sample - one.stop, TARGETS[index])
+        else:
+            edge = wrap_rise(rises, conversion.release(table, one, vdd))
+            latency = conversion.freeze_time(table, one, vdd) - one.stop
+            interval = edge + WRAP_OFFSETS[index] - latency - one.start
+        intervals.append(interval)
+        misses.append((kind, one.stop - one.start - interval))
+    return intervals, misses
+
+
+def on_target(misses):
+    """Every target within PLACE_WINDOW of where it was aimed, and at least one wrap within
+    WRAP_WINDOW of its edge."""
+    targets = [abs(miss) <= PLACE_WINDOW for kind, miss in misses if kind == "target"]
+    wraps = [abs(miss) <= WRAP_WINDOW - max(abs(offset) for offset in WRAP_OFFSETS)
+             for kind, miss in misses if kind == "wrap"]
+    return all(targets) and any(wraps)
+
+
 def main():
     vdd = ngspice.corner()["vdd"]
     try:
         values = conversion.calibrate("intervals_trim", vdd)
         probe = conversion.schedule(probe_intervals(values["step"]), rest=REST)
         _, table = conversion.session("intervals_probe", probe, vdd, known=values)
-        rises = p0_rises(table, vdd)
-        intervals = [0.0]
-        for one, (kind, index) in zip(probe[1:], ORDER):
-            if kind == "target":
-                _, _, sample, events = conversion.conversion_result(table, one, vdd, values["aperture"])
-                intervals.append(placed_interval(events, one.start, sample - one.stop, TARGETS[index]))
-            else:
-                edge = wrap_rise(rises, conversion.release(table, one, vdd))
-                latency = conversion.freeze_time(table, one, vdd) - one.stop
-                intervals.append(edge + WRAP_OFFSETS[index] - latency - one.start)
+        intervals, _ = placement(table, probe, vdd, values)
 
-        conversions = conversion.schedule(intervals, rest=REST)
-        _, table = conversion.session("intervals", conversions, vdd, known=values)
+        # The first placed session serves as a second probe if it missed. Its Stops already sit
+        # at their targets, so its latencies and history are those of the session placed from it.
+        for attempt in range(1 + PLACEMENT_RETRIES):
+            conversions = conversion.schedule(intervals, rest=REST)
+            _, table = conversion.session("intervals", conversions, vdd, known=values)
+            intervals, misses = placement(table, conversions, vdd, values)
+            if on_target(misses):
+                break
+        print(f"placement_sessions = {attempt + 1}")
         zero_position, every = conversion.errors(table, conversions, vdd, values)
         slots = {key: position for position, key in enumerate(ORDER, 1)}
         placed = [conversions[slots[("target", index)]] for index in range(len(TARGETS))]

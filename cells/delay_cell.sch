@@ -7,9 +7,9 @@ E {}
 T {Ring delay cell: pseudo-differential, current-starved, drain-side gating} -760 -520 0 0 0.4 0.4 {}
 T {While frozen, each starving pair is steered into its own short path (M7/M8, M19/M20)
 instead of being cut, so its gate charge stays near the running average and release
-kicks the bias lines very little. L = 0.35 um on the steering pair sets its idle rail levels
-near the running ones, retuned on the release
-time error at tt and ff_hot. The steering pair also serves as the gate switches' complementary dummy.} -760 -470 0 0 0.15 0.15 {}
+kicks the bias lines very little. L = 0.25 um on the steering pair keeps the release time error
+within budget at ff_hot; a longer pair lowers it further but slows the ring's first round.
+The steering pair also serves as the gate switches' complementary dummy.} -760 -470 0 0 0.15 0.15 {}
 T {starving: lvt for headroom at 1.62 V and -40 C, L = 1.5 um for flicker} -380 -350 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -400 -300 0 0 {name=M1 L=1.5 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -380 -270 0 0 {name=l1 lab=psp}
@@ -48,12 +48,12 @@ C {lab_pin.sym} -420 200 0 0 {name=l22 lab=vbn}
 C {lab_pin.sym} -380 230 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} -380 200 0 0 {name=l24 lab=vss}
 T {steering pair, on while frozen} -760 -255 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} -700 -200 0 0 {name=M7 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -700 -200 0 0 {name=M7 L=0.25 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -680 -170 0 0 {name=l25 lab=hp}
 C {lab_pin.sym} -720 -200 0 0 {name=l26 lab=run}
 C {lab_pin.sym} -680 -230 0 0 {name=l27 lab=psp}
 C {lab_pin.sym} -680 -200 0 0 {name=l28 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} -700 100 0 0 {name=M8 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -700 100 0 0 {name=M8 L=0.25 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -680 70 0 0 {name=l29 lab=hp}
 C {lab_pin.sym} -720 100 0 0 {name=l30 lab=run_b}
 C {lab_pin.sym} -680 130 0 0 {name=l31 lab=nsp}
@@ -113,12 +113,12 @@ C {lab_pin.sym} 620 170 0 0 {name=l69 lab=nsn}
 C {lab_pin.sym} 580 200 0 0 {name=l70 lab=vbn}
 C {lab_pin.sym} 620 230 0 0 {name=l71 lab=vss}
 C {lab_pin.sym} 620 200 0 0 {name=l72 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -200 0 0 {name=M19 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -200 0 0 {name=M19 L=0.25 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -170 0 0 {name=l73 lab=hn}
 C {lab_pin.sym} 280 -200 0 0 {name=l74 lab=run}
 C {lab_pin.sym} 320 -230 0 0 {name=l75 lab=psn}
 C {lab_pin.sym} 320 -200 0 0 {name=l76 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=M20 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=M20 L=0.25 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 70 0 0 {name=l77 lab=hn}
 C {lab_pin.sym} 280 100 0 0 {name=l78 lab=run_b}
 C {lab_pin.sym} 320 130 0 0 {name=l79 lab=nsn}

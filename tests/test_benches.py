@@ -48,14 +48,14 @@ def test_placed_interval_needs_enough_steps():
         intervals.placed_interval([1e-9, 2e-9], 0.0, 0.0, (5, 0.0, ""))
 
 
-def test_probe_stops_come_just_after_the_target_step():
+def test_probe_stops_come_one_period_after_the_target_step():
     step = 204e-12
     probes = intervals.probe_intervals(step)
     assert probes[0] == 0.0
     assert len(probes) == 1 + len(intervals.TARGETS) + len(intervals.WRAP_OFFSETS)
     for interval, (kind, index) in zip(probes[1:], intervals.ORDER):
         event = intervals.TARGETS[index][0] if kind == "target" else 128
-        assert event * step < interval < event * step + 1e-9
+        assert interval == pytest.approx((event + 8) * step, abs=1e-15)
     # a slower ring stops later
     assert intervals.probe_intervals(210e-12)[1] > probes[1]
 
@@ -127,3 +127,11 @@ def test_expected_counter_bits():
     assert long_wait.expected_bits(8, 9) == (8, 1, 1)
     assert long_wait.expected_bits(17, 17) == (1, 1, 1)
     assert long_wait.expected_bits(24, 24) == (8, 0, 0)
+
+
+def test_placement_needs_every_target_and_one_wrap():
+    good = [("target", 4e-12), ("target", -9e-12), ("wrap", 30e-12), ("wrap", -2e-12)]
+    assert intervals.on_target(good)
+    assert not intervals.on_target([("target", 11e-12)] + good[1:])
+    assert not intervals.on_target(good[:2] + [("wrap", 30e-12), ("wrap", -12e-12)])
+    assert intervals.on_target(good[:2] + [("wrap", 10e-12)])

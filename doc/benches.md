@@ -22,14 +22,14 @@ A conversion's error is taken twice, and the worse figure is the bench's `code_e
 | Bench | What it does | Figures |
 |---|---|---|
 | `convert` | a zero-interval conversion, then one of 37.3 ns at typical | `code_error_steps`, `ring_step_ps`, `freeze_lag_steps` |
-| `intervals` | trim search alone; a probe session of the same sequence as the final one, each Stop 0.4 ns after its target at the trimmed step, records the ring's steps after Start and the Stop-to-sample and Stop-to-freeze latencies; the final session places a zero-interval conversion, the five target conversions and two conversions frozen on the first inner wrap, 10 ns apart, longest first | `code_error_steps`, `ring_step_ps`, `wrap_error_steps`, the margin of each sample from the nearest step, the offset of each wrap freeze from its P0 edge, the smallest and largest freeze lag |
+| `intervals` | trim search alone; a probe session of the same sequence as the final one, each Stop one ring period after its target at the trimmed step, records the ring's steps after Start and the Stop-to-sample and Stop-to-freeze latencies; the final session places a zero-interval conversion, the five target conversions and two conversions frozen on the first inner wrap, 10 ns apart, longest first | `code_error_steps`, `ring_step_ps`, `wrap_error_steps`, the margin of each sample from the nearest step, the offset of each wrap freeze from its P0 edge, the smallest and largest freeze lag |
 | `zero` | Start and Stop together, Stop one step early, Stop four steps late | `offset_steps`, which is the zero-interval code, or the four-step code less four when the zero-interval code is 0 |
 | `power` | supply power during a 40 ns conversion, from 2 ns after Start to Stop | `power_mw` |
 | `standby` | a finished conversion, then `enable` low while Start and Stop toggle eight times, then 200 ns quiet | `ring_edges` counted from the first toggle, `supply_ua` over the last 100 ns, `counter_reset` |
 
 The five placed conversions sample 10 ps before the end of fine code 1, 10 ps before a phase boundary at inner count 11, 10 ps before the first outer increment, mid-step near 41 ns, and 10 ps after a P0 edge near 57 ns. The two wrap conversions place the fall of `run` 5 ps before and 5 ps after the sixteenth P0 rise after release, which wraps the inner counter, so the last inner stage can stop between levels and the decoder must take the outer parity from `g`. The bench fails when neither wrap freeze lands within 15 ps of its edge.
 
-The ring's position at a given time after Start depends on the conversions before it. In a first version, whose probe Stops came 2 to 3 ns late, the placed samples missed their targets by up to 40 ps, and by up to 110 ps where one long probe stood in for all. The probe therefore repeats the final sequence with each Stop only 0.4 ns late.
+The ring's position at a given time after Start depends on the conversions before it. In a first version, whose probe Stops came 2 to 3 ns late, the placed samples missed their targets by up to 40 ps, and by up to 110 ps where one long probe stood in for all. The probe therefore repeats the final sequence with each Stop only a little late. With 0.4 ns (two steps) the Stop met the bias lines at another point of their ring-frequency ripple than in the final session, and the latencies moved by up to 25 ps at ff_hot, so the samples and freezes missed by as much. The probe Stops now come one ring period late, at the same point of the ripple. A final session in which a target misses its aim by more than 10 ps, or neither wrap freeze lands within 15 ps of its edge, is placed once more from its own waveforms, whose Stops already sit at their targets, and run again (`placement_sessions` says how many ran).
 
 The logic draws no supply current in d_cosim, so `power` covers the analog core, the counters and the standard cells of the front end only.
 

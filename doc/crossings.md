@@ -18,7 +18,7 @@ The 100 us wait between arm and Start (bench `long_wait`, ff_hot, 10 ns print st
 ## Misses
 
 - **Trim range.** At ss_hot_low_supply even code 31 gives 220.3 ps, outside 196 to 212 ps. At ff_hot_high_rc code 31 is needed, outside the budget of 2 to 29. At ff_cold_high_supply the step hardly moves with the code (177 ps at code 1, 177 ps at code 15, 166 ps at code 3), so the ring is not starved there, and the bench stopped because the step from ngspice and the step from the waveform disagreed (177 and 164 ps). The ring's stage current and its DAC span do not cover the crossings, and the cells need the same resize that the drawn wiring needs (see the open items).
-- **Bias settling bench.** At three crossings the `bias` deck's measure of the last upward crossing of the settling band found nothing, so the bench gave no figure. The deck assumes that the current enters the band from above, which it does not at these crossings. The bias itself was not shown to misbehave there; the bench must be mended.
+- **Bias settling bench.** At three crossings the `bias` deck's measure of the last upward crossing of the settling band found nothing, so the bench gave no figure. The deck assumed that the current enters the band from above, which it does not at these crossings. The deck now takes the last time the current lies outside the band on either side. Rerun alone after that change (`signoff sim crossings/crossings.toml bias --corner C --samples 0`, at commit 144e129 with the steering pair of the delay cell at L = 0.35 um), it gives 381 ns at ss_hot_low_supply, 320 ns at ff_hot_low_supply and 271 ns at ss_cold_low_rc, and 236.7 and 475.3 ns at tt and ss_cold as before. The other benches were not rerun at the crossings after the steering pair's change.
 - **Latch offset by static difference.** At ss_cold_low_rc the offset search ended at its range for every latch. A run of the same latch deck by hand showed that at ss, -40 C and 1.62 V the latch does not regenerate from a 0.7 V common mode: after 1 ns both outputs sat near 0.8 V, and after 7 ns it decided the same way whatever the input difference. `phases` now drives the latches with ring-like edges instead.
 
 These misses are kept as the open item `crossings` in `signoff/pending`.

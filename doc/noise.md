@@ -92,6 +92,17 @@ The stage's flicker is dominated by the nfet keeper of the rising output (M10, W
 
 No change to the starving devices alone meets 0.15 step, because the keeper stays. Larger keepers carry more crowbar current at the crossing, so the white part rises as their flicker falls.
 
+We then ran the whole `noise` bench (trim search included, `signoff sim signoff/tailtimer.toml noise --corner tt`) on copies of the project with the delay cell changed in its netlist:
+
+| Change to the delay cell (copy of the project) | Code | Stage white | Stage flicker | Stage (step) |
+|---|---|---|---|---|
+| all keepers 0.84/0.3 um | none: 225.7 ps at code 31 | | | |
+| nfet keepers 1.26/0.45 um | none: 275.2 ps at code 31 | | | |
+| starving 2x W, switches and inverters 1.5x W, 12 fF per phase and 15 fF per replica output | 9 | 0.073 | 0.199 | 0.212 |
+| the same with nfet keepers 0.84/0.3 um | 23 | 0.055 | 0.131 | 0.143 |
+
+Larger keepers alone slow the ring out of its trim range, since their gates load the other output. The last stage meets 0.15 step at tt, with 196 uA at the crossing against 63 uA now, but only against 12 fF of wiring per phase. The drawn core carries 23 fF (see the ring core layout document), and against that the stage cannot be trimmed within the power limit, so it is not adopted.
+
 ## Limits of the estimate
 
 The window of one step and the crossing held at DC are the two assumptions. A window of two steps would raise the white part by the square root of 2 and the flicker by 2. The flicker integral stops at 1 Hz, and below that a slow drift looks like a change of the step, which the trim does not follow between calibrations.

@@ -13,9 +13,10 @@ The bias change for noise (a four times larger reference into twenty units, larg
 | L (um) | tt | ss_cold | ff_hot | vbp step at ff_hot (mV) |
 |---|---|---|---|---|
 | 0.2 | 16.1 | 15.4 | 92.8 | 12.4 |
+| 0.25 | | | 39.9 (`trim` bench) | |
 | 0.3 | 10.2 | 2.0 | 22.9 | 9.3 |
 | 0.35 | 18.5 | 3.6 | 13.1 | 8.0 |
 | 0.4 | 21.9 | 6.9 | 15.1 | 6.6 |
 | 0.5 | 25.9 | | 29.7 | 4.4 |
 
-The pair now has L = 0.35 um. The `trim` bench (`signoff sim signoff/tailtimer.toml trim --corner C`, schematic core) gives 18.5 ps at tt (code 9), 3.6 ps at ss_cold (code 19) and 11.9 ps at ff_hot (code 17).
+A longer pair does not come free. It also slows the ring's first round after release, and the `intervals` bench at ff_hot (probe Stops one ring period late and a second placement, `signoff sim signoff/tailtimer.toml intervals --corner ff_hot` on copies of the project) gave a code error against the interval of 1.558 steps with L = 0.25 um and 1.863 steps with L = 0.35 um, and a wrap error of 1.259 and 1.700 steps. With L = 0.2 um and the earlier probe the code error was 1.291 steps, but there the slow drift after release made the ring run faster than the trimmed step later on and so hid part of the first round's loss. The pair now has L = 0.25 um, with a release time error of 39.9 ps at ff_hot (`trim` bench). The first round itself is the open item on the ring's start.
