@@ -17,19 +17,19 @@ Tailtimer is a time-to-digital converter hard macro for a SPAD time-of-flight se
 
 ## Results
 
-The whole converter is signed off in `signoff/tailtimer.toml`, with the ring core simulated from its schematic and an estimated 2.5 fF of wiring on each phase. The ring core is also drawn (`layout/ring_core.tcl`, 7505 um2), DRC clean and LVS matched, but on its extraction the ring is far too slow to trim, so no figure below comes from the extracted core (see `doc/layout.md` and `signoff/pending`). Every figure below is from the schematic, from the table that `signoff run signoff/tailtimer.toml` wrote in the fresh-clone `.ci/run` of commit 72587d2 on 2026-12-23, which took 24 min 12 s on 8 cores. "Not measured" marks a row whose bench is not built yet (the model, the logic bench and the flow). Every row that is not met stands in `signoff/pending` with its reason. The mismatch samples of the fine-step row run at tt only.
+The whole converter is signed off in `signoff/tailtimer.toml`, with the ring core simulated from its schematic and an estimated 2.5 fF of wiring on each phase. The ring core is also drawn (`layout/ring_core.tcl`, 7505 um2), DRC clean and LVS matched, but on its extraction the ring is far too slow to trim, so no figure below comes from the extracted core (see `doc/layout.md` and `signoff/pending`). Every figure below is from the schematic, from the table that `signoff run signoff/tailtimer.toml` wrote in the fresh-clone `.ci/run` of commit 0326686 on 2026-12-23, which took about 30 min on 8 cores (its only failure was the fault patch `latch_inputs_swapped`, which no longer applied to the redrawn layout script and was redone after it). The mismatch samples of the fine-step row run at every corner. "Not measured" marks a row whose bench is not built yet (the model, the logic bench and the flow). Every row that is not met stands in `signoff/pending` with its reason.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Step, with the trim code chosen at the corner | at least 196, at most 212 | 201.8 | ps | ff_hot | 201.8 | 205.19 | met on the schematic |
-| Code error at five intervals from 1 to 60 ns, two within 20 ps of a phase boundary and one within 20 ps of an outer-counter increment | at most 1 | 1.291 | step | ff_hot | 1 | 1.291 | missed on the schematic |
-| Whole circuit converts one interval at typical | at most 1 | 0.96 | step | tt | 0.96 | 0.96 | met on the schematic |
+| Step, with the trim code chosen at the corner | at least 196, at most 212 | 205.57 | ps | ff_hot | 204.23 | 205.57 | met on the schematic |
+| Code error at five intervals from 1 to 60 ns, two within 20 ps of a phase boundary and one within 20 ps of an outer-counter increment | at most 1 | 1.558 | step | ff_hot | 1 | 1.558 | missed on the schematic |
+| Whole circuit converts one interval at typical | at most 1 | 1 | step | tt | 1 | 1 | met on the schematic |
 | Code at zero interval, before any offset subtraction | at least 0, at most 3 | 2 | step | tt | 2 | 2 | met on the schematic |
-| Bias at 95% of its final current after enable | at most 1000 | 475.45 | ns | ss_cold | 190.68 | 475.45 | met on the schematic |
+| Bias at 95% of its final current after enable | at most 1000 | 475.27 | ns | ss_cold | 190.63 | 475.27 | met on the schematic |
 | Phase margin of the bias follower loop, probed without breaking its operating point | at least 45 | 62.307 | deg | ff_hot | 62.307 | 88.723 | met on the schematic |
-| Power while converting | at most 1.5 | 0.8919 | mW | tt | 0.8919 | 0.8919 | met on the schematic |
+| Power while converting | at most 1.5 | 0.8936 | mW | tt | 0.8936 | 0.8936 | met on the schematic |
 | Ring edges with enable low while Start and Stop toggle | at most 0 | 0 | edges | tt | 0 | 0 | met on the schematic |
-| Supply current with enable low (leakage only) | at most 10 | 4.2385 | uA | ff_hot | 0.4159 | 4.2385 | met on the schematic |
+| Supply current with enable low (leakage only) | at most 10 | 4.2624 | uA | ff_hot | 0.4163 | 4.2624 | met on the schematic |
 | Largest \|DNL\| over the full range, fixed-seed mismatch | at most 0.35 |  | step |  |  |  | not measured |
 | Largest \|INL\| after an endpoint fit over the full range, fixed-seed mismatch | at most 1 |  | step |  |  |  | not measured |
 | Codes that fall as the interval grows, over the full range, fixed-seed mismatch | at most 0 |  | codes |  |  |  | not measured |
@@ -45,19 +45,19 @@ The whole converter is signed off in `signoff/tailtimer.toml`, with the ring cor
 | Worst hold slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst setup slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Step of the ring as it converts, from the settled P0 rises of the longest conversion | at least 196, at most 212 | 200.99 | ps | ff_hot | 200.99 | 204.82 | met on the schematic |
-| Code error of conversions frozen within 15 ps of the P0 edge of the first inner wrap | at most 1 | 1 | step | tt | 0.334 | 1 | met on the schematic |
-| Largest fine-step width error against the mean width, as the latches see the phases, fixed-seed mismatch | at most 0.25 | 0.1217 | step | tt sample 8 | 0.0439 | 0.1217 | met on the schematic |
+| Step of the ring as it converts, from the settled P0 rises of the longest conversion | at least 196, at most 212 | 205.02 | ps | ff_hot | 204.08 | 205.02 | met on the schematic |
+| Code error of conversions frozen within 15 ps of the P0 edge of the first inner wrap | at most 1 | 1.259 | step | ff_hot | 0.013 | 1.259 | missed on the schematic |
+| Largest fine-step width error against the mean width, as the latches see the phases, fixed-seed mismatch | at most 0.25 | 0.1248 | step | ff_hot sample 8 | 0.043 | 0.1248 | met on the schematic |
 | Latches whose decision disagrees with the sign of their own phase pair at the sample | at most 0 | 0 | latches | tt | 0 | 0 | met on the schematic |
-| Delay cell's own jitter at 400 ns, white and flicker, estimate from .noise | at most 0.15 | 0.50604 | step | ff_hot | 0.14948 | 0.50604 | missed on the schematic |
-| Shared bias lines' relative current noise times 400 ns, estimate from .noise | at most 0.12 | 0.54908 | step | ff_hot | 0.32919 | 0.54908 | missed on the schematic |
-| Time error of the ring in the first 20 ns after release, at most 0.3 step | at most 61 | 92.76 | ps | ff_hot | 15.41 | 92.76 | missed on the schematic |
+| Delay cell's own jitter at 400 ns, white and flicker, estimate from .noise | at most 0.15 | 0.51025 | step | ff_hot | 0.14967 | 0.51025 | missed on the schematic |
+| Shared bias lines' relative current noise times 400 ns, estimate from .noise | at most 0.12 | 0.5495 | step | ff_hot | 0.32981 | 0.5495 | missed on the schematic |
+| Time error of the ring in the first 20 ns after release, at most 0.3 step | at most 61 | 39.88 | ps | ff_hot | 6 | 39.88 | met on the schematic |
 | Ripple of the ring stage current 600 ns after a 100 mV supply step (bias loop stability) | at most 0.1 | 0.0080263 | % | ss_cold | 0.0052462 | 0.0080263 | met on the schematic |
 | Noise of the bias resistor in .noise against 4kTR (the kit resistor makes noise) | at least 0.8, at most 1.2 | 0.88157 |  | ss_cold | 0.88157 | 1.0926 | met on the schematic |
 | Gate netlist of the logic in d_cosim: plain, boundary, overflow, Stop-before-Start and mixed wrap-reading codes | at most 0 | 0 | checks | tt | 0 | 0 | met |
 | Inner counter held in reset with enable low after a finished conversion | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 
-The drawn ring core's own configuration, `signoff/ring_core.toml`, passes DRC (KLayout deck and Magic's full rules), LVS and extraction in the same run, and its one row, the step of the extracted core, is not measured because the trim search finds no code (a fixed-code run at code 31 gave 883 ps at tt).
+The drawn ring core's own configuration, `signoff/ring_core.toml`, passes DRC (KLayout deck and Magic's full rules), LVS and extraction in the same run, and its one row, the step of the extracted core, is missed: the trim search stops at code 31 with 623.1, 639.2 and 706.8 ps at tt, ss_cold and ff_hot, because each phase carries 22.6 to 23.5 fF of drawn wiring.
 
 ## Use
 

@@ -90,7 +90,7 @@ The wiring of each phase is the sum of every capacitor on that net in `build/ext
 | Wiring capacitance of p0 to p7 | 23.45, 23.32, 23.52, 22.63, 23.05, 23.14, 23.07, 22.69 fF |
 | Coupling of p0, p1, p2, p3 to their complements | 1.34, 1.40, 1.38, 1.62 fF |
 
-The mean is 23.11 fF and the spread 0.89 fF (3.9% of the mean). That is 14% less than the 26.88 fF of the first column floorplan, and the coupling to the complement fell from about 6 fF to 1.3 to 1.6 fF. With this wiring the ring runs at 565 ps a step at code 31 at tt, 587 ps at ss_cold and 637 ps at ff_hot (fixed-code runs of the whole analog core on this extraction, outside signoff, P0 rises after 20 ns), so no trim code reaches the step. The design failure note "Drawn phase wiring puts the ring far outside its trim range" has the sizing study behind that.
+The mean is 23.11 fF and the spread 0.89 fF (3.9% of the mean). That is 14% less than the 26.88 fF of the first column floorplan, and the coupling to the complement fell from about 6 fF to 1.3 to 1.6 fF. With this wiring the ring core's `trim` bench stops at code 31, the top of the trim, with 623.1 ps at tt, 639.2 ps at ss_cold and 706.8 ps at ff_hot (fresh-clone CI run of commit 0326686), so no trim code reaches the step. The design failure note "Drawn phase wiring puts the ring far outside its trim range" has the sizing study behind that.
 
 The changes were made one after another, each measured with the commands above:
 

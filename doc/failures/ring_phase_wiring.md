@@ -40,7 +40,7 @@ The cells have to change, and they are not the layout's to change. The stage mus
 These are the three attempts made on the cause, the load that the stage can carry. The ring core step row stays missed after them.
 
 1. Starving devices four times wider, on the first layout (above): 442.5 ps at code 15 and 414.9 ps at code 31 at tt.
-2. The drawn wiring cut to 23 fF by the column floorplan and the leaf changes in the table. On that extraction the whole analog core (fixed-code runs outside signoff, P0 rises after 20 ns) runs at 692.8 and 564.8 ps a step at codes 20 and 31 at tt, 678.2 and 586.6 ps at ss_cold, and 846.7 and 636.6 ps at ff_hot.
+2. The drawn wiring cut to 23 fF by the column floorplan and the leaf changes in the table. On that extraction the `trim` bench of the ring core's configuration stops at code 31 with 623.1, 639.2 and 706.8 ps at tt, ss_cold and ff_hot (fresh-clone CI run of commit 0326686). Fixed-code runs of the whole analog core outside signoff, with P0 rises from 20 to 60 ns, give 692.8 and 564.8 ps a step at codes 20 and 31 at tt, 678.2 and 586.6 ps at ss_cold, and 846.7 and 636.6 ps at ff_hot.
 3. The stage resized on its schematic, with a capacitor added on every phase for the drawn wiring, the replicas loaded alike, and fixed-code runs of the whole core at the three corners of the specification. The starving devices were scaled by ks, the switches and inverters by kw, and the keepers kept at minimum size. Step in ps, and power at tt:
 
 | ks, kw | Added per phase | tt, codes 0 / 10 / 20 / 31 | ss_cold, codes 0 / 10 / 20 / 31 | ff_hot, codes 0 / 10 / 20 / 31 | Power at tt, code 10 / 31 (mW) |
