@@ -3,9 +3,10 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 
-all: cells rtl layout
+all: cells rtl layout model
 
 -include rtl/rtl.mk
+-include model/model.mk
 
 cells: $(CELLS:%=build/cells/%.spice)
 
