@@ -1,12 +1,15 @@
 PDK_ROOT ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
+export PDK_ROOT FLOW_HOME
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 
-all: cells rtl layout model
+all: cells rtl layout model flow
 
 -include rtl/rtl.mk
 -include model/model.mk
+-include flow/flow.mk
 
 cells: $(CELLS:%=build/cells/%.spice)
 
@@ -29,6 +32,13 @@ layout-plot: doc/plots/ring_core.png
 doc/plots/ring_core.png: build/layout/ring_core.gds doc/plots/layout_plot.py
 	klayout -zz -rd gds=build/layout/ring_core.gds -rd png=$@ -r doc/plots/layout_plot.py
 
+# outside CI: the datasheet's curves from runs at the three corners
+datasheet-plots: all
+	@/usr/bin/python3 -c 'import matplotlib' 2>/dev/null || { apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq python3-matplotlib; }
+	doc/plots/run_sweeps.sh
+	/usr/bin/python3 doc/plots/datasheet_plots.py build/plots
+	/usr/bin/python3 doc/plots/make_plots.py build/plots/convert_tt
+
 # one conversion at typical; INTERVAL_NS sets the interval
 convert: all
 	python3 benches/convert.py
@@ -46,4 +56,4 @@ crossings: all
 clean:
 	rm -rf build
 
-.PHONY: all cells clean convert test signoff layout layout-plot crossings
+.PHONY: all cells clean convert test signoff layout layout-plot datasheet-plots crossings

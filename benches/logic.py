@@ -260,7 +260,7 @@ def source_flop(table, net):
         if net not in table:
             raise BenchError(f"nothing drives {net}")
         kind, name, pin, pins = table[net]
-        if re.fullmatch(r"sky130_fd_sc_hd__(buf|clkbuf)_\d+", kind):
+        if is_buffer(kind):
             net = pins["A"]
             continue
         if "CLK" not in pins or "D" not in pins:

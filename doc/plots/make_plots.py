@@ -52,7 +52,9 @@ def main():
     folder = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "signoff" / "tailtimer"
     convert = folder / "spec" / "convert" / "tt"
     data = table(convert)
-    start, stop = conversion.schedule([37.3e-9])[0].start, conversion.schedule([37.3e-9])[0].stop
+    # convert runs a zero-interval conversion first, then the one at 37.3 ns
+    one = conversion.schedule([0.0, 37.3e-9])[1]
+    start, stop = one.start, one.stop
     phases(data, start - 0.3e-9, start + 3.5e-9, "Release at Start, typical (bench convert)", HERE / "release.png")
     phases(data, stop - 1e-9, stop + 2e-9, "Sample and freeze after Stop, typical (bench convert)", HERE / "freeze.png")
 
