@@ -114,3 +114,27 @@ The interval testbench fails on the decoder before `g` (378 failures), on a `g` 
 `benches/logic_smoke.sp` drives the `logic` subcircuit from PWL sources through twelve conversions and prints `failures` (row `logic_cosim`). The first four give 299, 167 with a boundary on pair 0 and the inner count one ahead, 2047 on overflow, and 0 for a Stop before Start. The other eight freeze on a wrap. The outer counter counts the falls of `q[7]` while the decoder reads its last level, so the bench gets the mixed readings from the number of falls and the final level. They cover the four readings at the wrap from outer 1 to 2 at fine 7 (255), the two mixed ones at the wrap from outer 0 to 1 at fine 6 with `g` high (126) and the two mixed ones at the 16th wrap at fine 6 (2046, with `ovf` high in the first and low in the second). `signoff sim signoff/tailtimer.toml logic_smoke --corner tt` gave 0 failures, and so did ss_cold and ff_hot. With `g` tied low in the wrapper, the same bench gives 2 failures (the two conversions with `g` high).
 
 In the whole circuit the outer counter and the decoder read `q[7]` through one bridge with one threshold, so no whole-circuit run in d_cosim can show the mixed readings. They are covered by the testbenches and the smoke bench alone.
+
+## Logic bench around the model
+
+`benches/logic.py` (row `logic_bench`) runs `benches/logic_tb.sv` in Icarus with the timed model of the analog core (`model/tailtimer_model.sv`), noise off and the fixed parameter file `tests/cases/logic/bench.params`, around the flow's routed netlist with its SDF. It runs the whole bench twice, with the slow SDF and with the fast one, and fails when the netlist or either SDF is missing, or when fewer than 10,000 conversions were checked.
+
+Every conversion's code is checked twice. Against the model's noise-free sample position it must be the floor of that position. The latches decide 19 to 22 ps after the sample, so a sample up to 0.113 step before a boundary may also read the code after it. Against the interval, the code plus one half must lie within 1.06 step of the interval over the step plus the zero-interval position. That is half a step, the window, the fine widths and the 0.44 step of drift after release that is still to come at the zero-interval sample. A failure prints one line with the conversion's number, interval, code and expected code.
+
+| Conversions | Count |
+|---|---|
+| random intervals over the whole range, overflow included | 4,000 |
+| every boundary from 1 to 2048, at 0.04 step before, the window plus 0.04 step before, and 0.04 step after | 6,144 |
+| overflow (`ovf` and 2047) | 60 |
+| Stop before Start, 25 ps to 50 ns early | 100 |
+| arm pulse between `done` and `capture`, 2 ns and 1.25 stage delays wide, then a conversion with no other arm | 50 + 50 |
+
+Icarus takes the SDF on the kit's timed cell models, compiled with `-gspecify` and `-Tmax` for the slow SDF or `-Tmin` for the fast one. The kit's timed library does not compile because of `lpflow_bleeder_1`, so its include guard is defined. Icarus's SDF reader splits escaped instance names at their dots, and it did not apply the wire delays (`INTERCONNECT`) to this netlist. The bench therefore copies the netlist and the SDF with plain names and adds each wire delay to the delays of the cell that it drives. The bench checks that the delays land: the chain delay from `done` to the code register's clock in the simulation must match the sum in the SDF within 1 ps a cell. On the routed netlist (`signoff sim signoff/tailtimer.toml logic --corner tt` on this tree) that was 10.463 ns at the slow corner and 3.710 ns at the fast one, equal to the SDF sums. The capture margin, the capture edge less the last change on the code register's D pins over every conversion, was 7.47 ns at the slow corner and 2.71 ns at the fast one, with 0 failures in 10,405 conversions at each.
+
+The model sets the counters at the freeze and never leaves `q[7]` between levels. The inner count is therefore never one behind and the outer count never one off, so this bench does not exercise those decoder branches. The decoder testbenches above cover them.
+
+The planted slip `tests/faults/logic_code_reset.patch` takes the reset off the code register, so `arm` clears `ready` but leaves the last code on the pins. The fault check of `signoff run` applies it to a copy, rebuilds the flow and expects the row `logic_bench` to fail. The decoder testbenches do not catch it, because they simulate only the decoder and the outer counter.
+
+## Reset test
+
+`benches/reset.py` (row `logic_reset`) runs the flow's netlist on the kit's functional models. Every input is held at its idle level, `arm` is pulsed, and each of the 14 output bits that is unknown or floating is counted as `unknown_outputs`. The tests plant one flop without reset and one undriven output on copies of the netlist, and each gives 1.
