@@ -449,6 +449,22 @@ write spectra.raw
 """
 
 
+def estimate(folder, header, code, state):
+    """The .noise run at one code and crossing state: the stage's and the shared lines' estimates
+    and the charging current at the crossing."""
+    text = ngspice.run(noise_deck(header, code, state), folder, "noise")
+    current = ngspice.figures(text).get("crossing_current")
+    if current is None:
+        raise MeasureError("the noise deck printed no crossing current")
+    frequency, parts = split_spectra(read_raw(Path(folder) / "spectra.raw"))
+    stage = stage_jitter(frequency, parts[("stage", "white")], parts[("stage", "flicker")],
+                         current, state["step"], state["slew"])
+    shared = shared_noise(frequency, parts[("shared", "white")], parts[("shared", "flicker")], current)
+    if not 5e-15 < stage["capacitance"] < 200e-15:
+        raise MeasureError(f"node capacitance {stage['capacitance']} F from current and slew")
+    return stage, shared, current
+
+
 def label(name, value, what):
     print(f"estimate from .noise: {name}, {what}")
     print(f"{name} = {value:.6g}")
@@ -470,19 +486,8 @@ def main():
         states = {}
         code, step_ps = nearest_code(step_of)
         state = states[code]
-
-        text = ngspice.run(noise_deck(header, code, state), folder, "noise")
-        current = ngspice.figures(text).get("crossing_current")
-        if current is None:
-            raise MeasureError("the noise deck printed no crossing current")
-        frequency, parts = split_spectra(read_raw(folder / "spectra.raw"))
         step = state["step"]
-        stage = stage_jitter(frequency, parts[("stage", "white")], parts[("stage", "flicker")],
-                             current, step, state["slew"])
-        shared = shared_noise(frequency, parts[("shared", "white")], parts[("shared", "flicker")],
-                              current)
-        if not 5e-15 < stage["capacitance"] < 200e-15:
-            raise MeasureError(f"node capacitance {stage['capacitance']} F from current and slew")
+        stage, shared, current = estimate(folder, header, code, state)
     except (ngspice.SimulationError, MeasureError, OSError, ValueError) as failure:
         print(f"noise: {failure}", file=sys.stderr)
         return 1

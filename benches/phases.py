@@ -48,20 +48,29 @@ end
     return head + after + ".endc" + tail
 
 
-def latch_deck(header, level, low, high, slope):
+def latch_deck(header, level, low, high, slope, clock_rise=None):
     """Eight latches on one clock driver, each driven by a complementary pair of ring-like edges
     that cross at `level` at its own time cross_k, bisected together for the crossing time at
     which each decision flips. A static input difference is no test here: at ss and -40 C the
     latch does not regenerate from a 0.7 V common mode within the bench's time, while the
-    ring's edges pull its inputs apart."""
+    ring's edges pull its inputs apart.
+
+    With clock_rise (20% to 80% of the supply, in seconds), the latches get an ideal clock ramp
+    of that rise with its half-supply point at CLOCK_AT + 50 ps, in place of the inverter."""
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     half = slope / 2
     rise_low, rise_high = (low - level) / half, (high - level) / half
+    if clock_rise is None:
+        clock = [f"vclock clock_b 0 pwl(0 {{vdd}} {CLOCK_AT:.4e} {{vdd}} {CLOCK_AT + 100e-12:.4e} 0)",
+                 "xclock clock_b 0 0 vdd vdd clock sky130_fd_sc_hd__clkinv_4"]
+    else:
+        ramp = clock_rise / 0.6
+        middle = CLOCK_AT + 50e-12
+        clock = [f"vclock clock 0 pwl(0 0 {middle - ramp / 2:.4e} 0 {middle + ramp / 2:.4e} {{vdd}})"]
     lines = [f"* latch flip times, edges crossing at {level:.3f} V", header,
              f".include {pdk}/{trim.STANDARD_CELLS}",
              "vdd vdd 0 {vdd}",
-             f"vclock clock_b 0 pwl(0 {{vdd}} {CLOCK_AT:.4e} {{vdd}} {CLOCK_AT + 100e-12:.4e} 0)",
-             "xclock clock_b 0 0 vdd vdd clock sky130_fd_sc_hd__clkinv_4",
+             *clock,
              "cclock clock 0 5f"]
     for k in range(8):
         lines += [f".param cross_{k} = {CLOCK_AT:.4e}",
@@ -92,7 +101,10 @@ def latch_deck(header, level, low, high, slope):
     for k in range(8):
         control += [f"let found = 0.5*($low_{k} + $high_{k}) - {CLOCK_AT:.4e}",
                     f"echo \"latch_flip_{k} = $&found\""]
-    control += [".endc", ".end"]
+    control += ["meas tran latch_clock_rise when v(clock)=$&half rise=1",
+                f"let found = latch_clock_rise - {CLOCK_AT:.4e}",
+                "echo \"latch_clock_delay = $&found\"",
+                ".endc", ".end"]
     return "\n".join(lines + control) + "\n"
 
 
@@ -175,6 +187,35 @@ def crossing_level(time, phases, events):
     return sum(levels) / len(levels)
 
 
+def ring_edges(time, phases, events, start, end):
+    """Crossing level, swing between start and end, and mean differential slope of the settled
+    ring, the shape that the latch bench gives its edges."""
+    level = crossing_level(time, phases, events)
+    slopes = [[] for _ in range(8)]
+    for moment, k in events:
+        difference = [a - b for a, b in zip(phases[k], phases[(k + 4) % 8])]
+        slopes[k].append(slope_at(time, difference, moment))
+    if min(len(found) for found in slopes) == 0:
+        raise MeasureError("a phase pair never crosses in the settled window")
+    slope = [sum(found) / len(found) for found in slopes]
+    settled = [value for phase in phases for moment, value in zip(time, phase) if start < moment < end]
+    return level, min(settled), max(settled), slope
+
+
+def latch_flips(folder, header, level, low, high, slope, clock_rise=None):
+    """The eight flip times from the latch bench, against its clock edge CLOCK_AT, and the delay
+    from that edge to the latch clock crossing half the supply."""
+    text = ngspice.run(latch_deck(header, level, low, high, sum(slope) / len(slope), clock_rise), folder,
+                       "latches")
+    found = ngspice.figures(text)
+    flips = [found[f"latch_flip_{k}"] for k in range(8)]
+    if any(abs(abs(flip) - FLIP_RANGE) < 1e-12 for flip in flips):
+        raise MeasureError(f"a latch flip time sits at the end of the search range: {flips}")
+    if "latch_clock_delay" not in found:
+        raise MeasureError("the latch bench did not measure its clock edge")
+    return flips, found["latch_clock_delay"]
+
+
 def main():
     folder = ngspice.run_folder("phases")
     vdd = ngspice.corner()["vdd"]
@@ -187,20 +228,8 @@ def main():
         time = table["time"]
         phases = [table[node] for node in PHASES]
         events = readout.typed_events(time, phases, SETTLE, STOP)
-        level = crossing_level(time, phases, events)
-
-        slopes = [[] for _ in range(8)]
-        for moment, k in events:
-            difference = [a - b for a, b in zip(phases[k], phases[(k + 4) % 8])]
-            slopes[k].append(slope_at(time, difference, moment))
-        slope = [sum(values_k) / len(values_k) for values_k in slopes]
-        settled = [value for phase in phases for t_, value in zip(time, phase) if SETTLE < t_ < STOP]
-        flips_text = ngspice.run(latch_deck(ngspice.header(), level, min(settled), max(settled),
-                                            sum(slope) / len(slope)), folder, "latches")
-        found = ngspice.figures(flips_text)
-        flips = [found[f"latch_flip_{k}"] for k in range(8)]
-        if any(abs(abs(flip) - FLIP_RANGE) < 1e-12 for flip in flips):
-            raise MeasureError(f"a latch flip time sits at the end of the search range: {flips}")
+        level, low, high, slope = ring_edges(time, phases, events, SETTLE, STOP)
+        flips, _ = latch_flips(folder, ngspice.header(), level, low, high, slope)
         shifts = [boundary_shift(k, flips) for k in range(8)]
         step_widths = widths(events, shifts)
         dnl = fine_dnl(step_widths)

@@ -41,6 +41,7 @@ module tailtimer_model (
   // Boundary k sits at boundary_at[k] steps into a period.
   real boundary_at[9];
   real scale[8];
+  real mean_flip_ps;
 
   // Analog outputs seen by the logic
   logic       stop_q;
@@ -127,6 +128,9 @@ module tailtimer_model (
     for (int k = 0; k < 8; k++)
       if (!seen[100+k] || !seen[200+k]) fail($sformatf("width or flip %0d missing from %s", k, path));
     if (step_ps <= 0 || release_tau_ns <= 0) fail("step and drift time constant must be positive");
+
+    mean_flip_ps = 0;
+    for (int k = 0; k < 8; k++) mean_flip_ps += flip_ps[k] / 8.0;
 
     // Widths rescaled to one period of eight steps
     begin
@@ -238,10 +242,16 @@ module tailtimer_model (
     return state;
   endfunction
 
-  // Latch k reads 1 when the fine code at its own decision instant lies k to k+3.
-  function automatic logic decision(input int k, input real position);
-    int fine = int'($floor(position)) % 8;
-    return ((fine - k + 8) % 8) < 4;
+  // Latch k reads 1 when its pair last crossed upwards (boundary k) rather than downwards
+  // (boundary k+4). Its flip time holds for the upward crossing. An input offset moves the
+  // downward crossing the other way about the mean flip, so that one is judged at its
+  // mirror time.
+  function automatic logic decision(input int k, input real rising, input real falling);
+    real up;
+    real down;
+    up = 8.0 * $floor((rising - k) / 8.0) + k;
+    down = 8.0 * $floor((falling - k - 4) / 8.0) + k + 4;
+    return up > down;
   endfunction
 
   // Front end and conversion
@@ -296,7 +306,9 @@ module tailtimer_model (
     #(at - $realtime);
     if (!stopped || epoch != this_epoch) return;
     stop_q = 1'b1;
-    for (int k = 0; k < 8; k++) decided[k] = decision(k, position_at(at + flip_ps[k], noise));
+    for (int k = 0; k < 8; k++)
+      decided[k] = decision(k, position_at(at + flip_ps[k], noise),
+                            position_at(at + 2.0 * mean_flip_ps - flip_ps[k], noise));
     #(decision_ps);
     if (!stopped || epoch != this_epoch) return;
     lp = decided;

@@ -43,17 +43,78 @@ The logic draws no supply current in d_cosim, so `power` covers the analog core,
 | `bias_noise` | `.noise` of vbn as starving-nfet current, and a resistor's noise against 4kTR | `inoise_ppm`, `rnoise_ratio` |
 | `noise` | trim search on the converting core, then `.noise` of one delay cell held at its crossing on the real bias lines | `stage_steps`, `shared_steps` and their parts (estimates from .noise) |
 | `logic_smoke` | the logic alone in d_cosim, driven by PWL patterns, with the mixed readings at an inner wrap | `failures` |
-| `phases` | the trim search on the converting core, then one run at the found code with a Stop at 25 ns; eight latches beside it, each driven by a complementary pair of ring-like edges and bisected on the pair's crossing time, give eight flip times; 8 fixed-seed mismatch samples at every corner | `fine_dnl_steps`, the eight widths, flip times and slopes, `wrong_decisions` |
+| `phases` | the trim search on the converting core, then one run at the found code with a Stop at 25 ns; eight latches beside it, each driven by a complementary pair of ring-like edges and bisected on the pair's crossing time, give eight flip times | `wrong_decisions`, and `fine_dnl_steps` with the eight widths, flip times and slopes (the fine-step row is judged on the `model` bench, which makes the same measurement in its mismatch samples) |
 
 ## Fine-step widths
 
-The `phases` bench takes the step events of the converting core (phase k rising through phase k+4) between 12 and 25 ns. Boundary k is read by latch k for k below 4, as its difference rises, and by latch k-4 for the others, as that latch's own difference falls. Each latch's flip time against the mean of the eight therefore moves boundary k later by that amount for k below 4, and earlier for k of 4 and above. The widths are the mean distances between consecutive moved boundaries, and `fine_dnl_steps` is the largest width error against the mean width.
+The `phases` bench (and the block runs of `model`, with their own window) takes the step events of the converting core (phase k rising through phase k+4) between 12 and 25 ns. Boundary k is read by latch k for k below 4, as its difference rises, and by latch k-4 for the others, as that latch's own difference falls. Each latch's flip time against the mean of the eight therefore moves boundary k later by that amount for k below 4, and earlier for k of 4 and above. The widths are the mean distances between consecutive moved boundaries, and `fine_dnl_steps` is the largest width error against the mean width.
 
 The flip times come from ring-like edges (the ring's own swing, crossing level and mean slope), because a static input difference is no test of this latch. At ss and -40 C with 1.62 V it does not regenerate from a 0.7 V common mode within 7 ns, while in the ring its inputs are pulled apart by the edges.
 
 The flip times come from eight latches beside the core in the same run, not from the eight wired to the ring, because those cannot be driven apart from the ring. Their mismatch draws are therefore other samples of the same distribution, and the figure is a statistical stand-in for the wired latches.
 
 The same run checks every wired latch against the sign of its phase pair over the 200 ps after its clock rises. A pair that changes sign in that window is not judged, and the bench fails when fewer than six latches can be judged.
+
+## Model benches
+
+The timed model (`model/tailtimer_model.sv`) runs the converter's own gate netlist around a ring that it does not simulate edge by edge. The ring's position in steps is a closed-form function of the time since release, built from the settled step, the eight fine widths, the start delay, a drift after release and one noise draw a conversion. The latches decide on that position at the sample instant plus their flip times, the inner counter, `h` and `g` are set from it at the freeze, and only the last inner stage toggles at its real times, because it clocks the outer counter. The `model` and `agree` benches make their own block runs at their corner and sample through one function in `benches/model.py`, write the parameter file `model.params` in their run folder and run the compiled model (`build/model/model.vvp`, made by `make model`).
+
+### Block runs
+
+Three ngspice runs give every parameter:
+
+1. One session on the analog core in its converting state. It runs the trim search of the `trim` bench with 24 ns runs (P0 rises after 12 ns), and then one run at the found code with Start at 1.5 ns and Stop at 40 ns, which saves the eight phases, `run`, both latch clocks and the sixteen latch outputs.
+2. The latch bench of `phases`, with edges shaped from that run. Its clock is a ramp with the 20 to 80% rise of the core's latch clock (232 ps at tt). The bench's own inverter gives 91 ps, and with it the flips came 15 ps earlier.
+3. The `.noise` deck of the `noise` bench, at the crossing state of stage 1 from the same run between 12 ns and the Stop. The noise bench's own ring search is not repeated.
+
+Times are taken on the differential crossings that the latches see. Step event m is boundary m mod 8 (phase k rising through phase k+4), numbered so that the first rise of pair 0 after release is event 8.
+
+| Parameter | Measured as |
+|---|---|
+| `step_ps` | one eighth of the slope of the line fitted to the pair 0 rises after 20 ns |
+| `width0_ps` to `width7_ps` | mean time from crossing k to crossing k+1 between 20 ns and the Stop, without latch offsets |
+| `flip0_ps` to `flip7_ps` | flip times of the latch bench, from its clock's half-supply point |
+| `clock_path_ps` | Stop source at half supply to the mean of `clk_a` and `clk_b` rising through half supply |
+| `release_path_ps` | Start source at half supply to `run` rising through half supply |
+| `freeze_path_ps` | Stop source at half supply to `run` falling through half supply |
+| `decision_ps` | latch clock to the first of `lp`, `ln` falling through half supply, mean over the latches whose pair does not cross within 100 ps of their flip instant |
+| `start_delay_ps` | intercept at n = 0 of the line through pair 0 rise n at event 8n, less the release |
+| `release_error_ps`, `release_tau_ns` | exponential fitted to the early events' deviations from the settled line |
+| `edge_white_ps` | the delay cell's white jitter of one edge (`stage_edge_white_ps`) |
+| `flicker_relative` | the stage's flicker jitter at 400 ns, over 400 ns |
+| `shared_relative` | relative current noise of the shared lines from 1 Hz to 1.25 MHz |
+| `seed` | 7001 in the nominal run, 7001 plus the sample number in a mismatch sample |
+
+The latch's flip time holds for the upward crossing of its pair. An input offset moves the downward crossing the other way about the mean flip time, so the model judges that one at the mirror time, as the fine-step widths above do. The same run gives `fine_dnl_steps` as the `phases` bench defines it, from the crossings between 20 ns and the Stop.
+
+The trim bench takes the start delay from P0 crossing half the supply, which comes 36 ps earlier at tt (371 against 407 ps). We use the differential crossing so that the start delay and the widths share one time base.
+
+The ring's first switches are slow. At tt the first four events come 300, 576, 888 and 1194 ps after release, and then one every 204.5 ps. A single exponential cannot follow that closely. A free fit gives -633 ps and 0.48 ns, which puts the modelled ring a step ahead at release and then runs it backwards. The fit therefore counts the release itself as position 0 and holds the amplitude at or above -tau. At tt that gives -445 ps and 0.62 ns, and the modelled events stand within 64 ps (0.31 step) of the transistor's, the worst at the second event (`drift_residual_ps`).
+
+### Model runs
+
+| Run | Conversions | Figures |
+|---|---|---|
+| sweep | -1 ns to past overflow in steps of one eighth of `step_ps`, no noise | `code_reversals`, `zero_code` |
+| density | 131,072 (64 per code), one interval at a random place in each of 131,072 equal slices from -1 ns to past overflow, no noise | `dnl_steps`, `inl_steps`, `hits_per_code` |
+| shots | 2000 at 400 ns, with noise | `sigma_steps` |
+
+The density run has no noise and no plain random draws, because either would put a counting error on each code that is as large as the DNL we look for. At 64 independent hits a code that error is 1/8 of a step, and at 400 ns the noise moves a sample by 0.6 step. The noise is judged by `sigma_steps` on its own.
+
+The DNL of a code is its hits over the mean hits of the judged codes, less one. The INL is taken at each transition from the lower edge of the first judged code to the upper edge of code 2046, as the cumulative hits against the straight line through those two transitions, in steps. The judged codes run from one above the zero-interval code (`zero_code`, from the sweep) to 2046. Code 0 collects a Stop before the Start, code 2047 the overflow, and the codes from 1 to the zero-interval code are reached only by a Stop that comes before the Start or with it, while the ring has just been released. They lie outside the range of intervals that the converter measures, and the bench prints their figures as well (`dnl_every_code_steps`, `inl_every_code_steps`). These are the codes where the slow first switches of the ring show most.
+
+`code_reversals` counts the sweep steps in which the code falls, and the sweep must run from code 0 to 2047. `sigma_steps` is the standard deviation of the ring's position at the sample less its noise-free position, so quantization is left out. It is an estimate from `.noise`: the white noise of one edge accumulates as the square root of the edge count, and the stage's flicker and the shared lines' noise are integrated from their spectra down to 1 Hz and drawn once per conversion. Sample runs print it too, but the sigma rows are judged on the nominal runs only.
+
+### Model against the whole circuit
+
+The `agree` bench makes the same block runs and then runs the whole circuit, in the session of the whole-circuit benches, at the trim code that the block runs found. The conversions are a zero interval, 57.3, 21.7 and 3.1 ns, longest first. The model converts the same intervals in its list mode. Its step comes from its noise-free sweep, between the code 20 ns after the zero-interval code and the code at 57.3 ns.
+
+| Figure | Meaning |
+|---|---|
+| `step_diff_pct` | model step against the ring step of the circuit's 57.3 ns conversion, from its P0 rises after 20 ns, in percent |
+| `code_diff_steps` | largest difference between the model and the circuit code over the four intervals |
+
+The model does not carry the conversions before it (the `conversion_history` item of `signoff/pending`): at tt the circuit's ring ran 0.6% faster after the 57.3 ns conversion, so at 21.7 ns the model read one code below the circuit.
 
 ## Outside CI
 
