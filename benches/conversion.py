@@ -20,13 +20,19 @@ PHASES = [f"xdut.xcore.p{k}" for k in range(8)]
 SAMPLE = "xdut.xcore.xring.clk_a"
 RUN = "xdut.xcore.run"
 CODE = [f"code{bit}" for bit in range(11)]
-IMAGE = ngspice.ROOT / "build" / "rtl" / "tailtimer_logic.vvp"
+
+# SDF corner of the logic image by process corner (tt, ss_cold and ff_hot,
+# and the crossings). The flow's fast Liberty corner is -40 C, so ff_hot runs
+# its gates colder than its transistors.
+LOGIC_SDF = {"tt": "typical", "sf": "typical", "fs": "typical", "ss": "slow", "ff": "fast"}
 
 PIN_EDGE = 100e-12
 PIN_OHMS = 50
 ARM_WIDTH = 2e-9
 ARM_TO_START = 2e-9
-SETTLE = 8e-9
+# Ready comes about 9 ns after Stop with the typical SDF and about 18 ns
+# with the slow one.
+SETTLE = 24e-9
 
 
 @dataclasses.dataclass
@@ -69,11 +75,21 @@ def pulses(times, width, vdd):
     return edges(sorted(t for time in times for t in (time, time + width)), vdd)
 
 
+def logic_image():
+    process = os.environ.get("SIGNOFF_PROCESS", "tt")
+    if process not in LOGIC_SDF:
+        raise ngspice.SimulationError(f"no logic image for process {process}")
+    image = ngspice.ROOT / "build" / "rtl" / f"tailtimer_logic_{LOGIC_SDF[process]}.vvp"
+    if not image.is_file():
+        raise ngspice.SimulationError(f"{image} is missing: run make rtl")
+    return image
+
+
 def deck(conversions, vdd, folder, enable=None, extra="", more_starts=(), more_stops=(), trim_code=0):
     """The whole circuit with its pins driven through the pin source impedance."""
-    if not IMAGE.is_file():
-        raise ngspice.SimulationError(f"{IMAGE} is missing: run make rtl")
+    image = logic_image()
     design = ngspice.inline(ngspice.ROOT / "spice" / "tailtimer.spice", folder)
+    root = os.path.relpath(ngspice.ROOT, Path(folder).resolve())
     points = [(0.0, vdd)]
     for index, conversion in enumerate(conversions):
         if index:
@@ -87,6 +103,7 @@ def deck(conversions, vdd, folder, enable=None, extra="", more_starts=(), more_s
 {ngspice.header()}
 .include {STD_CELLS}
 {design}
+.model logic_gates d_cosim simulation="ivlng" sim_args=["{root}/{image.relative_to(ngspice.ROOT)}"] delay=10p
 
 .options klu
 

@@ -1,4 +1,4 @@
-* Logic of the converter, synthesised gates run by Icarus through d_cosim
+* Logic of the converter, routed gates run by Icarus through d_cosim
 
 .subckt logic arm enable stop_q lp0 lp1 lp2 lp3 lp4 lp5 lp6 lp7 ln0 ln1 ln2 ln3 ln4 ln5 ln6 ln7
 + q0 q1 q2 q3 q4 q5 q6 q7 h g armed ovf ready
@@ -51,6 +51,13 @@ abridge_in [%vd(g vss) %vd(h vss) %vd(q7 vss) %vd(q6 vss) %vd(q5 vss) %vd(q4 vss
 .model logic_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
 
 * Gates
+* The including deck defines the model logic_gates, the d_cosim image of
+* the routed netlist with the SDF of its corner, as below for typical:
+*   .model logic_gates d_cosim simulation="ivlng"
+*   + sim_args=["$ROOT/build/rtl/tailtimer_logic_typical.vvp"] delay=10p
+* Images for the other corners end in _slow and _fast. ngspice cannot pick
+* the model by a parameter here, because .if breaks the kit's parameter
+* files in ngspice 45.
 * The shim maps the first node of each vector to its top bit, so both lists
 * run from the top bit down (digital_in[28] = g, digital_out[0] = armed).
 * signoff resolves $ROOT in a deck. A bench that writes its own deck must
@@ -59,8 +66,6 @@ alogic [d_g d_h d_q7 d_q6 d_q5 d_q4 d_q3 d_q2 d_q1 d_q0 d_ln7 d_ln6 d_ln5 d_ln4 
 + d_lp7 d_lp6 d_lp5 d_lp4 d_lp3 d_lp2 d_lp1 d_lp0 d_stop_q d_enable d_arm]
 + [d_code10 d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0
 + d_ready d_ovf d_armed] logic_gates
-.model logic_gates d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/tailtimer_logic.vvp"]
-+ delay=10p
 
 * Output bridges
 abridge_out [d_code10 d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1

@@ -46,20 +46,25 @@ def test_logic_bench(tmp_path, bench, source, least_checks, wrap_checks):
 
 
 @pytest.fixture(scope="module")
-def cells():
-    built = run(["make", "-s", "rtl"])
-    assert built.returncode == 0, built.stdout + built.stderr
-    text = (ROOT / "build" / "rtl" / "tailtimer_logic.v").read_text()
+def built():
+    result = run(["make", "-s", "rtl"])
+    assert result.returncode == 0, result.stdout + result.stderr
+
+
+# The synthesised netlist feeds the timed model, the routed one the d_cosim images.
+@pytest.fixture(params=["build/rtl/tailtimer_logic.v", "build/flow/tailtimer_logic.v"])
+def cells(request, built):
+    text = (ROOT / request.param).read_text()
     found = [(kind, name, dict(PIN.findall(body))) for kind, name, body in CELL.findall(text)]
-    assert found, "no kit cells in the gate netlist"
+    assert found, f"no kit cells in {request.param}"
     return found
 
 
 def driver(cells, net):
-    """The cell that drives a net, looking through plain buffers."""
+    """The cell that drives a net, looking through plain buffers and the flow's port buffers."""
     for kind, name, pins in cells:
         if any(pin in OUTPUTS and value == net for pin, value in pins.items()):
-            if re.fullmatch(r"sky130_fd_sc_hd__(buf|clkbuf)_\d+", kind):
+            if re.fullmatch(r"sky130_fd_sc_hd__(buf|clkbuf|clkdlybuf4s\d+)_\d+", kind):
                 return driver(cells, pins["A"])
             return kind, name, pins
     return None
@@ -98,13 +103,17 @@ def test_delay_chain_is_kept_and_gated(cells):
     assert flop is not None and flop[2].get("CLK") == taps[-1], "ready must come from a flop on the last tap"
 
 
-def cosim_bits(direction):
+def cosim_bits(source, direction):
     """Signal name of each bit of the wrapper's digital_in or digital_out."""
-    text = (ROOT / "rtl" / "tailtimer_logic.sv").read_text()
+    text = (ROOT / "rtl" / source).read_text()
     wrapper = text[text.index("module tailtimer_cosim"):]
     width = int(re.search(rf"\[(\d+):0\]\s+digital_{direction}\b", wrapper).group(1)) + 1
+    # The image's wrapper passes the outputs on through core_out.
+    vector = f"digital_{direction}"
+    if direction == "out" and re.search(r"\bdigital_out\s*=\s*core_out\s*;", wrapper):
+        vector = "core_out"
     bits = [None] * width
-    for port, high, low in re.findall(rf"\.(\w+)\s*\(digital_{direction}\[(\d+)(?::(\d+))?\]\)", wrapper):
+    for port, high, low in re.findall(rf"\.(\w+)\s*\({vector}\[(\d+)(?::(\d+))?\]\)", wrapper):
         high = int(high)
         low = int(low) if low else None
         if low is None:
@@ -126,7 +135,9 @@ def spice_vectors():
     return bridge_in, gates, bridge_out
 
 
-def test_bridge_order_matches_wrapper():
+# Synthesis reads the wrapper in the RTL, the d_cosim images take their own.
+@pytest.mark.parametrize("source", ["tailtimer_logic.sv", "cosim_wrapper.sv"])
+def test_bridge_order_matches_wrapper(source):
     bridge_in, gates, bridge_out = spice_vectors()
     analog_in = re.findall(r"%vd\((\w+) vss\)", bridge_in[0])
     analog_out = re.findall(r"%vd\((\w+) vss\)", bridge_out[1])
@@ -138,7 +149,7 @@ def test_bridge_order_matches_wrapper():
     # The shim gives the first node the top bit, and the wrapper's ports
     # carry the subcircuit's names (lp for lp0..lp7, q for q0..q7).
     for direction, nodes in (("in", analog_in), ("out", analog_out)):
-        bits = cosim_bits(direction)
+        bits = cosim_bits(source, direction)
         assert len(nodes) == len(bits), f"digital_{direction} has {len(bits)} bits, the deck {len(nodes)} nodes"
         assert nodes == list(reversed(bits)), f"digital_{direction} order differs from the deck"
     assert "g" in analog_in

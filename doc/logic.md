@@ -81,7 +81,23 @@ The flow's timing with wires and its own corners replaces these figures.
 
 ## d_cosim
 
-`make rtl` writes the gate netlist `build/rtl/tailtimer_logic.v`, a second netlist `build/rtl/tailtimer_cosim.v` with the one-vector wrapper `tailtimer_cosim` around the same gates, and the Icarus image `build/rtl/tailtimer_logic.vvp`. The image uses the kit's functional cell models, which have no delay. The delay cell is the exception: `rtl/cosim_cells.sv` gives it the typical Liberty delay of 510 ps at every corner, because with zero delay `capture` would rise in the same time step as the last latch output and race the decoder.
+In the whole circuit the logic runs as the routed netlist of `make flow` (`build/flow/tailtimer_logic.v`, port buffers included) on the kit's timed cell models. It is annotated with the SDF that the flow writes for one Liberty corner. `make rtl` needs the outputs of `make flow` and builds them first. It writes one Icarus image per SDF, each around the one-vector wrapper `tailtimer_cosim` in `rtl/cosim_wrapper.sv`.
+
+| Corner | SDF | Liberty corner of the SDF | Delay taken | Image |
+|---|---|---|---|---|
+| tt (and sf, fs) | `build/flow/tailtimer_logic_typical.sdf` | tt, 1.80 V, 25 C | late | `build/rtl/tailtimer_logic_typical.vvp` |
+| ss_cold | `build/flow/tailtimer_logic_slow.sdf` | ss, 1.60 V, -40 C | late | `build/rtl/tailtimer_logic_slow.vvp` |
+| ff_hot | `build/flow/tailtimer_logic_fast.sdf` | ff, 1.95 V, -40 C | early | `build/rtl/tailtimer_logic_fast.vvp` |
+
+Note that the flow's fast Liberty corner is at -40 C while ff_hot is at 85 C. At ff_hot the gates therefore run faster than a hot fast die would, which is the side that shortens every wait in the chain.
+
+OpenSTA writes each delay as a (min::max) pair and never a typical value, so Icarus takes the late or early value when it compiles, and the choice is fixed in the image. The typical SDF holds its one corner in both fields.
+
+Before compiling, the netlist and the SDF are copied into `build/rtl` with the logic bench's own functions. Escaped instance names become plain identifiers, because Icarus's SDF reader splits them at their dots. Wire delays are added to the delays of the cell that they drive, because Icarus does not apply INTERCONNECT entries. Timing checks are dropped. The timed models compile with `-gspecify`, without `FUNCTIONAL` and with the bleeder cell's include guard defined, because that cell does not compile in Icarus.
+
+The image annotates its SDF when it starts, from the absolute path in `build/rtl`, because signoff runs a copy of the image in the run folder. When the SDF cannot be opened, the image stops with a fatal error. Icarus on its own would only warn and run with zero delays.
+
+The wrapper passes the outputs to d_cosim on a 20 ps grid. d_cosim drops an output change that comes within its own output delay of the next one. With real cell delays the code bits do that when `arm` clears them: before the grid, the smoke bench at ff_hot kept `code[1]` high. The grid adds 0 to 20 ps to every output.
 
 | `digital_in` bits | Signal | `digital_out` bits | Signal |
 |---|---|---|---|
@@ -94,9 +110,11 @@ The flow's timing with wires and its own corners replaces these figures.
 | 27 | `h` | | |
 | 28 | `g` | | |
 
-The ngspice shim gives the first node of a d_cosim vector the top bit, so the instance in `spice/logic.spice` lists both vectors from the top bit down. Every bridge and the d_cosim output have 10 ps delays. The input bridges switch at one threshold, half the supply (`{0.5*vdd}`), because an adc_bridge reads anything between its two thresholds as unknown, and Verilog takes a change to or from unknown as an edge on a clock. The output bridges swing from 0 to `{vdd}`. Each input carries 4 fF for the buffer that the flow puts on every input port and its wire, because the unbuffered netlist would load `q[7]` with about 64 fF.
+The ngspice shim gives the first node of a d_cosim vector the top bit, so the instance in `spice/logic.spice` lists both vectors from the top bit down. Every bridge and the d_cosim output have 10 ps delays. The input bridges switch at one threshold, half the supply (`{0.5*vdd}`), because an adc_bridge reads anything between its two thresholds as unknown, and Verilog takes a change to or from unknown as an edge on a clock. The output bridges swing from 0 to `{vdd}`. Each input carries 4 fF for its port buffer and wire.
 
-The image is named `$ROOT/build/rtl/tailtimer_logic.vvp`. signoff replaces `$ROOT` in a deck and in the files that it includes. A command bench that writes its own deck must do the same, and relative to its run folder, because ngspice lowercases the path before Icarus opens it. When the image is missing, Icarus prints that it cannot open the file, and ngspice then either hangs or finishes without an error with the logic outputs stuck at 0, so such a bench must check for the image itself.
+`spice/logic.spice` does not define the d_cosim model `logic_gates`. The deck that includes it defines it with the image of its corner. The conversion benches and `benches/logic_smoke.py` write that line from the process of their corner, with `$ROOT` replaced by a path relative to the run folder, because ngspice lowercases the path before Icarus opens it. They check for the image themselves, because with the image missing ngspice either hangs or finishes with the logic outputs stuck at 0. A plain deck cannot pick the image by its corner (ngspice cannot choose a string by an expression, and `.if` stops ngspice under the kit's model files), so the smoke deck is run by that script.
+
+With real delays, `ready` comes about 9 ns after Stop at tt and about 18 ns at ss_cold, so the whole-circuit benches read the code 24 ns after Stop. In a whole-circuit session at tt (the convert schedule at trim code 9, 37.3 ns, a private script around `conversion.session`), `done` to `ready` took 7.317 and 7.320 ns in the two conversions, against 7.274 ns summed from the typical SDF. The difference is the two bridges, the d_cosim delay and the grid.
 
 ## Tests
 
@@ -111,7 +129,7 @@ The image is named `$ROOT/build/rtl/tailtimer_logic.vvp`. signoff replaces `$ROO
 
 The interval testbench fails on the decoder before `g` (378 failures), on a `g` rule of the wrong sign, on the `h` correction applied before the `g` correction, and on a rule that gives 2047 whenever `ovf` is set (6 failures, all at true count 255 and fine 6). Those variants were run by hand and are not part of the tests.
 
-`benches/logic_smoke.sp` drives the `logic` subcircuit from PWL sources through twelve conversions and prints `failures` (row `logic_cosim`). The first four give 299, 167 with a boundary on pair 0 and the inner count one ahead, 2047 on overflow, and 0 for a Stop before Start. The other eight freeze on a wrap. The outer counter counts the falls of `q[7]` while the decoder reads its last level, so the bench gets the mixed readings from the number of falls and the final level. They cover the four readings at the wrap from outer 1 to 2 at fine 7 (255), the two mixed ones at the wrap from outer 0 to 1 at fine 6 with `g` high (126) and the two mixed ones at the 16th wrap at fine 6 (2046, with `ovf` high in the first and low in the second). `signoff sim signoff/tailtimer.toml logic_smoke --corner tt` gave 0 failures, and so did ss_cold and ff_hot. With `g` tied low in the wrapper, the same bench gives 2 failures (the two conversions with `g` high).
+`benches/logic_smoke.sp`, run by `benches/logic_smoke.py` with the image of the corner, drives the `logic` subcircuit from PWL sources through twelve conversions and prints `failures` (row `logic_cosim`). Its edges are four times longer than before the routed netlist, because the routed cells swallowed 0.5 ns pulses on `q[7]`. The first four give 299, 167 with a boundary on pair 0 and the inner count one ahead, 2047 on overflow, and 0 for a Stop before Start. The other eight freeze on a wrap. The outer counter counts the falls of `q[7]` while the decoder reads its last level, so the bench gets the mixed readings from the number of falls and the final level. They cover the four readings at the wrap from outer 1 to 2 at fine 7 (255), the two mixed ones at the wrap from outer 0 to 1 at fine 6 with `g` high (126) and the two mixed ones at the 16th wrap at fine 6 (2046, with `ovf` high in the first and low in the second). `signoff sim signoff/tailtimer.toml logic_smoke` gave 0 failures at tt, ss_cold and ff_hot on this tree, with `ready` 9.26, 17.80 and 6.50 ns after `stop_q`. With `g` tied low in the wrapper, the same bench gives 2 failures (the two conversions with `g` high).
 
 In the whole circuit the outer counter and the decoder read `q[7]` through one bridge with one threshold, so no whole-circuit run in d_cosim can show the mixed readings. They are covered by the testbenches and the smoke bench alone.
 
