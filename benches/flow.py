@@ -19,7 +19,6 @@ LIBERTY_DIR = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/s
 CORNERS = {"slow": "ss_n40C_1v60", "fast": "ff_n40C_1v95"}
 TYPICAL = "tt_025C_1v80"
 DERATE = 0.05
-STA_SECONDS = 300
 
 # One conversion of 400 ns: q[7] falls 16 times and Stop, the chain and arm
 # switch once. Densities are transitions per ns.
@@ -211,11 +210,7 @@ def power_script(liberty):
 def run_sta(sta, script, folder, name):
     path = folder / f"{name}.tcl"
     path.write_text(script)
-    try:
-        result = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(path)],
-                                capture_output=True, text=True, timeout=STA_SECONDS)
-    except subprocess.TimeoutExpired:
-        raise FlowError(f"OpenSTA timed out at {name}")
+    result = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(path)], capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
     if result.returncode != 0:
@@ -227,6 +222,17 @@ def run_sta(sta, script, folder, name):
     if "end" not in parts:
         raise FlowError(f"OpenSTA stopped early at {name}")
     return parts
+
+
+def logic_power(folder):
+    """Switching and internal power of the routed logic in watts, typical Liberty, one conversion's activity."""
+    if not NETLIST.is_file() or not SPEF.is_file():
+        raise FlowError(f"missing outputs of make flow: {NETLIST} or {SPEF}")
+    sta = shutil.which("sta")
+    if sta is None:
+        raise FlowError("OpenSTA (sta) is not on the path")
+    liberty = LIBERTY_DIR / f"sky130_fd_sc_hd__{TYPICAL}.lib"
+    return total_power(run_sta(sta, power_script(liberty), Path(folder), "power")["power"])
 
 
 def corner_figures(parts):
@@ -268,8 +274,7 @@ def main():
         for corner, library in CORNERS.items():
             liberty = LIBERTY_DIR / f"sky130_fd_sc_hd__{library}.lib"
             results[corner] = corner_figures(run_sta(sta, corner_script(liberty), folder, corner))
-        liberty = LIBERTY_DIR / f"sky130_fd_sc_hd__{TYPICAL}.lib"
-        power = total_power(run_sta(sta, power_script(liberty), folder, "power")["power"])
+        power = logic_power(folder)
     except FlowError as error:
         print(f"flow bench failed: {error}", file=sys.stderr)
         return 1
