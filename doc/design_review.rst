@@ -34,30 +34,33 @@ covers a case yet, the entry says so.
      - ``ready`` rose one gate after ``capture`` while the code still settled.
      - high
      - The decoded code is registered on ``capture``, and ``ready`` comes from a later flop.
-     - Not run yet: the flow's slack of ``code`` against ``ready`` is later work.
+     - ``flow`` bench: OpenSTA on the routed logic times ``code`` against ``ready`` at the
+       slow and fast Liberty corners with a 5% derate (rows ``flow_setup_slow`` to
+       ``flow_hold_fast``).
    * - R4
      - ``capture`` raced the outer counter. A Stop at fine code 7 could read inner 0 with the old
        outer count and give 2047 for 127.
      - high
      - ``capture`` is ``done`` through kit delay cells kept by synthesis.
-     - Not run yet: the chain's margin needs the flow's timing and an SDF netlist, both later
-       work. ``intervals`` places one sample 10 ps before the first outer increment with zero
-       cell delays.
+     - ``flow`` bench (capture against the last count of the outer counter on one Stop edge),
+       ``logic`` bench on the routed netlist with the slow and fast SDF (capture margin printed),
+       and the whole-circuit benches, whose d_cosim image carries the SDF of the corner.
+       ``intervals`` places one sample 10 ps before the first outer increment.
    * - R5
      - TSPC nodes drift while the converter waits for Start, and the count then starts from an
        illegal state.
      - medium
      - Inner counter and ``h`` held in reset until ``start_q`` (and, after S3, while ``enable``
        is low).
-     - Not run yet: the 100 us wait at ff_hot is not in CI.
+     - ``long_wait`` run outside CI at ff_hot (``doc/crossings.md``).
    * - R6
      - ``done`` waited for every mirror pair to disagree, which two latches on a crossing need not
        do, so ``done`` could never come.
      - high
      - ``done`` uses each latch's own output pair. The decoder reads a pair that decided alike as
        a boundary.
-     - ``intervals`` boundary cases, and the decoder test in ``tests/logic``. The fault that swaps
-       one latch's inputs is later work.
+     - ``intervals`` boundary cases, the decoder test in ``tests/logic``, and the planted fault
+       ``latch_inputs_swapped`` on the row ``latch_decisions``.
    * - R7
      - A plain beta multiplier spreads about 4 to 1 with the stage, and ss_cold needed more than
        code 31.
@@ -70,7 +73,8 @@ covers a case yet, the entry says so.
      - high
      - Starving L of at least 1.5 um, about 2000 um\ :sup:`2` of gate in the shared bias, and a
        start-up that drives the larger lines.
-     - ``bias`` settling at every corner. The sigma row needs the model, which is later work.
+     - ``bias`` settling at every corner, and the ``model`` bench's ``sigma_steps`` at every
+       corner (missed, listed in ``signoff/pending``).
    * - R9
      - Source-side gating put about 14 fC on the bias lines, about 2 steps of INL.
      - medium
@@ -97,9 +101,10 @@ covers a case yet, the entry says so.
      - A freeze on the inner wrap can catch P0 mid-edge. The TSPC output stops halfway, the outer
        clock and the decoder read it differently, and the code is 128 steps off.
      - high
-     - Regenerating keepers on every TSPC output, so a runt ends at a rail. The second fix, an
-       outer parity bit from the rising last inner stage, is not built.
-     - Not run yet: no bench freezes the ring on the inner wrap.
+     - Regenerating keepers on every TSPC output, so a runt ends at a rail, and an outer
+       parity bit ``g`` from the rising last inner stage (R17).
+     - ``intervals`` freezes two conversions on the wrap edge (row ``wrap_error``), and the
+       parity bit ``g`` of R17 is built.
    * - S2
      - Drain-side gating collapses the starving drains while frozen, so release puts about ten
        times the budgeted charge on the bias lines.
@@ -107,7 +112,8 @@ covers a case yet, the entry says so.
      - While frozen, each starving device is steered into a short dummy path, so its drain stays
        near its running level.
      - ``trim`` prints ``release_error_ps``, held by the row ``release_error`` (at most 0.3 step).
-       The model's INL does not take it yet.
+       The ``model`` bench fits the drift after release from all eight crossings and carries it
+       into the INL.
    * - S3
      - With ``enable`` low after a conversion, ``start_q`` stays high, and the TSPC nodes drift and
        draw static current.
@@ -122,7 +128,8 @@ covers a case yet, the entry says so.
        false ``ready`` for the new conversion.
      - medium
      - Every stage of the chain is gated by ``arm``.
-     - Not run yet: the logic bench with cell delays is later work.
+     - ``logic`` bench: 50 arm pulses placed between ``done`` and ``capture`` at each of the
+       slow and fast SDF corners, each followed by a checked conversion.
    * - S5
      - A negative zero offset reads as code 0 and passes the row.
      - medium
@@ -173,7 +180,8 @@ from the bench runs listed in the README's results table.
      - high
      - Shared lines at most 60 ppm (0.12 step) and the stage's own noise at most 0.15 step,
        both estimated from ``.noise``.
-     - ``noise`` at every corner, rows ``shared_noise`` and ``stage_noise``.
+     - ``noise`` at every corner, rows ``shared_noise`` and ``stage_noise`` (both missed after
+       three recorded attempts), and the model's ``sigma_steps``.
    * - R17
      - A freeze on the P0 edge of the inner wrap could leave the last inner stage between
        levels, and no bench froze the ring there.
