@@ -42,7 +42,10 @@ The logic draws no supply current in d_cosim, so `power` covers the analog core,
 | `bias_loop` | Tian probe at the follower loop's cut (d1/d1f), then a 100 mV supply step on the settled bias | `phase_margin_deg`, `unity_gain_mhz`, overshoot and late ripple of the stage current |
 | `bias_noise` | `.noise` of vbn as starving-nfet current, and a resistor's noise against 4kTR | `inoise_ppm`, `rnoise_ratio` |
 | `noise` | trim search on the converting core, then `.noise` of one delay cell held at its crossing on the real bias lines | `stage_steps`, `shared_steps` and their parts (estimates from .noise) |
-| `logic_smoke` | the logic alone in d_cosim, driven by PWL patterns, with the mixed readings at an inner wrap | `failures` |
+| `logic_smoke` | the logic alone in d_cosim with the image of the corner's SDF (`benches/logic_smoke.py` runs `benches/logic_smoke.sp`), driven by PWL patterns, with the mixed readings at an inner wrap | `failures` |
+| `logic` | the logic bench around the timed model on the routed netlist with the slow and fast SDF, no corners (`doc/logic.md`) | `failures`, `conversions`, capture delay and margin |
+| `reset` | the routed netlist in Icarus, every input driven, `arm` pulsed, no corners | `unknown_outputs` |
+| `flow` | OpenSTA on the routed logic at the slow and fast Liberty corners with a 5% derate, and its power at tt, no corners (`doc/flow.md`) | `route_violations`, setup and hold slacks, `logic_power_uw` |
 | `phases` | the trim search on the converting core, then one run at the found code with a Stop at 25 ns; eight latches beside it, each driven by a complementary pair of ring-like edges and bisected on the pair's crossing time, give eight flip times | `wrong_decisions`, and `fine_dnl_steps` with the eight widths, flip times and slopes (the fine-step row is judged on the `model` bench, which makes the same measurement in its mismatch samples) |
 
 ## Fine-step widths

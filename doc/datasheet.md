@@ -1,64 +1,144 @@
 # Tailtimer datasheet
 
-Tailtimer converts the interval between a Start edge and a Stop edge into an 11-bit code with a 204 ps step (trimmed) and 2048 codes, about 418 ns of range. It is one channel of a SPAD time-of-flight sensor on SKY130, supplied from 1.62 to 1.98 V over -40 to 85 C.
+Tailtimer is a time-to-digital converter hard macro for a SPAD time-of-flight sensor on SKY130. It turns the interval between a Start edge (laser fire) and a Stop edge (photon) into an 11-bit code with a trimmed step of 204 ps, so 2048 codes span about 418 ns. It runs from 1.62 to 1.98 V over -40 to 85 C.
 
-Every figure below comes from the schematic netlists with estimated wire loads (2.5 fF on each ring phase), from the fresh-clone `.ci/run` of commit 0326686 on 2026-12-23, bench by bench as named. The ring core is drawn, but its extraction is not simulated in the whole converter, because with its drawn wiring the ring cannot be trimmed (see Layout). The corners are tt (27 C, 1.8 V), ss_cold (-40 C, 1.62 V, high resistance and capacitance) and ff_hot (85 C, 1.98 V, low resistance and capacitance).
+A Start edge releases a four-stage gated ring oscillator from a fixed state, and a Stop edge samples its eight phases in StrongARM latches and then freezes it. The phases give the three fine bits, an inner Johnson counter of TSPC flops on phase P0 gives the next four, and an outer Johnson counter in standard cells gives the top four. A beta-multiplier bias with a Vgs/R reference and a 5-bit current DAC set the ring's current, which the host trims once against its reference clock.
 
-## Performance
+```
+ start ──► edge_capture ──start_q──► run gate ──run──┐
+                                                      ▼
+ stop ───► edge_capture ──stop_q──► replica stages ──► ring (4 delay_cell, 8 phases)
+              ▲ set (ovf)              │   │ freeze        │ p0..p7         │ P0, P4 buffered
+              │                        │   └──sample──► sampler (8 sa_latch)  ▼
+              │                        │                    │        inner counter (8 TSPC), h, g
+ enable ──► bias_core ──► trim_dac ──vbn, vbp──► ring, replicas │        │
+ trim[4:0] ────────────────┘                                    ▼        ▼
+ arm ─────────────────────────────────────────────────► logic (outer counter, decoder,
+                                                          conversion control) ──► code[10:0], ready
+```
 
-| Parameter | Bench | tt | ss_cold | ff_hot | Specification |
-|---|---|---|---|---|---|
-| Step after trim, core as it converts (ps) | `trim` | 204.7 | 204.2 | 205.6 | 196 to 212 |
-| Trim code chosen | `trim` | 9 | 19 | 17 | (budget 2 to 29) |
-| Step while converting (ps) | `intervals` | 204.5 | 204.1 | 205.0 | 196 to 212 |
-| Time error after release (ps) | `trim` | 7.2 | 6.0 | 39.9 | at most 61 (0.3 step) |
-| Start delay of the ring (ps) | `trim` | 416 | 194 | 628 | (not a row) |
-| Code error at five placed intervals (steps) | `intervals` | 1 | 1 | **1.56** | at most 1 |
-| Code error at two freezes on the first inner wrap (steps) | `intervals` | 0.01 | 0.23 | **1.26** | at most 1 |
-| Code error at 37.3 ns (steps) | `convert` | 1 | | | at most 1 |
-| Zero-interval code (steps) | `zero` | 2 | 2 | 2 | 0 to 3 |
-| Sample-to-freeze lag (steps) | `zero` | 0.90 | 0.78 | 1.34 | (plan: 0.5 to 1.5) |
-| Largest fine-step width error, 8 mismatch samples (steps) | `phases` | 0.12 | 0.10 | 0.12 | at most 0.25 |
-| Bias settling to 95% (ns) | `bias` | 237 | 475 | 191 | at most 1000 |
-| Phase margin of the bias follower loop (deg) | `bias_loop` | 64.3 | 88.7 | 62.3 | at least 45 |
-| Stage jitter at 400 ns, estimate from .noise (steps) | `noise` | **0.38** | 0.15 | **0.51** | at most 0.15 |
-| Shared-line noise at 400 ns, estimate from .noise (steps) | `noise` | **0.46** | **0.33** | **0.55** | at most 0.12 |
-| Power while converting (mW) | `power` | 0.894 | | | at most 1.5 |
-| Supply current, enable low (uA) | `standby` | 0.82 | 0.42 | 4.26 | at most 10 |
-| Ring edges, enable low, pins toggling | `standby` | 0 | 0 | 0 | 0 |
+## Pins
 
-Figures in bold miss their limit, and each stands in `signoff/pending` with its reason. The error against the interval is the code plus one half, less the ring's position at a zero-interval sample in the same run plus the interval over the trimmed step, so it also sees a ring that runs at another step than the trim found.
-
-The linearity (DNL, INL, monotonicity) and the single-shot noise are judged on the real-number model, which is not built yet, and so are the model's agreement with the transistors, the logic bench and the logic's flow. `signoff/pending` lists each with its reason.
+| Pin | Dir | Function |
+|---|---|---|
+| `start`, `stop` | in | 1.8 V edges, driven through 50 ohm with 100 ps rise. Only the first rising edge of each after an arm counts |
+| `enable` | in | high powers the bias. Low holds the ring still and leaves only leakage |
+| `arm` | in | high clears and holds the converter. Its falling edge arms it |
+| `trim[4:0]` | in | ring current trim, static during a conversion |
+| `code[10:0]` | out | result, valid from `ready` until the next `arm`. 0 for a Stop before Start, 2047 on overflow |
+| `ready` | out | high once `code` is valid |
+| `vdd`, `vss` | supply | 1.62 to 1.98 V |
 
 ## Operation
 
-The host raises `enable` and waits 1 us for the bias (it settles in under 500 ns at every corner). It sets `trim` once against its reference clock, pulses `arm` for at least 2 ns, and then sends Start and Stop. `code` is valid from `ready` until the next `arm`. With zero cell delays in the logic model, `ready` comes about 5.3 ns after Stop; the flow's timing of the real chain is later work. An overflow gives 2047. A Stop one step before Start reads 1 or 2 (2 at tt, 1 at ss_cold and ff_hot), no higher than the zero-interval code.
+The host raises `enable` and waits 1 us for the bias, which settles in under 500 ns at every corner. It sets `trim` once against its reference clock (the curve below gives the step against the code at three corners), holds `arm` high for at least 2 ns and then lowers it. The first Start edge releases the ring, and the first Stop edge samples and freezes it. `code` is valid when `ready` rises and stays until the next `arm`.
 
-With `enable` low, the bias is off, the ring and its replica stages are held in their preset states, the inner counter is held in reset, and the pin receivers ignore Start and Stop. The code and `ready` of the last conversion are kept until the next `arm`.
+| Timing | Slow corner | Fast corner | Source |
+|---|---|---|---|
+| `stop_q` to `ready` at its pin, through `done`, the capture chain and the `ready` flop | 15.9 ns | 5.45 ns | `flow` bench, OpenSTA on the routed logic, ss_n40C_1v60 and ff_n40C_1v95, 5% derate |
+| `code` settled at its pins before `ready` rises | 2.02 ns | 0.74 ns | same |
+| Stop pin to `ready` in the whole circuit | 17.8 ns (ss_cold) | 6.5 ns (ff_hot) | `logic_smoke`, routed netlist with the corner's SDF, from `stop_q` |
 
-## Waveforms
+The code counts steps from the ring's release, so it carries a fixed offset: a zero interval reads 2 at every corner (`zero`), which the host subtracts. An interval longer than the range sets the overflow, which stops the conversion and gives 2047. A Stop before Start gives a code no higher than the zero-interval code. With `enable` low, the bias is off, the ring and its replica stages are held in their preset states, the inner counter is held in reset, and the pin receivers ignore Start and Stop.
 
-The eight phases at release, with `run` and the latch clock (bench `convert`, typical):
+## Performance
+
+Every figure below is from the fresh-clone `.ci/run` of commit b8adb39 on 2026-12-23 (`signoff run signoff/tailtimer.toml`, table `build/signoff/tailtimer/spec/values.csv`), bench by bench as named. "Schematic" figures come from the transistor netlists of the schematics with estimated wire loads (2.5 fF on each ring phase). "Model" figures come from the timed model, whose parameters are block runs on the same schematics at that corner and sample. "Logic" figures come from the routed gate netlist of the stock OpenROAD flow. The corners are tt (27 C, 1.8 V), ss_cold (-40 C, 1.62 V, high resistance and capacitance) and ff_hot (85 C, 1.98 V, low resistance and capacitance). A range is the least and greatest of 8 fixed-seed mismatch samples. Figures in bold miss their limit, and each stands in `signoff/pending` with its reason.
+
+| Parameter | Source | tt | ss_cold | ff_hot | Specification |
+|---|---|---|---|---|---|
+| Step after trim, core as it converts (ps) | schematic, `trim` | 204.72 | 204.23 | 205.57 | 196 to 212 |
+| Trim code chosen | schematic, `trim` | 9 | 19 | 17 | (budget 2 to 29) |
+| Step while converting (ps) | schematic, `intervals` | 204.54 | 204.09 | 205.13 | 196 to 212 |
+| Code error at five placed intervals (steps) | schematic, `intervals` | 1 | 1 | **1.836** | at most 1 |
+| Code error at two freezes on the first inner wrap (steps) | schematic, `intervals` | 0.335 | 0.147 | **2.082** | at most 1 |
+| Code error at 37.3 ns (steps) | schematic, `convert` | 1 | | | at most 1 |
+| Zero-interval code (steps) | schematic, `zero` | 2 | 2 | 2 | 0 to 3 |
+| Time error after release (ps) | schematic, `trim` | 7.21 | 6.00 | 39.88 | at most 61 (0.3 step) |
+| Largest \|DNL\| (steps) | model, `model` | 0.11 to 0.24 | 0.08 to **0.35** | **0.29 to 0.45** | at most 0.35 (stretch 0.2) |
+| Largest \|INL\|, endpoint fit (steps) | model, `model` | 0.43 to 0.63 | 0.09 to 0.39 | **1.32 to 1.78** | at most 1.0 |
+| Codes falling as the interval grows | model, `model` | 0 | 0 | 0 | 0 |
+| Single-shot sigma at 400 ns, quantization excluded, estimate from .noise (steps) | model, `model` | **0.588** | **0.356** | **0.741** | at most 0.3 (stretch 0.2) |
+| Largest fine-step width error as the latches see it (steps) | schematic, `model` block runs | 0.05 to 0.13 | 0.05 to 0.12 | 0.05 to 0.11 | at most 0.25 |
+| Latch decisions against their own phase pair, wrong | schematic, `phases` | 0 | 0 | 0 | 0 |
+| Model step against the transistor step (%) | model and schematic, `agree` | 0.037 | 0.013 | 0.172 | at most 3 |
+| Model code against the transistor code (steps) | model and schematic, `agree` | 1 | 1 | 1 | at most 1 |
+| Bias settling to 95% (ns) | schematic, `bias` | 236.7 | 475.3 | 190.6 | at most 1000 |
+| Phase margin of the bias follower loop (deg) | schematic, `bias_loop` | 64.3 | 88.7 | 62.3 | at least 45 |
+| Stage jitter at 400 ns, estimate from .noise (steps) | schematic, `noise` | **0.376** | 0.150 | **0.510** | at most 0.15 |
+| Shared-line noise at 400 ns, estimate from .noise (steps) | schematic, `noise` | **0.462** | **0.330** | **0.549** | at most 0.12 |
+| Power while converting (mW) | schematic and logic, `power` | 1.252 | | | at most 1.5 |
+| Supply current, enable low (uA) | schematic, `standby` | 0.82 | 0.42 | 4.26 | at most 10 |
+| Ring edges, enable low, pins toggling | schematic, `standby` | 0 | 0 | 0 | 0 |
+
+| Logic | Source | Slow corner | Fast corner | Specification |
+|---|---|---|---|---|
+| Routing violations | logic, `flow` | 0 | | 0 |
+| Worst setup slack, 5% derate (ns) | logic, `flow` | 1.074 | 0.500 | at least 0 |
+| Worst hold slack, 5% derate (ns) | logic, `flow` | 0.659 | 0.212 | at least 0 |
+| Failures of the logic bench around the model (10,405 conversions at each SDF corner) | logic and model, `logic` | 0 | 0 | 0 |
+| Unknown outputs after arm | logic, `reset` | 0 | | 0 |
+
+The error against the interval is the code plus one half, less the ring's position at a zero-interval sample in the same run plus the interval over the trimmed step, so it also sees a ring that runs at another step than the trim found, or that starts late. The DNL and INL are taken over the codes above the zero-interval code. The codes from 1 to the zero-interval code are reached only by a Stop before or with the Start, and including them the model at tt gives 0.46 step of DNL and 1.22 step of INL (nominal run).
+
+## Power
+
+| Part | Power at tt, converting (mW) | Source |
+|---|---|---|
+| Analog core and pin receivers (bias, DAC, ring, replicas, latches, phase buffers, inner counter), one supply | 0.894 | `power`, supply current of the schematic netlists over a 40 ns conversion |
+| Logic (outer counter, decoder, conversion control) | 0.359 | `power`, OpenSTA's report on the routed netlist at tt with one conversion's activity |
+| Total | 1.252 | limit 1.5 |
+
+The analog part is measured as one supply, so its split by block is not measured. The plan budgeted 0.40 mW for the ring, 0.22 mW for the phase buffers and clocks, 0.25 mW for the inner counter and 0.18 mW for the bias and DAC. OpenSTA propagates activity by probability, so the logic figure makes the decoder follow `h` and the inner count through the whole conversion, and of its 0.359 mW, 0.203 mW is the clock group on `q[7]`.
+
+## Area
+
+| Block | Area (um2) | Source |
+|---|---|---|
+| Ring core (4 delay cells, 8 phase buffers, 8 latches, clock drivers, dummies) | 7505 | drawn, `ring_core.area_um2` of `signoff/ring_core.toml` |
+| Logic | 6432 (2683 of cells) | the flow's die, 80.2 um square at 35% use |
+| Bias core and trim DAC | about 8200 | estimate: twice the device area of their schematics (2226 and 1899 um2), not drawn |
+| Front end and inner counter | about 2100 | estimate: twice the device area, not drawn |
+| Total | about 24,000 | |
+
+The model bench does not print an area, which is listed in `signoff/pending`.
+
+## Curves
+
+The step against the trim code, with the core as it converts (schematic, `trim_sweep` runs of `make datasheet-plots`). At typical the step hardly moves from code 0 to 2, and at ss_cold code 31 gives 189 ps, so the trim covers each corner with spare codes on the side that matters.
+
+![Step against trim code](plots/trim.png)
+
+The transfer of the model at typical, with no noise, from its sweep:
+
+![Transfer](plots/transfer.png)
+
+DNL and INL from the model's code density at typical (131,072 conversions, no noise, codes above the zero-interval code, endpoint fit). The wide first codes are the ring's slow first switches after release.
+
+![DNL and INL](plots/linearity.png)
+
+Single shots at 400 ns from the model at typical, with the noise estimated from `.noise`:
+
+![Single shots at 400 ns](plots/histogram.png)
+
+The eight phases at release and the sample and freeze after Stop, bench `convert` at typical:
 
 ![Release](plots/release.png)
 
-The sample and the freeze after Stop, same run:
-
 ![Freeze](plots/freeze.png)
-
-These two plots are still from the earlier signoff run at commit 0d11798 (trim search with the latches in evaluation, before the bias change), made by `doc/plots/make_plots.py`; they were not redrawn for this revision. The layout plot below is made by `doc/plots/layout_plot.py`.
 
 ## Layout
 
-The ring core (four delay cells with a dummy at each end, eight phase buffers, eight latches with their two clock drivers) is drawn by `layout/ring_core.tcl` in Magic, in columns of one stage with its two latches and two buffers. It measures 143 um by 52 um (7505 um2), is DRC clean in the kit's KLayout deck and in Magic's full rules, and matches its schematic in LVS. The eight phases run as equal tracks in one channel, and their extracted wiring lies between 22.6 and 23.5 fF each. That is about three times the phase node's own capacitance, so the drawn ring runs at 623 ps a step at code 31 at tt, and the extracted core cannot be trimmed (`doc/failures/ring_phase_wiring.md`).
+The ring core (four delay cells with a dummy at each end, eight phase buffers, eight latches with their two clock drivers) is drawn by `layout/ring_core.tcl` in Magic, in columns of one stage with its two latches and two buffers. It measures 143 um by 52 um (7505 um2), is DRC clean in the kit's KLayout deck and in Magic's full rules, and matches its schematic in LVS. The eight phases run as equal tracks in one channel, and their extracted wiring lies between 22.6 and 23.5 fF each. That is about three times the phase node's own capacitance, so the drawn ring runs at 623 ps a step at code 31 at tt, and the extracted core cannot be trimmed (`doc/failures/ring_phase_wiring.md`). Every transistor figure above is therefore from the schematic of the ring core with an estimated 2.5 fF on each phase.
 
 ![Ring core layout](plots/ring_core.png)
 
 ## Known limitations
 
-- The first switch of each stage after release takes about 1.5 steps, so the ring starts late by 416 ps at tt and 628 ps at ff_hot. That loss comes after the zero-interval sample, so at ff_hot every longer interval reads 1.3 to 1.6 steps low against the zero-interval code plus the interval over the step.
-- The ring's step in a conversion depends on the conversions before it, by up to 0.6% at tt, because the bias lines recover slowly from each release and freeze.
+- The first switch of each stage after release takes about 1.5 steps, so the ring starts late by 416 ps at tt and 628 ps at ff_hot (`trim`, start delay). The loss comes after the zero-interval sample, so at ff_hot every longer interval reads 1.4 to 2.1 steps low against the zero-interval code plus the interval over the step, and the first codes above the zero-interval code are up to 1.45 steps wide, which sets the DNL and INL at ff_hot.
+- The ring's step in a conversion depends on the conversions before it, by up to 0.6% at tt, because the bias lines recover slowly from each release and freeze. The model does not carry it, which is why it reads one code below the circuit at 21.7 ns in `agree`.
+- The noise at 400 ns is about twice the 0.3 step limit at tt and ff_hot. The stage's flicker and the shared lines' white noise are both over their budgets after three recorded attempts each (`doc/attempts/`).
+- The drawn ring core cannot be trimmed with its 23 fF of wiring per phase, so every transistor figure here is from the schematic.
 - At the crossings the trim does not cover every case: at ss, 85 C and 1.62 V even code 31 gives 220 ps, at ff, 85 C and 1.98 V with high R and C code 31 is needed, and at ff, -40 C and 1.98 V the ring is not starved (`doc/crossings.md`).
-- In the placed conversions the code reads one step above the counted ring steps when the sample falls within about 10 ps before a step. The latches decide slightly later than our aperture estimate. The specification allows one step at a boundary.
+- The model sets the inner counter at the freeze with no counter delay and never leaves the last inner stage between levels, so the logic bench around it does not reach the decoder's one-behind and mixed-wrap branches. The decoder testbenches and `logic_smoke` cover them.
 - After the freeze, some phase nodes rest at intermediate levels (about 0.45 V at typical) until the next arm.
