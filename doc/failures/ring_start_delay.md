@@ -66,3 +66,9 @@ Every row of the trim bench is met at the three corners, and the start delay fel
 ## Still open
 
 The start delay is 0.8 step at tt and 1.5 steps at ff_hot. At ff_hot, stages s2 to s4 are each still about 90 ps slow on their first edge with s1 on time (private run, code 24). Their frozen inputs stand 0.23 V and 0.31 V from the rails, and the first edges take about 600 ps from 20 to 80% against 380 ps while running. Part of the ff_hot figure is the slow drift that also sets the release error, since a fit to the edges between 10 and 20 ns gave 240 ps at code 24. The whole-circuit benches, the zero offset and the power were not rerun with this cell.
+
+## Effect on the linearity
+
+The timed model takes the start as a delay and an exponential drift fitted to the first crossings after release (the `model` bench). In the fresh-clone CI run of commit b8adb39 the start delay was 416, 194 and 628 ps at tt, ss_cold and ff_hot (`trim`), and the first codes above the zero-interval code came out wide. At ff_hot the widest is 1.29 to 1.45 steps over the 8 mismatch samples, so the DNL misses its 0.35 step limit there, and the wide codes add up to an INL of 1.32 to 1.78 steps. At tt the DNL is 0.11 to 0.24 and the INL 0.43 to 0.63, and from code 20 up no code at tt exceeds 0.035. The same loss sets the code error against the interval at ff_hot (1.84 steps), because it falls after the zero-interval sample.
+
+The fix is not found. Moving the zero-interval sample past the slow first switches would put the zero offset past its 3 step limit, since the first four or five steps are slow. What is left is the cell itself, whose stages s2 to s4 start from frozen inputs 0.23 to 0.31 V from the rails at ff_hot.
