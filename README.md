@@ -17,7 +17,7 @@ Tailtimer is a time-to-digital converter hard macro for a SPAD time-of-flight se
 
 ## Results
 
-The whole converter is signed off in `signoff/tailtimer.toml`, with the ring core simulated from its schematic and an estimated 2.5 fF of wiring on each phase. The ring core is also drawn (`layout/ring_core.tcl`, 7505 um2), DRC clean and LVS matched, but on its extraction the ring is far too slow to trim, so no figure below comes from the extracted core (see `doc/layout.md` and `signoff/pending`). The table is the one that `signoff run signoff/tailtimer.toml` wrote in the fresh-clone `.ci/run` of commit b8adb39 on 2026-12-23, which ended SIGNOFF OPEN for both configurations and took 45 min on 8 cores, over the 30 minute aim: the `model` bench runs at three corners with 8 mismatch samples each (27 runs of about 3.5 min) and `intervals` takes 20 to 25 min a corner. "On the schematic" figures are transistor runs, "on the model" figures come from the timed model fed by block runs on the schematic at the same corner and sample, and the flow and logic rows come from the routed netlist. The status column is signoff's, with the source of each figure added to it. The Where column names the corner (and sample) of the worst figure. The datasheet (`doc/datasheet.md`) gives each row at each corner. Every row that is not met stands in `signoff/pending` with its reason, and so do the parts not built.
+The whole converter is signed off in `signoff/tailtimer.toml`, with the ring core simulated from its schematic and an estimated 2.5 fF of wiring on each phase. The ring core is also drawn (`layout/ring_core.tcl`, 7505 um2), DRC clean and LVS matched, but on its extraction the ring is far too slow to trim, so no figure below comes from the extracted core (see `doc/layout.md` and `signoff/pending`). The table is the one that `signoff run signoff/tailtimer.toml` wrote in the fresh-clone `.ci/run` of commit b8adb39 on 2026-12-23, which ended SIGNOFF OPEN for both configurations and took 45 min on 8 cores, over the 30 minute aim. The fresh-clone run of the next commit (0f38617, documents and the attempt records of the noise rows) gave the same figures and took 60 min. The time goes mostly to two benches: the `model` bench runs at three corners with 8 mismatch samples each (27 runs of about 3.5 min) and `intervals` takes 20 to 25 min a corner. "On the schematic" figures are transistor runs, "on the model" figures come from the timed model fed by block runs on the schematic at the same corner and sample, and the flow and logic rows come from the routed netlist. The status column is signoff's, with the source of each figure added to it. The Where column names the corner (and sample) of the worst figure. The datasheet (`doc/datasheet.md`) gives each row at each corner. Every row that is not met stands in `signoff/pending` with its reason, and so do the parts not built.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
