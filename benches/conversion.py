@@ -85,11 +85,18 @@ def logic_image():
     return image
 
 
+def logic_model(folder):
+    """The d_cosim model line with the corner's image, as a path from the run folder."""
+    image = logic_image()
+    root = os.path.relpath(ngspice.ROOT, Path(folder).resolve())
+    return (f'.model logic_gates d_cosim simulation="ivlng" '
+            f'sim_args=["{root}/{image.relative_to(ngspice.ROOT)}"] delay=10p')
+
+
 def deck(conversions, vdd, folder, enable=None, extra="", more_starts=(), more_stops=(), trim_code=0):
     """The whole circuit with its pins driven through the pin source impedance."""
-    image = logic_image()
+    model = logic_model(folder)
     design = ngspice.inline(ngspice.ROOT / "spice" / "tailtimer.spice", folder)
-    root = os.path.relpath(ngspice.ROOT, Path(folder).resolve())
     points = [(0.0, vdd)]
     for index, conversion in enumerate(conversions):
         if index:
@@ -103,7 +110,7 @@ def deck(conversions, vdd, folder, enable=None, extra="", more_starts=(), more_s
 {ngspice.header()}
 .include {STD_CELLS}
 {design}
-.model logic_gates d_cosim simulation="ivlng" sim_args=["{root}/{image.relative_to(ngspice.ROOT)}"] delay=10p
+{model}
 
 .options klu
 

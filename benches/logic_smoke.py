@@ -1,10 +1,8 @@
 #!/usr/bin/env python3
 """The logic alone in d_cosim, with the image of the corner's SDF."""
 
-import os
 import re
 import sys
-from pathlib import Path
 
 import conversion
 import ngspice
@@ -18,9 +16,7 @@ def deck(folder):
     title, body = ngspice.inline(DECK, folder).split("\n", 1)
     if len(MODEL.findall(body)) != 1:
         raise ngspice.SimulationError(f"{DECK} must define logic_gates exactly once")
-    image = conversion.logic_image()
-    root = os.path.relpath(ngspice.ROOT, Path(folder).resolve())
-    line = f'.model logic_gates d_cosim simulation="ivlng" sim_args=["{root}/{image.relative_to(ngspice.ROOT)}"] delay=10p\n'
+    line = conversion.logic_model(folder) + "\n"
     return f"{title}\n{ngspice.header()}\n{MODEL.sub(lambda _: line, body)}"
 
 

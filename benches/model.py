@@ -57,22 +57,7 @@ PARAMETERS = (
 def core_deck(header):
     """The trim search on the converting core, then one run at the found code that holds the
     settled step, the release, the fine widths and one Stop."""
-    search = trim.deck(header, stop_ns=SEARCH_NS, settle_ns=SEARCH_SETTLE_NS)
-    head, tail = search.rsplit(".endc", 1)
-    nodes = " ".join(f"v({node})" for node in NODES)
-    after = f"""if trim_found >= 0
-  echo "trim_code = $&trim_found"
-  echo "trim_step_ps = $&trim_found_ps"
-  alterparam trim_code = $&trim_found
-  alterparam stop_at = {STOP:.4e}
-  reset
-  save {nodes}
-  tran 10p {END:.4e}
-  wrdata core.txt {nodes}
-  echo "core_done = 1"
-end
-"""
-    return head + after + ".endc" + tail
+    return phases.search_then_run(header, NODES, STOP, END, "core", SEARCH_NS, SEARCH_SETTLE_NS)
 
 
 def numbered(events):

@@ -27,25 +27,31 @@ OUTPUTS = [f"lp{k}" for k in range(8)] + [f"ln{k}" for k in range(8)]
 MeasureError = readout.MeasureError
 
 
-def ring_deck(header):
-    """The trim search on the converting core, then one run at the found code with a Stop."""
-    # The widths are taken against their own mean, so a shorter search serves here.
-    search = trim.deck(header, stop_ns=SEARCH_NS, settle_ns=SEARCH_SETTLE_NS)
+def search_then_run(header, nodes, stop, end, name, search_ns=SEARCH_NS, settle_ns=SEARCH_SETTLE_NS):
+    """The trim search on the converting core, then one run at the found code with a Stop at
+    `stop`, which writes `nodes` to NAME.txt and echoes NAME_done = 1."""
+    search = trim.deck(header, stop_ns=search_ns, settle_ns=settle_ns)
     head, tail = search.rsplit(".endc", 1)
-    nodes = " ".join(f"v({node})" for node in [*PHASES, CLOCK, *OUTPUTS])
+    saved = " ".join(f"v({node})" for node in nodes)
     after = f"""if trim_found >= 0
   echo "trim_code = $&trim_found"
   echo "trim_step_ps = $&trim_found_ps"
   alterparam trim_code = $&trim_found
-  alterparam stop_at = {STOP:.4e}
+  alterparam stop_at = {stop:.4e}
   reset
-  save {nodes}
-  tran 10p {END:.4e}
-  wrdata phases.txt {nodes}
-  echo "phases_done = 1"
+  save {saved}
+  tran 10p {end:.4e}
+  wrdata {name}.txt {saved}
+  echo "{name}_done = 1"
 end
 """
     return head + after + ".endc" + tail
+
+
+def ring_deck(header):
+    """The trim search on the converting core, then one run at the found code with a Stop."""
+    # The widths are taken against their own mean, so a shorter search serves here.
+    return search_then_run(header, [*PHASES, CLOCK, *OUTPUTS], STOP, END, "phases")
 
 
 def latch_deck(header, level, low, high, slope, clock_rise=None):
