@@ -288,8 +288,9 @@ def calibrate(name, vdd):
 
 
 def after_stop(times, conversion):
-    """The times that belong to this conversion's Stop: from 1 ns before it to the read."""
-    return [t for t in times if conversion.stop - 1e-9 < t < conversion.read]
+    """The times that belong to this conversion's Stop: from 1 ns before the earlier of Start and
+    Stop to the read, since an overflow sets the Stop flop long before a late Stop."""
+    return [t for t in times if min(conversion.start, conversion.stop) - 1e-9 < t < conversion.read]
 
 
 def conversion_result(table, conversion, vdd, aperture=0.0):
@@ -343,7 +344,7 @@ def errors(table, conversions, vdd, values, zero=0):
             "code": code,
             "expected": expected,
             "sample": sample,
-            "ring": code - expected,
+            "ring": readout.ring_error(code, expected),
             "interval": readout.interval_error(code, zero_position, interval, values["step"]),
         })
     return zero_position, found

@@ -9,6 +9,10 @@ import readout
 
 INTERVAL = float(os.environ.get("INTERVAL_NS", "37.3")) * 1e-9
 
+# the ring step is taken from whole periods after the release has settled
+SETTLE = 20e-9
+PERIODS = 3
+
 
 def main():
     vdd = ngspice.corner()["vdd"]
@@ -19,14 +23,21 @@ def main():
         zero_position, found = conversion.errors(table, conversions, vdd, values)
         result = found[1]
         lag = conversion.freeze_lag(table, one, result["sample"], vdd, values["step"])
-        step = conversion.ring_step(table, one, result["sample"], vdd)
+        span = result["sample"] - one.start - SETTLE
+        step = None
+        if span > (PERIODS + 1) * 8 * values["step"]:
+            step = conversion.ring_step(table, one, result["sample"], vdd, SETTLE)
         error, ring, interval = conversion.worst(found)
     except (ngspice.SimulationError, readout.MeasureError) as failure:
         print(failure, file=sys.stderr)
         return 1
     print(f"trim_code = {values['trim_code']:g}")
     print(f"trim_step_ps = {values['trim_step_ps']:.2f}")
-    print(f"ring_step_ps = {step * 1e12:.2f}")
+    if step is None:
+        shortest = (SETTLE + (PERIODS + 1) * 8 * values["step"]) * 1e9
+        print(f"ring step not measured: the conversion is shorter than the {shortest:.1f} ns that a settled step needs")
+    else:
+        print(f"ring_step_ps = {step * 1e12:.2f}")
     print(f"zero_position_steps = {zero_position:.3f}")
     print(f"zero_code = {found[0]['code']}")
     print(f"code = {result['code']}")

@@ -2,6 +2,8 @@
 
 import math
 
+FULL_SCALE = 2047
+
 
 class MeasureError(ValueError):
     pass
@@ -120,5 +122,17 @@ def position(events, release, sample, step):
 def interval_error(code, zero_position, interval, step):
     """Code error against the interval: the code plus one half, less the ring's position at
     the zero-interval sample plus the interval over the step. An exact readout of a ring that
-    runs at the step reads within half a step whatever the offset's fraction."""
-    return code + 0.5 - (zero_position + interval / step)
+    runs at the step reads within half a step whatever the offset's fraction. Past the top
+    code the converter overflows, and full scale is the right reading."""
+    position = zero_position + interval / step
+    if code == FULL_SCALE and position >= FULL_SCALE:
+        return 0.0
+    return code + 0.5 - position
+
+
+def ring_error(code, expected):
+    """Code error against the ring's own steps before the sample. An overflow freezes the ring
+    a few steps past full scale, which reads as full scale."""
+    if code == FULL_SCALE and expected >= FULL_SCALE:
+        return 0
+    return code - expected

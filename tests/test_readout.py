@@ -135,3 +135,12 @@ def test_interval_error_is_signed_and_scaled_by_the_step():
     assert readout.interval_error(294, 1.9, 60e-9, 204e-12) == pytest.approx(-1.5176, abs=1e-3)
     # a ring at half the step would double the count
     assert readout.interval_error(296, 1.9, 60e-9, 102e-12) < -290
+
+
+def test_overflow_reads_full_scale_only_past_it():
+    assert readout.interval_error(2047, 1.5, 420e-9, 204e-12) == 0.0
+    assert readout.interval_error(2047, 1.5, 400e-9, 204e-12) == pytest.approx(2047.5 - 1.5 - 400e-9 / 204e-12)
+    assert readout.interval_error(2046, 1.5, 420e-9, 204e-12) == pytest.approx(2046.5 - 1.5 - 420e-9 / 204e-12)
+    assert readout.ring_error(2047, 2050) == 0
+    assert readout.ring_error(2046, 2050) == -4
+    assert readout.ring_error(2047, 2040) == 7
