@@ -75,7 +75,7 @@ The host raises `enable`, waits 1 us for the bias, pulses `arm`, and then sends 
 | `ready` | out | high once `code` is valid |
 | `vdd`, `vss` | supply | 1.62 to 1.98 V |
 
-Run one conversion at typical with the default interval (37.3 ns, set another with `INTERVAL_NS`) and print the code:
+Run one conversion at typical with the default interval (37.3 ns, set any other from 0 to 420 ns with `INTERVAL_NS`) and print the code. Past full scale the code is 2047. A conversion shorter than about 27 ns gives no settled ring step, and the output says so in place of `ring_step_ps`:
 
     make convert
 
