@@ -19,6 +19,8 @@ A conversion's error is taken twice, and the worse figure is the bench's `code_e
 
 `convert`, `intervals` and `power` also print `ring_step_ps`, the step of their longest conversion from its P0 rises after the first 20 ns.
 
+`make convert` takes any interval from 0 to 420 ns. A conversion shorter than the 20 ns settling plus four periods (about 27 ns) has no settled ring step, and the output says so instead of printing `ring_step_ps`. Past full scale the outer counter's wrap sets the Stop flop, and a code of 2047 counts as right against both references. Run at tt on commit 77c9c42: `INTERVAL_NS=0.05` gave code 2 with the ring's own count 2 and an interval error of 0.39 step, and `INTERVAL_NS=420` gave 2047, with the latch clock 2.6 ns (13 steps) after the overflow, before the Stop itself, in 16 minutes of CPU.
+
 | Bench | What it does | Figures |
 |---|---|---|
 | `convert` | a zero-interval conversion, then one of 37.3 ns at typical | `code_error_steps`, `ring_step_ps`, `freeze_lag_steps` |
