@@ -1,17 +1,19 @@
-bias start-up: bias_core and trim_dac after enable, ring gate load on vbn and vbp
-* The settling figure uses the drain current of a starving-device copy on vbn and of one on
-* vbp, each held at mid-supply: that is the ring stage current. settle_ns is the later of the
-* two times after which the current stays within 5% of its final value.
+bias start-up: bias_core, trim_dac and bias_filter after enable, ring gate load on vbn and vbp
+* The stage current is the drain current of a starving-device copy on each filtered line, held
+* at mid-supply. It is judged against the same current at the operating point with enable high,
+* which is where every whole-circuit bench starts, so a line that freezes off its value when
+* the bypass opens shows as an error rather than as a new final value.
 
 .param wsn=4 wsp=10 lstarve=1.5
-.param tedge=50n tstop=2550n
+.param tedge=50n tstop=3000n
+.param enable_at_op=0
 
 vdd vdd 0 {vdd}
 vddl vddl 0 {vdd}
 vmid vmid 0 {vdd/2}
 
 * enable: 100 ps edge through 50 ohm and two inverters
-ven enraw 0 pwl(0 0 {tedge} 0 {tedge+100p} {vdd})
+ven enraw 0 pwl(0 {enable_at_op} {tedge} {enable_at_op} {tedge+100p} {vdd})
 rsrc enraw enin 50
 xdrv1 enb enin vddl vddl sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdrv2 enb enin 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -26,7 +28,8 @@ vtrim3 t3 0 0
 vtrim4 t4 0 {vdd}
 
 xbias en vbias d1 d1 vdd 0 bias_core
-xdac en t0 t1 t2 t3 t4 vbias vbn vbp vdd 0 trim_dac
+xdac en t0 t1 t2 t3 t4 vbias vbn_diode vbp_diode vdd 0 trim_dac
+xfilter en vbias vbn_diode vbp_diode vbn vbp vdd 0 bias_filter
 
 * ring gate load: 8 ring and 4 replica-cell starving gates on each line, the last one below
 xloadn1 0 vbn 0 0 sky130_fd_pr__nfet_01v8_lvt L={lstarve} W={wsn} nf=1 ad={wsn*0.29} as={wsn*0.29} pd={2*(wsn+0.29)} ps={2*(wsn+0.29)}
@@ -64,8 +67,34 @@ cwp vbp 0 20f
 
 .control
 set num_threads=1
-save v(vdd) v(en) v(vbias) v(vbn) v(vbp) i(vdd) i(vmonn) i(vmonp)
-tran 0.2n 2550n
+
+* reference: the operating point with enable high
+op
+let supply_op = v(vdd)
+alterparam enable_at_op = $&supply_op
+reset
+op
+let in_op = i(vmonn)
+let ip_op = i(vmonp)
+let vbn_op = v(vbn)
+let vbp_op = v(vbp)
+set in_op = "$&in_op"
+set ip_op = "$&ip_op"
+set vbn_op = "$&vbn_op"
+set vbp_op = "$&vbp_op"
+echo "op_ibias_ua = $&in_op"
+if in_op lt 5u
+  echo "bias: no bias current at the operating point with enable high"
+  quit 1
+end
+
+* start-up from enable low. Gear integration, because trapezoidal ringing on the 50 pF lines
+* moves the monitor currents by about 0.1% from one step to the next.
+alterparam enable_at_op = 0
+reset
+option method=gear
+save v(vdd) v(en) v(vbias) v(vbn) v(vbp) v(vbn_diode) v(vbp_diode) v(xfilter.bypass) i(vdd) i(vmonn) i(vmonp)
+tran 1n 3000n
 
 let vhalf = 0.5*v(vdd)[0]
 let tmark = 0
@@ -73,53 +102,84 @@ meas tran tmark when v(en)=$&vhalf rise=1
 let in = i(vmonn)
 let ip = i(vmonp)
 let supply = -i(vdd)
+let errn = abs(in/$in_op - 1)
+let errp = abs(ip/$ip_op - 1)
+let err = errn*(errn ge errp) + errp*(errp gt errn)
 
-* final values from the last 300 ns
-meas tran ifin avg in from=2250n to=2550n
-meas tran ipfin avg ip from=2250n to=2550n
-meas tran inmax max in from=2250n to=2550n
-meas tran inmin min in from=2250n to=2550n
-meas tran isupply avg supply from=2250n to=2550n
+meas tran ifin avg in from=2700n to=3000n
+meas tran ipfin avg ip from=2700n to=3000n
+meas tran isupply avg supply from=2700n to=3000n
 meas tran ioff avg supply from=20n to=45n
 meas tran vbnoff avg v(vbn) from=20n to=45n
 meas tran vbpoff avg v(vbp) from=20n to=45n
-meas tran vbnfin avg v(vbn) from=2250n to=2550n
-meas tran vbpfin avg v(vbp) from=2250n to=2550n
-meas tran vbiasfin avg v(vbias) from=2250n to=2550n
+meas tran vbnfin avg v(vbn) from=2700n to=3000n
+meas tran vbpfin avg v(vbp) from=2700n to=3000n
+meas tran vbiasfin avg v(vbias) from=2700n to=3000n
 
-* last time outside the 5% band, entered from either side; a vector sum rather than a measure,
-* since a current that enters the band from below never crosses its upper edge
-let nlo = 0.95*ifin
-let nhi = 1.05*ifin
-let plo = 0.95*ipfin
-let phi = 1.05*ipfin
-let nout = time*(((in lt nlo) + (in gt nhi)) gt 0)
-let pout = time*(((ip lt plo) + (ip gt phi)) gt 0)
+* last time outside each band around the operating point, entered from either side; a vector
+* sum rather than a measure, since a current that enters a band from below never crosses its
+* upper edge
+let out5 = time*(err gt 0.05)
+let out01 = time*(err gt 0.001)
+let window = 3000n - tmark
+let settle = vecmax(out5) - tmark
+let settle_fine = vecmax(out01) - tmark
 
-* a bias stuck at zero, or still moving at the end, never settled: report the whole window
-let window = 2550n - tmark
-let tlast = max(vecmax(nout), vecmax(pout))
-let settle = tlast - tmark
-if tmark le 0
+* The bypass opens at the last fall of its gate; it also falls once at enable, when the boost
+* takes the lines, and rises again when the boost ends.
+let tbypass = -1
+let tclose = -1
+meas tran tclose when v(xfilter.bypass)=$&vhalf rise=last
+meas tran tbypass when v(xfilter.bypass)=$&vhalf fall=last
+let bypass = tbypass - tmark
+let tbypass_late = tbypass + 300n
+meas tran bypass_err max err from=$&tbypass to=$&tbypass_late
+meas tran err_at_bypass find err at=$&tbypass
+meas tran vbn_at find v(vbn) at=$&tbypass
+meas tran vbp_at find v(vbp) at=$&tbypass
+meas tran vbnd_at find v(vbn_diode) at=$&tbypass
+meas tran vbpd_at find v(vbp_diode) at=$&tbypass
+
+* a bias that never starts, a bypass that never opens, or lines that end off their operating
+* point get the whole window
+if tmark le 0 or ifin lt 5u
+  let settle = window
+  let settle_fine = window
+end
+meas tran err_end max err from=2900n to=3000n
+if err_end gt 0.01
   let settle = window
 end
-if ifin lt 5u
-  let settle = window
-end
-if tlast lt tmark
-  let settle = window
-end
-if (inmax - inmin) gt 0.01*ifin
-  let settle = window
+if tclose le tmark or tbypass le tclose
+  let bypass = window
+  let bypass_err = 1
 end
 
 let settle_ns = settle*1e9
+let settle_fine_ns = settle_fine*1e9
+let bypass_ns = bypass*1e9
+let bypass_error_pct = bypass_err*100
+let error_at_bypass_pct = err_at_bypass*100
+let vbn_track_uv = (vbn_at - vbnd_at)*1e6
+let vbp_track_uv = (vbp_at - vbpd_at)*1e6
+let vbn_line_error_uv = (vbn_at - $vbn_op)*1e6
+let vbp_line_error_uv = (vbp_at - $vbp_op)*1e6
+let end_error_pct = err_end*100
 let ibias_ua = ifin*1e6
 let ip_ua = ipfin*1e6
 let supply_ua = isupply*1e6
 let bias_mw = isupply*v(vdd)[0]*1e3
 let off_ua = ioff*1e6
 echo "settle_ns = $&settle_ns"
+echo "settle_fine_ns = $&settle_fine_ns"
+echo "bypass_ns = $&bypass_ns"
+echo "bypass_error_pct = $&bypass_error_pct"
+echo "error_at_bypass_pct = $&error_at_bypass_pct"
+echo "end_error_pct = $&end_error_pct"
+echo "vbn_track_uv = $&vbn_track_uv"
+echo "vbp_track_uv = $&vbp_track_uv"
+echo "vbn_line_error_uv = $&vbn_line_error_uv"
+echo "vbp_line_error_uv = $&vbp_line_error_uv"
 echo "ibias_ua = $&ibias_ua"
 echo "ibias_p_ua = $&ip_ua"
 echo "supply_ua = $&supply_ua"

@@ -5,10 +5,12 @@ bias loop check: follower loop gain of bias_core by a Tian probe, and a 100 mV s
 * of that cut, and phase_margin_deg is 180 degrees plus the phase of T where |T| = 1.
 * The transient then steps the settled supply by 100 mV: a loop with too little margin rings,
 * and an unstable one keeps oscillating, so the ring stage current's overshoot and its ripple
-* 600 ns after the step are printed too.
+* 600 ns after the step are printed too. The step comes once the line filter's bypass has
+* opened, and the current is read at the DAC's diode, ahead of the filter, which would hide
+* the loop's ringing.
 
 .param wsn=4 wsp=10 lstarve=1.5
-.param tedge=50n tstep=1500n
+.param tedge=50n tstep=2500n
 
 vdd vdd 0 dc {vdd} pwl(0 {vdd} {tstep} {vdd} {tstep+1n} {vdd+0.1})
 vddl vddl 0 {vdd}
@@ -30,7 +32,8 @@ vtrim3 t3 0 0
 vtrim4 t4 0 {vdd}
 
 xbias en vbias d1 d1f vdd 0 bias_core
-xdac en t0 t1 t2 t3 t4 vbias vbn vbp vdd 0 trim_dac
+xdac en t0 t1 t2 t3 t4 vbias vbn_diode vbp_diode vdd 0 trim_dac
+xfilter en vbias vbn_diode vbp_diode vbn vbp vdd 0 bias_filter
 
 * Tian probe: both sources are zero at dc and in the transient
 vprobe d1f d1 dc 0 ac 1
@@ -60,8 +63,8 @@ xloadp9 vddl vbp vddl vddl sky130_fd_pr__pfet_01v8_lvt L={lstarve} W={wsp} nf=1 
 xloadp10 vddl vbp vddl vddl sky130_fd_pr__pfet_01v8_lvt L={lstarve} W={wsp} nf=1 ad={wsp*0.29} as={wsp*0.29} pd={2*(wsp+0.29)} ps={2*(wsp+0.29)}
 xloadp11 vddl vbp vddl vddl sky130_fd_pr__pfet_01v8_lvt L={lstarve} W={wsp} nf=1 ad={wsp*0.29} as={wsp*0.29} pd={2*(wsp+0.29)} ps={2*(wsp+0.29)}
 
-* current monitor
-xmonn monn vbn 0 0 sky130_fd_pr__nfet_01v8_lvt L={lstarve} W={wsn} nf=1 ad={wsn*0.29} as={wsn*0.29} pd={2*(wsn+0.29)} ps={2*(wsn+0.29)}
+* current monitor, a starving-device copy on the diode
+xmonn monn vbn_diode 0 0 sky130_fd_pr__nfet_01v8_lvt L={lstarve} W={wsn} nf=1 ad={wsn*0.29} as={wsn*0.29} pd={2*(wsn+0.29)} ps={2*(wsn+0.29)}
 vmonn vmid monn 0
 
 * wire load on the two lines
@@ -108,17 +111,17 @@ else
 end
 
 * supply step on the settled bias
-tran 0.2n 2400n
+tran 0.2n 3400n
 let in = i(vmonn)
-meas tran ibefore avg in from=1300n to=1490n
-meas tran iafter avg in from=2200n to=2400n
-meas tran ipeak max in from=1500n to=2400n
-meas tran ilatemax max in from=2100n to=2400n
-meas tran ilatemin min in from=2100n to=2400n
+meas tran ibefore avg in from=2300n to=2490n
+meas tran iafter avg in from=3200n to=3400n
+meas tran ipeak max in from=2500n to=3400n
+meas tran ilatemax max in from=3100n to=3400n
+meas tran ilatemin min in from=3100n to=3400n
 let overshoot = (ipeak - max(iafter, ibefore))/iafter*100
 let ripple = (ilatemax - ilatemin)/iafter*100
 let shift = (iafter - ibefore)/ibefore*100
-wrdata loop_step.txt in v(vbn)
+wrdata loop_step.txt in v(vbn_diode)
 
 echo "step_overshoot_pct = $&overshoot"
 echo "late_ripple_pct = $&ripple"

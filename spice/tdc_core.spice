@@ -1,11 +1,12 @@
-* Analog core: bias, trim DAC, front end, ring core and inner counter
+* Analog core: bias, trim DAC, line filter, front end, ring core and inner counter
 
 .subckt tdc_core start stop arm enable armed ovf trim0 trim1 trim2 trim3 trim4
 + lp0 lp1 lp2 lp3 lp4 lp5 lp6 lp7 ln0 ln1 ln2 ln3 ln4 ln5 ln6 ln7
 + q0 q1 q2 q3 q4 q5 q6 q7 h g stop_q vdd vss
 
 xbias enable vbias bias_d1 bias_d1 vdd vss bias_core
-xdac enable trim0 trim1 trim2 trim3 trim4 vbias vbn vbp vdd vss trim_dac
+xdac enable trim0 trim1 trim2 trim3 trim4 vbias vbn_diode vbp_diode vdd vss trim_dac
+xfilter enable vbias vbn_diode vbp_diode vbn vbp vdd vss bias_filter
 
 xfront start stop enable arm armed ovf vbn vbp run run_b preset preset_b start_q stop_q sample_b vdd vss front_end
 
