@@ -5,12 +5,12 @@ bias loop check: follower loop gain of bias_core by a Tian probe, and a 100 mV s
 * of that cut, and phase_margin_deg is 180 degrees plus the phase of T where |T| = 1.
 * The transient then steps the settled supply by 100 mV: a loop with too little margin rings,
 * and an unstable one keeps oscillating, so the ring stage current's overshoot and its ripple
-* 600 ns after the step are printed too. The step comes once the line filter's bypass has
-* opened, and the current is read at the DAC's diode, ahead of the filter, which would hide
-* the loop's ringing.
+* 600 ns after the step are printed too. The step comes once the line filter's timers have
+* run down, since their sinks on vbias kick it as they leave saturation. The current is read at
+* the DAC's diode, ahead of the filter, which would hide the loop's ringing.
 
 .param wsn=4 wsp=10 lstarve=1.5
-.param tedge=50n tstep=2500n
+.param tedge=50n tstep=4500n
 
 vdd vdd 0 dc {vdd} pwl(0 {vdd} {tstep} {vdd} {tstep+1n} {vdd+0.1})
 vddl vddl 0 {vdd}
@@ -111,13 +111,13 @@ else
 end
 
 * supply step on the settled bias
-tran 0.2n 3400n
+tran 0.2n 5400n
 let in = i(vmonn)
-meas tran ibefore avg in from=2300n to=2490n
-meas tran iafter avg in from=3200n to=3400n
-meas tran ipeak max in from=2500n to=3400n
-meas tran ilatemax max in from=3100n to=3400n
-meas tran ilatemin min in from=3100n to=3400n
+meas tran ibefore avg in from=4300n to=4490n
+meas tran iafter avg in from=5200n to=5400n
+meas tran ipeak max in from=4500n to=5400n
+meas tran ilatemax max in from=5100n to=5400n
+meas tran ilatemin min in from=5100n to=5400n
 let overshoot = (ipeak - max(iafter, ibefore))/iafter*100
 let ripple = (ilatemax - ilatemin)/iafter*100
 let shift = (iafter - ibefore)/ibefore*100
