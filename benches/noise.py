@@ -17,7 +17,7 @@ CODES = 32
 RELEASE_NS = 1.5
 SETTLE_NS = 12.0
 STOP_NS = 30.0
-SHARED = ("xbias", "xdac")
+SHARED = ("xbias", "xdac", "xfilter")
 STAGE = ("xdut", "xnext", "xbuf", "xlatch")
 STANDARD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
@@ -86,7 +86,7 @@ def instance(name):
 
 
 def group(name):
-    """shared for the bias, the DAC and the line loads, stage for the cell and its own loads."""
+    """shared for the bias, the DAC, the line filter and the line loads, stage for the cell and its own loads."""
     top = instance(name)
     if top in SHARED or top.startswith("xload"):
         return "shared"
@@ -401,7 +401,8 @@ renable enable_src enable 50
 {trim_pins(code)}
 
 xbias enable vbias d1 d1 vdd 0 bias_core
-xdac enable trim0 trim1 trim2 trim3 trim4 vbias vbn vbp vdd 0 trim_dac
+xdac enable trim0 trim1 trim2 trim3 trim4 vbias vbn_diode vbp_diode vdd 0 trim_dac
+xfilter enable vbias vbn_diode vbp_diode vbn vbp vdd 0 bias_filter
 
 * the rest of the lines' load: 12 starving gates per line less the stage and its next stage
 {gate_copies("loadn", "vbn", 8)}
