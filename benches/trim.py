@@ -14,6 +14,7 @@ SETTLE_NS = 20.0
 STOP_NS = 40.0
 TIME_STEP_PS = 20
 CODES = 32
+LINE_HZ = 1e6
 
 STANDARD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
@@ -23,13 +24,13 @@ class MeasureError(ValueError):
 
 
 def search_control(phase="p0", supply="vdd", stop_ns=STOP_NS, settle_ns=SETTLE_NS,
-                   target_ps=TARGET_PS, waves=False, time_step_ps=TIME_STEP_PS, run=None):
+                   target_ps=TARGET_PS, waves=False, time_step_ps=TIME_STEP_PS, run=None, line_nodes=None):
     """The .control lines of the trim search, for a deck with `.param trim_code`.
 
     `phase` is the P0 node as the deck sees it (xcore.xring.p0 in a whole circuit). The search
     leaves the chosen code in the vector trim_found and its step in trim_found_ps. With `waves`,
-    each run writes P0 to trim_wave_CODE, and with `run` (a node) also that node to
-    trim_run_CODE.
+    each run writes P0 to trim_wave_CODE, with `run` (a node) also that node to trim_run_CODE,
+    and with `line_nodes` (two nodes) those to trim_lines_CODE.
     """
     node = f"v({phase})"
     lines = [
@@ -68,6 +69,11 @@ def search_control(phase="p0", supply="vdd", stop_ns=STOP_NS, settle_ns=SETTLE_N
             probe += [
                 "set trim_run = trim_run_$&trim_code_next",
                 f"wrdata $trim_run v({run})",
+            ]
+        if line_nodes:
+            probe += [
+                "set trim_lines = trim_lines_$&trim_code_next",
+                f"wrdata $trim_lines v({line_nodes[0]}) v({line_nodes[1]})",
             ]
 
     # Binary search for the boundary. The step falls as the code rises, so lo keeps the side at or
@@ -169,7 +175,7 @@ def deck(header, stop_ns=STOP_NS, settle_ns=SETTLE_NS):
     root = ngspice.ROOT
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     control = "\n".join(search_control(phase="xcore.p0", waves=True, run="xcore.run", stop_ns=stop_ns,
-                                        settle_ns=settle_ns))
+                                        settle_ns=settle_ns, line_nodes=("xcore.vbn", "xcore.vbp")))
     return f"""* trim search on the analog core in its converting state
 {header}
 .include {pdk}/{STANDARD_CELLS}
@@ -180,7 +186,7 @@ def deck(header, stop_ns=STOP_NS, settle_ns=SETTLE_NS):
 {core_lines()}
 .control
 set num_threads=1
-save xcore.p0 xcore.run
+save xcore.p0 xcore.run xcore.vbn xcore.vbp
 {control}
 .endc
 .end
@@ -251,6 +257,94 @@ def start_delay(edges, release, settle):
     return mean_t - slope * mean_n - release
 
 
+def line_deck(header, code):
+    """Bias, DAC and line filter at the code with the ring's starving gates on each line, and an
+    ac current into each line in turn: the line capacitance is Im(i/v)/w."""
+    gates = []
+    for k in range(12):
+        gates.append(f"xgn{k} 0 vbn 0 0 sky130_fd_pr__nfet_01v8_lvt L=1.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58")
+        gates.append(f"xgp{k} vdd vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58")
+    pins = "\n".join(f"vtrim{k} trim{k} 0 {{vdd*{(code >> k) & 1}}}" for k in range(5))
+    return f"""* line capacitance at the operating point
+{header}
+
+vdd vdd 0 {{vdd}}
+venable enable 0 {{vdd}}
+{pins}
+xbias enable vbias d1 d1 vdd 0 bias_core
+xdac enable trim0 trim1 trim2 trim3 trim4 vbias vbn_diode vbp_diode vdd 0 trim_dac
+xfilter enable vbias vbn_diode vbp_diode vbn vbp vdd 0 bias_filter
+{chr(10).join(gates)}
+iacn 0 vbn dc 0 ac 1
+iacp 0 vbp dc 0 ac 0
+
+.control
+set num_threads=1
+ac lin 1 {LINE_HZ} {LINE_HZ}
+let line_n = imag(1/v(vbn))/(2*pi*{LINE_HZ})
+alter iacn acmag=0
+alter iacp acmag=1
+ac lin 1 {LINE_HZ} {LINE_HZ}
+let line_p = imag(1/v(vbp))/(2*pi*{LINE_HZ})
+echo "line_capacitance_vbn = $&ac1.line_n"
+echo "line_capacitance_vbp = $&line_p"
+.endc
+.end
+"""
+
+
+def mean_between(times, values, start, stop):
+    """Time average of a sampled waveform from start to stop, with linear interpolation."""
+    if len(times) != len(values) or len(times) < 2:
+        raise MeasureError("waveform too short or ragged")
+    if not times[0] <= start < stop <= times[-1]:
+        raise MeasureError(f"window {start} to {stop} s lies outside the waveform")
+
+    def at(t):
+        for k in range(1, len(times)):
+            if times[k] >= t:
+                share = (t - times[k - 1]) / (times[k] - times[k - 1])
+                return values[k - 1] + share * (values[k] - values[k - 1])
+        return values[-1]
+
+    points = [(start, at(start))] + [(t, v) for t, v in zip(times, values) if start < t < stop] + [(stop, at(stop))]
+    area = sum(0.5 * (v1 + v2) * (t2 - t1) for (t1, v1), (t2, v2) in zip(points, points[1:]))
+    return area / (stop - start)
+
+
+def release_charge(times, line, release, edges, capacitance, before=0.5e-9):
+    """Net charge that the ring takes from a line by the end of its first round after release.
+
+    The line is averaged over the ring period that follows the first round (from the first P0
+    rise after release to the second), so the ripple of each edge cancels, and compared with its
+    average over `before` ahead of release. A line that falls has given charge to the ring, so
+    the result is positive then.
+    """
+    if capacitance <= 0:
+        raise MeasureError(f"line capacitance {capacitance} F")
+    after = [t for t in edges if t > release]
+    if len(after) < 2:
+        raise MeasureError("the ring made no full period after release")
+    settled = mean_between(times, line, after[0], after[1])
+    idle = mean_between(times, line, release - before, release)
+    return capacitance * (idle - settled)
+
+
+def read_lines(path):
+    """wrdata output of the two lines: time and both values."""
+    times, first, second = [], [], []
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 4:
+            raise MeasureError(f"{path}: expected four columns, got {line!r}")
+        times.append(float(words[0]))
+        first.append(float(words[1]))
+        second.append(float(words[3]))
+    return times, first, second
+
+
 def read_wave(path):
     times, values = [], []
     for line in Path(path).read_text().splitlines():
@@ -292,6 +386,14 @@ def main():
         error_ps = release_error(edges, SETTLE_NS * 1e-9) * 1e12
         release = release_time(*read_wave(folder / f"trim_run_{code}"), vdd / 2)
         delay_ps = start_delay(edges, release, SETTLE_NS * 1e-9) * 1e12
+
+        capacitance = ngspice.figures(ngspice.run(line_deck(ngspice.header(), code), folder, "lines"))
+        if "line_capacitance_vbn" not in capacitance or "line_capacitance_vbp" not in capacitance:
+            raise MeasureError("the line deck printed no capacitance")
+        line_times, vbn, vbp = read_lines(folder / f"trim_lines_{code}")
+        charge = {}
+        for name, wave in (("vbn", vbn), ("vbp", vbp)):
+            charge[name] = release_charge(line_times, wave, release, edges, capacitance[f"line_capacitance_{name}"])
     except (ngspice.SimulationError, MeasureError, OSError, ValueError) as failure:
         print(f"trim: {failure}", file=sys.stderr)
         return 1
@@ -299,6 +401,10 @@ def main():
     print(f"code = {code}")
     print(f"release_error_ps = {error_ps:.2f}")
     print(f"start_delay_ps = {delay_ps:.2f}")
+    for name in ("vbn", "vbp"):
+        print(f"line_{name}_pf = {capacitance[f'line_capacitance_{name}'] * 1e12:.3f}")
+        print(f"release_charge_{name}_fc = {charge[name] * 1e15:.4f}")
+    print(f"release_charge_fc = {max(abs(q) for q in charge.values()) * 1e15:.4f}")
     return 0
 
 

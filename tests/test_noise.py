@@ -300,3 +300,9 @@ def test_probe_gives_no_margin_for_positive_feedback(tmp_path):
 def test_probe_without_current_source_fails(tmp_path):
     code, text, found = run_deck(tmp_path, two_pole_loop(1000, probe=False))
     assert "phase_margin_deg" not in found
+
+
+def test_line_filter_is_shared():
+    assert noise.group("onoise_r.xfilter.xr1.x0.rbody_thermal") == "shared"
+    assert noise.group("onoise.m.xfilter.xm3.msky130_fd_pr__nfet_01v8_lvt.1overf") == "shared"
+    assert noise.group("onoise.m.xdut.xm10.msky130_fd_pr__nfet_01v8.1overf") == "stage"

@@ -216,3 +216,79 @@ def test_deck_runs_the_core_as_it_converts():
     assert " tdc_core" in text
     assert "sampler" not in text and "vsample" not in text
     assert "rstop stop_src stop 50" in text
+
+
+def ringing_line(level, shift, release, period, stop, ripple=1e-3, points_per_ns=400):
+    """A line at `level` that moves by `shift` at release and then ripples once per ring period."""
+    times = [k / (points_per_ns * 1e9) for k in range(int(stop * points_per_ns * 1e9) + 1)]
+    values = []
+    for t in times:
+        if t < release:
+            values.append(level)
+        else:
+            values.append(level + shift + ripple * math.sin(2 * math.pi * (t - release) / period))
+    return times, values
+
+
+def test_mean_of_a_ramp():
+    times = [k * 1e-9 for k in range(11)]
+    assert trim.mean_between(times, [t * 1e9 for t in times], 2e-9, 4e-9) == pytest.approx(3.0)
+    assert trim.mean_between(times, [t * 1e9 for t in times], 2.5e-9, 3e-9) == pytest.approx(2.75)
+
+
+def test_mean_outside_the_waveform_fails():
+    times = [k * 1e-9 for k in range(11)]
+    with pytest.raises(trim.MeasureError):
+        trim.mean_between(times, [0.0] * 11, 9e-9, 12e-9)
+    with pytest.raises(trim.MeasureError):
+        trim.mean_between(times, [0.0] * 11, 4e-9, 3e-9)
+
+
+def test_release_charge_known():
+    release = 2e-9
+    edges = [release + 0.3e-9 + n * PERIOD for n in range(6)]
+    times, line = ringing_line(0.8, -20e-6, release, PERIOD, 14e-9)
+    charge = trim.release_charge(times, line, release, edges, 50e-12)
+    assert charge == pytest.approx(1e-15, rel=0.02)
+
+
+def test_release_charge_sign_and_line():
+    release = 2e-9
+    edges = [release + 0.3e-9 + n * PERIOD for n in range(6)]
+    rising = trim.release_charge(*ringing_line(0.9, 40e-6, release, PERIOD, 14e-9), release, edges, 25e-12)
+    falling = trim.release_charge(*ringing_line(0.9, -40e-6, release, PERIOD, 14e-9), release, edges, 25e-12)
+    assert rising == pytest.approx(-1e-15, rel=0.02)
+    assert falling == pytest.approx(1e-15, rel=0.02)
+
+
+def test_release_charge_needs_a_period_and_a_capacitance():
+    release = 2e-9
+    times, line = ringing_line(0.8, -20e-6, release, PERIOD, 14e-9)
+    with pytest.raises(trim.MeasureError):
+        trim.release_charge(times, line, release, [release + 0.3e-9], 50e-12)
+    with pytest.raises(trim.MeasureError):
+        trim.release_charge(times, line, release, [release + n * PERIOD for n in range(1, 4)], 0.0)
+
+
+def test_garbled_lines_fail(tmp_path):
+    path = tmp_path / "lines"
+    path.write_text("0 0.8 0 0.9\n1e-12 0.8 1e-12\n")
+    with pytest.raises(trim.MeasureError):
+        trim.read_lines(path)
+    path.write_text("0 0.8 0 0.9\n1e-12 0.8 1e-12 0.9\n")
+    assert trim.read_lines(path) == ([0.0, 1e-12], [0.8, 0.8], [0.9, 0.9])
+    with pytest.raises(OSError):
+        trim.read_lines(tmp_path / "absent")
+
+
+def test_search_writes_the_lines_when_asked():
+    lines = trim.search_control(phase="xcore.p0", waves=True, line_nodes=("xcore.vbn", "xcore.vbp"))
+    assert any("wrdata $trim_lines v(xcore.vbn) v(xcore.vbp)" in line for line in lines)
+    assert not any("trim_lines" in line for line in trim.search_control(phase="xcore.p0", waves=True))
+
+
+def test_line_deck_sets_the_code_and_both_lines():
+    deck = trim.line_deck("* header", 21)
+    assert "vtrim0 trim0 0 {vdd*1}" in deck and "vtrim1 trim1 0 {vdd*0}" in deck
+    assert "vtrim4 trim4 0 {vdd*1}" in deck
+    assert "bias_filter" in deck and "iacn 0 vbn" in deck and "iacp 0 vbp" in deck
