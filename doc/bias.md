@@ -1,6 +1,6 @@
 # Bias and trim DAC
 
-The ring current comes from two leaf cells. `bias_core` makes a reference current and puts it on `vbias`, the gate line of the NMOS unit sinks. `trim_dac` switches those units with `trim[4:0]` and sums their current into two diodes built from copies of the ring's starving devices, so each starving device carries the DAC current.
+The ring current comes from three leaf cells. `bias_core` makes a reference current and puts it on `vbias`, the gate line of the NMOS unit sinks. `trim_dac` switches those units with `trim[4:0]` and sums their current into two diodes built from copies of the ring's starving devices, so each starving device carries the DAC current. `bias_filter` sits between the diodes and the lines `vbn` and `vbp` that the ring and the replica stages take, and filters each line far below the conversion's band.
 
 ## Reference
 
@@ -22,6 +22,24 @@ With `enable` low, `pg`, `pr` and `vbp` are pulled to `vdd`, and `d1`, `vbias`, 
 
 Each unit is a sink (nfet W = 2 um, L = 16 um) on `vbias` under a drain-side switch. Units 0 to 19 are switched by `enable`, and the binary groups of 1, 2, 4, 8 and 16 units by `trim0` to `trim4`, every unit a separate instance. The sum is drawn from the PMOS diode M3 on `vbp`, and M4 mirrors it into the NMOS diode on `vbn`. M3 and M4 are single copies of the starving pfet in `delay_cell` (pfet_01v8_lvt 10/1.5 um). The `vbn` diode is a 2 x 2 array of copies of the starving nfet (nfet_01v8_lvt 4/1.5 um): two stacks of two devices, M5 over M16 and M17 over M18. It has twice the W and L of one starving nfet at the same current and so half its flicker. A single device of the same size would not do, because the lvt current density depends on L, and a 16/6 um diode set the ring's nfet current 15% low. The lvt devices leave `vbp` at 0.53 V at ss_cold and code 16, so the unit sinks stay in saturation. Two 25 x 25 um MIM plates sit on each line, `vbp` to `vdd` and `vbn` to `vss`.
 
+## Line filter
+
+Each line reaches its diode through R1 or R2 (575 um of 0.35 um high-sheet poly, 573 kohm at tt, 613 at ss_cold, 522 at ff_hot) and carries sixteen lvt gates of 21 x 20 um as its capacitor (50.1 pF on `vbn` and 49.1 pF on `vbp` at tt, read by the `trim` bench). The time constant is about 29 us, so a line cannot move within a conversion, and what the resistor leaves is its kT/C, about 41 ppm of relative stage current at tt for both lines together. The white noise of the diodes, the DAC and the reference is gone from the band. Their flicker below the filter's corner (about 5.5 kHz) is not, and it now sets most of the shared noise (see below).
+
+At enable the lines have to go from the rails to within 0.1% of their operating point, which for these devices is about 0.2 mV, before the filter is let in. The DAC's diodes alone would take microseconds: they charge 50 pF at the DAC current and then settle with C/gm of about 240 ns. The cell therefore runs three phases, timed from enable.
+
+| Phase | Time after enable (tt) | Lines driven by | Bypass |
+|---|---|---|---|
+| boost | 0 to about 0.5 us | four copies of the DAC's output stage, gated from the DAC's own diodes | open |
+| bypass | to about 1.85 us | the DAC's diodes through lvt transmission gates | closed |
+| filtered | after that | the resistors only | open |
+
+The vbn boost is four copies of the mirror M4 (gate on the DAC's `vbp` diode) into four copies of the 2 x 2 vbn diode. The vbp boost is four copies of the vbp diode M3 fed by four copies of the vbn diode as sinks, gated from the DAC's `vbn` diode. They reach each line through a T switch of 16 um lvt gates whose middle node is held at the diode once the boost ends, so nothing leaks onto the filtered line. The boost sinks see `vbp` on their drains where their reference sees `vbn`, which puts the vbp boost 2.5 to 3% off at ss_cold and ff_hot. The boost is therefore short, and the bypass phase that follows is long enough for the DAC's diodes to pull both lines to 0.1% at every corner.
+
+The two timers are copies of a DAC unit (2/16 um on `vbias`) that discharge nfet gate capacitors of 7.5 x 7.5 um (boost) and 17.2 x 17.2 um (bypass) from `vdd`. Each drives an inverter with a 4/0.5 um pfet and a 0.42/4 um nfet, which trips about 0.95 V below the supply at every corner, so the times follow the unit current and the gate oxide and spread by about 15% over the corners. With `enable` low both capacitors are reset to `vdd` and the bypass is closed, so the lines follow the DAC to the rails. At the DC operating point with `enable` high both timers have run down and the filter is in, which is the state every whole-circuit bench starts from.
+
+The second timer's sink leaves saturation once its capacitor is nearly empty and dips `vbias` by about 0.3 mV. That happens after the bypass has opened, and the filter holds the lines through it.
+
 ## Ports
 
 | Cell | Port | Dir | Function |
@@ -32,15 +50,30 @@ Each unit is a sink (nfet W = 2 um, L = 16 um) on `vbias` under a drain-side swi
 | `trim_dac` | `enable` | in | high runs the DAC, low puts `vbn` at `vss` and `vbp` at `vdd` |
 | | `trim0` to `trim4` | in | trim code, `trim0` the LSB |
 | | `vbias` | in | from `bias_core` |
-| | `vbn`, `vbp` | out | gate lines of the ring's starving devices |
+| | `vbn`, `vbp` | out | the diodes, into `bias_filter` |
+| `bias_filter` | `enable` | in | high starts the timers, low resets them and closes the bypass |
+| | `vbias` | in | from `bias_core`, for the timer currents |
+| | `vbn_diode`, `vbp_diode` | in | the DAC's diodes |
+| | `vbn`, `vbp` | out | filtered gate lines of the ring's starving devices and the replica stages |
 
 ## Benches
 
-`bias` raises `enable` with a 100 ps edge through 50 ohm and two inverters, at trim code 16, with twelve starving-device gates on each line (8 ring, 4 replica cells). On each line one of them has its drain held at mid-supply, and its current is the ring stage current, and `settle_ns` is the later of the two times (NMOS and PMOS copy) after which it stays within 5% of its final value. A bias that never starts, or that still moves at the end of the run, reports the whole 2.5 us window, which fails the specification's 1 us.
+`bias` raises `enable` with a 100 ps edge through 50 ohm and two inverters, at trim code 16, with twelve starving-device gates on each filtered line (8 ring, 4 replica cells). On each line one of them has its drain held at mid-supply, and its current is the ring stage current. The reference for that current is the operating point with `enable` high, not a late sample of the transient, because a line that freezes off its value when the bypass opens would otherwise look settled. The transient uses Gear integration (see the failure note on trapezoidal ringing). The bench prints:
 
-`bias_loop` measures the follower loop with a Tian probe at the cut: a 0 V source `vprobe` from `d1` to `d1f` and a current source into `d1f`, both zero at DC, so the operating point is the closed loop's. One ac run injects a voltage and gives tv = -v(d1)/v(d1f), a second injects a current and gives ti from the current through `vprobe`, and the return ratio is T = (tv ti - 1)/(tv + ti + 2). `phase_margin_deg` is 180 degrees plus the phase of T where |T| falls through 1, and is printed only when T is positive and above 1 at 1 kHz. The deck then steps the settled supply by 100 mV and reports the overshoot and the ripple left 600 ns later.
+| Figure | Meaning |
+|---|---|
+| `settle_ns` | last time, after enable, that either current is more than 5% from its operating point (the specification's start-up row) |
+| `settle_fine_ns` | the same for 0.1% |
+| `bypass_ns` | the bypass's last opening, after enable |
+| `bypass_error_pct` | the worse current's largest distance from its operating point from the opening to 300 ns after |
+| `vbn_line_error_uv`, `vbp_line_error_uv` | each line against its operating point at the opening |
+| `vbn_track_uv`, `vbp_track_uv` | each line against its diode at the opening |
 
-`bias_noise` gives the noise on `vbn` from 1 Hz to 1.25 MHz as starving-nfet current (through the gm of a copy of that device), and checks that a lone R2-type resistor gives 4kTR at 10 Hz (against 300 K, so the ratio follows the square root of the corner's temperature). The full noise estimate, both lines and the delay cell, is the `noise` bench.
+A bias that never starts, or that ends more than 1% off, reports the whole 2.95 us window, and a bypass that never closes and opens again reports the window and 100%.
+
+`bias_loop` measures the follower loop with a Tian probe at the cut: a 0 V source `vprobe` from `d1` to `d1f` and a current source into `d1f`, both zero at DC, so the operating point is the closed loop's. One ac run injects a voltage and gives tv = -v(d1)/v(d1f), a second injects a current and gives ti from the current through `vprobe`, and the return ratio is T = (tv ti - 1)/(tv + ti + 2). `phase_margin_deg` is 180 degrees plus the phase of T where |T| falls through 1, and is printed only when T is positive and above 1 at 1 kHz. The deck then steps the settled supply by 100 mV, at 4.5 us when both of the filter's timers have run down, and reports the overshoot and the ripple left 600 ns later of the current that a starving-device copy on the vbn diode carries. The filtered line would hide any ringing.
+
+`bias_noise` gives the noise on the filtered `vbn` from 1 Hz to 1.25 MHz as starving-nfet current (through the gm of a copy of that device), and checks that a lone R2-type resistor and a lone filter resistor each give 4kTR at 10 Hz (against 300 K, so the ratio follows the square root of the corner's temperature). ngspice is known to lose the noise of some kit poly resistors, and the filter's share of the noise estimate rests on this one. The full noise estimate, both lines and the delay cell, is the `noise` bench.
 
 ## Results
 
