@@ -77,35 +77,49 @@ A bias that never starts, or that ends more than 1% off, reports the whole 2.95 
 
 ## Results
 
-Schematic, `signoff sim signoff/tailtimer.toml BENCH --corner C`, at trim code 16.
+Schematic, `signoff sim signoff/tailtimer.toml BENCH --corner C --out build/sim_BENCH_C`, at trim code 16, with the line filter.
 
-| Corner | settle (ns) | nfet / pfet current (uA) | vbias (V) | vbn (V) | vbp (V) | supply (uA) | power (mW) | enable low (nA) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 237 | 48.4 / 46.9 | 0.838 | 0.842 | 0.838 | 154 | 0.278 | 0.28 |
-| ss_cold | 475 | 46.4 / 46.0 | 0.863 | 0.848 | 0.534 | 149 | 0.242 | 0.15 |
-| ff_hot | 191 | 51.9 / 49.7 | 0.821 | 0.844 | 1.125 | 165 | 0.328 | 25 |
+| Corner | settle 5% (ns) | settle 0.1% (ns) | bypass (ns) | error from the opening to 300 ns after (%) | vbn / vbp against the operating point (uV) | vbn / vbp against the diode (uV) |
+|---|---|---|---|---|---|---|
+| tt | 426 | 1542 | 1847 | 0.056 | -109 / 2 | 150 / 210 |
+| ss_cold | 450 | 1275 | 1921 | 0.033 | 4 / -48 | 145 / 307 |
+| ff_hot | 373 | 1237 | 1671 | 0.018 | 40 / -8 | -145 / -335 |
+
+The times are from enable. The lines reach 5% during the boost and 0.1% in the bypass phase, and when the bypass opens they sit within 110 uV of their operating point. The last column is taken at the instant the bypass gates cross mid-supply, when the gate edge has just kicked the DAC's diode nodes (about 1.3 pF each). The diodes recover within a few nanoseconds and the lines do not see it.
+
+| Corner | nfet / pfet current (uA) | vbias (V) | vbn (V) | vbp (V) | supply (uA) | power (mW) | enable low (nA) |
+|---|---|---|---|---|---|---|---|
+| tt | 48.4 / 46.9 | 0.838 | 0.842 | 0.838 | 154 | 0.277 | 1.3 |
+| ss_cold | 46.4 / 46.0 | 0.863 | 0.848 | 0.534 | 149 | 0.242 | 0.2 |
+| ff_hot | 51.6 / 49.4 | 0.821 | 0.842 | 1.127 | 165 | 0.327 | 202 |
+
+With `enable` low the filter's lvt switches and boost copies leak about 0.2 uA at ff_hot, against 25 nA before the filter.
 
 | Corner | phase margin (deg) | unity gain (MHz) | loop gain at 1 kHz (dB) | overshoot after the step (%) | ripple 600 ns later (%) |
 |---|---|---|---|---|---|
-| tt | 64.3 | 14.3 | 40.1 | 5.8 | 0.0052 |
-| ss_cold | 88.7 | 8.8 | 32.2 | 6.4 | 0.0080 |
-| ff_hot | 62.3 | 16.0 | 40.9 | 5.5 | 0.0059 |
+| tt | 64.3 | 14.3 | 40.1 | 0.62 | 0.0050 |
+| ss_cold | 88.7 | 8.8 | 32.2 | 1.02 | 0.0078 |
+| ff_hot | 62.3 | 16.0 | 40.9 | 0.54 | 0.0071 |
 
-At tt the current leaves the 5% band for good at 237 ns, after a 1.4% overshoot. At ss_cold it overshoots by 10% at 400 ns and is back inside the band at 475 ns. The loop gain has a dominant pole near 40 kHz, crosses 0 dB at 14 MHz at tt, and levels out at -18 dB above 300 MHz, where C1 and the gate of M5 form a plain divider. After the supply step the current rises by 6% within 20 ns and returns without ringing in about 100 ns.
+The loop gain has a dominant pole near 40 kHz, crosses 0 dB at 14 MHz at tt, and levels out at -18 dB above 300 MHz, where C1 and the gate of M5 form a plain divider. The overshoot is now read at the DAC's diode, which the line's 50 pF no longer loads once the bypass is open.
 
-`bias_noise` gives 237, 234 and 236 ppm on the nfet half at tt, ss_cold and ff_hot, and the resistor ratio 1.00, 0.88 and 1.09.
+`bias_noise` gives 138, 142 and 133 ppm on the filtered nfet half at tt, ss_cold and ff_hot (237, 234 and 236 before the filter), mostly flicker below the filter's corner. Both resistor checks give 1.00, 0.88 and 1.09, and the filter resistor reads 573, 613 and 522 kohm.
 
-Copies of the `bias` deck with the trim pins at code 0 and code 31, run in ngspice on the same corner models, settle within 475 ns at every corner:
+The `trim` bench reads the line capacitance with an ac current into each line (50.1 and 49.1 pF at tt, 50.8 and 50.0 at ss_cold, 50.3 and 50.0 at ff_hot) and the net charge that the ring takes from each line by the end of its first round. That is 12.3 fC from `vbn` and -33.5 fC from `vbp` at tt (the running ring gives charge to `vbp`), 2.9 and -13.6 fC at ss_cold, and 19.7 and -50.1 fC at ff_hot, against 1 fC. It is the gate charge of the starving devices between the frozen and the running ring, so the delay cell sets it and the filter only keeps it on the line for the conversion.
 
-| Corner | code 0: settle (ns) / current (uA) | code 31: settle (ns) / current (uA) | vbp at code 31 (V) |
-|---|---|---|---|
-| tt | 294 / 27.9 | 268 / 67.1 | 0.755 |
-| ss_cold | 473 / 26.6 | 475 / 64.3 | 0.465 |
-| ff_hot | 185 / 30.0 | 342 / 71.8 | 1.029 |
+Copies of the `bias` deck at other trim codes show that the 0.1% at the opening holds only near code 16:
 
-At ss_cold code 31 gives 2.42 times the code-0 current against the ideal 51/20. The supply crossings were not rerun after the reference and DAC changes.
+| Corner | code 0: settle (ns) / bypass (ns) / error (%) | code 31: settle (ns) / bypass (ns) / error (%) |
+|---|---|---|
+| tt | 496 / 1863 / 0.39 | 366 / 1833 / 0.016 |
+| ss_cold | 486 / 1935 / 0.032 | 506 / 1908 / 0.11 |
+| ff_hot | 424 / 1690 / 0.43 | 317 / 1658 / 0.10 |
+
+Code 9 at tt, the code that the trim search picks there, gives 0.135%. The vbp boost's copies see a drain voltage that differs from their reference by vbp - vbn, which grows at low codes (0.21 V at tt and code 0), and at low current the DAC's diodes settle the lines with a time constant of up to 560 ns, so the bypass phase is too short. The specification's 5% start-up holds at every code (under 510 ns). The supply crossings were not rerun after the filter.
 
 ## Open items
 
-- The shared lines carry 168 to 278 ppm over the three corners (the `noise` bench), against 60 ppm. Most of it is white noise, which larger devices at the same current do not lower. The notes on the noise estimate give the filtered-line option and its numbers.
+- The filtered lines carry 99, 79 and 115 ppm at tt, ss_cold and ff_hot (the `noise` bench), against 60 ppm. The white part is the resistors' kT/C (28 to 44 ppm), and the rest is the flicker of the DAC's diodes, the multiplier diode M5 and the reference units below the filter's corner. Larger diode arrays gave 65.5 ppm at tt on a copy of the noise deck (see the attempt records of the shared noise row). The multiplier and the reference units need area as well, and the bias devices need to run in strong inversion.
+- The ring current is within 0.1% of its operating point when the bypass opens only near trim code 16 (see above). A boost whose vbp copies carry the DAC's own unit current, or a longer bypass phase with a faster bias core, would close it.
+- The net release charge is 14 to 50 fC on `vbp` against 1 fC a line, which the delay cell sets.
 - The `vbn` diode array leaves the ring's nfet and pfet currents within 3% at tt and 4% at ff_hot, where the single-device diodes had them within 0.5%.
