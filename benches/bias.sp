@@ -135,10 +135,16 @@ let bypass = tbypass - tmark
 let tbypass_late = tbypass + 300n
 meas tran bypass_err max err from=$&tbypass to=$&tbypass_late
 meas tran err_at_bypass find err at=$&tbypass
-meas tran vbn_at find v(vbn) at=$&tbypass
-meas tran vbp_at find v(vbp) at=$&tbypass
-meas tran vbnd_at find v(vbn_diode) at=$&tbypass
-meas tran vbpd_at find v(vbp_diode) at=$&tbypass
+* Tracking is read 10 ns ahead of the opening, before the gate edge kicks the diode nodes, and
+* the lines' own error 50 ns after it, with the switches' charge on them.
+let tbypass_ahead = tbypass - 10n
+let tbypass_after = tbypass + 50n
+meas tran vbn_ahead find v(vbn) at=$&tbypass_ahead
+meas tran vbp_ahead find v(vbp) at=$&tbypass_ahead
+meas tran vbnd_ahead find v(vbn_diode) at=$&tbypass_ahead
+meas tran vbpd_ahead find v(vbp_diode) at=$&tbypass_ahead
+meas tran vbn_at find v(vbn) at=$&tbypass_after
+meas tran vbp_at find v(vbp) at=$&tbypass_after
 
 * a bias that never starts, a bypass that never opens, or lines that end off their operating
 * point get the whole window
@@ -160,8 +166,10 @@ let settle_fine_ns = settle_fine*1e9
 let bypass_ns = bypass*1e9
 let bypass_error_pct = bypass_err*100
 let error_at_bypass_pct = err_at_bypass*100
-let vbn_track_uv = (vbn_at - vbnd_at)*1e6
-let vbp_track_uv = (vbp_at - vbpd_at)*1e6
+let vbn_track_uv = (vbn_ahead - vbnd_ahead)*1e6
+let vbp_track_uv = (vbp_ahead - vbpd_ahead)*1e6
+let vbn_diode_error_uv = (vbnd_ahead - $vbn_op)*1e6
+let vbp_diode_error_uv = (vbpd_ahead - $vbp_op)*1e6
 let vbn_line_error_uv = (vbn_at - $vbn_op)*1e6
 let vbp_line_error_uv = (vbp_at - $vbp_op)*1e6
 let end_error_pct = err_end*100
@@ -178,6 +186,8 @@ echo "error_at_bypass_pct = $&error_at_bypass_pct"
 echo "end_error_pct = $&end_error_pct"
 echo "vbn_track_uv = $&vbn_track_uv"
 echo "vbp_track_uv = $&vbp_track_uv"
+echo "vbn_diode_error_uv = $&vbn_diode_error_uv"
+echo "vbp_diode_error_uv = $&vbp_diode_error_uv"
 echo "vbn_line_error_uv = $&vbn_line_error_uv"
 echo "vbp_line_error_uv = $&vbp_line_error_uv"
 echo "ibias_ua = $&ibias_ua"

@@ -66,8 +66,9 @@ The second timer's sink leaves saturation once its capacitor is nearly empty and
 | `settle_fine_ns` | the same for 0.1% |
 | `bypass_ns` | the bypass's last opening, after enable |
 | `bypass_error_pct` | the worse current's largest distance from its operating point from the opening to 300 ns after |
-| `vbn_line_error_uv`, `vbp_line_error_uv` | each line against its operating point at the opening |
-| `vbn_track_uv`, `vbp_track_uv` | each line against its diode at the opening |
+| `vbn_track_uv`, `vbp_track_uv` | each line against its diode 10 ns before the opening |
+| `vbn_diode_error_uv`, `vbp_diode_error_uv` | each diode against its operating point at the same time |
+| `vbn_line_error_uv`, `vbp_line_error_uv` | each line against its operating point 50 ns after the opening |
 
 A bias that never starts, or that ends more than 1% off, reports the whole 2.95 us window, and a bypass that never closes and opens again reports the window and 100%.
 
@@ -79,13 +80,13 @@ A bias that never starts, or that ends more than 1% off, reports the whole 2.95 
 
 Schematic, `signoff sim signoff/tailtimer.toml BENCH --corner C --out build/sim_BENCH_C`, at trim code 16, with the line filter.
 
-| Corner | settle 5% (ns) | settle 0.1% (ns) | bypass (ns) | error from the opening to 300 ns after (%) | vbn / vbp against the operating point (uV) | vbn / vbp against the diode (uV) |
-|---|---|---|---|---|---|---|
-| tt | 426 | 1542 | 1847 | 0.056 | -109 / 2 | 150 / 210 |
-| ss_cold | 450 | 1275 | 1921 | 0.033 | 4 / -48 | 145 / 307 |
-| ff_hot | 373 | 1237 | 1671 | 0.018 | 40 / -8 | -145 / -335 |
+| Corner | settle 5% (ns) | settle 0.1% (ns) | bypass (ns) | error from the opening to 300 ns after (%) | vbn / vbp against their diodes, 10 ns ahead (uV) | diodes against the operating point (uV) | vbn / vbp against the operating point, 50 ns after (uV) |
+|---|---|---|---|---|---|---|---|
+| tt | 426 | 1542 | 1847 | 0.056 | -7 / 3 | -78 / 26 | -114 / -4 |
+| ss_cold | 450 | 1275 | 1921 | 0.033 | 11 / 0 | 13 / -10 | -6 / -62 |
+| ff_hot | 373 | 1237 | 1671 | 0.018 | 10 / 8 | 52 / -18 | 30 / 11 |
 
-The times are from enable. The lines reach 5% during the boost and 0.1% in the bypass phase, and when the bypass opens they sit within 110 uV of their operating point. The last column is taken at the instant the bypass gates cross mid-supply, when the gate edge has just kicked the DAC's diode nodes (about 1.3 pF each). The diodes recover within a few nanoseconds and the lines do not see it.
+The times are from enable. The lines reach 5% during the boost and 0.1% in the bypass phase. Just before the bypass opens they track their diodes within 11 uV, so what is left is the diodes' own distance from the operating point (the bias core's tail) and the charge of the bypass gates, which moves each line by about 30 uV. The gate edge also kicks the DAC's diode nodes by about 200 uV, and they recover within about 40 ns, after the lines have been let go.
 
 | Corner | nfet / pfet current (uA) | vbias (V) | vbn (V) | vbp (V) | supply (uA) | power (mW) | enable low (nA) |
 |---|---|---|---|---|---|---|---|
