@@ -49,15 +49,15 @@ Spectra come from `.noise` at 10 points per decade from 0.1 Hz to 100 GHz. Band 
 
 ## Results
 
-`signoff sim signoff/tailtimer.toml noise --corner C --schematic --out build/bias/sim_noise_C`, with the bias and DAC as described in the bias and trim DAC notes (twenty reference units, DAC units of 2/16 um, a 2 x 2 `vbn` diode). The ring core is the schematic with its estimated phase wiring. Every figure is an estimate from `.noise`.
+`signoff sim signoff/tailtimer.toml noise --corner C --out build/sim_noise_C`, with the bias and DAC as described in the bias and trim DAC notes (twenty reference units, DAC units of 2/16 um, a 2 x 2 `vbn` diode) and the line filter in place (573 kohm and about 50 pF on each line, the bypass open as at the operating point). The ring core is the schematic with its estimated phase wiring. Every figure is an estimate from `.noise`.
 
 | Corner | Code | Step (ps) | Edge white (ps) | Stage white | Stage flicker | Stage (step) | Shared white (ppm) | Shared flicker (ppm) | Shared (ppm) | Shared (step) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 9 | 205.2 | 0.55 | 0.118 | 0.357 | 0.376 | 203 | 120 | 236 | 0.461 |
-| ss_cold | 19 | 204.4 | 0.33 | 0.072 | 0.131 | 0.149 | 138 | 96 | 168 | 0.329 |
-| ff_hot | 18 | 202.6 | 0.68 | 0.149 | 0.484 | 0.506 | 243 | 135 | 278 | 0.549 |
+| tt | 9 | 203.1 | 0.55 | 0.119 | 0.358 | 0.377 | 40.6 | 90.6 | 99.3 | 0.196 |
+| ss_cold | 19 | 203.7 | 0.33 | 0.072 | 0.132 | 0.150 | 28.5 | 73.1 | 78.5 | 0.154 |
+| ff_hot | 17 | 202.8 | 0.70 | 0.154 | 0.496 | 0.519 | 44.0 | 106.1 | 114.9 | 0.227 |
 
-The stage's share meets its 0.15 step only at ss_cold, and the shared lines, held to 0.12 step (60 ppm), are 3 to 5 times over at every corner.
+The stage's share meets its 0.15 step only at ss_cold. The shared lines, held to 0.12 step (60 ppm), are 1.3 to 1.9 times over. Without the filter they carried 236, 168 and 278 ppm, mostly white.
 
 ## What sets the shared noise
 
@@ -67,14 +67,7 @@ A larger diode at the same current lowers only its flicker, since its gm and so 
 
     rho_kTC = 0.5 * sqrt(2) * (gm/I of the starving device) * sqrt(kT/C)
 
-We ran this on copies of the netlists, with 640 kohm of poly and C on each line, the reference at its first current, 2.5/20 um units, diodes at six times the W and L of the starving devices, and larger multiplier and mirror devices (the bench's `.noise` deck with the crossing state of tt, supply and temperature of each corner):
-
-| C per line | tt (ppm) | ss_cold (ppm) | ff_hot (ppm) |
-|---|---|---|---|
-| 50 pF | 65 | 67 | 80 |
-| 100 pF | | | 68 |
-
-50 pF of MOS capacitance is about 6000 um^2 per line. With the bypass closed, those lines settled in 0.8 to 1.2 us at tt, so the start-up would have to drive them much closer to their final value than the present kick does. This is not built.
+The filter is now built (see the bias and trim DAC notes). Its white part is the resistors' kT/C, 41 ppm at tt, close to the formula with gm/I of about 5 for the starving devices. The flicker below the filter's corner (about 5.5 kHz) is left. At tt it splits into the DAC's diodes (M3 36 ppm, the 2 x 2 vbn diode 67 ppm, M4 20 ppm), the bias core's multiplier diode M5 (26 ppm), the twenty reference units (23 ppm together), and the DAC units and the output mirror M11/M12 (about 17 ppm each). On a copy of the tt noise deck, diodes of three (M3, M4) and two (vbn) times their W and L gave 65.5 ppm. Getting to 60 ppm at every corner needs the multiplier and the reference units larger as well, with the bias devices in strong inversion.
 
 ## What sets the stage noise
 
