@@ -94,7 +94,7 @@ The times are from enable. The lines reach 5% during the boost and 0.1% in the b
 | ss_cold | 46.4 / 46.0 | 0.863 | 0.848 | 0.534 | 149 | 0.242 | 0.2 |
 | ff_hot | 51.6 / 49.4 | 0.821 | 0.842 | 1.127 | 165 | 0.327 | 202 |
 
-With `enable` low the filter's lvt switches and boost copies leak about 0.2 uA at ff_hot, against 25 nA before the filter. The whole-circuit `standby` bench at tt reads 2.71 uA with `enable` low (0.42 uA before the filter), no ring edge, and the inner counter held in reset. Since the bias bench's enable-low current from the operating point is 1.3 nA at tt, most of that is the lines still running to the rails through the DAC's pull-ups in the bench's window.
+With `enable` low the filter's lvt switches and boost copies leak about 0.2 uA at ff_hot, against 25 nA before the filter. The whole-circuit `standby` bench at tt reads 2.71 uA with `enable` low (0.42 uA before the filter), no ring edge, and the inner counter held in reset. The bias bench's enable-low current from the operating point is 1.3 nA at tt, which points to the 100 pF of the two lines still running to the rails through the DAC's pull-ups in the bench's window. That was not separated further.
 
 | Corner | phase margin (deg) | unity gain (MHz) | loop gain at 1 kHz (dB) | overshoot after the step (%) | ripple 600 ns later (%) |
 |---|---|---|---|---|---|
