@@ -85,17 +85,21 @@ def logic_image():
     return image
 
 
-def logic_model(folder):
-    """The d_cosim model line with the corner's image, as a path from the run folder."""
+def logic_model(folder, vcd=False):
+    """The d_cosim model line with the corner's image, as a path from the run folder. With `vcd`
+    the image dumps every gate pin to logic.vcd in the run folder."""
     image = logic_image()
     root = os.path.relpath(ngspice.ROOT, Path(folder).resolve())
+    dump = ' "+vcd"' if vcd else ""
     return (f'.model logic_gates d_cosim simulation="ivlng" '
-            f'sim_args=["{root}/{image.relative_to(ngspice.ROOT)}"] delay=10p')
+            f'sim_args=["{root}/{image.relative_to(ngspice.ROOT)}"{dump}] delay=10p')
 
 
-def deck(conversions, vdd, folder, enable=None, extra="", more_starts=(), more_stops=(), trim_code=0):
-    """The whole circuit with its pins driven through the pin source impedance."""
-    model = logic_model(folder)
+def deck(conversions, vdd, folder, enable=None, extra="", more_starts=(), more_stops=(), trim_code=0,
+         top="tailtimer", vcd=False):
+    """The whole circuit with its pins driven through the pin source impedance. `top` is the
+    subcircuit of the circuit, after any pins that it adds behind vss."""
+    model = logic_model(folder, vcd)
     design = ngspice.inline(ngspice.ROOT / "spice" / "tailtimer.spice", folder)
     points = [(0.0, vdd)]
     for index, conversion in enumerate(conversions):
@@ -128,7 +132,7 @@ rstop stop_pin stop {PIN_OHMS}
 {chr(10).join(f"vtrim{bit} trim{bit} 0 dc {vdd * ((int(trim_code) >> bit) & 1):g}" for bit in range(5))}
 
 xdut start stop arm enable trim0 trim1 trim2 trim3 trim4
-+ {' '.join(CODE)} ready vdd 0 tailtimer
++ {' '.join(CODE)} ready vdd 0 {top}
 
 * host load on the outputs
 {chr(10).join(f"cload{bit} code{bit} 0 10f" for bit in range(11))}
@@ -225,17 +229,19 @@ def trim_values(text, name):
 
 
 def session(name, conversions, vdd, end=None, enable=None, extra="", saves=(), more_starts=(), more_stops=(), step=10e-12,
-            known=None):
+            known=None, currents=(), top="tailtimer", vcd=False):
     """Trim search, then one transient of the whole circuit. Returns the trim result and the waveform table.
 
     With `known`, the values of an earlier session of the same bench at the same corner, the
     search and the aperture are not run again and the whole circuit takes that trim code.
+    `currents` names voltage sources of `extra` whose currents go into the table under their names.
     """
     folder = ngspice.run_folder(name)
     end = end or conversions[-1].read + 1e-9
     nodes = [*PHASES, SAMPLE, RUN, *CODE, "ready", *saves]
-    vectors = " ".join(f"v({node})" for node in nodes)
-    circuit = dict(enable=enable, extra=extra, more_starts=more_starts, more_stops=more_stops)
+    vectors = " ".join([*(f"v({node})" for node in nodes), *(f"i({source})" for source in currents)])
+    columns = [*nodes, *currents, "supply"]
+    circuit = dict(enable=enable, extra=extra, more_starts=more_starts, more_stops=more_stops, top=top, vcd=vcd)
     if known is not None:
         text = deck(conversions, vdd, folder, trim_code=known["trim_code"], **circuit)
         run = f"""
@@ -251,7 +257,7 @@ echo "whole_circuit_done = 1"
         text = ngspice.run(text.rsplit(".end", 1)[0] + run, folder, name)
         if ngspice.figures(text).get("whole_circuit_done") != 1:
             raise ngspice.SimulationError(f"{name}: the whole-circuit transient did not finish")
-        return dict(known), readout.read_table(folder / "waves.txt", [*nodes, "supply"])
+        return dict(known), readout.read_table(folder / "waves.txt", columns)
 
     whole = folder / "whole.cir"
     latch = folder / "aperture.cir"
@@ -273,7 +279,7 @@ echo "whole_circuit_done = 1"
     values = trim_values(text, name)
     if values.get("whole_circuit_done") != 1:
         raise ngspice.SimulationError(f"{name}: the whole-circuit transient did not finish")
-    table = readout.read_table(folder / "waves.txt", [*nodes, "supply"])
+    table = readout.read_table(folder / "waves.txt", columns)
     return values, table
 
 

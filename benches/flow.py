@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Routing violations, slack and power of the logic after the stock OpenROAD flow."""
+"""Routing violations and slack of the logic after the stock OpenROAD flow."""
 
 import os
 import re
@@ -17,22 +17,7 @@ ROUTE_DRC = FLOW_DIR / "route_drc.rpt"
 
 LIBERTY_DIR = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
 CORNERS = {"slow": "ss_n40C_1v60", "fast": "ff_n40C_1v95"}
-TYPICAL = "tt_025C_1v80"
 DERATE = 0.05
-
-# One conversion of 400 ns: q[7] falls 16 times and Stop, the chain and arm
-# switch once. Densities are transitions per ns.
-CONVERSION_NS = 400.0
-WRAP_NS = 128 * 0.196
-INNER_TRANSITIONS = 32
-ACTIVITY = {
-    "q[0] q[1] q[2] q[3] q[4] q[5] q[6]": INNER_TRANSITIONS / CONVERSION_NS,
-    "h": 256 / CONVERSION_NS,
-    "g": 16 / CONVERSION_NS,
-    "lp[*] ln[*]": 1 / CONVERSION_NS,
-    "arm": 2 / CONVERSION_NS,
-    "enable": 0.0,
-}
 
 CODE_REGISTER = "[get_pins {conversion_control.code[*]*/D}]"
 OUTER_COUNTER = "[get_pins {outer_counter.*/D}]"
@@ -149,14 +134,6 @@ def check_setup(text):
         raise FlowError("check_setup: " + "; ".join(lines[:5]))
 
 
-def total_power(text):
-    """Total power in watts from report_power."""
-    match = re.search(r"^Total\s+" + r"\s+".join([NUMBER] * 4) + r"\s+100\.0%\s*$", text, re.M)
-    if not match:
-        raise FlowError("report_power gives no total row")
-    return float(match.group(4))
-
-
 def sta_script(liberty, body):
     return "\n".join([
         "set ::sta_gated_clock_checks_enabled 0",
@@ -191,22 +168,6 @@ def corner_script(liberty):
     return sta_script(liberty, body)
 
 
-def power_script(liberty):
-    # Clocks at the rates of one conversion; the Stop clock's period is the conversion.
-    body = [
-        f"create_clock -name wrap -period {WRAP_NS:.6g} [get_ports {{q[7]}}]",
-        f"create_clock -name stop -period {CONVERSION_NS} [get_ports stop_q]",
-        "set_propagated_clock [all_clocks]",
-        "set_input_transition 0.1 [all_inputs]",
-        "set_load 0.005 [all_outputs]",
-        f"read_spef {SPEF.resolve()}",
-    ]
-    for ports, density in ACTIVITY.items():
-        body.append(f"set_power_activity -input_ports [get_ports {{{ports}}}] -density {density:.6g} -duty 0.5")
-    body += ["puts \"@@ power\"", "report_power -digits 6", "puts \"@@ end\""]
-    return sta_script(liberty, body)
-
-
 def run_sta(sta, script, folder, name):
     path = folder / f"{name}.tcl"
     path.write_text(script)
@@ -222,17 +183,6 @@ def run_sta(sta, script, folder, name):
     if "end" not in parts:
         raise FlowError(f"OpenSTA stopped early at {name}")
     return parts
-
-
-def logic_power(folder):
-    """Switching and internal power of the routed logic in watts, typical Liberty, one conversion's activity."""
-    if not NETLIST.is_file() or not SPEF.is_file():
-        raise FlowError(f"missing outputs of make flow: {NETLIST} or {SPEF}")
-    sta = shutil.which("sta")
-    if sta is None:
-        raise FlowError("OpenSTA (sta) is not on the path")
-    liberty = LIBERTY_DIR / f"sky130_fd_sc_hd__{TYPICAL}.lib"
-    return total_power(run_sta(sta, power_script(liberty), Path(folder), "power")["power"])
 
 
 def corner_figures(parts):
@@ -274,7 +224,6 @@ def main():
         for corner, library in CORNERS.items():
             liberty = LIBERTY_DIR / f"sky130_fd_sc_hd__{library}.lib"
             results[corner] = corner_figures(run_sta(sta, corner_script(liberty), folder, corner))
-        power = logic_power(folder)
     except FlowError as error:
         print(f"flow bench failed: {error}", file=sys.stderr)
         return 1
@@ -288,7 +237,6 @@ def main():
         print(f"hold_slack_{corner}_ns = {results[corner]['hold']:.4f}")
     for corner in CORNERS:
         print(f"ready_after_stop_{corner}_ns = {results[corner]['ready_after_stop']:.4f}")
-    print(f"logic_power_uw = {power * 1e6:.3f}")
     return 0
 
 

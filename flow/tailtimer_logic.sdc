@@ -50,6 +50,10 @@ proc wrap_data_pins {} {
 }
 set_sense -type clock -stop_propagation -clocks [get_clocks wrap] [wrap_data_pins]
 
+# done also opens the gates in front of the decoder, which pass data. The stop
+# clock ends there, and the decoder is timed from done as data.
+set_sense -type clock -stop_propagation -clocks [get_clocks stop] [get_pins {hold[*].gate/B}]
+
 # The capture chain is logic, not a tree, so clocks are propagated from the start.
 set_propagated_clock [get_clocks {wrap stop}]
 
@@ -76,6 +80,10 @@ set_multicycle_path 0 -setup -fall_from [get_clocks wrap] -to [get_clocks stop]
 # The ring is frozen by then, so no q[7] edge follows a capture before the
 # next arm clears the register.
 set_false_path -hold -from [get_clocks wrap] -to [get_clocks stop]
+
+# stop_q falls only while arm is high, which clears every register that the
+# fall could reach through done.
+set_false_path -fall_from [get_clocks stop]
 
 # Code before ready at the pins
 foreach port [get_ports {code[*]}] {

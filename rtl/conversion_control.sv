@@ -15,6 +15,7 @@ module conversion_control #(
     input  logic [7:0]  latch_n,
     input  logic [10:0] code_in,
     output logic        armed,
+    output logic        done,
     output logic        ready,
     output logic [10:0] code
 );
@@ -22,8 +23,18 @@ module conversion_control #(
   assign armed = enable & ~arm;
 
   // Both latch outputs are high while precharged.
-  logic done;
-  assign done = stop_q & (&(latch_p ^ latch_n));
+  logic decided;
+  assign decided = &(latch_p ^ latch_n);
+
+  // done drives the chain and the twenty gates in front of the decoder. The
+  // flow cannot buffer it, because the first chain stage is kept as it is,
+  // so done comes from a kept gate of size 4. A size 1 gate from synthesis
+  // left capture only 1.8 times the settling after done at ss.
+  (* keep *) sky130_fd_sc_hd__and2_4 done_gate (
+      .A(stop_q),
+      .B(decided),
+      .X(done)
+  );
 
   // Gated delay chain
   localparam int STAGES = CAPTURE_STAGES + READY_STAGES;

@@ -41,4 +41,11 @@ module tailtimer_cosim (
     $sdf_annotate(`COSIM_SDF, logic_core);
   end
 
+  // Switching of every gate pin for the power bench, into the run folder
+  initial
+    if ($test$plusargs("vcd")) begin
+      $dumpfile("logic.vcd");
+      $dumpvars(0, logic_core);
+    end
+
 endmodule

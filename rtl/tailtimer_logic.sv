@@ -19,6 +19,7 @@ module tailtimer_logic (
 
   logic [7:0]  outer;
   logic        outer_odd;
+  logic        done;
   logic [10:0] decoded;
 
   outer_counter outer_counter (
@@ -29,15 +30,37 @@ module tailtimer_logic (
       .ovf       (ovf)
   );
 
+  // Decoder inputs held low until done
+  // The counters move all through a conversion, and the decoder would follow
+  // them at ring speed. Kit cells, kept by synthesis, make sure that no
+  // decoder gate sees a count before done. The latch decisions need no gate,
+  // because both latch outputs stay high until the latches decide. The
+  // decoder now settles only after done, so each gate is size 4 for the
+  // decoder's wide fanout.
+  localparam int HELD = 20;
+
+  logic [HELD-1:0] running;
+  logic [HELD-1:0] held;
+
+  assign running = {ovf, outer_odd, outer, g, h, q};
+
+  for (genvar i = 0; i < HELD; i++) begin : hold
+    (* keep *) sky130_fd_sc_hd__and2_4 gate (
+        .A(running[i]),
+        .B(done),
+        .X(held[i])
+    );
+  end
+
   // Latch k decided phase k above phase k+4 when its outn fell.
   decoder decoder (
       .decision(lp & ~ln),
-      .inner   (q),
-      .outer   (outer),
-      .outer_odd(outer_odd),
-      .h       (h),
-      .g       (g),
-      .ovf     (ovf),
+      .inner   (held[7:0]),
+      .h       (held[8]),
+      .g       (held[9]),
+      .outer   (held[17:10]),
+      .outer_odd(held[18]),
+      .ovf     (held[19]),
       .code    (decoded)
   );
 
@@ -49,6 +72,7 @@ module tailtimer_logic (
       .latch_n(ln),
       .code_in(decoded),
       .armed  (armed),
+      .done   (done),
       .ready  (ready),
       .code   (code)
   );

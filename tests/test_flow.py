@@ -90,17 +90,6 @@ def test_check_setup_warning_fails():
     flow.check_setup("\n")
 
 
-# Power
-
-def test_power_total_known_answer():
-    assert flow.total_power(case("power.log")) == pytest.approx(3.585577e-04)
-
-
-def test_garbled_power_fails():
-    with pytest.raises(flow.FlowError, match="total"):
-        flow.total_power(case("power_garbled.log"))
-
-
 # Capture chain
 
 def chain_netlist(stages=10, skip=None):
