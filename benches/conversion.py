@@ -225,13 +225,15 @@ def trim_values(text, name):
 
 
 def session(name, conversions, vdd, end=None, enable=None, extra="", saves=(), more_starts=(), more_stops=(), step=10e-12,
-            known=None):
+            known=None, folder=None):
     """Trim search, then one transient of the whole circuit. Returns the trim result and the waveform table.
 
     With `known`, the values of an earlier session of the same bench at the same corner, the
     search and the aperture are not run again and the whole circuit takes that trim code.
+    `folder` gives sessions that run side by side a folder each.
     """
-    folder = ngspice.run_folder(name)
+    folder = Path(folder) if folder else ngspice.run_folder(name)
+    folder.mkdir(parents=True, exist_ok=True)
     end = end or conversions[-1].read + 1e-9
     nodes = [*PHASES, SAMPLE, RUN, *CODE, "ready", *saves]
     vectors = " ".join(f"v({node})" for node in nodes)

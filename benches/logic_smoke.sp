@@ -41,7 +41,7 @@ vstop stop_q 0 pwl(0 0 48n 0 48.2n {vdd} 120.4n {vdd} 120.6n 0 152n 0 152.2n {vd
 *   wrap 2, fine 7, code 255: falls 1, high (clean before); falls 2, low
 *   (clean after); falls 2, high (inner 15, outer counted); falls 1, low
 *   (inner 0, outer not counted)
-*   wrap 1, fine 6, code 126, g high: falls 1, high; falls 0, low
+*   wrap 1, fine 5, code 125, g high: falls 1, high; falls 0, low
 *   wrap 16, fine 6, code 2046: falls 16, high, with ovf; falls 15, low
 vq0 q0 0 pwl(0 0 40n 0 40.2n {vdd} 120.4n {vdd} 120.6n 0 144n 0 144.2n {vdd} 240.4n {vdd} 240.6n 0)
 vq1 q1 0 pwl(0 0 40n 0 40.2n {vdd} 120.4n {vdd} 120.6n 0 144n 0 144.2n {vdd} 240.4n {vdd} 240.6n 0)
@@ -87,8 +87,8 @@ vg g 0 pwl(0 0 144n 0 144.2n {vdd} 240.4n {vdd} 240.6n 0 981.2n 0 981.4n {vdd} 1
 * Latches
 * Precharged high, then fine 3 (11110000), fine 7 with pair 0 equal
 * (10001111), fine 2 (11100001) and the preset state (10000111), all from
-* L0 to L7. The wrap conversions take fine 7 (00001111) and fine 6
-* (00011110).
+* L0 to L7. The wrap conversions take fine 7 (00001111), then fine 5
+* (00111100) at the first wrap and fine 6 (00011110) at the 16th.
 vlp0 lp0 0 pwl(0 {vdd}
 + 580.8n {vdd} 581n 0 620.8n 0 621n {vdd} 700.8n {vdd} 701n 0 740.8n 0 741n {vdd}
 + 820.8n {vdd} 821n 0 860.8n 0 861n {vdd} 940.8n {vdd} 941n 0 980.8n 0 981n {vdd}
@@ -106,9 +106,9 @@ vln1 ln1 0 pwl(0 {vdd} 48.8n {vdd} 49n 0 120.8n 0 121n {vdd} 384.8n {vdd} 385n 0
 vlp2 lp2 0 pwl(0 {vdd} 152.8n {vdd} 153n 0 240.8n 0 241n {vdd} 432.8n {vdd} 433n 0
 + 500.8n 0 501n {vdd} 580.8n {vdd} 581n 0 620.8n 0 621n {vdd} 700.8n {vdd} 701n 0
 + 740.8n 0 741n {vdd} 820.8n {vdd} 821n 0 860.8n 0 861n {vdd} 940.8n {vdd} 941n 0
-+ 980.8n 0 981n {vdd} 1060.8n {vdd} 1061n 0 1100.8n 0 1101n {vdd} 1180.8n {vdd} 1181n 0
-+ 1220.8n 0 1221n {vdd} 1300.8n {vdd} 1301n 0 1340.8n 0 1341n {vdd} 1420.8n {vdd} 1421n 0)
-vln2 ln2 0 pwl(0 {vdd} 48.8n {vdd} 49n 0 120.8n 0 121n {vdd} 384.8n {vdd} 385n 0 416.8n 0 417n {vdd})
++ 980.8n 0 981n {vdd} 1300.8n {vdd} 1301n 0 1340.8n 0 1341n {vdd} 1420.8n {vdd} 1421n 0)
+vln2 ln2 0 pwl(0 {vdd} 48.8n {vdd} 49n 0 120.8n 0 121n {vdd} 384.8n {vdd} 385n 0 416.8n 0 417n {vdd}
++ 1060.8n {vdd} 1061n 0 1100.8n 0 1101n {vdd} 1180.8n {vdd} 1181n 0 1220.8n 0 1221n {vdd})
 vlp3 lp3 0 pwl(0 {vdd} 152.8n {vdd} 153n 0 240.8n 0 241n {vdd} 384.8n {vdd} 385n 0 416.8n 0 417n {vdd}
 + 432.8n {vdd} 433n 0
 + 500.8n 0 501n {vdd} 580.8n {vdd} 581n 0 620.8n 0 621n {vdd} 700.8n {vdd} 701n 0
@@ -131,12 +131,12 @@ vln5 ln5 0 pwl(0 {vdd} 152.8n {vdd} 153n 0 240.8n 0 241n {vdd} 432.8n {vdd} 433n
 + 740.8n 0 741n {vdd} 820.8n {vdd} 821n 0 860.8n 0 861n {vdd} 940.8n {vdd} 941n 0
 + 980.8n 0 981n {vdd} 1060.8n {vdd} 1061n 0 1100.8n 0 1101n {vdd} 1180.8n {vdd} 1181n 0
 + 1220.8n 0 1221n {vdd} 1300.8n {vdd} 1301n 0 1340.8n 0 1341n {vdd} 1420.8n {vdd} 1421n 0)
-vlp6 lp6 0 pwl(0 {vdd} 48.8n {vdd} 49n 0 120.8n 0 121n {vdd} 384.8n {vdd} 385n 0 416.8n 0 417n {vdd})
+vlp6 lp6 0 pwl(0 {vdd} 48.8n {vdd} 49n 0 120.8n 0 121n {vdd} 384.8n {vdd} 385n 0 416.8n 0 417n {vdd}
++ 1060.8n {vdd} 1061n 0 1100.8n 0 1101n {vdd} 1180.8n {vdd} 1181n 0 1220.8n 0 1221n {vdd})
 vln6 ln6 0 pwl(0 {vdd} 152.8n {vdd} 153n 0 240.8n 0 241n {vdd} 432.8n {vdd} 433n 0
 + 500.8n 0 501n {vdd} 580.8n {vdd} 581n 0 620.8n 0 621n {vdd} 700.8n {vdd} 701n 0
 + 740.8n 0 741n {vdd} 820.8n {vdd} 821n 0 860.8n 0 861n {vdd} 940.8n {vdd} 941n 0
-+ 980.8n 0 981n {vdd} 1060.8n {vdd} 1061n 0 1100.8n 0 1101n {vdd} 1180.8n {vdd} 1181n 0
-+ 1220.8n 0 1221n {vdd} 1300.8n {vdd} 1301n 0 1340.8n 0 1341n {vdd} 1420.8n {vdd} 1421n 0)
++ 980.8n 0 981n {vdd} 1300.8n {vdd} 1301n 0 1340.8n 0 1341n {vdd} 1420.8n {vdd} 1421n 0)
 vlp7 lp7 0 pwl(0 {vdd} 48.8n {vdd} 49n 0 120.8n 0 121n {vdd}
 + 1060.8n {vdd} 1061n 0 1100.8n 0 1101n {vdd} 1180.8n {vdd} 1181n 0 1220.8n 0 1221n {vdd}
 + 1300.8n {vdd} 1301n 0 1340.8n 0 1341n {vdd} 1420.8n {vdd} 1421n 0)
@@ -223,7 +223,7 @@ let failures = failures + (ready_plain lt vhalf) + (ready_armed gt vhalf) + (rea
 let failures = failures + (ovf_overflow lt vhalf) + (armed_idle lt vhalf) + (armed_arm gt vhalf)
 let failures = failures + (code_wrap2_before ne 255) + (code_wrap2_after ne 255)
 let failures = failures + (code_wrap2_counted ne 255) + (code_wrap2_missed ne 255)
-let failures = failures + (code_wrap1_counted ne 126) + (code_wrap1_missed ne 126)
+let failures = failures + (code_wrap1_counted ne 125) + (code_wrap1_missed ne 125)
 let failures = failures + (code_wrap16_counted ne 2046) + (code_wrap16_missed ne 2046)
 let failures = failures + (ovf_wrap16_counted lt vhalf) + (ovf_wrap16_missed gt vhalf)
 let failures = failures + (ready_wrap16_missed lt vhalf)

@@ -35,6 +35,10 @@ module logic_tb;
   localparam realtime READY_WAIT_PS = 100_000;
   localparam real OFFSET_STEPS = 0.04;
 
+  // The decoder's windows hold for an advance after the sample between these
+  localparam real ADVANCE_LEAST = 0.5;
+  localparam real ADVANCE_MOST = 3.5;
+
   string   params;
   string   sdf;
   string   part;
@@ -43,8 +47,9 @@ module logic_tb;
   int      conversions = 0;
   int      failures = 0;
   int      arm_pulses = 0;
+  int      window_conversions = 0;
   real     window;
-  real     freeze_lag;
+  real     advance;
   real     tolerance;
   real     zero_position;
   int      zero_code;
@@ -124,7 +129,7 @@ module logic_tb;
       report(kind, interval, expected, "no ovf past the top");
       return;
     end
-    if (position + freeze_lag < CODES && ovf !== 1'b0) begin
+    if (position + advance < CODES && ovf !== 1'b0) begin
       report(kind, interval, expected, "ovf below the top");
       return;
     end
@@ -268,7 +273,7 @@ module logic_tb;
         if ($abs(model.boundary_at[k] - k) > inl) inl = $abs(model.boundary_at[k] - k);
       end
       window = flip / (model.step_ps * narrowest) + 0.005;
-      freeze_lag = (model.freeze_path_ps - model.clock_path_ps) / (model.step_ps * narrowest) + 0.005;
+      advance = (model.freeze_path_ps - model.clock_path_ps) / (model.step_ps * narrowest) + model.coast_steps + 0.005;
 
       // Against the interval: half a step of quantization, the window, the
       // fine widths and the drift still to come after the zero-interval sample
@@ -301,6 +306,34 @@ module logic_tb;
     for (int n = 0; n < 50; n++) convert(interval_for(CODES + 0.1 + 2 * n), "overflow");
     for (int n = 0; n < 10; n++) convert((CODES + 16) * model.step_ps * (1.02 + 0.05 * n), "overflow");
 
+    // Samples 0.1 and 0.9 step into every fine code with the ring coming to rest
+    // at either end of the advance budget, in the first periods, around the first
+    // and a middle outer increment and at the top
+    begin
+      real lag;
+      real coast;
+      real kept;
+      real ends[2];
+      int  periods[7];
+      ends = '{ADVANCE_LEAST, ADVANCE_MOST};
+      periods = '{0, 15, 16, 127, 128, 254, 255};
+      lag = (model.freeze_path_ps - model.clock_path_ps) / model.step_ps;
+      coast = model.coast_steps;
+      kept = advance;
+      foreach (ends[e]) begin
+        model.coast_steps = ends[e] - lag;
+        advance = kept - coast + model.coast_steps;
+        foreach (periods[n])
+          for (int fine = 0; fine < 8; fine++) begin
+            convert(interval_for(8 * periods[n] + fine + 0.1), $sformatf("advance %.1f, early in fine %0d", ends[e], fine));
+            convert(interval_for(8 * periods[n] + fine + 0.9), $sformatf("advance %.1f, late in fine %0d", ends[e], fine));
+            window_conversions += 2;
+          end
+      end
+      model.coast_steps = coast;
+      advance = kept;
+    end
+
     // Stop before Start, some close enough that the ring is released
     for (int n = 1; n <= 40; n++) convert(-25.0 * n, "Stop before Start");
     for (int n = 1; n <= 60; n++) convert(-1000.0 * n, "Stop before Start");
@@ -316,6 +349,7 @@ module logic_tb;
     $display("failures = %0d", failures);
     $display("arm_pulses = %0d", arm_pulses);
     $display("boundaries = %0d", boundaries);
+    $display("window_conversions = %0d", window_conversions);
     $display("window_steps = %.4f", window);
     $display("interval_tolerance_steps = %.4f", tolerance);
     $display("interval_error_steps = %.4f", worst_interval_error);

@@ -47,7 +47,7 @@ PARAMETERS = (
     ["step_ps"]
     + [f"width{k}_ps" for k in range(8)]
     + [f"flip{k}_ps" for k in range(8)]
-    + ["clock_path_ps", "release_path_ps", "freeze_path_ps", "decision_ps", "start_delay_ps",
+    + ["clock_path_ps", "release_path_ps", "freeze_path_ps", "coast_steps", "decision_ps", "start_delay_ps",
        "release_error_ps", "release_tau_ns", "edge_white_ps", "flicker_relative", "shared_relative", "seed"]
 )
 
@@ -188,6 +188,12 @@ def core_timing(table, vdd, stop_edge, flip, window=DECISION_WINDOW):
     }
 
 
+def coast(time, waves, release, freeze, end, step):
+    """Steps the ring runs on after `run` falls: its last step less its position at the freeze."""
+    events = readout.ring_order(readout.typed_events(time, waves, release, end))
+    return readout.advance(events, release, freeze, step)
+
+
 def block_runs(folder, header, vdd):
     """Every parameter of the model at this corner and sample, in seconds, and the trim code."""
     text = ngspice.run(core_deck(header), folder, "core")
@@ -227,6 +233,9 @@ def block_runs(folder, header, vdd):
     flips, clock_delay = phases.latch_flips(folder, header, level, low, high, slope, rise)
     flips = [flip - clock_delay for flip in flips]
     timing = core_timing(table, vdd, stop_edge, sum(flips) / 8)
+    sample = timing["clock"] + sum(flips) / 8
+    coast_steps = coast(time, waves, release, timing["freeze"], END, period / 8)
+    advance_steps = coast(time, waves, release, sample, END, period / 8)
     seen_widths = phases.widths(settled, [phases.boundary_shift(k, flips) for k in range(8)])
 
     # the noise bench's crossing state, from this run up to the Stop instead of its own search
@@ -247,6 +256,8 @@ def block_runs(folder, header, vdd):
         "clock_rise": rise,
         "release_path": release - (RELEASE + PIN_HALF),
         "freeze_path": timing["freeze"] - stop_edge,
+        "coast": coast_steps,
+        "advance": advance_steps,
         "decision": timing["decision"],
         "decision_latches": timing["decision_latches"],
         "slowest_decision": timing["slowest_decision"],
@@ -280,6 +291,7 @@ def parameters(found, model_seed):
         "clock_path_ps": found["clock_path"] * 1e12,
         "release_path_ps": found["release_path"] * 1e12,
         "freeze_path_ps": found["freeze_path"] * 1e12,
+        "coast_steps": found["coast"],
         "decision_ps": found["decision"] * 1e12,
         "start_delay_ps": found["start_delay"] * 1e12,
         "release_error_ps": found["release_error"] * 1e12,
@@ -502,6 +514,7 @@ def main():
     for name in PARAMETERS[:-1]:
         print(f"{name} = {values[name]:.6g}")
     print(f"model_seed = {model_seed}")
+    print(f"block_advance_steps = {found['advance']:.3f}")
     print(f"clock_skew_ps = {found['clock_skew'] * 1e12:.2f}")
     print(f"clock_rise_ps = {found['clock_rise'] * 1e12:.1f}")
     print(f"decision_latches = {found['decision_latches']}")

@@ -122,3 +122,29 @@ def interval_error(code, zero_position, interval, step):
     the zero-interval sample plus the interval over the step. An exact readout of a ring that
     runs at the step reads within half a step whatever the offset's fraction."""
     return code + 0.5 - (zero_position + interval / step)
+
+
+def ring_order(typed):
+    """Times of typed events (time, k) that must run in the ring's order from release: the
+    first is pair 1, then 2 and on round the ring. A pair that crossed and came back breaks it."""
+    for index, (time, k) in enumerate(typed):
+        if k != (index + 1) % 8:
+            raise MeasureError(f"step {index + 1} at {time:.4e} s is pair {k}, not pair {(index + 1) % 8}")
+    return [time for time, _ in typed]
+
+
+def time_at(events, release, position):
+    """The time at which the ring reached a position in steps, the inverse of `position`: between
+    two events it moves at a constant rate."""
+    whole = math.floor(position)
+    if position < 0 or whole + 1 > len(events):
+        raise MeasureError(f"the ring never reached step {whole + 1}, only {len(events)}")
+    before = release if whole == 0 else events[whole - 1]
+    return before + (position - whole) * (events[whole] - before)
+
+
+def advance(events, release, sample, step):
+    """Steps from the ring's position at the sample to its last event, lag and coast together."""
+    if not events:
+        raise MeasureError("the ring made no step")
+    return len(events) - position(events, release, sample, step)

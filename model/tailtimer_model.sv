@@ -4,9 +4,11 @@
 // Start releases the ring and Stop samples and freezes it, as on the chip, but the
 // ring is not simulated edge by edge: its position in steps is a closed-form
 // function of time, built from the settled step, the eight fine widths, the start
-// delay, the drift after release and one noise draw a conversion. The latches, the
-// inner counter, h and g are set from that position, and only the last inner stage
-// toggles at its real times, because it clocks the outer counter in the logic.
+// delay, the drift after release and one noise draw a conversion. The latches are
+// set from the position at the sample, and the inner counter, h and g from the
+// position where the ring comes to rest, the coast after the freeze included. Only
+// the last inner stage toggles at its real times, because it clocks the outer
+// counter in the logic.
 
 module tailtimer_model (
     input  logic        enable,
@@ -26,6 +28,7 @@ module tailtimer_model (
   real clock_path_ps;
   real release_path_ps;
   real freeze_path_ps;
+  real coast_steps;
   real decision_ps;
   real start_delay_ps;
   real release_error_ps;
@@ -75,7 +78,7 @@ module tailtimer_model (
   function automatic int parameter_index(input string name);
     string names[] = '{"step_ps", "clock_path_ps", "release_path_ps", "freeze_path_ps",
                        "decision_ps", "start_delay_ps", "release_error_ps", "release_tau_ns",
-                       "edge_white_ps", "flicker_relative", "shared_relative", "seed"};
+                       "edge_white_ps", "flicker_relative", "shared_relative", "seed", "coast_steps"};
     foreach (names[k]) if (name == names[k]) return k;
     for (int k = 0; k < 8; k++) begin
       if (name == $sformatf("width%0d_ps", k)) return 100 + k;
@@ -116,6 +119,7 @@ module tailtimer_model (
         9: flicker_relative = value;
         10: shared_relative = value;
         11: seed = $rtoi(value);
+        12: coast_steps = value;
         default:
           if (index >= 200) flip_ps[index-200] = value;
           else width_ps[index-100] = value;
@@ -123,7 +127,7 @@ module tailtimer_model (
     end
     $fclose(file);
 
-    for (int k = 0; k < 12; k++)
+    for (int k = 0; k < 13; k++)
       if (!seen[k]) fail($sformatf("parameter %0d missing from %s", k, path));
     for (int k = 0; k < 8; k++)
       if (!seen[100+k] || !seen[200+k]) fail($sformatf("width or flip %0d missing from %s", k, path));
@@ -315,13 +319,19 @@ module tailtimer_model (
     ln = ~decided;
   endtask
 
+  // The transition in flight when run falls still finishes, so the counters see the
+  // ring come to rest coast_steps after its position at the freeze.
+  function automatic real rest_position();
+    return position_at(freeze_at, noise) + coast_steps;
+  endfunction
+
   task automatic freeze(input int this_epoch);
     real        final_position;
     int         count;
     logic [7:0] state;
     #(freeze_at - $realtime);
     if (!stopped || epoch != this_epoch) return;
-    final_position = position_at(freeze_at, noise);
+    final_position = rest_position();
     count = int'($floor(final_position / 8.0)) % 16;
     state = johnson(count);
     q[6:0] = state[6:0];
@@ -345,7 +355,7 @@ module tailtimer_model (
       edge_at = time_of(64.0 * index);
       if (edge_at > $realtime) #(edge_at - $realtime);
       if (!released || epoch != this_epoch) return;
-      if (stopped && freeze_at <= edge_at) return;
+      if (stopped && 64.0 * index > rest_position()) return;
       q[7] = index % 2;
     end
   endtask

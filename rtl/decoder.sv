@@ -1,11 +1,12 @@
 // Turns the frozen latch, counter, h and g bits into the binary code. The
 // fine code comes from the four latches 0 to 3, and a latch whose mirror
 // decided the same way sits on a crossing, so we read it as the earlier of
-// its two neighbouring codes. A freeze on the inner wrap can leave the
-// outer count one off from the inner count as read, and g, which toggles
-// as the inner count passes 7 to 8, fixes that first. The outer counter
-// hands over the parity of its count with the state. Near the P0 edge the
-// inner count itself can be one off, and h, which toggles on P4, fixes it.
+// its two neighbouring codes. The ring runs on for 0.5 to 3.5 steps after
+// the sample, so a sample in fine 4 to 7 may see the next P0 edge counted
+// and takes the parity of its count from h, whose P4 edge lies outside that
+// span. Fine 0 to 3 trust the inner count. A freeze on the inner wrap can
+// leave the outer count one off from the inner count as read, and g, which
+// toggles as the inner count passes 7 to 8, fixes that first.
 
 module decoder (
     input  logic [7:0]  decision,
@@ -59,7 +60,8 @@ module decoder (
   end
 
   // Coarse count, corrected by g and then by h
-  // The two corrections together move the outer count by one at most. The
+  // The h correction only ever subtracts one, so the two corrections together
+  // move the outer count by one at most. The
   // counts one up and one down are formed as Johnson states and decoded in
   // parallel with the fine code and the parity tests, which then select one,
   // to keep the decode short. ovf stands for an outer count of 16.
@@ -70,7 +72,6 @@ module decoder (
   logic       inner_odd;
   logic       wrap_agrees;
   logic       bottom;
-  logic       behind;
   logic       early;
   logic       ahead;
   logic       up;
@@ -93,15 +94,17 @@ module decoder (
     // inner 15, and ovf adds an even 16. An outer count of 0 cannot be one
     // high, and there is no borrow below 0 either, because a count that
     // cannot be negative means g or h is wrong.
+    // h has counted the P4 edge of this period from fine 4 on, so there it
+    // equals the parity of the count to come, and an inner count of that
+    // parity is one ahead.
     wrap_agrees = g == outer_odd;
     bottom = outer_zero & ~ovf;
-    behind = (fine <= 3'd1) && (inner_odd != h);
-    early = (fine >= 3'd6) && (inner_odd == h);
+    early = fine[2] && (inner_odd == h);
     ahead = early && !(inner_bottom && bottom && wrap_agrees);
 
     // Net move of the outer count from both corrections
-    up = (inner_bottom && !wrap_agrees && !early) || (inner_top && behind && (!wrap_agrees || bottom));
-    down = !bottom && wrap_agrees && ((inner_top && !behind) || (inner_bottom && early));
+    up = inner_bottom && !wrap_agrees && !early;
+    down = !bottom && wrap_agrees && (inner_top || (inner_bottom && early));
 
     // Past 255 unless ovf borrows back to outer 15
     full = ovf ? !(outer_zero && down) : (outer_top && up);
@@ -110,8 +113,7 @@ module decoder (
     else if (down) outer_count = johnson_count(johnson_previous(outer));
     else outer_count = johnson_count(outer);
 
-    if (behind) inner_count = johnson_count(johnson_next(inner));
-    else if (ahead) inner_count = johnson_count(johnson_previous(inner));
+    if (ahead) inner_count = johnson_count(johnson_previous(inner));
     else inner_count = johnson_count(inner);
 
     code = full ? 11'd2047 : {outer_count, inner_count, fine};

@@ -264,3 +264,15 @@ def test_logic_bench_catches_the_planted_fault(tmp_path):
                              capture_output=True, text=True)
     assert patched.returncode == 0, patched.stdout + patched.stderr
     assert logic_failures(copy, copy / "rtl") > 0
+
+
+def test_logic_bench_catches_a_window_that_trusts_the_count_too_late(tmp_path):
+    copy = tmp_path / "late"
+    (copy / "rtl").mkdir(parents=True)
+    for name in RTL:
+        (copy / "rtl" / name).write_text((ROOT / "rtl" / name).read_text())
+    decoder = copy / "rtl" / "decoder.sv"
+    text = decoder.read_text()
+    assert "early = fine[2] &&" in text
+    decoder.write_text(text.replace("early = fine[2] &&", "early = (fine >= 3'd6) &&"))
+    assert logic_failures(copy, copy / "rtl") > 0

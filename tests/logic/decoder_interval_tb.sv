@@ -40,9 +40,10 @@ module decoder_interval_tb;
   endfunction
 
   // h counts the P4 edges (fine 3 to 4) since release, and g the passes of
-  // the inner count from 7 to 8.
-  function automatic logic half_bit(input int count, input int fine);
-    return 1'((count + (fine >= 4)) % 2);
+  // the inner count from 7 to 8. A sample in fine 0 to 3 may see the P4 edge
+  // after it counted.
+  function automatic logic half_bit(input int count, input int fine, input bit edge_after);
+    return 1'((count + (fine >= 4 || edge_after)) % 2);
   endfunction
 
   function automatic logic wrap_bit(input int count);
@@ -55,9 +56,10 @@ module decoder_interval_tb;
 
   // count and fine are the truth at the sample. The decoder reads the inner
   // stages at inner_seen, the outer counter has counted up to outer_seen and
-  // g up to g_seen. Each of them is the true count or one of its neighbours.
+  // g up to g_seen. Each of them is the true count or the next one. h_after
+  // says that h counted the P4 edge after the sample.
   task automatic check(input string name, input int count, input int fine, input int inner_seen,
-                       input int outer_seen, input int g_seen);
+                       input int outer_seen, input int g_seen, input bit h_after = 1'b0);
     int expected;
     expected = (count > 255) ? 2047 : 8 * count + fine;
 
@@ -66,7 +68,7 @@ module decoder_interval_tb;
     outer = johnson_state((outer_seen / 16) % 16);
     outer_odd = 1'((outer_seen / 16) % 2);
     ovf = outer_seen >= 256;
-    h = half_bit(count, fine);
+    h = half_bit(count, fine, h_after);
     g = wrap_bit(g_seen);
     #1;
 
@@ -87,14 +89,13 @@ module decoder_interval_tb;
 
   initial begin
     // Freeze on every inner wrap, the last one raising ovf
-    // Before the P0 edge (fine 6, 7) the counters may be one ahead, after it
-    // (fine 0, 1) one behind. g is settled either way.
+    // A sample in fine 4 to 7 may see the counters one ahead, because the
+    // ring runs on through the P0 edge of the wrap. g is settled either way.
     for (int wrap = 1; wrap <= 16; wrap++)
-      for (int step = 6; step < 10; step++) begin
-        fine = step % 8;
+      for (fine = 4; fine < 8; fine++) begin
         before_wrap = 16 * wrap - 1;
         after_wrap = 16 * wrap;
-        count = (fine >= 6) ? before_wrap : after_wrap;
+        count = before_wrap;
 
         check($sformatf("wrap %0d, clean before", wrap), count, fine, before_wrap, before_wrap, count);
         check($sformatf("wrap %0d, clean after", wrap), count, fine, after_wrap, after_wrap, count);
@@ -107,12 +108,14 @@ module decoder_interval_tb;
     for (count = 0; count < 272; count++)
       for (fine = 0; fine < 8; fine++) begin
         seen = '{count};
-        if (fine >= 6) seen.push_back(count + 1);
-        if (fine <= 1 && count > 0) seen.push_back(count - 1);
+        if (fine >= 4) seen.push_back(count + 1);
 
         foreach (seen[a])
           foreach (seen[b])
-            foreach (seen[c]) check("interval", count, fine, seen[a], seen[b], seen[c]);
+            foreach (seen[c]) begin
+              check("interval", count, fine, seen[a], seen[b], seen[c]);
+              if (fine < 4) check("interval, h past its edge", count, fine, seen[a], seen[b], seen[c], 1'b1);
+            end
       end
 
     $display("wrap_checks = %0d", wrap_checks);

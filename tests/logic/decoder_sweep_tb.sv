@@ -42,9 +42,9 @@ module decoder_reference (
     if (inner_count == 15 && (outer_count + 1) % 2 != g && outer_count > 0) outer_count -= 1;
     else if (inner_count == 0 && outer_count % 2 != g) outer_count += 1;
 
+    // From fine 4 on, h is the parity of the count plus one.
     count = 16 * outer_count + inner_count;
-    if (fine <= 1 && inner_count % 2 != h) count += 1;
-    else if (fine >= 6 && inner_count % 2 == h && count > 0) count -= 1;
+    if (fine >= 4 && inner_count % 2 == h && count > 0) count -= 1;
 
     code = (count > 255) ? 11'd2047 : 11'(8 * count + fine);
   end

@@ -46,6 +46,7 @@ module decoder_tb;
   localparam logic [7:0] STATE9 = 8'b1111_1110;
   localparam logic [7:0] STATE10 = 8'b1111_1100;
   localparam logic [7:0] STATE12 = 8'b1111_0000;
+  localparam logic [7:0] STATE13 = 8'b1110_0000;
   localparam logic [7:0] STATE15 = 8'b1000_0000;
 
   int checks = 0;
@@ -71,30 +72,31 @@ module decoder_tb;
   endtask
 
   initial begin
-    // Plain codes, h ignored away from the P0 edge
+    // Fine 0 to 3 trust the inner count, whatever h
     check("fine 3", FINE3, STATE5, STATE2, 1'b1, 1'b0, 1'b0, 299);
     check("fine 3, h ignored", FINE3, STATE5, STATE2, 1'b0, 1'b0, 1'b0, 299);
     check("fine 2", FINE2, STATE8, STATE0, 1'b0, 1'b1, 1'b0, 66);
-    check("fine 5", FINE5, STATE12, STATE3, 1'b1, 1'b0, 1'b0, 485);
-    check("fine 4", FINE4, STATE9, STATE1, 1'b1, 1'b0, 1'b0, 204);
+    check("fine 0", FINE0, STATE6, STATE0, 1'b0, 1'b0, 1'b0, 48);
+    check("fine 0, h past its edge", FINE0, STATE6, STATE0, 1'b1, 1'b0, 1'b0, 48);
+    check("fine 1", FINE1, STATE10, STATE3, 1'b0, 1'b0, 1'b0, 465);
+    check("fine 1, h past its edge", FINE1, STATE10, STATE3, 1'b1, 1'b0, 1'b0, 465);
 
-    // Fine 0 and 1, inner count right or one behind
-    check("fine 0, parity agrees", FINE0, STATE6, STATE0, 1'b0, 1'b0, 1'b0, 48);
-    check("fine 0, inner behind", FINE0, STATE5, STATE0, 1'b0, 1'b0, 1'b0, 48);
-    check("fine 1, parity agrees", FINE1, STATE10, STATE3, 1'b0, 1'b0, 1'b0, 465);
-    check("fine 1, inner behind", FINE1, STATE9, STATE3, 1'b0, 1'b0, 1'b0, 465);
-
-    // Fine 6 and 7, inner count right or one ahead
+    // Fine 4 to 7, inner count right or one ahead
+    check("fine 4, parity agrees", FINE4, STATE9, STATE1, 1'b0, 1'b0, 1'b0, 204);
+    check("fine 4, inner ahead", FINE4, STATE10, STATE1, 1'b0, 1'b0, 1'b0, 204);
+    check("fine 5, parity agrees", FINE5, STATE12, STATE3, 1'b1, 1'b0, 1'b0, 485);
+    check("fine 5, inner ahead", FINE5, STATE13, STATE3, 1'b1, 1'b0, 1'b0, 485);
     check("fine 6, parity agrees", FINE6, STATE4, STATE1, 1'b1, 1'b1, 1'b0, 166);
     check("fine 6, inner ahead", FINE6, STATE5, STATE1, 1'b1, 1'b1, 1'b0, 166);
     check("fine 7, parity agrees", FINE7, STATE1, STATE2, 1'b0, 1'b0, 1'b0, 271);
     check("fine 7, inner ahead", FINE7, STATE2, STATE2, 1'b0, 1'b0, 1'b0, 271);
 
-    // Carry and borrow through the outer count
-    check("carry at inner 15", FINE0, STATE15, STATE0, 1'b0, 1'b1, 1'b0, 128);
-    check("carry at inner 15, fine 1", FINE1, STATE15, STATE4, 1'b0, 1'b1, 1'b0, 641);
+    // Borrow through the outer count, and the first codes after a wrap
     check("borrow at inner 0", FINE7, STATE0, STATE1, 1'b0, 1'b1, 1'b0, 127);
     check("borrow at inner 0, fine 6", FINE6, STATE0, STATE5, 1'b0, 1'b1, 1'b0, 638);
+    check("borrow at inner 0, fine 4", FINE4, STATE0, STATE2, 1'b0, 1'b0, 1'b0, 252);
+    check("fine 0 after a wrap", FINE0, STATE0, STATE1, 1'b0, 1'b1, 1'b0, 128);
+    check("fine 1 after a wrap, h past its edge", FINE1, STATE0, STATE4, 1'b1, 1'b0, 1'b0, 513);
 
     // Freeze on the wrap from outer 1 to 2 at fine 7, true code 255
     check("wrap, clean before", FINE7, STATE15, STATE1, 1'b0, 1'b0, 1'b0, 255);
@@ -107,14 +109,13 @@ module decoder_tb;
     check("outer wrap, clean after", FINE6, STATE0, STATE0, 1'b0, 1'b0, 1'b1, 2046);
     check("outer wrap, inner 15, outer counted", FINE6, STATE15, STATE0, 1'b0, 1'b0, 1'b1, 2046);
     check("outer wrap, inner 0, outer not counted", FINE6, STATE0, STATE15, 1'b0, 1'b0, 1'b0, 2046);
-    check("past the outer wrap, inner 15, outer counted", FINE0, STATE15, STATE0, 1'b0, 1'b0, 1'b1, 2047);
+    check("outer wrap at fine 4, inner 0, outer counted", FINE4, STATE0, STATE0, 1'b0, 1'b0, 1'b1, 2044);
 
     // g that would take the outer count below 0 is ignored
     check("no outer borrow below zero", FINE3, STATE15, STATE0, 1'b0, 1'b0, 1'b0, 123);
 
     // Top of the range and overflow
     check("top code", FINE7, STATE15, STATE15, 1'b0, 1'b0, 1'b0, 2047);
-    check("carry past the top", FINE0, STATE15, STATE15, 1'b0, 1'b0, 1'b0, 2047);
     check("overflow", FINE3, STATE5, STATE2, 1'b1, 1'b0, 1'b1, 2047);
     check("overflow at zero counts", FINE0, STATE0, STATE0, 1'b0, 1'b0, 1'b1, 2047);
 

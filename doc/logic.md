@@ -26,15 +26,26 @@ The outer counter is an 8-stage Johnson counter clocked by the falling edge of `
 
 Latch k decided 1 (Lk) when its `ln` fell, which means phase k was above phase k+4 at the sample. The fine code comes from L0 to L3 as a 4-bit Johnson code: with L0 = 1 it is the number of ones less 1 (1100 gives 1), and with L0 = 0 it is 7 less the number of ones (0011 gives 5). Normally L(k+4) is the complement of Lk. When a pair decided alike, the pair sat on its crossing, and we read the earlier of the two neighbouring codes. For pairs 1 to 3 that means the bit takes the complement of L0, and for pair 0 it takes L2, whose own crossings are two steps away from both crossings of pair 0. For example 1100 0001 (L0 to L7) has pair 2 alike and reads as fine 1, not 2.
 
-The inner and outer states decode as the number of ones when the last stage is 0, and as 16 less the number of ones when it is 1. Near the P0 edge the inner count can be one behind (the edge had not yet clocked the counter at the sample) or one ahead (the edge came after the sample but before the freeze). `h` toggles on every P4 rise from 0, so it equals the parity of the true count N for fine codes 0 to 3 and its complement for 4 to 7.
+The inner and outer states decode as the number of ones when the last stage is 0, and as 16 less the number of ones when it is 1. The ring does not stop at the sample. `run` falls 0.5 to 1.5 steps later, and the transition in flight when it falls still finishes, so the ring comes to rest some steps past the position that the latches read. We call that travel the advance (lag plus coast). Every counter edge that the ring crosses in it is counted, but the latches say nothing about it. `h` toggles on every P4 rise from 0, so it equals the parity of the true count N for fine codes 0 to 3 and its complement for 4 to 7.
 
-| Fine code | Correction of `16*outer + inner` |
-|---|---|
-| 0, 1 | add 1 if the inner parity differs from `h` |
-| 2 to 5 | none |
-| 6, 7 | subtract 1 if the inner parity equals `h` |
+For a sample in fine code f, the ring comes to rest between f + A_min and f + 1 + A_max steps into the period, where A_min and A_max are the least and the worst advance. A counter edge inside that span may or may not have been counted, so each fine code must take its count from a counter with no edge there, with half a step of margin at each end. The inner count changes at P0 (step 8 of the period, fine 7 to 0) and `h` at P4 (steps 4 and 12). With half-step margins the span is [f + A_min - 0.5, f + A_max + 1.5], which gives the windows below for any advance between 0.5 and 3.5 steps.
 
-The correction carries and borrows through the outer count, so inner 15 with outer 3 at fine 0 becomes a coarse count of 64. It never borrows below 0, because a negative count can only mean that `h` is wrong. A Stop before Start reads the preset state (fine 0, both counts 0, `h` and `g` low) and gives 0.
+| Fine code | Count taken from | Correction of `16*outer + inner` | Edges the span must miss |
+|---|---|---|---|
+| 0 to 3 | the inner count | none | P0 at 8: f + A_max + 1.5 < 8 for f = 3, so A_max < 3.5 |
+| 4 to 7 | `h` gives the parity | subtract 1 if the inner parity equals `h` | P4 at 4 and 12: f + A_min - 0.5 > 4 for f = 4 and f + A_max + 1.5 < 12 for f = 7 |
+
+The previous windows trusted the inner count at fine 2 to 5 and added one at fine 0 and 1 when the parity disagreed. They held only for an advance below 1.5 steps, and the measured advance reaches 2.5 steps and more (see the section on the measured advance below). A sample late in fine 5 then saw the ring run on through P0, and a sample late in fine 1 saw `h` toggle at P4, and both read 8 steps high (see the design failure note "Advance after the sample").
+
+The correction borrows through the outer count, so inner 0 with outer 3 at fine 6 and `h` low becomes a coarse count of 47. It never borrows below 0, because a negative count can only mean that `h` is wrong. The inner count can no longer be one behind, because the ring always runs on at least half a step past the last P0 edge that the latches saw. A Stop before Start reads the preset state (fine 0, both counts 0, `h` and `g` low) and gives 0.
+
+### Measured advance
+
+`benches/sweep.py` measures the advance on the ring phases that the latches read, from the sample instant (the latch clock `clk_a` at half supply plus the latch aperture) to the ring's last step event, in steps of the trimmed ring. It prints the worst and the least over its conversions (`advance_steps`, `advance_min_steps`). The windows need it strictly between 0.5 and 3.5 steps at every corner and crossing.
+
+ADVANCE_TABLE
+
+The ring stage is redesigned later, and the advance is then measured again.
 
 ### Wrap correction
 
@@ -42,14 +53,14 @@ A freeze that lands on the P0 edge of the inner wrap (15 to 0) can leave `q[7]` 
 
 The decoder compares `g` with the inner count as read, before the `h` correction. At a reading of 15 the outer count can only be one high (the outer counter counted the wrap that the inner reading did not), so one is subtracted from the outer count when the parity disagrees. At a reading of 0 it can only be one low, so one is added. The `h` correction then follows on the 8-bit coarse count `16*outer + inner`, with carry and borrow. At other readings `g` is ignored.
 
-The table works the four readings through at the wrap from outer k-1 to k. Before the P0 edge (fine 6 and 7) the true count is 16k-1 and the inner count may be one ahead. After it (fine 0 and 1) the true count is 16k and the inner count may be one behind. `h` is 0 in both cases and `g` is the parity of k.
+The table works the four readings through at the wrap from outer k-1 to k. A mixed reading needs the wrap edge inside the span of the advance, which happens only for samples in fine 4 to 7 before the wrap, where the true count is 16k-1 and the inner count may be one ahead. `h` is 0 there and `g` is the parity of k. A sample in fine 0 to 3 after the wrap reads it clean.
 
-| Reading | Inner | Outer | After `g` | After `h`, fine 6, 7 | After `h`, fine 0, 1 |
-|---|---|---|---|---|---|
-| clean before the wrap | 15 | k-1 | 16k-1 | 16k-1 | 16k |
-| clean after the wrap | 0 | k | 16k | 16k-1 | 16k |
-| inner 15, outer counted | 15 | k | 16k-1 | 16k-1 | 16k |
-| inner 0, outer not counted | 0 | k-1 | 16k | 16k-1 | 16k |
+| Reading | Inner | Outer | After `g` | After `h`, fine 4 to 7 |
+|---|---|---|---|---|
+| clean before the wrap | 15 | k-1 | 16k-1 | 16k-1 |
+| clean after the wrap | 0 | k | 16k | 16k-1 |
+| inner 15, outer counted | 15 | k | 16k-1 | 16k-1 |
+| inner 0, outer not counted | 0 | k-1 | 16k | 16k-1 |
 
 For example, a sample at outer 1, inner 15, fine 7 has the true code 255, and every reading gives 255. The order of the two corrections matters. With `h` first, the last reading (outer 1, inner 0) would borrow to outer 0, inner 15 and end at 127.
 
@@ -57,11 +68,11 @@ Neither correction takes the count below 0. At outer 0 without `ovf` a reading o
 
 ### Top of the range
 
-The decoder counts `ovf` as an outer count of 16, whose parity is even, so the wrap rule holds unchanged at the outer counter's own wrap. The code is 2047 exactly when the corrected count passes 255. A conversion with a true count of 255 whose freeze lands on the 16th inner wrap therefore reads its true code (2046 at fine 6, 2047 at fine 7) in all four readings, although two of them have `ovf` set. A sample at fine 0 or 1 after that wrap, and every conversion that the overflow itself stopped, has a true count of at least 256 and reads 2047.
+The decoder counts `ovf` as an outer count of 16, whose parity is even, so the wrap rule holds unchanged at the outer counter's own wrap. The code is 2047 exactly when the corrected count passes 255. A conversion with a true count of 255 whose ring runs on through the 16th inner wrap therefore reads its true code (2044 to 2047 at fine 4 to 7) in all four readings, although two of them have `ovf` set. A sample after that wrap, and every conversion that the overflow itself stopped, has a true count of at least 256 and reads 2047.
 
 ### Gates
 
-The gates take a shorter route to the same result. The two corrections together move the outer count by one at most. The counts one up and one down are formed as Johnson states (a shift), and all three inner and all three outer counts are decoded in parallel with the fine code and the parity tests, which then select one of each. Johnson states are decoded as thermometer codes, which equals the count of ones for every legal state. The inner parity is taken from the step between ones and zeros, which lies inside one of the pairs (q0, q1) to (q6, q7) exactly when the count is odd.
+The gates take a shorter route to the same result. The `h` correction only subtracts, so the two corrections together move the outer count by one at most. The counts one up and one down are formed as Johnson states (a shift), and all three inner and all three outer counts are decoded in parallel with the fine code and the parity tests, which then select one of each. Johnson states are decoded as thermometer codes, which equals the count of ones for every legal state. The inner parity is taken from the step between ones and zeros, which lies inside one of the pairs (q0, q1) to (q6, q7) exactly when the count is odd.
 
 ## Conversion control
 
@@ -122,14 +133,14 @@ With real delays, `ready` comes about 9 ns after Stop at tt and about 18 ns at s
 
 | Testbench | What it holds the logic to |
 |---|---|
-| `tests/logic/decoder_tb.sv` | known answers: plain codes, both `h` corrections, carry and borrow, the four readings at the wrap from outer 1 to 2 (fine 7, code 255) and at the 16th wrap (fine 6, code 2046, with `ovf` in two of them), overflow and Stop before Start |
-| `tests/logic/decoder_interval_tb.sv` | the true code of the interval. For every wrap from outer 0 to 1 up to the 16th, at fine 6, 7, 0 and 1, the four readings of the table above (256 checks). Then every true count from 0 to 271 at every fine code, with the inner reading, the outer counter and `g` each at the true count or at the neighbour that the freeze allows |
+| `tests/logic/decoder_tb.sv` | known answers: plain codes, `h` ignored at fine 0 to 3 and past its edge, the `h` correction at fine 4 to 7, borrow, the four readings at the wrap from outer 1 to 2 (fine 7, code 255) and at the 16th wrap (fine 6, code 2046, with `ovf` in two of them), overflow and Stop before Start |
+| `tests/logic/decoder_interval_tb.sv` | the true code of the interval. For every wrap from outer 0 to 1 up to the 16th, at fine 4 to 7, the four readings of the table above (256 checks). Then every true count from 0 to 271 at every fine code, with the inner reading, the outer counter and `g` each at the true count or, at fine 4 to 7, one above it, and with `h` past its P4 edge at fine 0 to 3 |
 | `tests/logic/decoder_sweep_tb.sv` | the arithmetic definition of the decoder over every counter state, `h`, `g` and `ovf`, every fine code and every single latch error at the crossings next to it |
 | `tests/logic/outer_counter_tb.sv` | state, parity and `ovf` after 0 to 19 wraps, and no count while `arm` is high |
 
-The interval testbench fails on the decoder before `g` (378 failures), on a `g` rule of the wrong sign, on the `h` correction applied before the `g` correction, and on a rule that gives 2047 whenever `ovf` is set (6 failures, all at true count 255 and fine 6). Those variants were run by hand and are not part of the tests.
+The interval testbench fails on the decoder with the previous windows (20 failures shown of more), on the decoder before `g` (378 failures), on a `g` rule of the wrong sign, on the `h` correction applied before the `g` correction, and on a rule that gives 2047 whenever `ovf` is set (6 failures, all at true count 255 and fine 6). Those variants were run by hand and are not part of the tests.
 
-`benches/logic_smoke.sp`, run by `benches/logic_smoke.py` with the image of the corner, drives the `logic` subcircuit from PWL sources through twelve conversions and prints `failures` (row `logic_cosim`). Its edges are four times longer than before the routed netlist, because the routed cells swallowed 0.5 ns pulses on `q[7]`. The first four give 299, 167 with a boundary on pair 0 and the inner count one ahead, 2047 on overflow, and 0 for a Stop before Start. The other eight freeze on a wrap. The outer counter counts the falls of `q[7]` while the decoder reads its last level, so the bench gets the mixed readings from the number of falls and the final level. They cover the four readings at the wrap from outer 1 to 2 at fine 7 (255), the two mixed ones at the wrap from outer 0 to 1 at fine 6 with `g` high (126) and the two mixed ones at the 16th wrap at fine 6 (2046, with `ovf` high in the first and low in the second). `signoff sim signoff/tailtimer.toml logic_smoke` gave 0 failures at tt, ss_cold and ff_hot on this tree, with `ready` 9.26, 17.80 and 6.50 ns after `stop_q`. With `g` tied low in the wrapper, the same bench gives 2 failures (the two conversions with `g` high).
+`benches/logic_smoke.sp`, run by `benches/logic_smoke.py` with the image of the corner, drives the `logic` subcircuit from PWL sources through twelve conversions and prints `failures` (row `logic_cosim`). Its edges are four times longer than before the routed netlist, because the routed cells swallowed 0.5 ns pulses on `q[7]`. The first four give 299, 167 with a boundary on pair 0 and the inner count one ahead, 2047 on overflow, and 0 for a Stop before Start. The other eight freeze on a wrap. The outer counter counts the falls of `q[7]` while the decoder reads its last level, so the bench gets the mixed readings from the number of falls and the final level. They cover the four readings at the wrap from outer 1 to 2 at fine 7 (255), the two mixed ones at the wrap from outer 0 to 1 at fine 5 with `g` high (125), which the previous windows read as 133 in the second, and the two mixed ones at the 16th wrap at fine 6 (2046, with `ovf` high in the first and low in the second). `signoff sim signoff/tailtimer.toml logic_smoke` gave 0 failures at tt, ss_cold and ff_hot on this tree, with `ready` 9.26, 17.80 and 6.50 ns after `stop_q`. With `g` tied low in the wrapper, the same bench gives 2 failures (the two conversions with `g` high).
 
 In the whole circuit the outer counter and the decoder read `q[7]` through one bridge with one threshold, so no whole-circuit run in d_cosim can show the mixed readings. They are covered by the testbenches and the smoke bench alone.
 
