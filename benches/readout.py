@@ -144,7 +144,6 @@ def time_at(events, release, position):
 
 
 def advance(events, release, sample, step):
-    """Steps from the ring's position at the sample to its last event, lag and coast together."""
-    if not events:
-        raise MeasureError("the ring made no step")
+    """Steps from the ring's position at the sample to its last event, lag and coast together. A
+    ring frozen before its first step finished falls back to the preset state, position 0."""
     return len(events) - position(events, release, sample, step)

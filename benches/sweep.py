@@ -71,9 +71,12 @@ def measure(table, one, vdd, values):
     }
 
 
-def placed_interval(result, target):
-    """The Stop-to-Start interval that puts the sample at the target, from a run's own steps and latency."""
-    moment = readout.time_at(result["events"], result["release"], target)
+def placed_interval(result, target, probe=None):
+    """The Stop-to-Start interval that puts the sample at the target, from a run's own latency and
+    steps. A Stop well before the Start can freeze the ring before the step that the target lies
+    in finishes, and then the probe's steps stand in."""
+    steps = result if len(result["events"]) > target or probe is None else probe
+    moment = readout.time_at(steps["events"], steps["release"], target)
     return result["interval"] + moment - result["sample"]
 
 
@@ -131,7 +134,7 @@ def main():
             missed = [aim for aim in aims if abs(results[aim]["position"] - aim) > PLACE_WINDOW]
             if not missed:
                 break
-            again = [(aim, f"at{aim * 10:04.0f}_again", placed_interval(results[aim], aim)) for aim in missed]
+            again = [(aim, f"at{aim * 10:04.0f}_again", placed_interval(results[aim], aim, probe)) for aim in missed]
             results.update(pool.run(again))
             sessions += len(again)
     except (ngspice.SimulationError, readout.MeasureError) as failure:
@@ -140,7 +143,11 @@ def main():
 
     found = [results[aim] for aim in aims]
     errors = [abs(one["code"] - one["expected"]) for one in found]
-    advances = [one["advance"] for one in found]
+    # A Stop before the Start cuts the run pulse short, and the ring may even fall back to its
+    # preset state. Those conversions sit below the zero-interval code, where no counter edge
+    # lies before the sample, so their advance is printed apart.
+    advances = [one["advance"] for one in found if one["interval"] >= 0]
+    early = [one["advance"] for one in found if one["interval"] < 0]
     lags = [one["lag"] for one in found]
     misses = [one["position"] - aim for aim, one in zip(aims, found)]
 
@@ -160,6 +167,10 @@ def main():
     print(f"freeze_lag_min_steps = {min(lags):.3f}")
     print(f"freeze_lag_max_steps = {max(lags):.3f}")
     print(f"advance_min_steps = {min(advances):.3f}")
+    if early:
+        print(f"early_stops = {len(early)}")
+        print(f"early_stop_advance_min_steps = {min(early):.3f}")
+        print(f"early_stop_advance_steps = {max(early):.3f}")
     print(f"advance_steps = {max(advances):.3f}")
     print(f"workers = {pool.workers}")
     print(f"longest_session_minutes = {pool.longest / 60:.2f}")

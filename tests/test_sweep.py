@@ -76,8 +76,10 @@ def test_advance_known_answer():
     events = [RELEASE + (index + 1) * STEP for index in range(20)]
     assert readout.advance(events, RELEASE, RELEASE + 17.4 * STEP, STEP) == pytest.approx(2.6)
     assert readout.advance(events, RELEASE, RELEASE + 18.9 * STEP, STEP) == pytest.approx(1.1)
+    # frozen before its first step finished, back at the preset state
+    assert readout.advance([], RELEASE, RELEASE + 0.3 * STEP, STEP) == pytest.approx(-0.3)
     with pytest.raises(readout.MeasureError):
-        readout.advance([], RELEASE, RELEASE + STEP, STEP)
+        readout.advance(events, RELEASE, RELEASE - STEP, STEP)
 
 
 def test_measure_reads_code_count_position_and_advance():
@@ -109,6 +111,13 @@ def test_placed_interval_moves_the_stop_by_the_miss():
     result = {"events": events, "release": RELEASE, "interval": 3e-9, "sample": RELEASE + 6.3 * STEP}
     assert sweep.placed_interval(result, 6.1) == pytest.approx(3e-9 - 0.2 * STEP)
     assert sweep.placed_interval(result, 6.9) == pytest.approx(3e-9 + 0.6 * STEP)
+
+    # a ring frozen before its first step takes the probe's steps
+    frozen = {"events": [], "release": RELEASE, "interval": -0.7e-9, "sample": RELEASE + 0.04 * STEP}
+    probe = {"events": [RELEASE + 1.5 * STEP, RELEASE + 2.5 * STEP], "release": RELEASE}
+    assert sweep.placed_interval(frozen, 0.1, probe) == pytest.approx(-0.7e-9 + 0.11 * STEP)
+    with pytest.raises(readout.MeasureError):
+        sweep.placed_interval(frozen, 0.1)
 
 
 def fake_result(aim, code_offset=0, miss=0.0):
