@@ -19,10 +19,13 @@ A conversion's error is taken twice, and the worse figure is the bench's `code_e
 
 `convert`, `intervals` and `power` also print `ring_step_ps`, the step of their longest conversion from its P0 rises after the first 20 ns.
 
+`sweep` runs each conversion as its own short session instead. After the trim search and the aperture, every session starts from the same settled state (arm high at the operating point, one arm pulse, one conversion), so a conversion does not depend on the ones before it. The sessions run side by side on a fixed number of workers, each one ngspice thread in its own run folder: 4 when `CI` is set and 2 otherwise, or `BENCH_WORKERS`. Its only error is the one against the ring's own steps, because it has no zero-interval conversion.
+
 | Bench | What it does | Figures |
 |---|---|---|
 | `convert` | a zero-interval conversion, then one of 37.3 ns at typical | `code_error_steps`, `ring_step_ps`, `freeze_lag_steps` |
 | `intervals` | trim search alone; a probe session of the same sequence as the final one, each Stop one ring period after its target at the trimmed step, records the ring's steps after Start and the Stop-to-sample and Stop-to-freeze latencies; the final session places a zero-interval conversion, the five target conversions and two conversions frozen on the first inner wrap, 10 ns apart, longest first | `code_error_steps`, `ring_step_ps`, `wrap_error_steps`, the margin of each sample from the nearest step, the offset of each wrap freeze from its P0 edge, the smallest and largest freeze lag |
+| `sweep` | trim search alone; a probe conversion sampled 16 steps past the last target records the ring's steps after Start and the Stop-to-sample latency; then 32 conversions, each its own session, sampled 0.1 and 0.9 step into every fine code of the first inner period (codes 0 to 7) and of codes 124 to 131 around the first outer increment; a sample more than 0.05 step from its target is placed once more from its own run. Fine codes 0 and 1 of the first period lie below the zero-interval code and need the Stop before the Start | `code_error_steps` against the ring's own count, `advance_steps` and `advance_min_steps` (the ring's travel from the sample to its last step, over the conversions whose Stop follows the Start), the same for the Stop-before-Start ones, each sample's position, code and advance, `cpu_minutes` and `wall_minutes` |
 | `zero` | Start and Stop together, Stop one step early, Stop four steps late | `offset_steps`, which is the zero-interval code, or the four-step code less four when the zero-interval code is 0 |
 | `power` | supply power during a 40 ns conversion, from 2 ns after Start to Stop | `power_mw` |
 | `standby` | a finished conversion, then `enable` low while Start and Stop toggle eight times, then 200 ns quiet | `ring_edges` counted from the first toggle, `supply_ua` over the last 100 ns, `counter_reset` |
@@ -60,7 +63,7 @@ The same run checks every wired latch against the sign of its phase pair over th
 
 ## Model benches
 
-The timed model (`model/tailtimer_model.sv`) runs the converter's own gate netlist around a ring that it does not simulate edge by edge. The ring's position in steps is a closed-form function of the time since release, built from the settled step, the eight fine widths, the start delay, a drift after release and one noise draw a conversion. The latches decide on that position at the sample instant plus their flip times, the inner counter, `h` and `g` are set from it at the freeze, and only the last inner stage toggles at its real times, because it clocks the outer counter. The `model` and `agree` benches make their own block runs at their corner and sample through one function in `benches/model.py`, write the parameter file `model.params` in their run folder and run the compiled model (`build/model/model.vvp`, made by `make model`).
+The timed model (`model/tailtimer_model.sv`) runs the converter's own gate netlist around a ring that it does not simulate edge by edge. The ring's position in steps is a closed-form function of the time since release, built from the settled step, the eight fine widths, the start delay, a drift after release and one noise draw a conversion. The latches decide on that position at the sample instant plus their flip times, the inner counter, `h` and `g` are set from the position where the ring comes to rest (the position at the freeze plus the measured coast), and only the last inner stage toggles at its real times, because it clocks the outer counter. The `model` and `agree` benches make their own block runs at their corner and sample through one function in `benches/model.py`, write the parameter file `model.params` in their run folder and run the compiled model (`build/model/model.vvp`, made by `make model`).
 
 ### Block runs
 
@@ -80,6 +83,7 @@ Times are taken on the differential crossings that the latches see. Step event m
 | `clock_path_ps` | Stop source at half supply to the mean of `clk_a` and `clk_b` rising through half supply |
 | `release_path_ps` | Start source at half supply to `run` rising through half supply |
 | `freeze_path_ps` | Stop source at half supply to `run` falling through half supply |
+| `coast_steps` | the ring's last step event of the run less its position at that fall of `run`, in steps. The model's counters rest at the position at the freeze plus this. The bench also prints the whole advance from the sample (`block_advance_steps`) |
 | `decision_ps` | latch clock to the first of `lp`, `ln` falling through half supply, mean over the latches whose pair does not cross within 100 ps of their flip instant |
 | `start_delay_ps` | intercept at n = 0 of the line through pair 0 rise n at event 8n, less the release |
 | `release_error_ps`, `release_tau_ns` | exponential fitted to the early events' deviations from the settled line |

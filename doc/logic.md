@@ -138,7 +138,7 @@ With real delays, `ready` comes about 9 ns after Stop at tt and about 18 ns at s
 | `tests/logic/decoder_sweep_tb.sv` | the arithmetic definition of the decoder over every counter state, `h`, `g` and `ovf`, every fine code and every single latch error at the crossings next to it |
 | `tests/logic/outer_counter_tb.sv` | state, parity and `ovf` after 0 to 19 wraps, and no count while `arm` is high |
 
-The interval testbench fails on the decoder with the previous windows (20 failures shown of more), on the decoder before `g` (378 failures), on a `g` rule of the wrong sign, on the `h` correction applied before the `g` correction, and on a rule that gives 2047 whenever `ovf` is set (6 failures, all at true count 255 and fine 6). Those variants were run by hand and are not part of the tests.
+The interval testbench fails on the decoder with the previous windows (2,624 failures, and 7 in the known answers), on the decoder before `g` (378 failures), on a `g` rule of the wrong sign, on the `h` correction applied before the `g` correction, and on a rule that gives 2047 whenever `ovf` is set (6 failures, all at true count 255 and fine 6). Those variants were run by hand and are not part of the tests.
 
 `benches/logic_smoke.sp`, run by `benches/logic_smoke.py` with the image of the corner, drives the `logic` subcircuit from PWL sources through twelve conversions and prints `failures` (row `logic_cosim`). Its edges are four times longer than before the routed netlist, because the routed cells swallowed 0.5 ns pulses on `q[7]`. The first four give 299, 167 with a boundary on pair 0 and the inner count one ahead, 2047 on overflow, and 0 for a Stop before Start. The other eight freeze on a wrap. The outer counter counts the falls of `q[7]` while the decoder reads its last level, so the bench gets the mixed readings from the number of falls and the final level. They cover the four readings at the wrap from outer 1 to 2 at fine 7 (255), the two mixed ones at the wrap from outer 0 to 1 at fine 5 with `g` high (125), which the previous windows read as 133 in the second, and the two mixed ones at the 16th wrap at fine 6 (2046, with `ovf` high in the first and low in the second). `signoff sim signoff/tailtimer.toml logic_smoke` gave 0 failures at tt, ss_cold and ff_hot on this tree, with `ready` 9.26, 17.80 and 6.50 ns after `stop_q`. With `g` tied low in the wrapper, the same bench gives 2 failures (the two conversions with `g` high).
 
@@ -155,12 +155,13 @@ Every conversion's code is checked twice. Against the model's noise-free sample 
 | random intervals over the whole range, overflow included | 4,000 |
 | every boundary from 1 to 2048, at 0.04 step before, the window plus 0.04 step before, and 0.04 step after | 6,144 |
 | overflow (`ovf` and 2047) | 60 |
+| 0.1 and 0.9 step into every fine code of periods 0, 15, 16, 127, 128, 254 and 255, with the advance set to 0.5 and to 3.5 steps by the model's coast | 224 |
 | Stop before Start, 25 ps to 50 ns early | 100 |
 | arm pulse between `done` and `capture`, 2 ns and 1.25 stage delays wide, then a conversion with no other arm | 50 + 50 |
 
 Icarus takes the SDF on the kit's timed cell models, compiled with `-gspecify` and `-Tmax` for the slow SDF or `-Tmin` for the fast one. The kit's timed library does not compile because of `lpflow_bleeder_1`, so its include guard is defined. Icarus's SDF reader splits escaped instance names at their dots, and it did not apply the wire delays (`INTERCONNECT`) to this netlist. The bench therefore copies the netlist and the SDF with plain names and adds each wire delay to the delays of the cell that it drives. The bench checks that the delays land: the chain delay from `done` to the code register's clock in the simulation must match the sum in the SDF within 1 ps a cell. On the routed netlist (`signoff sim signoff/tailtimer.toml logic --corner tt` on this tree) that was 10.463 ns at the slow corner and 3.710 ns at the fast one, equal to the SDF sums. The capture margin, the capture edge less the last change on the code register's D pins over every conversion, was 7.47 ns at the slow corner and 2.71 ns at the fast one, with 0 failures in 10,405 conversions at each.
 
-The model sets the counters at the freeze and never leaves `q[7]` between levels. The inner count is therefore never one behind and the outer count never one off, so this bench does not exercise those decoder branches. The decoder testbenches above cover them.
+The model sets the counters where its ring comes to rest, `coast_steps` past its position at the freeze, so a sample in fine 4 to 7 sees the next P0 edge counted where the circuit's would. The 224 window conversions move that rest to both ends of the advance budget. A decoder that trusts the inner count at fine 4 and 5 fails them (a test in `tests/test_logic_bench.py` checks that on a copy). The model never leaves `q[7]` between levels, so the outer count is never one off, and the decoder testbenches above cover those readings. On this tree the bench gave 0 failures in 10,629 conversions at each SDF corner, with a capture margin of 7.21 ns (slow) and 2.31 ns (fast).
 
 The planted slip `tests/faults/logic_code_reset.patch` takes the reset off the code register, so `arm` clears `ready` but leaves the last code on the pins. The fault check of `signoff run` applies it to a copy, rebuilds the flow and expects the row `logic_bench` to fail. The decoder testbenches do not catch it, because they simulate only the decoder and the outer counter.
 
