@@ -27,6 +27,12 @@ FRACTIONS = [0.1, 0.9]
 # which reaches the ring's bias lines through the replicas, moves none of the steps we place on.
 PROBE_BEYOND = 16
 
+# A placed conversion's own Stop reaches the bias lines through the replicas a few steps before
+# its sample and moves those steps by about the same amount in every conversion of a region, which
+# the probe cannot see. One pilot target of each region is therefore placed first, and its miss
+# moves every other target of the region.
+PILOT = 4.1
+
 # A sample this far from its target, in steps, is placed again from its own run.
 PLACE_WINDOW = 0.05
 PLACEMENT_RETRIES = 1
@@ -44,6 +50,11 @@ def targets():
     """Sample positions in steps after release, longest first."""
     found = [base + code + fraction for base in REGIONS for code in range(8) for fraction in FRACTIONS]
     return sorted(found, reverse=True)
+
+
+def region(aim):
+    """The region that a target belongs to."""
+    return max(base for base in REGIONS if base <= aim)
 
 
 def timeline(table, one, vdd):
@@ -126,10 +137,14 @@ def main():
         probe = pool.run([("probe", "probe", probe_interval)])["probe"]
         if probe["position"] < max(aims) + 1:
             raise readout.MeasureError(f"the probe sampled at step {probe['position']:.2f}, short of the targets")
-        jobs = [(aim, f"at{aim * 10:04.0f}", placed_interval(probe, aim)) for aim in aims]
-        results = pool.run(jobs)
+        pilots = {base: base + PILOT for base in REGIONS}
+        results = pool.run([(aim, f"at{aim * 10:04.0f}", placed_interval(probe, aim)) for aim in pilots.values()])
+        shift = {base: placed_interval(results[aim], aim) - placed_interval(probe, aim) for base, aim in pilots.items()}
+        jobs = [(aim, f"at{aim * 10:04.0f}", placed_interval(probe, aim) + shift[region(aim)])
+                for aim in aims if aim not in results]
+        results.update(pool.run(jobs))
 
-        sessions = 1 + len(jobs)
+        sessions = 1 + len(pilots) + len(jobs)
         for _ in range(PLACEMENT_RETRIES):
             missed = [aim for aim in aims if abs(results[aim]["position"] - aim) > PLACE_WINDOW]
             if not missed:

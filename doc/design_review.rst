@@ -194,8 +194,8 @@ from the bench runs listed in the README's results table.
      - Applying the ``h`` correction before looking at ``g`` gave 2047 or 511 for a true 255.
      - high
      - ``g`` is compared with the inner count as read, before the ``h`` correction.
-     - ``tests/logic/decoder_interval_tb.sv`` (all four readings at fine 6, 7, 0 and 1 of every
-       wrap, checked against the true code), and ``logic_smoke``.
+     - ``tests/logic/decoder_interval_tb.sv`` (all four readings at fine 4 to 7 of every wrap,
+       checked against the true code), and ``logic_smoke``.
    * - R19
      - A reference taken from the zero-interval code drops the offset's fraction, so an exact
        readout could fail near 60 ns.

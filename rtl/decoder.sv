@@ -61,10 +61,10 @@ module decoder (
 
   // Coarse count, corrected by g and then by h
   // The h correction only ever subtracts one, so the two corrections together
-  // move the outer count by one at most. The
-  // counts one up and one down are formed as Johnson states and decoded in
-  // parallel with the fine code and the parity tests, which then select one,
-  // to keep the decode short. ovf stands for an outer count of 16.
+  // move the outer count by one at most. The counts one up and one down are
+  // formed as Johnson states and decoded in parallel with the fine code and
+  // the parity tests, which then select one, to keep the decode short. ovf
+  // stands for an outer count of 16.
   logic       inner_top;
   logic       inner_bottom;
   logic       outer_zero;
@@ -94,11 +94,12 @@ module decoder (
     // inner 15, and ovf adds an even 16. An outer count of 0 cannot be one
     // high, and there is no borrow below 0 either, because a count that
     // cannot be negative means g or h is wrong.
-    // h has counted the P4 edge of this period from fine 4 on, so there it
-    // equals the parity of the count to come, and an inner count of that
-    // parity is one ahead.
     wrap_agrees = g == outer_odd;
     bottom = outer_zero & ~ovf;
+
+    // From fine 4 on, h has counted the P4 edge of this period, so it equals
+    // the parity of the next count, and an inner count of that parity is one
+    // ahead.
     early = fine[2] && (inner_odd == h);
     ahead = early && !(inner_bottom && bottom && wrap_agrees);
 

@@ -152,7 +152,8 @@ def test_main_prints_the_worst_error_and_both_ends_of_the_advance(monkeypatch, c
         return fake_result(key, code_offset=8 if key == 5.9 else 0)
 
     status, figures, calls, _ = run_main(monkeypatch, capsys, tmp_path, results)
-    assert status == 0 and len(calls) == 2
+    assert status == 0 and len(calls) == 3
+    assert [key for key, _, _ in calls[1]] == [4.1, 128.1] and len(calls[2]) == 30
     assert figures["code_error_steps"] == "8"
     assert float(figures["advance_steps"]) == pytest.approx(3 - 0.1, abs=1e-3)
     assert float(figures["advance_min_steps"]) == pytest.approx(3 - 0.9, abs=1e-3)
@@ -164,11 +165,30 @@ def test_main_places_a_miss_again_and_fails_on_a_stray(monkeypatch, capsys, tmp_
         if key == "probe":
             return fake_result(148.0)
         # every sample first lands 0.08 step late, 124.9 even in the next code
-        if call == 2:
+        if call in (2, 3):
             return fake_result(key, miss=0.08)
         return fake_result(key, miss=0.15 if key == 124.9 else 0.0)
 
     status, figures, calls, err = run_main(monkeypatch, capsys, tmp_path, results)
-    assert len(calls) == 3 and len(calls[2]) == 32
+    assert len(calls) == 4 and len(calls[3]) == 32
     assert status == 1 and "124.9" in err
     assert "code_error_steps" not in figures
+
+
+def test_pilot_miss_moves_the_other_targets_of_its_region(monkeypatch, capsys, tmp_path):
+    def results(key, call):
+        if key == "probe":
+            return fake_result(148.0)
+        if call == 2:
+            # the pilots land 0.1 step late from a Stop 1 ns after the Start
+            found = fake_result(key, miss=0.1)
+            found["interval"] = 1e-9
+            return found
+        return fake_result(key)
+
+    _, _, calls, _ = run_main(monkeypatch, capsys, tmp_path, results)
+    probe = fake_result(148.0)
+    shift = 1e-9 - 0.1 * STEP - sweep.placed_interval(probe, 4.1)
+    placed = {key: interval for key, _, interval in calls[2]}
+    assert placed[5.9] == pytest.approx(sweep.placed_interval(probe, 5.9) + shift)
+    assert sweep.region(131.9) == 124 and sweep.region(7.9) == 0
