@@ -2,8 +2,9 @@
 
 The trim search runs first. A probe conversion then samples the ring a little past the last
 target and records when each step falls after Start and how long the Stop takes to reach the
-latches. Each target is placed from that, as its own short session from the settled state, and
-a target whose sample misses by more than PLACE_WINDOW is placed once more from its own run.
+latches. Each target is placed from that, shifted by the miss of one pilot target of its region,
+as its own short session from the settled state, and a target whose sample misses by more than
+PLACE_WINDOW is placed once more from its own run.
 """
 
 import concurrent.futures

@@ -216,3 +216,27 @@ from the bench runs listed in the README's results table.
      - low
      - Shared lines at most 60 ppm, 0.19 step together.
      - ``noise`` rows.
+
+A conversion outside every bench of the project gave one more case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R32
+     - At ff_hot a sample 0.42 step into fine code 5 read 8 steps above the ring's own count. The
+       ring ran on 1.67 steps to the fall of ``run`` and then finished the transition in flight
+       through P0, while the decoder trusted the inner count at fine 5. A sample late in fine 1
+       can fail the same way through ``h``.
+     - high
+     - The advance after the sample (lag plus coast) is measured, and the decoder's windows are
+       set from it with half a step of margin: fine 0 to 3 trust the inner count, fine 4 to 7
+       take the parity from ``h``. They hold for an advance from 0.5 to 3.5 steps. The model's
+       counters rest a measured coast past the freeze.
+     - ``sweep`` at every corner (row ``fine_sweep``), the decoder testbenches, ``logic_smoke``
+       and the logic bench with the advance at both ends of its budget.

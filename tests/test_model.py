@@ -333,3 +333,13 @@ def test_zero_code_is_the_code_at_the_first_interval_not_below_zero():
 def test_zero_code_needs_an_interval_at_or_above_zero():
     with pytest.raises(model.MeasureError):
         model.zero_code([(-50.0, 0), (-25.0, 1)])
+
+
+def test_coast_is_the_last_step_less_the_position_at_the_freeze():
+    from test_sweep import RELEASE, STEP, ring
+
+    time, phases = ring(10, 5e-9)
+    assert model.coast(time, phases, RELEASE, RELEASE + 8.6 * STEP, 5e-9, STEP) == pytest.approx(1.4, abs=0.06)
+    assert model.coast(time, phases, RELEASE, RELEASE + 9.7 * STEP, 5e-9, STEP) == pytest.approx(0.3, abs=0.06)
+    with pytest.raises(model.MeasureError):
+        model.coast(time, phases[:7], RELEASE, RELEASE + 8.6 * STEP, 5e-9, STEP)

@@ -32,12 +32,12 @@ For a sample in fine code f, the ring comes to rest between f + A_min and f + 1 
 
 | Fine code | Count taken from | Correction of `16*outer + inner` | Edges the span must miss |
 |---|---|---|---|
-| 0 to 3 | the inner count | none | P0 at 8: f + A_max + 1.5 < 8 for f = 3, so A_max < 3.5 |
+| 0 to 3 | the inner count | none | P0 at 0 and 8: f + A_min - 0.5 > 0 for f = 0 and f + A_max + 1.5 < 8 for f = 3 |
 | 4 to 7 | `h` gives the parity | subtract 1 if the inner parity equals `h` | P4 at 4 and 12: f + A_min - 0.5 > 4 for f = 4 and f + A_max + 1.5 < 12 for f = 7 |
 
 The previous windows trusted the inner count at fine 2 to 5 and added one at fine 0 and 1 when the parity disagreed. They held only for an advance below 1.5 steps, and the measured advance reaches 2.5 steps and more (see the section on the measured advance below). A sample late in fine 5 then saw the ring run on through P0, and a sample late in fine 1 saw `h` toggle at P4, and both read 8 steps high (see the design failure note "Advance after the sample").
 
-The correction borrows through the outer count, so inner 0 with outer 3 at fine 6 and `h` low becomes a coarse count of 47. It never borrows below 0, because a negative count can only mean that `h` is wrong. The inner count can no longer be one behind, because the ring always runs on at least half a step past the last P0 edge that the latches saw. A Stop before Start reads the preset state (fine 0, both counts 0, `h` and `g` low) and gives 0.
+The correction borrows through the outer count, so inner 0 with outer 3 at fine 6, `h` low and `g` agreeing becomes a coarse count of 47. It never borrows below 0, because a negative count can only mean that `h` is wrong. The inner count can no longer be one behind, because the ring always runs on at least half a step past the last P0 edge that the latches saw. A Stop before Start reads the preset state (fine 0, both counts 0, `h` and `g` low) and gives 0.
 
 ### Measured advance
 
