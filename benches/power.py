@@ -29,6 +29,9 @@ SUPPLY = "vdd"
 # The shares must add up to the one supply within this fraction.
 SPLIT_TOLERANCE = 0.01
 
+# A block may read this share of the total below zero before it counts as giving power back.
+RETURN_TOLERANCE = 1e-3
+
 # The ready edge in the dump and on the pin must agree within this (s).
 READY_AGREEMENT = 1e-9
 
@@ -198,8 +201,9 @@ def shares(table, start, end, vdd):
     total = -vdd * readout.average(table["time"], table["supply"], start, end)
     if total <= 0:
         raise readout.MeasureError("the supply delivers no power")
+    # A block that stands still reads a few nW either way.
     for group, value in found.items():
-        if value < 0:
+        if value < -RETURN_TOLERANCE * total:
             raise readout.MeasureError(f"the {group} supply takes power back ({value * 1e3:.4f} mW)")
     return found, total
 

@@ -346,6 +346,24 @@ def test_supply_with_the_wrong_sign_fails():
         power.shares(table([1e-6] * 5, 5e-6), 0.5e-9, 1.5e-9, 1.8)
 
 
+def test_group_standing_still_may_read_slightly_negative():
+    found, _ = power.shares(table([100e-6, -10e-9, 100e-6, 100e-6, 10e-6], -310e-6), 0.5e-9, 1.5e-9, 1.8)
+    assert found["buffers_latches"] == pytest.approx(-18e-9)
+
+
 def test_group_returning_power_fails():
     with pytest.raises(readout.MeasureError, match="bias"):
         power.shares(table([100e-6, 100e-6, 100e-6, -10e-6, 10e-6], -300e-6), 0.5e-9, 1.5e-9, 1.8)
+
+
+def test_project_hierarchy_splits(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    known = power.definitions(tmp_path)
+    text = power.split_hierarchy(known)
+    copies = power.subcircuits(text)
+    ring_ports = copies["ring_core_split"][0]
+    assert ring_ports[:len(known["ring_core"][0])] == known["ring_core"][0]
+    for name in ("ring_core_split", "tdc_core_split"):
+        for line in copies[name][1]:
+            if line.startswith("x"):
+                assert any(word.startswith("supply_") for word in line.split()), line

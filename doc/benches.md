@@ -24,14 +24,30 @@ A conversion's error is taken twice, and the worse figure is the bench's `code_e
 | `convert` | a zero-interval conversion, then one of 37.3 ns at typical | `code_error_steps`, `ring_step_ps`, `freeze_lag_steps` |
 | `intervals` | trim search alone; a probe session of the same sequence as the final one, each Stop one ring period after its target at the trimmed step, records the ring's steps after Start and the Stop-to-sample and Stop-to-freeze latencies; the final session places a zero-interval conversion, the five target conversions and two conversions frozen on the first inner wrap, 10 ns apart, longest first | `code_error_steps`, `ring_step_ps`, `wrap_error_steps`, the margin of each sample from the nearest step, the offset of each wrap freeze from its P0 edge, the smallest and largest freeze lag |
 | `zero` | Start and Stop together, Stop one step early, Stop four steps late | `offset_steps`, which is the zero-interval code, or the four-step code less four when the zero-interval code is 0 |
-| `power` | supply power during a 40 ns conversion, from 2 ns after Start to Stop | `power_mw` |
+| `power` | one conversion of 200 ns with each block on its own supply, the power from 2 ns after Start to Stop, and the logic's power from the same run (see below) | `power_mw`, the share of each block, `logic_mw` |
 | `standby` | a finished conversion, then `enable` low while Start and Stop toggle eight times, then 200 ns quiet | `ring_edges` counted from the first toggle, `supply_ua` over the last 100 ns, `counter_reset` |
 
 The five placed conversions sample 10 ps before the end of fine code 1, 10 ps before a phase boundary at inner count 11, 10 ps before the first outer increment, mid-step near 41 ns, and 10 ps after a P0 edge near 57 ns. The two wrap conversions place the fall of `run` 5 ps before and 5 ps after the sixteenth P0 rise after release, which wraps the inner counter, so the last inner stage can stop between levels and the decoder must take the outer parity from `g`. The bench fails when neither wrap freeze lands within 15 ps of its edge.
 
 The ring's position at a given time after Start depends on the conversions before it. In a first version, whose probe Stops came 2 to 3 ns late, the placed samples missed their targets by up to 40 ps, and by up to 110 ps where one long probe stood in for all. The probe therefore repeats the final sequence with each Stop only a little late. With 0.4 ns (two steps) the Stop met the bias lines at another point of their ring-frequency ripple than in the final session, and the latencies moved by up to 25 ps at ff_hot, so the samples and freezes missed by as much. The probe Stops now come one ring period late, at the same point of the ripple. A final session in which a target misses its aim by more than 10 ps, or neither wrap freeze lands within 15 ps of its edge, is placed once more from its own waveforms, whose Stops already sit at their targets, and run again (`placement_sessions` says how many ran).
 
-The logic draws no supply current in d_cosim, so `power` covers the analog core, the counters and the standard cells of the front end only.
+## Power by block
+
+The `power` bench gives each block its own supply without touching the netlists that LVS and the other benches use. It reads the subcircuits of the whole-circuit deck and writes copies of `tailtimer`, `tdc_core` and `ring_core` (`tailtimer_split` and so on) into its own deck. In the copies, every instance's supply pins (`vdd` of our cells, `VPWR` and `VPB` of the kit's) go to the net of its block, and each of those nets hangs on the one supply through its own 0 V source, whose current the bench saves. Signal pins tied to `vdd`, such as the inputs of the dummy stages, stay on the one supply.
+
+| Block | Instances |
+|---|---|
+| `ring` | the `delay_cell` instances of `ring_core`, the two dummy stages included |
+| `buffers_latches` | every other instance of `ring_core`: the phase buffers, the latches, the two latch clock drivers and their dummies |
+| `inner_counter` | the `inner_counter` instance of `tdc_core` |
+| `front_end` | the `front_end` instance: receivers, capture flops, replica stages and the run gate |
+| `bias` | every other instance of `tdc_core`: bias core and DAC today, and any new bias-side leaf such as the line filter |
+
+The shares are the mean power of each source from 2 ns after Start to Stop, and their sum must lie within 1% of the one supply over the same span, or the bench fails. An instance that is not moved, for example a device drawn directly in `ring_core` by an extraction, stays on the one supply and breaks that sum. The same check also fails when a block gives power back, which would mean a source the wrong way round.
+
+The logic draws no supply current in d_cosim. Its power comes from the same run: the power bench asks the d_cosim image for a dump (`+vcd` in `sim_args`), and the wrapper then writes every pin of the routed netlist to `logic.vcd` in the run folder. The bench cuts the dump from the arm pulse to the rise of `ready` (about 214 ns at typical), checks that `ready` rises there within 1 ns of the pin in ngspice, and hands it to OpenSTA with `read_vcd` (`benches/logic_power.py`). OpenSTA reads the same plain-named netlist that Icarus ran, with the flow's SPEF renamed to match, at the Liberty corner nearest the process corner (tt_025C_1v80, ss_n40C_1v60, ff_100C_1v95). It defines one virtual clock only, so every pin takes its activity from the dump. The bench fails when more than 2% of the pins get no activity from the dump, on any OpenSTA warning, or when the groups of `report_power` do not add up to its total. The dump is a build product and is not kept.
+
+The bench took 9.1 to 10.7 CPU minutes a corner on a shared machine, about 7 of them in the whole-circuit transient of 230 ns. That is at the plan's limit of 10 CPU minutes a run, and a shorter conversion would be the first thing to give.
 
 ## Block benches
 
@@ -45,7 +61,7 @@ The logic draws no supply current in d_cosim, so `power` covers the analog core,
 | `logic_smoke` | the logic alone in d_cosim with the image of the corner's SDF (`benches/logic_smoke.py` runs `benches/logic_smoke.sp`), driven by PWL patterns, with the mixed readings at an inner wrap | `failures` |
 | `logic` | the logic bench around the timed model on the routed netlist with the slow and fast SDF, no corners (`doc/logic.md`) | `failures`, `conversions`, capture delay and margin |
 | `reset` | the routed netlist in Icarus, every input driven, `arm` pulsed, no corners | `unknown_outputs` |
-| `flow` | OpenSTA on the routed logic at the slow and fast Liberty corners with a 5% derate, and its power at tt, no corners (`doc/flow.md`) | `route_violations`, setup and hold slacks, `logic_power_uw` |
+| `flow` | OpenSTA on the routed logic at the slow and fast Liberty corners with a 5% derate, no corners (`doc/flow.md`) | `route_violations`, setup and hold slacks |
 | `phases` | the trim search on the converting core, then one run at the found code with a Stop at 25 ns; eight latches beside it, each driven by a complementary pair of ring-like edges and bisected on the pair's crossing time, give eight flip times | `wrong_decisions`, and `fine_dnl_steps` with the eight widths, flip times and slopes (the fine-step row is judged on the `model` bench, which makes the same measurement in its mismatch samples) |
 
 ## Fine-step widths

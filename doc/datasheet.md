@@ -45,6 +45,8 @@ The code counts steps from the ring's release, so it carries a fixed offset: a z
 
 Every figure below is from the fresh-clone `.ci/run` of commit b8adb39 on 2026-12-23 (`signoff run signoff/tailtimer.toml`, table `build/signoff/tailtimer/spec/values.csv`), bench by bench as named. "Schematic" figures come from the transistor netlists of the schematics with estimated wire loads (2.5 fF on each ring phase). "Model" figures come from the timed model, whose parameters are block runs on the same schematics at that corner and sample. "Logic" figures come from the routed gate netlist of the stock OpenROAD flow. The corners are tt (27 C, 1.8 V), ss_cold (-40 C, 1.62 V, high resistance and capacitance) and ff_hot (85 C, 1.98 V, low resistance and capacitance). A range is the least and greatest of 8 fixed-seed mismatch samples. Figures in bold miss their limit, and each stands in `signoff/pending` with its reason.
 
+The power row and the two slack rows of the logic table come from later `signoff sim` runs, after the decoder's inputs were held until `done` (see Power). The rest of that run's logic figures held on the new netlist: no routing violations, no failure of the logic bench in 10,405 conversions at each SDF corner and no unknown output.
+
 | Parameter | Source | tt | ss_cold | ff_hot | Specification |
 |---|---|---|---|---|---|
 | Step after trim, core as it converts (ps) | schematic, `trim` | 204.72 | 204.23 | 205.57 | 196 to 212 |
@@ -67,15 +69,15 @@ Every figure below is from the fresh-clone `.ci/run` of commit b8adb39 on 2026-1
 | Phase margin of the bias follower loop (deg) | schematic, `bias_loop` | 64.3 | 88.7 | 62.3 | at least 45 |
 | Stage jitter at 400 ns, estimate from .noise (steps) | schematic, `noise` | **0.376** | 0.150 | **0.510** | at most 0.15 |
 | Shared-line noise at 400 ns, estimate from .noise (steps) | schematic, `noise` | **0.462** | **0.330** | **0.549** | at most 0.12 |
-| Power while converting (mW) | schematic and logic, `power` | 1.252 | | | at most 1.5 |
+| Power while converting (mW) | schematic and logic, `power` | 0.983 | 0.812 | 1.495 | at most 1.5 at tt |
 | Supply current, enable low (uA) | schematic, `standby` | 0.82 | 0.42 | 4.26 | at most 10 |
 | Ring edges, enable low, pins toggling | schematic, `standby` | 0 | 0 | 0 | 0 |
 
 | Logic | Source | Slow corner | Fast corner | Specification |
 |---|---|---|---|---|
 | Routing violations | logic, `flow` | 0 | | 0 |
-| Worst setup slack, 5% derate (ns) | logic, `flow` | 1.074 | 0.500 | at least 0 |
-| Worst hold slack, 5% derate (ns) | logic, `flow` | 0.659 | 0.212 | at least 0 |
+| Worst setup slack, 5% derate (ns) | logic, `flow` | 0.652 | 0.349 | at least 0 |
+| Worst hold slack, 5% derate (ns) | logic, `flow` | 0.586 | 0.185 | at least 0 |
 | Failures of the logic bench around the model (10,405 conversions at each SDF corner) | logic and model, `logic` | 0 | 0 | 0 |
 | Unknown outputs after arm | logic, `reset` | 0 | | 0 |
 
@@ -83,23 +85,36 @@ The error against the interval is the code plus one half, less the ring's positi
 
 ## Power
 
-| Part | Power at tt, converting (mW) | Source |
-|---|---|---|
-| Analog core and pin receivers (bias, DAC, ring, replicas, latches, phase buffers, inner counter), one supply | 0.894 | `power`, supply current of the schematic netlists over a 40 ns conversion |
-| Logic (outer counter, decoder, conversion control) | 0.359 | `power`, OpenSTA's report on the routed netlist at tt with one conversion's activity |
-| Total | 1.252 | limit 1.5 |
+Each block of the analog core is fed from its own 0 V sense source on the one supply in the `power` bench, during one conversion of 200 ns, and its share is its mean power from 2 ns after Start to Stop. The shares add up to the single supply within 0.01% at every corner (the bench fails beyond 1%). The logic's figure is OpenSTA's `report_power` on the routed netlist with the switching that the same run dumped from arm to `ready`. The figures come from `signoff sim signoff/tailtimer.toml power --corner CORNER`, one run a corner, on 2026-12-23.
 
-The analog part is measured as one supply, so its split by block is not measured. The plan budgeted 0.40 mW for the ring, 0.22 mW for the phase buffers and clocks, 0.25 mW for the inner counter and 0.18 mW for the bias and DAC. OpenSTA propagates activity by probability, so the logic figure makes the decoder follow `h` and the inner count through the whole conversion, and of its 0.359 mW, 0.203 mW is the clock group on `q[7]`.
+| Block (mW, converting) | tt | ss_cold | ff_hot | Plan |
+|---|---|---|---|---|
+| Ring, 4 stages and 2 dummy stages | 0.292 | 0.213 | 0.473 | 0.55 |
+| Phase buffers, latches and their clock drivers | 0.225 | 0.167 | 0.401 | 0.30 |
+| Inner counter, `h` and `g` | 0.133 | 0.108 | 0.173 | 0.25 |
+| Bias core and trim DAC | 0.245 | 0.254 | 0.332 | 0.12 |
+| Front end (receivers, capture flops, replica stages, run gate) | 0.0003 | 0.0002 | 0.005 | 0.05 |
+| Transistors, one supply | 0.895 | 0.741 | 1.384 | |
+| Logic, routed netlist with the run's own switching | 0.089 | 0.070 | 0.112 | 0.10 |
+| Total | 0.983 | 0.812 | 1.495 | 1.37 |
+
+The specification limits the power to 1.5 mW at typical only. At ff_hot (1.98 V, 85 C) the total comes within 0.005 mW of that figure. The logic's Liberty corner is tt_025C_1v80, ss_n40C_1v60 and ff_100C_1v95 in the three columns, and its switching comes from the run with the SDF of the same corner (the slow and fast SDF for ss_cold and ff_hot).
+
+The ring is below the plan's row because that row counts the drawn core's 25 fF a node, while these runs use the schematic with 2.5 fF of estimated wiring. The bias core and DAC draw twice their row. The replica stages run only between the sample and the freeze, so the front end draws almost nothing while the ring runs.
+
+The logic drew 0.359 mW at tt in the earlier estimate, which set activities on the ports and let OpenSTA propagate them by probability, so that the decoder followed `h` and the inner count through the whole conversion. The decoder's count inputs are now held until `done` (see Logic, Decoder), and its cells hardly switch before the code is captured. Of the 0.089 mW at tt, about 0.016 mW is the port buffer of `h`, which follows every P4 rise, about 0.014 mW the inner count's port buffers and 0.015 mW the clock tree on `q[7]`. OpenSTA annotates all 1089 pins of the netlist from the dump.
+
+Once the conversion is over and the ring is frozen, the core draws more than while it runs: 0.780 mW at tt (0.568 mW at ss_cold, 1.220 mW at ff_hot), of which the frozen ring takes 0.533 mW against 0.292 mW while running. A converter that is enabled and waiting therefore draws about 0.8 mW at typical.
 
 ## Area
 
 | Block | Area (um2) | Source |
 |---|---|---|
 | Ring core (4 delay cells, 8 phase buffers, 8 latches, clock drivers, dummies) | 7505 | drawn, `ring_core.area_um2` of `signoff/ring_core.toml` |
-| Logic | 6432 (2683 of cells) | the flow's die, 80.2 um square at 35% use |
+| Logic | 7129 (2992 of cells) | the flow's die, 84.4 um square at 35% use |
 | Bias core and trim DAC | about 8200 | estimate: twice the device area of their schematics (2226 and 1899 um2), not drawn |
 | Front end and inner counter | about 2100 | estimate: twice the device area, not drawn |
-| Total | about 24,000 | |
+| Total | about 25,000 | |
 
 The model bench does not print an area, which is listed in `signoff/pending`.
 

@@ -63,21 +63,26 @@ The decoder counts `ovf` as an outer count of 16, whose parity is even, so the w
 
 The gates take a shorter route to the same result. The two corrections together move the outer count by one at most. The counts one up and one down are formed as Johnson states (a shift), and all three inner and all three outer counts are decoded in parallel with the fine code and the parity tests, which then select one of each. Johnson states are decoded as thermometer codes, which equals the count of ones for every legal state. The inner parity is taken from the step between ones and zeros, which lies inside one of the pairs (q0, q1) to (q6, q7) exactly when the count is odd.
 
+### Held inputs
+
+While the ring runs, the inner counter, `h` and the outer counter move at ring speed, and a decoder wired straight to them would switch with every count although only its last value is captured. The decoder's count inputs (`q`, `h`, `g`, the outer state, its parity and `ovf`) therefore pass twenty kit cells `sky130_fd_sc_hd__and2_4` (`hold[k].gate`) whose other input is `done`. Until every latch has decided they hold the decoder at the reading of count 0, and once `done` rises the frozen counts pass. The latch decisions need no gate, because both outputs of a latch stay high until it decides, so `lp & ~ln` is 0 while the ring runs. The cells are instantiated by name and kept, so synthesis cannot merge them into the decoder's first gates. Only their input pins and the port buffers before them now follow the counts.
+
+The price is time. The decoder now starts to settle when `done` rises, not when the last count arrives, and `capture` still comes a fixed chain after `done` (see Conversion control). The gates are size 4 because they drive the decoder's wide fanout, and `done` itself comes from a kept `and2_4` (`conversion_control.done_gate`), because the flow cannot buffer a net that reaches the kept first chain stage. With gates of size 1, `capture` came 1.90 times the settling after `done` at ss, and with gates of size 4 on the `nor4_1` that synthesis left for `done`, 1.76 times.
+
 ## Conversion control
 
-`done` is `stop_q` and, for every latch, exactly one of `lp` and `ln` low. It passes a chain of ten stages, each a `sky130_fd_sc_hd__and2b_1` with `arm` on its inverted input followed by a `sky130_fd_sc_hd__dlygate4sd3_1`. The cells are instantiated by name and kept. Because every stage is gated, an arm pulse of at least one stage delay empties the whole chain, and a `done` edge left over from the last conversion cannot raise a false `ready`. The output of stage 8 is `capture`, which registers the decoded code. The output of stage 10 clocks the `ready` flop, whose D is a valid bit set on `capture`, so the flow can time `code` against `ready`.
+`done` is `stop_q` and, for every latch, exactly one of `lp` and `ln` low, formed by the kept gate `done_gate`. It opens the decoder's input gates and passes a chain of ten stages, each a `sky130_fd_sc_hd__and2b_1` with `arm` on its inverted input followed by a `sky130_fd_sc_hd__dlygate4sd3_1`. The cells are instantiated by name and kept. Because every stage is gated, an arm pulse of at least one stage delay empties the whole chain, and a `done` edge left over from the last conversion cannot raise a false `ready`. The output of stage 8 is `capture`, which registers the decoded code. The output of stage 10 clocks the `ready` flop, whose D is a valid bit set on `capture`, so the flow can time `code` against `ready`.
 
-`capture` must come at least twice the settling time after `done`. The settling is the longest path into the code register, from the last latch, from the last inner edge or through the outer counter. OpenSTA on the unplaced netlist with the `g` correction (100 ps input slew, 5 fF output load, no wires) gives the figures below. The settling was 4.5, 1.9 and 1.2 ns before `g`, and the chain figures moved by less than 0.05 ns.
+`capture` must come at least twice the settling time after `done`. The settling is the longest path from `done` into the code register, through the decoder's input gates and the decoder. Before the inputs were held, the decoder settled from the last latch, the last inner edge or the outer counter, in parallel with `done`. OpenSTA on the routed netlist with its SPEF (100 ps input slew, 5 fF output load, no derate) gives the figures below, all from the rise of `done`.
 
 | Liberty corner | ss, 1.60 V, -40 C | tt, 1.80 V, 25 C | ff, 1.95 V, 100 C |
 |---|---|---|---|
-| settling into the code register | 4.9 ns | 2.1 ns | 1.2 ns |
-| latch output to `capture`, shortest | 10.5 ns | 5.4 ns | 3.8 ns |
-| latch output to the `ready` clock, longest | 15.0 ns | 7.2 ns | 4.9 ns |
+| settling into the code register | 4.82 ns | 2.20 ns | 1.36 ns |
+| `done` to `capture`, shortest | 10.35 ns | 5.41 ns | 3.81 ns |
+| `done` to the `ready` clock, longest | 13.03 ns | 6.75 ns | 4.73 ns |
+| `capture` over settling | 2.15 | 2.46 | 2.80 |
 
-At the slow corner `capture` leaves 2.1 times the settling, which is little spare for the decoder.
-
-The flow's timing with wires and its own corners replaces these figures.
+At the slow corner `capture` leaves 2.15 times the settling, which is little spare for the decoder. The flow's timing with its own corners and the 5 % derate checks the same paths.
 
 ## d_cosim
 
@@ -98,6 +103,8 @@ Before compiling, the netlist and the SDF are copied into `build/rtl` with the l
 The image annotates its SDF when it starts, from the absolute path in `build/rtl`, because signoff runs a copy of the image in the run folder. When the SDF cannot be opened, the image stops with a fatal error. Icarus on its own would only warn and run with zero delays.
 
 The wrapper passes the outputs to d_cosim on a 20 ps grid. d_cosim drops an output change that comes within its own output delay of the next one. With real cell delays the code bits do that when `arm` clears them: before the grid, the smoke bench at ff_hot kept `code[1]` high. The grid adds 0 to 20 ps to every output.
+
+When `+vcd` is among the image's `sim_args`, the wrapper dumps every net and cell pin of the netlist to `logic.vcd` in the folder where ngspice runs. Only the `power` bench asks for it, and OpenSTA takes the logic's switching from that dump (see Benches, Power by block).
 
 | `digital_in` bits | Signal | `digital_out` bits | Signal |
 |---|---|---|---|
@@ -129,7 +136,7 @@ With real delays, `ready` comes about 9 ns after Stop at tt and about 18 ns at s
 
 The interval testbench fails on the decoder before `g` (378 failures), on a `g` rule of the wrong sign, on the `h` correction applied before the `g` correction, and on a rule that gives 2047 whenever `ovf` is set (6 failures, all at true count 255 and fine 6). Those variants were run by hand and are not part of the tests.
 
-`benches/logic_smoke.sp`, run by `benches/logic_smoke.py` with the image of the corner, drives the `logic` subcircuit from PWL sources through twelve conversions and prints `failures` (row `logic_cosim`). Its edges are four times longer than before the routed netlist, because the routed cells swallowed 0.5 ns pulses on `q[7]`. The first four give 299, 167 with a boundary on pair 0 and the inner count one ahead, 2047 on overflow, and 0 for a Stop before Start. The other eight freeze on a wrap. The outer counter counts the falls of `q[7]` while the decoder reads its last level, so the bench gets the mixed readings from the number of falls and the final level. They cover the four readings at the wrap from outer 1 to 2 at fine 7 (255), the two mixed ones at the wrap from outer 0 to 1 at fine 6 with `g` high (126) and the two mixed ones at the 16th wrap at fine 6 (2046, with `ovf` high in the first and low in the second). `signoff sim signoff/tailtimer.toml logic_smoke` gave 0 failures at tt, ss_cold and ff_hot on this tree, with `ready` 9.26, 17.80 and 6.50 ns after `stop_q`. With `g` tied low in the wrapper, the same bench gives 2 failures (the two conversions with `g` high).
+`benches/logic_smoke.sp`, run by `benches/logic_smoke.py` with the image of the corner, drives the `logic` subcircuit from PWL sources through twelve conversions and prints `failures` (row `logic_cosim`). Its edges are four times longer than before the routed netlist, because the routed cells swallowed 0.5 ns pulses on `q[7]`. The first four give 299, 167 with a boundary on pair 0 and the inner count one ahead, 2047 on overflow, and 0 for a Stop before Start. The other eight freeze on a wrap. The outer counter counts the falls of `q[7]` while the decoder reads its last level, so the bench gets the mixed readings from the number of falls and the final level. They cover the four readings at the wrap from outer 1 to 2 at fine 7 (255), the two mixed ones at the wrap from outer 0 to 1 at fine 6 with `g` high (126) and the two mixed ones at the 16th wrap at fine 6 (2046, with `ovf` high in the first and low in the second). `signoff sim signoff/tailtimer.toml logic_smoke` gave 0 failures at tt, ss_cold and ff_hot on this tree, with `ready` 9.26, 17.80 and 6.50 ns after `stop_q`. After the decoder's inputs were held until `done`, it gave 0 failures at tt with `ready` 9.48 ns after `stop_q`, and it was not rerun at ss_cold and ff_hot. With `g` tied low in the wrapper, the same bench gives 2 failures (the two conversions with `g` high).
 
 In the whole circuit the outer counter and the decoder read `q[7]` through one bridge with one threshold, so no whole-circuit run in d_cosim can show the mixed readings. They are covered by the testbenches and the smoke bench alone.
 
