@@ -8,6 +8,7 @@ PLACE_WINDOW is placed once more from its own run.
 """
 
 import concurrent.futures
+import math
 import os
 import queue
 import resource
@@ -69,6 +70,13 @@ def measure(table, one, vdd, values):
     """Code, the ring's own count and position at the sample, and the advance after it."""
     code, expected, sample, _ = conversion.conversion_result(table, one, vdd, values["aperture"])
     release, events = timeline(table, one, vdd)
+
+    # A Stop well before the Start can sample the ring before its release, which puts the sample
+    # that many steps before position 0.
+    if sample < release:
+        position = (sample - release) / values["step"]
+    else:
+        position = readout.position(events, release, sample, values["step"])
     return {
         "code": code,
         "expected": expected,
@@ -76,8 +84,8 @@ def measure(table, one, vdd, values):
         "latency": sample - one.stop,
         "release": release,
         "events": events,
-        "position": readout.position(events, release, sample, values["step"]),
-        "advance": readout.advance(events, release, sample, values["step"]),
+        "position": position,
+        "advance": len(events) - position,
         "lag": conversion.freeze_lag(table, one, sample, vdd, values["step"]),
         "interval": one.stop - one.start,
     }
@@ -194,7 +202,7 @@ def main():
     print(f"wall_minutes = {(time.monotonic() - began) / 60:.2f}")
 
     # A sample outside its own fine code would leave that code untested.
-    strays = [aim for aim, one in zip(aims, found) if int(one["position"]) != int(aim)]
+    strays = [aim for aim, one in zip(aims, found) if math.floor(one["position"]) != math.floor(aim)]
     if strays:
         print(f"samples outside their fine code at targets {strays}", file=sys.stderr)
         return 1

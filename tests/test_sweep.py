@@ -192,3 +192,21 @@ def test_pilot_miss_moves_the_other_targets_of_its_region(monkeypatch, capsys, t
     placed = {key: interval for key, _, interval in calls[2]}
     assert placed[5.9] == pytest.approx(sweep.placed_interval(probe, 5.9) + shift)
     assert sweep.region(131.9) == 124 and sweep.region(7.9) == 0
+
+
+def test_measure_places_a_sample_before_the_release_before_position_0():
+    one = conversion.Conversion(start=0.5e-9, stop=0.2e-9, arm=0.0, read=11.5e-9)
+    # run rises a quarter step before the ring moves
+    found = sweep.measure(table(1, RELEASE - 0.55 * STEP, RELEASE + 1.2 * STEP, 0), one, VDD, {"aperture": 0.0, "step": STEP})
+    assert found["position"] == pytest.approx(-0.3, abs=0.06)
+    assert found["expected"] == 0 and found["advance"] == pytest.approx(1.3, abs=0.06)
+
+
+def test_a_sample_before_the_release_is_a_stray(monkeypatch, capsys, tmp_path):
+    def results(key, call):
+        if key == "probe":
+            return fake_result(148.0)
+        return fake_result(key, miss=-0.4 if key == 0.1 else 0.0)
+
+    status, _, _, err = run_main(monkeypatch, capsys, tmp_path, results)
+    assert status == 1 and "0.1" in err
