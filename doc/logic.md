@@ -35,15 +35,23 @@ For a sample in fine code f, the ring comes to rest between f + A_min and f + 1 
 | 0 to 3 | the inner count | none | P0 at 0 and 8: f + A_min - 0.5 > 0 for f = 0 and f + A_max + 1.5 < 8 for f = 3 |
 | 4 to 7 | `h` gives the parity | subtract 1 if the inner parity equals `h` | P4 at 4 and 12: f + A_min - 0.5 > 4 for f = 4 and f + A_max + 1.5 < 12 for f = 7 |
 
-The previous windows trusted the inner count at fine 2 to 5 and added one at fine 0 and 1 when the parity disagreed. They held only for an advance below 1.5 steps, and the measured advance reaches 2.5 steps and more (see the section on the measured advance below). A sample late in fine 5 then saw the ring run on through P0, and a sample late in fine 1 saw `h` toggle at P4, and both read 8 steps high (see the design failure note "Advance after the sample").
+The previous windows trusted the inner count at fine 2 to 5 and added one at fine 0 and 1 when the parity disagreed. They held only for an advance below 1.5 steps, and at ff_hot the advance is about 2 steps and reached 2.6 steps in a conversion outside the benches (see the section on the measured advance below). A sample late in fine 5 then saw the ring run on through P0, and a sample late in fine 1 saw `h` toggle at P4, and both read 8 steps high (see the design failure note "Advance after the sample").
 
 The correction borrows through the outer count, so inner 0 with outer 3 at fine 6, `h` low and `g` agreeing becomes a coarse count of 47. It never borrows below 0, because a negative count can only mean that `h` is wrong. The inner count can no longer be one behind, because the ring always runs on at least half a step past the last P0 edge that the latches saw. A Stop before Start reads the preset state (fine 0, both counts 0, `h` and `g` low) and gives 0.
 
 ### Measured advance
 
-`benches/sweep.py` measures the advance on the ring phases that the latches read, from the sample instant (the latch clock `clk_a` at half supply plus the latch aperture) to the ring's last step event, in steps of the trimmed ring. It prints the worst and the least over its conversions (`advance_steps`, `advance_min_steps`). The windows need it strictly between 0.5 and 3.5 steps at every corner and crossing.
+`benches/sweep.py` measures the advance on the ring phases that the latches read, from the sample instant (the latch clock `clk_a` at half supply plus the latch aperture) to the ring's last step event, in steps of the trimmed ring. It prints the worst and the least over its conversions whose Stop follows the Start (`advance_steps`, `advance_min_steps`). A Stop before the Start cuts the `run` pulse short, and the ring may even fall back to its preset state, so those conversions are printed apart. They lie below the zero-interval code, where no counter edge comes before the sample. The budget is a lag of 0.5 to 1.5 steps and an advance strictly between 0.5 and 3.5 steps at every corner and crossing.
 
-ADVANCE_TABLE
+| Corner | Trim code | Lag | Advance, Stop after Start | Advance, Stop before Start | Code error | Run |
+|---|---|---|---|---|---|---|
+| ss_cold | 19 | 0.42 to 0.79 step | 0.90 to 1.09 step | -0.13 to 1.12 step | 1 step | complete, 32 conversions |
+| ff_hot | 17 | 1.30 to 1.42 steps in the conversions below | 1.89 and 2.16 step in the two conversions read from their waveforms (targets 4.1 and 126.9) | 0.90 to 1.14 step in the four that the first run's summary kept | 1 step in the first run | incomplete (see below) |
+| tt | not measured | | | | | incomplete (see below) |
+
+At ss_cold every conversion sampled 0.9 step into a code read the next code, so the latches there decide about 0.1 step later than the sample instant that the aperture bench gives (154 ps after the clock). That is within the one step of the row, and it is the latch window, not the counters. The ring at ss_cold stops about one step after the sample, well inside the windows. At ff_hot the transition in flight finishes 320 to 360 ps after `run` falls, so the advance there is about 2 steps, which the previous windows could not hold.
+
+The first ff_hot run (trim code 17, 205.57 ps) met the row with a code error of 1, but its figures were lost with its run folder. The second one failed on its first target, whose Stop came so far before the Start that the latches sampled the ring before its release. The first tt run placed all 32 conversions and then failed on a conversion whose ring was frozen before its first step finished. Both cases are handled in the bench now, and neither corner was run again. Until they are, the worst advance at ff_hot is known only from the samples above, and tt has no figure.
 
 The ring stage is redesigned later, and the advance is then measured again.
 
@@ -140,7 +148,7 @@ With real delays, `ready` comes about 9 ns after Stop at tt and about 18 ns at s
 
 The interval testbench fails on the decoder with the previous windows (2,624 failures, and 7 in the known answers), on the decoder before `g` (378 failures), on a `g` rule of the wrong sign, on the `h` correction applied before the `g` correction, and on a rule that gives 2047 whenever `ovf` is set (6 failures, all at true count 255 and fine 6). Those variants were run by hand and are not part of the tests.
 
-`benches/logic_smoke.sp`, run by `benches/logic_smoke.py` with the image of the corner, drives the `logic` subcircuit from PWL sources through twelve conversions and prints `failures` (row `logic_cosim`). Its edges are four times longer than before the routed netlist, because the routed cells swallowed 0.5 ns pulses on `q[7]`. The first four give 299, 167 with a boundary on pair 0 and the inner count one ahead, 2047 on overflow, and 0 for a Stop before Start. The other eight freeze on a wrap. The outer counter counts the falls of `q[7]` while the decoder reads its last level, so the bench gets the mixed readings from the number of falls and the final level. They cover the four readings at the wrap from outer 1 to 2 at fine 7 (255), the two mixed ones at the wrap from outer 0 to 1 at fine 5 with `g` high (125), which the previous windows read as 133 in the second, and the two mixed ones at the 16th wrap at fine 6 (2046, with `ovf` high in the first and low in the second). `signoff sim signoff/tailtimer.toml logic_smoke` gave 0 failures at tt, ss_cold and ff_hot on this tree, with `ready` 9.26, 17.80 and 6.50 ns after `stop_q`. With `g` tied low in the wrapper, the same bench gives 2 failures (the two conversions with `g` high).
+`benches/logic_smoke.sp`, run by `benches/logic_smoke.py` with the image of the corner, drives the `logic` subcircuit from PWL sources through twelve conversions and prints `failures` (row `logic_cosim`). Its edges are four times longer than before the routed netlist, because the routed cells swallowed 0.5 ns pulses on `q[7]`. The first four give 299, 167 with a boundary on pair 0 and the inner count one ahead, 2047 on overflow, and 0 for a Stop before Start. The other eight freeze on a wrap. The outer counter counts the falls of `q[7]` while the decoder reads its last level, so the bench gets the mixed readings from the number of falls and the final level. They cover the four readings at the wrap from outer 1 to 2 at fine 7 (255), the two mixed ones at the wrap from outer 0 to 1 at fine 5 with `g` high (125), which the previous windows read as 133 in the second, and the two mixed ones at the 16th wrap at fine 6 (2046, with `ovf` high in the first and low in the second). `signoff sim signoff/tailtimer.toml logic_smoke` gave 0 failures at tt, ss_cold and ff_hot on this tree, with `ready` 9.20, 17.62 and 6.46 ns after `stop_q`. With `g` tied low in the wrapper, the same bench gives 2 failures (the two conversions with `g` high).
 
 In the whole circuit the outer counter and the decoder read `q[7]` through one bridge with one threshold, so no whole-circuit run in d_cosim can show the mixed readings. They are covered by the testbenches and the smoke bench alone.
 

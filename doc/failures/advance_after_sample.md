@@ -6,4 +6,4 @@ At ff_hot a mid-range conversion read 8 steps above the ring's own count, and of
 
 The fix sets the windows from the measured advance. For a sample in fine f the ring comes to rest between f + A_min and f + 1 + A_max steps into the period, and a counter whose edge lies in that span (with half a step of margin each side) cannot be trusted. Fine 0 to 3 now take the inner count as read, and fine 4 to 7 take the parity from `h` and subtract one when the inner count is ahead. That holds for any advance between 0.5 and 3.5 steps. The `g` wrap correction is unchanged, because it works on the inner count as read. The mixed wrap readings now arise at fine 4 to 7 before the wrap, and the decoder testbenches, the smoke bench and the logic bench were moved there.
 
-The `sweep` bench places Stops 0.1 and 0.9 step into every fine code, in the first inner period and across the first outer increment, measures the advance from the ring state that the latches read, and holds the code error against the ring's own count to one step (row `fine_sweep`). The timed model now lets its counters rest a measured coast past the freeze, so the logic bench exercises the same windows, and it also runs every fine code with the advance at both ends of the budget. A decoder that still trusts the count at fine 4 and 5 fails that bench.
+The `sweep` bench places Stops 0.1 and 0.9 step into every fine code, in the first inner period and across the first outer increment, measures the advance from the ring state that the latches read, and holds the code error against the ring's own count to one step (row `fine_sweep`). With the new windows it met the row at ss_cold (advance 0.90 to 1.09 step) and in a first run at ff_hot, where the advance is about 2 steps. The runs at tt and a complete one at ff_hot are still to be made (see the logic document, section "Measured advance"). The timed model now lets its counters rest a measured coast past the freeze, so the logic bench exercises the same windows, and it also runs every fine code with the advance at both ends of the budget. A decoder that still trusts the count at fine 4 and 5 fails that bench.
