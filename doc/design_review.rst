@@ -217,6 +217,55 @@ from the bench runs listed in the README's results table.
      - Shared lines at most 60 ppm, 0.19 step together.
      - ``noise`` rows.
 
+A third review read the pending list, the failure and noise notes and the drawn core, with a
+fresh-clone CI run of the whole project. The cases below are the ones built so far. R22, R23,
+R26, R28, R29 and R31 belong to the stage's resizing and the core's new drawing, which are not
+built yet, and are listed in the open items.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R24
+     - The shared lines carried 236, 168 and 278 ppm of relative current noise, mostly white,
+       against 60 ppm. A first line filter froze at an overshoot because its bypass opened
+       before the bias core had settled.
+     - high
+     - ``bias_filter``: each line reaches its diode through about 570 kohm of poly and carries
+       about 50 pF of MOS capacitance, bypassed after enable until the bias core is within 0.1%
+       of its operating point. The ``bias`` bench judges settling against ``.op``.
+     - ``bias`` rows ``bypass_error`` and ``bypass_time`` and ``noise`` row ``shared_noise`` at
+       every corner. The shared row is still missed (99, 79 and 115 ppm, white part 28 to 44
+       ppm), and the bypass error holds at trim code 16 only (open items).
+   * - R25
+     - The logic's power came from activities set on the ports, so the decoder followed the
+       inner count through the whole conversion (0.359 mW).
+     - low
+     - The decoder's count inputs are held by ``done`` through kept gates, and OpenSTA reads the
+       activity of the routed netlist's own conversion (``read_vcd``).
+     - ``power`` at typical, which prints the logic's share with the others (0.089 mW in
+       ``signoff sim signoff/tailtimer.toml power --corner tt``).
+   * - R27
+     - A line held by a switch keeps the tracking line's whole white noise at the instant it
+       opens, which is worse than an unheld line unless tau exceeds 200 ns.
+     - high
+     - No hold switch. The filter's RC of about 29 us leaves the resistor's kT/C, quasi-static
+       within a conversion.
+     - ``noise`` row ``shared_noise`` (white part 28 to 44 ppm), ``bias_noise`` row
+       ``filter_resistor_noise`` (the filter resistor makes its 4kTR in ``.noise``).
+   * - R30
+     - The power table missed about 0.1 mW of buffers and their short-circuit current.
+     - medium
+     - The ``power`` bench feeds the ring, the buffers with the latches, the inner counter, the
+       bias with the DAC and filter, and the front end from separate supply sources.
+     - ``power`` at typical (row ``power``), with the shares printed and checked against the
+       single-supply total of the same run.
+
 A conversion outside every bench of the project gave one more case.
 
 .. list-table::

@@ -1,6 +1,6 @@
 # Tailtimer
 
-Tailtimer is a time-to-digital converter hard macro for a SPAD time-of-flight sensor on SKY130. One channel turns the interval between a laser-fire Start edge and a photon Stop edge into an 11-bit code with a 200 ps step and more than 400 ns of range. Start releases a four-stage gated ring oscillator from a fixed state, and Stop samples its eight phases in StrongARM latches and then freezes it. The phases give the three fine bits, a TSPC Johnson counter on phase P0 gives the next four, and an outer Johnson counter in standard cells gives the top four. A beta-multiplier bias with a Vgs/R reference and a 5-bit current DAC set the ring's step, which the host trims to 204 ps.
+Tailtimer is a time-to-digital converter hard macro for a SPAD time-of-flight sensor on SKY130. One channel turns the interval between a laser-fire Start edge and a photon Stop edge into an 11-bit code with a 200 ps step and more than 400 ns of range. Start releases a four-stage gated ring oscillator from a fixed state, and Stop samples its eight phases in StrongARM latches and then freezes it. The phases give the three fine bits, a TSPC Johnson counter on phase P0 gives the next four, and an outer Johnson counter in standard cells gives the top four. A beta-multiplier bias with a Vgs/R reference and a 5-bit current DAC set the ring's step, which the host trims to 204 ps. The two bias lines reach the ring through RC filters of about 29 us, bypassed for the first 1.7 to 1.9 us after enable while the bias settles.
 
 ```
  start ──► edge_capture ──start_q──► run gate ──run──┐
@@ -9,7 +9,7 @@ Tailtimer is a time-to-digital converter hard macro for a SPAD time-of-flight se
               ▲ set (ovf)              │   │ freeze        │ p0..p7         │ P0, P4 buffered
               │                        │   └──sample──► sampler (8 sa_latch)  ▼
               │                        │                    │        inner counter (8 TSPC) + h
- enable ──► bias_core ──► trim_dac ──vbn, vbp──► ring, replicas │        │
+ enable ──► bias_core ──► trim_dac ──► bias_filter ──vbn, vbp──► ring, replicas
  trim[4:0] ────────────────┘                                    ▼        ▼
  arm ─────────────────────────────────────────────────► logic (outer counter, decoder,
                                                           conversion control) ──► code[10:0], ready
@@ -63,7 +63,7 @@ The planted faults `latch_inputs_swapped` (one latch with its inputs swapped, ro
 
 ## Use
 
-The host raises `enable`, waits 1 us for the bias, pulses `arm`, and then sends Start and Stop. `code` is valid from `ready` until the next `arm`. Overflow gives 2047 and a Stop before Start gives a code no higher than the zero-interval code.
+The host raises `enable`, waits 2 us for the bias and its line filters, pulses `arm`, and then sends Start and Stop. `code` is valid from `ready` until the next `arm`. Overflow gives 2047 and a Stop before Start gives a code no higher than the zero-interval code.
 
 | Pin | Dir | Function |
 |---|---|---|

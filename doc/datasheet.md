@@ -31,7 +31,7 @@ A Start edge releases a four-stage gated ring oscillator from a fixed state, and
 
 ## Operation
 
-The host raises `enable` and waits 1 us for the bias, which settles in under 500 ns at every corner. It sets `trim` once against its reference clock (the curve below gives the step against the code at three corners), holds `arm` high for at least 2 ns and then lowers it. The first Start edge releases the ring, and the first Stop edge samples and freezes it. `code` is valid when `ready` rises and stays until the next `arm`.
+The host raises `enable` and waits 2 us before the first conversion. The bias reaches 95% of its current in under 500 ns at every corner, and the line filters' bypass opens 1.67 to 1.92 us after enable, once the ring current is within 0.1% of its operating point at trim code 16 (`signoff sim signoff/tailtimer.toml bias` at tt, ss_cold and ff_hot on the tree of this release). At trim codes far from 16 the current is still up to 0.43% away when the bypass opens, and the filter's own time constant of about 29 us then sets the rest. It sets `trim` once against its reference clock (the curve below gives the step against the code at three corners), holds `arm` high for at least 2 ns and then lowers it. The first Start edge releases the ring, and the first Stop edge samples and freezes it. `code` is valid when `ready` rises and stays until the next `arm`.
 
 | Timing | Slow corner | Fast corner | Source |
 |---|---|---|---|
