@@ -17,49 +17,54 @@ Tailtimer is a time-to-digital converter hard macro for a SPAD time-of-flight se
 
 ## Results
 
-The whole converter is signed off in `signoff/tailtimer.toml`, with the ring core simulated from its schematic and an estimated 2.5 fF of wiring on each phase. The ring core is also drawn (`layout/ring_core.tcl`, 7505 um2), DRC clean and LVS matched, but on its extraction the ring is far too slow to trim, so no figure below comes from the extracted core (see `doc/layout.md` and `signoff/pending`). The table is the one that `signoff run signoff/tailtimer.toml` wrote in the fresh-clone `.ci/run` of commit b8adb39 on 2026-12-23, which ended SIGNOFF OPEN for both configurations and took 45 min on 8 cores, over the 30 minute aim. The fresh-clone run of the next commit (0f38617, documents and the attempt records of the noise rows) gave the same figures and took 60 min. The time goes mostly to two benches: the `model` bench runs at three corners with 8 mismatch samples each (27 runs of about 3.5 min) and `intervals` takes 20 to 25 min a corner. "On the schematic" figures are transistor runs, "on the model" figures come from the timed model fed by block runs on the schematic at the same corner and sample, and the flow and logic rows come from the routed netlist. The status column is signoff's, with the source of each figure added to it. The Where column names the corner (and sample) of the worst figure. The datasheet (`doc/datasheet.md`) gives each row at each corner. Every row that is not met stands in `signoff/pending` with its reason, and so do the parts not built.
+The whole converter is signed off in `signoff/tailtimer.toml`, with the ring core simulated from its schematic and an estimated 2.5 fF of wiring on each phase. The ring core is also drawn (`layout/ring_core.tcl`, 7505 um2), DRC clean and LVS matched, but on its extraction the ring is far too slow to trim, so no figure below comes from the extracted core (see `doc/layout.md` and `signoff/pending`). The table is the one that `signoff run signoff/tailtimer.toml` wrote in the fresh-clone `.ci/run` of commit e34a63c on 2026-12-23 and 24, which took 76 min on 8 cores (533 CPU minutes) against the 30 minute aim. That run ended SIGNOFF FAIL for `tailtimer` on two counts, both mended in the commits after it and not yet rerun as a whole. The enable-low supply current at ff_hot read 13.1 uA, because the bench read it 200 ns after the last toggle while the 100 pF of the new line filters were still running to the rails (the current was falling from 31 to 5.8 uA over the last 100 ns), and the `intervals` bench ran past its 45 minute time-out at tt and ss_cold, so its rows have no figure at those corners. At ff_hot it gave a ring step of 202.96 ps against the trim search's 202.89 ps (0.035%), a code error of 2.078 steps and a wrap error of 2.190. "On the schematic" figures are transistor runs, "on the model" figures come from the timed model fed by block runs on the schematic at the same corner and sample, and the flow and logic rows come from the routed netlist. The status column is signoff's, with the source of each figure added to it. The Where column names the corner (and sample) of the worst figure. Every row that is not met stands in `signoff/pending` with its reason, and so do the parts not built.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Step, with the trim code chosen at the corner | at least 196, at most 212 | 205.57 | ps | ff_hot | 204.23 | 205.57 | met on the schematic |
-| Code error at five intervals from 1 to 60 ns, two within 20 ps of a phase boundary and one within 20 ps of an outer-counter increment | at most 1 | 1.836 | step | ff_hot | 1 | 1.836 | missed on the schematic |
-| Whole circuit converts one interval at typical | at most 1 | 1 | step | tt | 1 | 1 | met on the schematic |
+| Step, with the trim code chosen at the corner | at least 196, at most 212 | 202.89 | ps | ff_hot | 202.89 | 203.89 | met on the schematic |
+| Code error at five intervals from 1 to 60 ns, two within 20 ps of a phase boundary and one within 20 ps of an outer-counter increment | at most 1 |  | step |  |  |  | not judged: intervals ran past its 45 minute time-out at tt and ss_cold (the ff_hot figures are given above) |
+| Whole circuit converts one interval at typical | at most 1 | 0.66 | step | tt | 0.66 | 0.66 | met on the schematic |
 | Code at zero interval, before any offset subtraction | at least 0, at most 3 | 2 | step | tt | 2 | 2 | met on the schematic |
-| Bias at 95% of its final current after enable | at most 1000 | 475.27 | ns | ss_cold | 190.63 | 475.27 | met on the schematic |
+| Bias at 95% of its final current after enable | at most 1000 | 449.84 | ns | ss_cold | 373.26 | 449.84 | met on the schematic |
 | Phase margin of the bias follower loop, probed without breaking its operating point | at least 45 | 62.307 | deg | ff_hot | 62.307 | 88.723 | met on the schematic |
-| Power while converting | at most 1.5 | 1.2521 | mW | tt | 1.2521 | 1.2521 | met on the schematic |
+| Power while converting | at most 1.5 | 0.9836 | mW | tt | 0.9836 | 0.9836 | met on the schematic |
 | Ring edges with enable low while Start and Stop toggle | at most 0 | 0 | edges | tt | 0 | 0 | met on the schematic |
-| Supply current with enable low (leakage only) | at most 10 | 4.2618 | uA | ff_hot | 0.416 | 4.2618 | met on the schematic |
-| Largest \|DNL\| over the full range, fixed-seed mismatch | at most 0.35 | 0.4478 | step | ff_hot sample 3 | 0.0786 | 0.4478 | missed on the schematic |
-| Largest \|INL\| after an endpoint fit over the full range, fixed-seed mismatch | at most 1 | 1.7781 | step | ff_hot sample 3 | 0.0931 | 1.7781 | missed on the schematic |
-| Codes that fall as the interval grows, over the full range, fixed-seed mismatch | at most 0 | 0 | codes | tt sample 1 | 0 | 0 | met on the schematic |
-| Single-shot sigma at a 400 ns interval, quantization excluded (estimate from .noise) | at most 0.3 | 0.74086 | step | ff_hot | 0.35601 | 0.74086 | missed on the schematic |
-| Stretch: largest \|DNL\|, fixed-seed mismatch | at most 0.2 | 0.4478 | step | ff_hot sample 3 | 0.0786 | 0.4478 | missed on the schematic (stretch) |
-| Stretch: single-shot sigma at 400 ns | at most 0.2 | 0.74086 | step | ff_hot | 0.35601 | 0.74086 | missed on the schematic (stretch) |
-| Model step against the transistor step | at most 3 | 0.172 | % | ff_hot | 0.013 | 0.172 | met on the schematic |
-| Model code against the whole-circuit transistor code at the same intervals | at most 1 | 1 | step | tt | 1 | 1 | met on the schematic |
+| Supply current with enable low (leakage only) | at most 10 | 13.147 | uA | ff_hot | 2.5239 | 13.147 | missed on the schematic |
+| Largest \|DNL\| over the full range, fixed-seed mismatch | at most 0.35 | 0.4318 | step | ff_hot sample 4 | 0.0501 | 0.4318 | missed on the model fed by schematic block runs |
+| Largest \|INL\| after an endpoint fit over the full range, fixed-seed mismatch | at most 1 | 1.575 | step | ff_hot sample 1 | 0.0786 | 1.575 | missed on the model fed by schematic block runs |
+| Codes that fall as the interval grows, over the full range, fixed-seed mismatch | at most 0 | 0 | codes | tt sample 1 | 0 | 0 | met on the model fed by schematic block runs |
+| Single-shot sigma at a 400 ns interval, quantization excluded (estimate from .noise) | at most 0.3 | 0.56255 | step | ff_hot | 0.21338 | 0.56255 | missed on the model fed by schematic block runs |
+| Stretch: largest \|DNL\|, fixed-seed mismatch | at most 0.2 | 0.4318 | step | ff_hot sample 4 | 0.0501 | 0.4318 | missed on the model fed by schematic block runs (stretch) |
+| Stretch: single-shot sigma at 400 ns | at most 0.2 | 0.56255 | step | ff_hot | 0.21338 | 0.56255 | missed on the schematic (stretch) |
+| Model step against the transistor step | at most 3 | 0.05 | % | ff_hot | 0.038 | 0.05 | met on the model against the schematic |
+| Model code against the whole-circuit transistor code at the same intervals | at most 1 | 1 | step | ss_cold | 0 | 1 | met on the model against the schematic |
 | Self-checking logic bench around the model | at most 0 | 0 | checks | tt | 0 | 0 | met on the routed logic |
 | Outputs unknown after reset in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met on the routed logic |
 | Routing violations after the stock OpenROAD flow | at most 0 | 0 | violations | tt | 0 | 0 | met on the routed logic |
-| Worst setup slack, slow corner, 5% derate | at least 0 | 1.0736 | ns | tt | 1.0736 | 1.0736 | met on the routed logic |
-| Worst hold slack, slow corner, 5% derate | at least 0 | 0.6586 | ns | tt | 0.6586 | 0.6586 | met on the routed logic |
-| Worst setup slack, fast corner, 5% derate | at least 0 | 0.5002 | ns | tt | 0.5002 | 0.5002 | met on the routed logic |
-| Worst hold slack, fast corner, 5% derate | at least 0 | 0.2116 | ns | tt | 0.2116 | 0.2116 | met on the routed logic |
-| Step of the ring as it converts, from the settled P0 rises of the longest conversion | at least 196, at most 212 | 205.13 | ps | ff_hot | 204.09 | 205.13 | met on the schematic |
-| Code error of conversions frozen within 15 ps of the P0 edge of the first inner wrap | at most 1 | 2.082 | step | ff_hot | 0.147 | 2.082 | missed on the schematic |
-| Largest fine-step width error against the mean width, as the latches see the phases, fixed-seed mismatch | at most 0.25 | 0.1349 | step | tt sample 5 | 0.0452 | 0.1349 | met on the schematic |
+| Worst setup slack, slow corner, 5% derate | at least 0 | 0.5182 | ns | tt | 0.5182 | 0.5182 | met on the routed logic |
+| Worst hold slack, slow corner, 5% derate | at least 0 | 0.5832 | ns | tt | 0.5832 | 0.5832 | met on the routed logic |
+| Worst setup slack, fast corner, 5% derate | at least 0 | 0.4302 | ns | tt | 0.4302 | 0.4302 | met on the routed logic |
+| Worst hold slack, fast corner, 5% derate | at least 0 | 0.1805 | ns | tt | 0.1805 | 0.1805 | met on the routed logic |
+| Step of the ring as it converts, from the settled P0 rises of the longest conversion | at least 196, at most 212 |  | ps |  |  |  | not judged: intervals ran past its 45 minute time-out at tt and ss_cold (the ff_hot figures are given above) |
+| Code error of conversions frozen within 15 ps of the P0 edge of the first inner wrap | at most 1 |  | step |  |  |  | not judged: intervals ran past its 45 minute time-out at tt and ss_cold (the ff_hot figures are given above) |
+| Code error against the ring's own count of Stops 0.1 and 0.9 step into every fine code, in the first inner period and across the first outer increment | at most 1 | 1 | step | tt | 1 | 1 | met on the schematic |
+| Largest fine-step width error against the mean width, as the latches see the phases, fixed-seed mismatch | at most 0.25 | 0.1844 | step | tt sample 4 | 0.022 | 0.1844 | met on the model fed by schematic block runs |
 | Latches whose decision disagrees with the sign of their own phase pair at the sample | at most 0 | 0 | latches | tt | 0 | 0 | met on the schematic |
-| Delay cell's own jitter at 400 ns, white and flicker, estimate from .noise | at most 0.15 | 0.51025 | step | ff_hot | 0.14967 | 0.51025 | missed on the schematic |
-| Shared bias lines' relative current noise times 400 ns, estimate from .noise | at most 0.12 | 0.5495 | step | ff_hot | 0.32981 | 0.5495 | missed on the schematic |
-| Time error of the ring in the first 20 ns after release, at most 0.3 step | at most 61 | 39.88 | ps | ff_hot | 6 | 39.88 | met on the schematic |
-| Ripple of the ring stage current 600 ns after a 100 mV supply step (bias loop stability) | at most 0.1 | 0.0080263 | % | ss_cold | 0.0052462 | 0.0080263 | met on the schematic |
+| Delay cell's own jitter at 400 ns, white and flicker, estimate from .noise | at most 0.15 | 0.51932 | step | ff_hot | 0.15005 | 0.51932 | missed on the schematic |
+| Shared bias lines' relative current noise times 400 ns, estimate from .noise | at most 0.12 | 0.2265 | step | ff_hot | 0.15414 | 0.2265 | missed on the schematic |
+| Time error of the ring in the first 20 ns after release, at most 0.3 step | at most 61 | 24.33 | ps | ff_hot | 1.89 | 24.33 | met on the schematic |
+| Ripple of the ring stage current 600 ns after a 100 mV supply step (bias loop stability) | at most 0.1 | 0.0078136 | % | ss_cold | 0.00498 | 0.0078136 | met on the schematic |
 | Noise of the bias resistor in .noise against 4kTR (the kit resistor makes noise) | at least 0.8, at most 1.2 | 0.88157 |  | ss_cold | 0.88157 | 1.0926 | met on the schematic |
+| Ring stage current against its operating point while the line filter's bypass opens and for 300 ns after | at most 0.1 | 0.056441 | % | tt | 0.0176 | 0.056441 | met on the schematic |
+| Line filter's bypass open after enable | at most 2000 | 1921.2 | ns | ss_cold | 1671.1 | 1921.2 | met on the schematic |
+| Noise of the line filter's resistor in .noise against 4kTR (the kit resistor makes noise) | at least 0.8, at most 1.2 | 0.88157 |  | ss_cold | 0.88157 | 1.0926 | met on the schematic |
+| Net charge the ring takes from a filtered bias line by the end of its first round after release, the larger line | at most 1 | 50.097 | fC | ff_hot | 13.599 | 50.097 | missed on the schematic |
 | Gate netlist of the logic in d_cosim: plain, boundary, overflow, Stop-before-Start and mixed wrap-reading codes | at most 0 | 0 | checks | tt | 0 | 0 | met on the schematic |
 | Inner counter held in reset with enable low after a finished conversion | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 
-The drawn ring core's own configuration, `signoff/ring_core.toml`, passes DRC (KLayout deck and Magic's full rules), LVS and extraction in the same run, and its one row, the step of the extracted core, is missed: the trim search stops at code 31 with 623.1, 639.2 and 706.8 ps at tt, ss_cold and ff_hot, because each phase carries 22.6 to 23.5 fF of drawn wiring.
+The drawn ring core's own configuration, `signoff/ring_core.toml`, passes DRC (KLayout deck and Magic's full rules), LVS and extraction in the same run (its trim bench there lacked the line filter among its cells and gave no figure, mended after the run), and its one row, the step of the extracted core, is missed: in the CI run of 0326686 the trim search stopped at code 31 with 623.1, 639.2 and 706.8 ps at tt, ss_cold and ff_hot, because each phase carries 22.6 to 23.5 fF of drawn wiring.
 
-The planted faults `latch_inputs_swapped` (one latch with its inputs swapped, row `latch_decisions`) and `logic_code_reset` (the code register without its reset, row `logic_bench`) were both caught in that run. The layout fault (`tests/faults/layout_long_phase_wire.patch`) and the model fault (`tests/faults/starving_minimum_size.patch`) are built but not entered, because the rows they aim at cannot pass without them (see `signoff/pending`).
+The planted faults `latch_inputs_swapped` (one latch with its inputs swapped, row `latch_decisions`) and `logic_code_reset` (the code register without its reset, row `logic_bench`) were both caught in the run of e34a63c. The layout fault (`tests/faults/layout_long_phase_wire.patch`) and the model fault (`tests/faults/starving_minimum_size.patch`) are built but not entered, because the rows they aim at cannot pass without them (see `signoff/pending`).
 
 ## Use
 

@@ -43,42 +43,46 @@ The code counts steps from the ring's release, so it carries a fixed offset: a z
 
 ## Performance
 
-Every figure below is from the fresh-clone `.ci/run` of commit b8adb39 on 2026-12-23 (`signoff run signoff/tailtimer.toml`, table `build/signoff/tailtimer/spec/values.csv`), bench by bench as named. "Schematic" figures come from the transistor netlists of the schematics with estimated wire loads (2.5 fF on each ring phase). "Model" figures come from the timed model, whose parameters are block runs on the same schematics at that corner and sample. "Logic" figures come from the routed gate netlist of the stock OpenROAD flow. The corners are tt (27 C, 1.8 V), ss_cold (-40 C, 1.62 V, high resistance and capacitance) and ff_hot (85 C, 1.98 V, low resistance and capacitance). A range is the least and greatest of 8 fixed-seed mismatch samples. Figures in bold miss their limit, and each stands in `signoff/pending` with its reason.
+Every figure below is from the fresh-clone `.ci/run` of commit e34a63c on 2026-12-23 and 24 (`signoff run signoff/tailtimer.toml`, table `build/signoff/tailtimer/spec/values.csv`), bench by bench as named, except the power at ss_cold and ff_hot, which come from `signoff sim signoff/tailtimer.toml power` on the same circuit. In that run `intervals` ran past its 45 minute time-out at tt and ss_cold, so its rows were not judged there, and the enable-low current was read while the line filters were still running down (see the README). The DNL and INL columns give the range over the 8 mismatch samples of each corner, with tt and ss_cold taken together. "Schematic" figures come from the transistor netlists of the schematics with estimated wire loads (2.5 fF on each ring phase). "Model" figures come from the timed model, whose parameters are block runs on the same schematics at that corner and sample. "Logic" figures come from the routed gate netlist of the stock OpenROAD flow. The corners are tt (27 C, 1.8 V), ss_cold (-40 C, 1.62 V, high resistance and capacitance) and ff_hot (85 C, 1.98 V, low resistance and capacitance). A range is the least and greatest of 8 fixed-seed mismatch samples. Figures in bold miss their limit, and each stands in `signoff/pending` with its reason.
 
-The power row and the two slack rows of the logic table come from later `signoff sim` runs, after the decoder's inputs were held until `done` (see Power). The rest of that run's logic figures held on the new netlist: no routing violations, no failure of the logic bench in 10,405 conversions at each SDF corner and no unknown output.
+The logic figures come from the same run, on the routed netlist with the decoder's inputs held until `done` and the decoder's windows set from the measured advance (fine codes 0 to 3 trust the inner count, 4 to 7 take its parity from `h`).
 
 | Parameter | Source | tt | ss_cold | ff_hot | Specification |
 |---|---|---|---|---|---|
-| Step after trim, core as it converts (ps) | schematic, `trim` | 204.72 | 204.23 | 205.57 | 196 to 212 |
+| Step after trim, core as it converts (ps) | schematic, `trim` | 203.26 | 203.89 | 202.89 | 196 to 212 |
 | Trim code chosen | schematic, `trim` | 9 | 19 | 17 | (budget 2 to 29) |
-| Step while converting (ps) | schematic, `intervals` | 204.54 | 204.09 | 205.13 | 196 to 212 |
-| Code error at five placed intervals (steps) | schematic, `intervals` | 1 | 1 | **1.836** | at most 1 |
-| Code error at two freezes on the first inner wrap (steps) | schematic, `intervals` | 0.335 | 0.147 | **2.082** | at most 1 |
-| Code error at 37.3 ns (steps) | schematic, `convert` | 1 | | | at most 1 |
+| Step while converting (ps) | schematic, `intervals` | not judged | not judged | 202.96 | 196 to 212 |
+| Code error at five placed intervals (steps) | schematic, `intervals` | not judged | not judged | **2.078** | at most 1 |
+| Code error at two freezes on the first inner wrap (steps) | schematic, `intervals` | not judged | not judged | **2.190** | at most 1 |
+| Code error at 37.3 ns (steps) | schematic, `convert` | 0.66 | | | at most 1 |
 | Zero-interval code (steps) | schematic, `zero` | 2 | 2 | 2 | 0 to 3 |
-| Time error after release (ps) | schematic, `trim` | 7.21 | 6.00 | 39.88 | at most 61 (0.3 step) |
-| Largest \|DNL\| (steps) | model, `model` | 0.11 to 0.24 | 0.08 to **0.35** | **0.29 to 0.45** | at most 0.35 (stretch 0.2) |
-| Largest \|INL\|, endpoint fit (steps) | model, `model` | 0.43 to 0.63 | 0.09 to 0.39 | **1.32 to 1.78** | at most 1.0 |
+| Time error after release (ps) | schematic, `trim` | 2.59 | 1.89 | 24.33 | at most 61 (0.3 step) |
+| Largest \|DNL\| (steps) | model, `model` | 0.05 to 0.34 | 0.05 to 0.34 | **0.24 to 0.43** | at most 0.35 (stretch 0.2) |
+| Largest \|INL\|, endpoint fit (steps) | model, `model` | up to 0.73 | up to 0.73 | **1.02 to 1.58** | at most 1.0 |
 | Codes falling as the interval grows | model, `model` | 0 | 0 | 0 | 0 |
-| Single-shot sigma at 400 ns, quantization excluded, estimate from .noise (steps) | model, `model` | **0.588** | **0.356** | **0.741** | at most 0.3 (stretch 0.2) |
-| Largest fine-step width error as the latches see it (steps) | schematic, `model` block runs | 0.05 to 0.13 | 0.05 to 0.12 | 0.05 to 0.11 | at most 0.25 |
+| Single-shot sigma at 400 ns, quantization excluded, estimate from .noise (steps) | model, `model` | **0.422** | 0.213 | **0.563** | at most 0.3 (stretch 0.2) |
+| Largest fine-step width error as the latches see it (steps) | schematic, `model` block runs | 0.02 to 0.18 over all 24 samples | | | at most 0.25 |
 | Latch decisions against their own phase pair, wrong | schematic, `phases` | 0 | 0 | 0 | 0 |
-| Model step against the transistor step (%) | model and schematic, `agree` | 0.037 | 0.013 | 0.172 | at most 3 |
-| Model code against the transistor code (steps) | model and schematic, `agree` | 1 | 1 | 1 | at most 1 |
-| Bias settling to 95% (ns) | schematic, `bias` | 236.7 | 475.3 | 190.6 | at most 1000 |
+| Model step against the transistor step (%) | model and schematic, `agree` | 0.046 | 0.038 | 0.050 | at most 3 |
+| Model code against the transistor code (steps) | model and schematic, `agree` | 0 | 1 | 1 | at most 1 |
+| Bias settling to 95% (ns) | schematic, `bias` | 426.0 | 449.8 | 373.3 | at most 1000 |
 | Phase margin of the bias follower loop (deg) | schematic, `bias_loop` | 64.3 | 88.7 | 62.3 | at least 45 |
-| Stage jitter at 400 ns, estimate from .noise (steps) | schematic, `noise` | **0.376** | 0.150 | **0.510** | at most 0.15 |
-| Shared-line noise at 400 ns, estimate from .noise (steps) | schematic, `noise` | **0.462** | **0.330** | **0.549** | at most 0.12 |
-| Power while converting (mW) | schematic and logic, `power` | 0.983 | 0.812 | 1.495 | at most 1.5 at tt |
-| Supply current, enable low (uA) | schematic, `standby` | 0.82 | 0.42 | 4.26 | at most 10 |
+| Stage jitter at 400 ns, estimate from .noise (steps) | schematic, `noise` | **0.377** | 0.150 | **0.519** | at most 0.15 |
+| Shared-line noise at 400 ns, filtered lines, estimate from .noise (steps) | schematic, `noise` | **0.196** | **0.154** | **0.227** | at most 0.12 |
+| Power while converting (mW) | schematic and logic, `power` | 0.984 | 0.812 | 1.495 | at most 1.5 at tt |
+| Supply current, enable low, 200 ns after the last toggle (uA) | schematic, `standby` | 2.71 | 2.52 | **13.15** | at most 10 |
 | Ring edges, enable low, pins toggling | schematic, `standby` | 0 | 0 | 0 | 0 |
+| Code error of Stops 0.1 and 0.9 step into every fine code, against the ring's own count (steps) | schematic, `sweep` | 1 | 1 | 1 | at most 1 (project) |
+| Bypass of the line filters after enable (ns) | schematic, `bias` | 1847 | 1921 | 1671 | at most 2000 (project) |
+| Ring current from its operating point at the bypass, trim code 16 (%) | schematic, `bias` | 0.056 | 0.033 | 0.018 | at most 0.1 (project) |
+| Net charge from a filtered line in the first round (fC) | schematic, `trim` | **33.5** | **13.6** | **50.1** | at most 1 (project) |
 
 | Logic | Source | Slow corner | Fast corner | Specification |
 |---|---|---|---|---|
 | Routing violations | logic, `flow` | 0 | | 0 |
-| Worst setup slack, 5% derate (ns) | logic, `flow` | 0.652 | 0.349 | at least 0 |
-| Worst hold slack, 5% derate (ns) | logic, `flow` | 0.586 | 0.185 | at least 0 |
-| Failures of the logic bench around the model (10,405 conversions at each SDF corner) | logic and model, `logic` | 0 | 0 | 0 |
+| Worst setup slack, 5% derate (ns) | logic, `flow` | 0.518 | 0.430 | at least 0 |
+| Worst hold slack, 5% derate (ns) | logic, `flow` | 0.583 | 0.181 | at least 0 |
+| Failures of the logic bench around the model (10,629 conversions at each SDF corner) | logic and model, `logic` | 0 | 0 | 0 |
 | Unknown outputs after arm | logic, `reset` | 0 | | 0 |
 
 The error against the interval is the code plus one half, less the ring's position at a zero-interval sample in the same run plus the interval over the trimmed step, so it also sees a ring that runs at another step than the trim found, or that starts late. The DNL and INL are taken over the codes above the zero-interval code. The codes from 1 to the zero-interval code are reached only by a Stop before or with the Start, and including them the model at tt gives 0.46 step of DNL and 1.22 step of INL (nominal run).
