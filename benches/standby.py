@@ -9,7 +9,10 @@ import readout
 INTERVAL = 6e-9
 TOGGLES = 8
 TOGGLE_PERIOD = 5e-9
-QUIET = 200e-9
+# The line filters hold 100 pF that the bias pulls to the rails after enable falls, and the
+# supply current runs down with them for some hundreds of nanoseconds, so leakage is read late.
+EARLY = 200e-9
+QUIET = 1.5e-6
 WINDOW = 100e-9
 SETTLE = 5e-9
 RESET = "xdut.xcore.xinner.rst"
@@ -33,6 +36,7 @@ def main():
         phases = [table[node] for node in conversion.PHASES]
         edges = readout.ring_events(time, phases, toggles[0], end)
         current = -readout.average(time, table["supply"], end - WINDOW, end)
+        early = -readout.average(time, table["supply"], toggles[-1] + EARLY - WINDOW, toggles[-1] + EARLY)
         reset = table[RESET][-1] > 0.9 * vdd
     except (ngspice.SimulationError, readout.MeasureError) as error:
         print(error, file=sys.stderr)
@@ -40,6 +44,7 @@ def main():
     print(f"trim_code = {values['trim_code']:g}")
     print(f"code_error_steps = {abs(code - expected)}")
     print(f"ring_edges = {len(edges)}")
+    print(f"supply_early_ua = {early * 1e6:.4f}")
     print(f"supply_ua = {current * 1e6:.4f}")
     print(f"counter_reset = {int(reset)}")
     return 0
