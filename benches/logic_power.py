@@ -6,6 +6,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import flow
 import logic
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -259,7 +260,7 @@ def run(vcd_text, start, end, folder, process="tt"):
     errors = [line for line in log.splitlines() if re.match(r"\s*(Error|Warning)", line)]
     if errors:
         raise PowerError("OpenSTA: " + "; ".join(errors[:5]))
-    parts = logic_sections(log)
+    parts = flow.sections(log)
     if "end" not in parts:
         raise PowerError("OpenSTA stopped before the end of the power script")
     annotated, unannotated = annotation(parts["annotation"])
@@ -270,16 +271,3 @@ def run(vcd_text, start, end, folder, process="tt"):
     found["unannotated_pins"] = unannotated
     return found
 
-
-def logic_sections(text):
-    """Split an OpenSTA log at its '@@ NAME' markers."""
-    parts = {}
-    name = None
-    for line in text.splitlines():
-        match = re.fullmatch(r"@@ (\S+)", line.strip())
-        if match:
-            name = match.group(1)
-            parts[name] = []
-        elif name is not None:
-            parts[name].append(line)
-    return {key: "\n".join(lines) for key, lines in parts.items()}
