@@ -394,6 +394,7 @@ def noise_deck(header, code, state):
     """
     return f"""* delay cell at its crossing on the real bias lines
 {header}
+.include {ngspice.ROOT}/spice/front_end.spice
 
 vdd vdd 0 {{vdd}}
 venable enable_src 0 {{vdd}}
@@ -419,12 +420,12 @@ vholdn outn 0 {state["level"]:.6f}
 hp sensep 0 vholdp 1
 hn sensen 0 vholdn 1
 
-* real loads on each output: the next stage, a phase buffer and two latch inputs
+* real loads on each output: the next stage, a phase buffer and the ring node's wiring
 xnext outn outp nextp nextn vdd 0 0 vdd vbn vbp vdd 0 delay_cell
-xbufp outp bufp vdd 0 phase_buffer
-xbufn outn bufn vdd 0 phase_buffer
-xlatcha 0 outp outn la_p la_n vdd 0 sa_latch
-xlatchb 0 outn outp lb_p lb_n vdd 0 sa_latch
+xbufp outp bufp bufp_m vdd 0 phase_buffer
+xbufn outn bufn bufn_m vdd 0 phase_buffer
+cwirep outp 0 {ring_wire}
+cwiren outn 0 {ring_wire}
 
 * .noise needs an input source, which reaches nothing
 vdummy dummy 0 dc 0 ac 1

@@ -5,7 +5,8 @@ V {}
 S {}
 E {}
 T {Phase buffer, two inverters} -200 -320 0 0 0.4 0.4 {}
-T {first stage: minimum size, the only load the buffer puts on a phase node} -220 -165 0 0 0.15 0.15 {}
+T {first stage: minimum size, the only load the buffer puts on a phase node.
+Its output (mid) feeds the two latches that read this phase.} -220 -165 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} -200 -100 0 0 {name=M1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 -70 0 0 {name=l1 lab=mid}
 C {lab_pin.sym} -220 -100 0 0 {name=l2 lab=in}
@@ -29,5 +30,6 @@ C {lab_pin.sym} 120 30 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 120 0 0 0 {name=l16 lab=vss}
 C {ipin.sym} -400 -250 0 0 {name=p1 lab=in}
 C {opin.sym} -300 -250 0 0 {name=p2 lab=out}
+C {opin.sym} -300 -220 0 0 {name=p5 lab=mid}
 C {iopin.sym} -200 -250 0 0 {name=p3 lab=vdd}
 C {iopin.sym} -200 -220 0 0 {name=p4 lab=vss}

@@ -1,6 +1,13 @@
 * Start and Stop capture, replica lag and ring gating
 
-.subckt front_end start stop enable arm armed ovf vbn vbp run run_b preset preset_b start_q stop_q sample_b vdd vss
+* Wiring of a ring node and of a phase buffer's first-stage output, plus 10%. The ring core's
+* schematic and the replicas here carry them until the core is drawn. For now ring_wire is the
+* plan's estimate of 13 fF and buffer_wire a guess of 4 fF, both to be replaced by the trial
+* extraction.
+.param ring_wire = 14.3f
+.param buffer_wire = 4.4f
+
+.subckt front_end start stop enable arm armed ovf vbn vbp run run_b preset preset_b start_q stop_q sample vdd vss
 
 * identical capture on both pins, D from armed, so a Stop before Start leaves the ring preset.
 * The receivers are gated by enable, so pin edges in standby reach nothing.
@@ -10,21 +17,20 @@ xstop stop enable armed arm ovf stop_q vdd vss edge_capture
 * replica stages on the ring's own bias lines. The sample clock and the freeze both follow
 * the trimmed step, so the sample-to-freeze lag stays near one step at every corner.
 xstop_b stop_q vss vss vdd vdd stop_q_b sky130_fd_sc_hd__inv_1
-xr1 stop_q_b stop_q r1p sample_b vdd vss hold enable vbn vbp vdd vss delay_cell
-xr2 sample_b r1p r2p r2n vdd vss hold enable vbn vbp vdd vss delay_cell
+xr1 stop_q_b stop_q sample sample_b vdd vss hold enable vbn vbp vdd vss delay_cell
+xr2 sample_b sample r2p r2n vdd vss hold enable vbn vbp vdd vss delay_cell
 
-* replica loads copy a ring node: two latch inputs and a phase buffer on every output
-xl1a vss r1p sample_b l1a_p l1a_n vdd vss sa_latch
-xl1b vss sample_b r1p l1b_p l1b_n vdd vss sa_latch
-xb1p r1p b1p vdd vss phase_buffer
-xl2a vss r2p r2n l2a_p l2a_n vdd vss sa_latch
-xl2b vss r2n r2p l2b_p l2b_n vdd vss sa_latch
-xb2p r2p b2p vdd vss phase_buffer
-xb2n r2n b2n vdd vss phase_buffer
-cw1p r1p vss 3f
-cw1n sample_b vss 3f
-cw2p r2p vss 3f
-cw2n r2n vss 3f
+* Replica loads copy a ring node: the next stage's input, one phase buffer and the ring node's
+* wiring. The sample output drives the latch clock's copy of a buffer's first stage in the
+* ring core, which stands in for its buffer.
+xb1n sample_b b1n b1n_m vdd vss phase_buffer
+xb2p r2p b2p b2p_m vdd vss phase_buffer
+xb2n r2n b2n b2n_m vdd vss phase_buffer
+xnext2 r2n r2p next2p next2n vdd vss hold enable vbn vbp vdd vss delay_cell
+cw1p sample vss {ring_wire}
+cw1n sample_b vss {ring_wire}
+cw2p r2p vss {ring_wire}
+cw2n r2n vss {ring_wire}
 
 * Latch clock after one replica step (its falling output), freeze after two. The two buffers
 * ahead of the freeze gate hold the sample-to-freeze lag above half a step at tt and ss_cold,

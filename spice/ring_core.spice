@@ -1,6 +1,6 @@
 * Ring core: ring, phase buffers, latches and their clock drivers, drawn as one block
 
-.subckt ring_core run run_b preset preset_b vbn vbp sample_b p0 p1 p2 p3 p4 p5 p6 p7 clk0 clk4
+.subckt ring_core run run_b preset preset_b vbn vbp sample p0 p1 p2 p3 p4 p5 p6 p7 clk0 clk4
 + lp0 lp1 lp2 lp3 lp4 lp5 lp6 lp7 ln0 ln1 ln2 ln3 ln4 ln5 ln6 ln7 vdd vss
 
 * Stage nets carry the phase names: a = p1, ab = p5, bb = p2, b = p6, c = p3, cb = p7,
@@ -14,34 +14,57 @@ xs4 p7 p3 p4 p0 run run_b preset preset_b vbn vbp vdd vss delay_cell
 xstage_dummy_left vss vdd stage_dummy_left_p stage_dummy_left_n run run_b preset preset_b vbn vbp vdd vss delay_cell
 xstage_dummy_right vss vdd stage_dummy_right_p stage_dummy_right_n run run_b preset preset_b vbn vbp vdd vss delay_cell
 
-* one buffer on every phase, only P0 and P4 drive counter clocks
-xb0 p0 clk0   vdd vss phase_buffer
-xb1 p1 spare1 vdd vss phase_buffer
-xb2 p2 spare2 vdd vss phase_buffer
-xb3 p3 spare3 vdd vss phase_buffer
-xb4 p4 clk4   vdd vss phase_buffer
-xb5 p5 spare5 vdd vss phase_buffer
-xb6 p6 spare6 vdd vss phase_buffer
-xb7 p7 spare7 vdd vss phase_buffer
-xbuffer_dummy_left vss buffer_dummy_left vdd vss phase_buffer
-xbuffer_dummy_right vss buffer_dummy_right vdd vss phase_buffer
+* one buffer on every phase, only P0 and P4 drive counter clocks. The buffer's first stage
+* (mk) is the only gate on a phase node besides the stages, and the latches read it.
+xb0 p0 clk0   m0 vdd vss phase_buffer
+xb1 p1 spare1 m1 vdd vss phase_buffer
+xb2 p2 spare2 m2 vdd vss phase_buffer
+xb3 p3 spare3 m3 vdd vss phase_buffer
+xb4 p4 clk4   m4 vdd vss phase_buffer
+xb5 p5 spare5 m5 vdd vss phase_buffer
+xb6 p6 spare6 m6 vdd vss phase_buffer
+xb7 p7 spare7 m7 vdd vss phase_buffer
+xbuffer_dummy_left vss buffer_dummy_left buffer_dummy_left_m vdd vss phase_buffer
+xbuffer_dummy_right vss buffer_dummy_right buffer_dummy_right_m vdd vss phase_buffer
 
-* Latch clock: one inverting driver per half, both from the same node. A single gate keeps
-* the untrimmed part of the sample path short, so the sample-to-freeze lag follows the
-* trimmed replica step at every corner.
-xbranch_a sample_b vss vss vdd vdd clk_a sky130_fd_sc_hd__clkinv_4
-xbranch_b sample_b vss vss vdd vdd clk_b sky130_fd_sc_hd__clkinv_4
+* Latch clock through a copy of the buffer's first stage, so the latches see the clock as late
+* as they see the phases and the buffer's delay stays out of the sample-to-freeze lag. The two
+* clock inverters load the copy about as much as a second stage and two latch inputs load mk.
+xclock_copy_p sample_d sample vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0 mult=1 m=1
+xclock_copy_n sample_d sample vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
+xbranch_a sample_d vss vss vdd vdd clk_a sky130_fd_sc_hd__clkinv_2
+xbranch_b sample_d vss vss vdd vdd clk_b sky130_fd_sc_hd__clkinv_2
 
-* Latch k compares phase k with phase k+4. Each phase node carries one positive and one
-* negative latch input, so the eight phase loads are equal.
-xl0 clk_a p0 p4 lp0 ln0 vdd vss sa_latch
-xl1 clk_a p1 p5 lp1 ln1 vdd vss sa_latch
-xl2 clk_a p2 p6 lp2 ln2 vdd vss sa_latch
-xl3 clk_a p3 p7 lp3 ln3 vdd vss sa_latch
-xl4 clk_b p4 p0 lp4 ln4 vdd vss sa_latch
-xl5 clk_b p5 p1 lp5 ln5 vdd vss sa_latch
-xl6 clk_b p6 p2 lp6 ln6 vdd vss sa_latch
-xl7 clk_b p7 p3 lp7 ln7 vdd vss sa_latch
+* Latch k compares buffered phase k with buffered phase k+4. mk is inverted, so the pair is
+* crossed to keep lpk high when phase k is high. Every mk carries one positive and one
+* negative latch input.
+xl0 clk_a m4 m0 lp0 ln0 vdd vss sa_latch
+xl1 clk_a m5 m1 lp1 ln1 vdd vss sa_latch
+xl2 clk_a m6 m2 lp2 ln2 vdd vss sa_latch
+xl3 clk_a m7 m3 lp3 ln3 vdd vss sa_latch
+xl4 clk_b m0 m4 lp4 ln4 vdd vss sa_latch
+xl5 clk_b m1 m5 lp5 ln5 vdd vss sa_latch
+xl6 clk_b m2 m6 lp6 ln6 vdd vss sa_latch
+xl7 clk_b m3 m7 lp7 ln7 vdd vss sa_latch
+
+* Phase and buffer wiring until the core is drawn. ring_wire and buffer_wire are set in the
+* front end, which carries the same ring node wiring on its replicas.
+cwire_p0 p0 vss {ring_wire}
+cwire_p1 p1 vss {ring_wire}
+cwire_p2 p2 vss {ring_wire}
+cwire_p3 p3 vss {ring_wire}
+cwire_p4 p4 vss {ring_wire}
+cwire_p5 p5 vss {ring_wire}
+cwire_p6 p6 vss {ring_wire}
+cwire_p7 p7 vss {ring_wire}
+cwire_m0 m0 vss {buffer_wire}
+cwire_m1 m1 vss {buffer_wire}
+cwire_m2 m2 vss {buffer_wire}
+cwire_m3 m3 vss {buffer_wire}
+cwire_m4 m4 vss {buffer_wire}
+cwire_m5 m5 vss {buffer_wire}
+cwire_m6 m6 vss {buffer_wire}
+cwire_m7 m7 vss {buffer_wire}
 
 * dummy latches, held in precharge
 xlatch_dummy_left vss vss vss latch_dummy_left_p latch_dummy_left_n vdd vss sa_latch

@@ -8,21 +8,10 @@ xbias enable vbias bias_d1 bias_d1 vdd vss bias_core
 xdac enable trim0 trim1 trim2 trim3 trim4 vbias vbn_diode vbp_diode vdd vss trim_dac
 xfilter enable vbias vbn_diode vbp_diode vbn vbp vdd vss bias_filter
 
-xfront start stop enable arm armed ovf vbn vbp run run_b preset preset_b start_q stop_q sample_b vdd vss front_end
+xfront start stop enable arm armed ovf vbn vbp run run_b preset preset_b start_q stop_q sample vdd vss front_end
 
-xring run run_b preset preset_b vbn vbp sample_b p0 p1 p2 p3 p4 p5 p6 p7 clk0 clk4
+xring run run_b preset preset_b vbn vbp sample p0 p1 p2 p3 p4 p5 p6 p7 clk0 clk4
 + lp0 lp1 lp2 lp3 lp4 lp5 lp6 lp7 ln0 ln1 ln2 ln3 ln4 ln5 ln6 ln7 vdd vss ring_core
-
-* Estimated phase wiring for the schematic of the ring core. A 2.5 fF change on every phase
-* moves the step by about a third, so these go as soon as the extracted core is simulated.
-cwp_p0 p0 vss 2.5f
-cwp_p1 p1 vss 2.5f
-cwp_p2 p2 vss 2.5f
-cwp_p3 p3 vss 2.5f
-cwp_p4 p4 vss 2.5f
-cwp_p5 p5 vss 2.5f
-cwp_p6 p6 vss 2.5f
-cwp_p7 p7 vss 2.5f
 
 * latch outputs to the logic, estimated wiring
 cwp0 lp0 vss 2f
