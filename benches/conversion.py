@@ -145,26 +145,47 @@ cload_ready ready 0 10f
 APERTURE_RUNS = 10
 
 
+def sampler(name, phases, sample):
+    """The ring core as a sampler: its stages frozen and starved, its eight phase nodes and its
+    sample node driven by the given nodes, so the latches see the phases through the buffers'
+    first stages and their clock through the copy of one, as in a conversion."""
+    outputs = " ".join(f"{name}_lp{k}" for k in range(8)) + " " + " ".join(f"{name}_ln{k}" for k in range(8))
+    loads = "\n".join(f"c{name}_{side}{k} {name}_{side}{k} 0 6f" for side in ("lp", "ln") for k in range(8))
+    return f"""x{name} 0 vdd 0 vdd 0 vdd {sample} {" ".join(phases)} {name}_clk0 {name}_clk4
++ {outputs} vdd 0 ring_core
+c{name}_clk0 {name}_clk0 0 12f
+c{name}_clk4 {name}_clk4 0 12f
+{loads}
+"""
+
+
+def ring_ramp(name, node, low, high, cross, rising=True):
+    """A PWL source on node: a ring-like edge from low to high (or back) in 300 ps, centred on
+    the parameter or value `cross`."""
+    first, last = (low, high) if rising else (high, low)
+    return (f"v{name} {node} 0 pwl(0 {first:.4f} {{{cross} - 150p}} {first:.4f} "
+            f"{{{cross} + 150p}} {last:.4f})")
+
+
 def aperture_circuit(vdd):
-    """One latch on a half of the sampler's clock, driven like the sampler from a ring-like
-    falling edge, its inputs a complementary pair of ring-like edges that cross at t_cross.
+    """Latch 0 of a sampler, its phase pair p0 and p4 crossing at t_cross, the other phases
+    resting, and its clock from a ring-like rising edge on the sample node, like the replica's.
     The phases swing from about 8% to 89% of the supply in 300 ps (bench convert at typical);
     full-swing 150 ps ramps put the decision about 30 ps early."""
     low, high = 0.08 * vdd, 0.89 * vdd
+    phases = [f"phase{k}" for k in range(8)]
+    rest = "\n".join(f"vphase{k} phase{k} 0 {low if k < 4 else high:.4f}" for k in (1, 2, 3, 5, 6, 7))
     return f"""* latch aperture
 {ngspice.header()}
 .include {STD_CELLS}
+.include {ngspice.ROOT}/spice/front_end.spice
 .param t_cross = 1.2n
 vsupply vdd 0 dc {vdd}
-vclock clock_b 0 pwl(0 {vdd} 1n {vdd} 1.15n 0)
-xbranch clock_b 0 0 vdd vdd clock sky130_fd_sc_hd__clkinv_4
-vpositive inp 0 pwl(0 {low:.4f} {{t_cross - 150p}} {low:.4f} {{t_cross + 150p}} {high:.4f})
-vnegative inn 0 pwl(0 {high:.4f} {{t_cross - 150p}} {high:.4f} {{t_cross + 150p}} {low:.4f})
-xlatch clock inp inn outp outn vdd 0 sa_latch
-xload1 clock inn inp load1p load1n vdd 0 sa_latch
-xload2 clock inn inp load2p load2n vdd 0 sa_latch
-xload3 clock inp inn load3p load3n vdd 0 sa_latch
-cwire clock 0 5f
+{ring_ramp("sample", "sample", low, high, "1.15n")}
+{ring_ramp("positive", "phase0", low, high, "t_cross")}
+{ring_ramp("negative", "phase4", low, high, "t_cross", rising=False)}
+{rest}
+{sampler("core", phases, "sample")}
 .end
 """
 
@@ -183,7 +204,7 @@ def aperture_control(path):
         "  alterparam t_cross = $ap_middle",
         "  reset",
         "  tran 2p 2.2n",
-        "  let ap_out = v(outn)[length(v(outn)) - 1]",
+        "  let ap_out = v(core_ln0)[length(v(core_ln0)) - 1]",
         "  let ap_half = 0.5*v(vdd)[0]",
         "  if ap_out < ap_half",
         "    set ap_low = $ap_middle",
@@ -192,7 +213,7 @@ def aperture_control(path):
         "  end",
         "end",
         "let ap_half = 0.5*v(vdd)[0]",
-        "meas tran ap_clock when v(clock)=$&ap_half rise=1",
+        "meas tran ap_clock when v(xcore.clk_a)=$&ap_half rise=1",
         "let ap_value = 0.5*($ap_low + $ap_high) - ap_clock",
         "let ap_ps = ap_value*1e12",
         "echo \"latch_aperture_ps = $&ap_ps\"",

@@ -224,13 +224,12 @@ def block_runs(folder, header, vdd):
     amplitude, tau, drift_residual = release_drift(residuals, release, intercept, SETTLE)
     late = [error for t, error in residuals if t > SETTLE]
 
-    # The flips and the clock path are both taken from the latch clock at half supply. The core
-    # drives that clock from a replica stage through an inverter, and its edge is more than twice
-    # as slow as the latch bench's own inverter gives (232 against 91 ps at tt), which moved the
-    # flips by 15 ps there, so the latch bench gets a clock ramp of the core's rise.
+    # The flips and the clock path are both taken from the latch clock at half supply. The latch
+    # bench drives its samplers' clock chain from a ring-like edge, as the replica stage does
+    # here, and the core's own clock rise is printed to compare.
     level, low, high, slope = phases.ring_edges(time, waves, settled, SETTLE, stop_edge)
     rise = clock_rise(table, vdd, stop_edge)
-    flips, clock_delay = phases.latch_flips(folder, header, level, low, high, slope, rise)
+    flips, clock_delay = phases.latch_flips(folder, header, level, low, high, slope)
     flips = [flip - clock_delay for flip in flips]
     timing = core_timing(table, vdd, stop_edge, sum(flips) / 8)
     sample = timing["clock"] + sum(flips) / 8

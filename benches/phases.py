@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import conversion  # noqa: E402
 import ngspice  # noqa: E402
 import readout  # noqa: E402
 import trim  # noqa: E402
@@ -54,39 +55,38 @@ def ring_deck(header):
     return search_then_run(header, [*PHASES, CLOCK, *OUTPUTS], STOP, END, "phases")
 
 
-def latch_deck(header, level, low, high, slope, clock_rise=None):
-    """Eight latches on one clock driver, each driven by a complementary pair of ring-like edges
-    that cross at `level` at its own time cross_k, bisected together for the crossing time at
-    which each decision flips. A static input difference is no test here: at ss and -40 C the
+def latch_deck(header, level, low, high, slope):
+    """The eight latches of two samplers, each latch driven through its buffers by a
+    complementary pair of ring-like edges that cross at `level` at its own time cross_k, and
+    bisected together for the crossing time at which each decision flips. Sampler a flips
+    latches 0 to 3 and sampler b latches 4 to 7, since latches k and k+4 share a pair. Both take
+    their clock from a ring-like edge on the sample node crossing `level` at CLOCK_AT, as the
+    replica stage gives it. A static input difference is no test here: at ss and -40 C the
     latch does not regenerate from a 0.7 V common mode within the bench's time, while the
-    ring's edges pull its inputs apart.
-
-    With clock_rise (20% to 80% of the supply, in seconds), the latches get an ideal clock ramp
-    of that rise with its half-supply point at CLOCK_AT + 50 ps, in place of the inverter."""
+    ring's edges pull its inputs apart."""
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     half = slope / 2
     rise_low, rise_high = (low - level) / half, (high - level) / half
-    if clock_rise is None:
-        clock = [f"vclock clock_b 0 pwl(0 {{vdd}} {CLOCK_AT:.4e} {{vdd}} {CLOCK_AT + 100e-12:.4e} 0)",
-                 "xclock clock_b 0 0 vdd vdd clock sky130_fd_sc_hd__clkinv_4"]
-    else:
-        ramp = clock_rise / 0.6
-        middle = CLOCK_AT + 50e-12
-        clock = [f"vclock clock 0 pwl(0 0 {middle - ramp / 2:.4e} 0 {middle + ramp / 2:.4e} {{vdd}})"]
+
+    def ramp(name, node, cross, rising):
+        first, last = (low, high) if rising else (high, low)
+        return (f"v{name} {node} 0 pwl(0 {first:.4f} {{{cross} + {rise_low:.4e}}} {first:.4f} "
+                f"{{{cross} + {rise_high:.4e}}} {last:.4f})")
+
     lines = [f"* latch flip times, edges crossing at {level:.3f} V", header,
              f".include {pdk}/{trim.STANDARD_CELLS}",
+             f".include {ngspice.ROOT}/spice/front_end.spice",
              "vdd vdd 0 {vdd}",
-             *clock,
-             "cclock clock 0 5f"]
+             ramp("sample", "sample", f"{CLOCK_AT:.4e}", True)]
     for k in range(8):
-        lines += [f".param cross_{k} = {CLOCK_AT:.4e}",
-                  f"vp{k} inp{k} 0 pwl(0 {low:.4f} {{cross_{k} + {rise_low:.4e}}} {low:.4f} "
-                  f"{{cross_{k} + {rise_high:.4e}}} {high:.4f})",
-                  f"vn{k} inn{k} 0 pwl(0 {high:.4f} {{cross_{k} + {rise_low:.4e}}} {high:.4f} "
-                  f"{{cross_{k} + {rise_high:.4e}}} {low:.4f})",
-                  f"xlatch{k} clock inp{k} inn{k} outp{k} outn{k} vdd 0 sa_latch",
-                  f"cp{k} outp{k} 0 6f",
-                  f"cn{k} outn{k} 0 6f"]
+        lines.append(f".param cross_{k} = {CLOCK_AT:.4e}")
+    for name, first in (("a", 0), ("b", 4)):
+        for k in range(4):
+            rising, falling = (k, k + 4) if first == 0 else (k + 4, k)
+            cross = f"cross_{k + first}"
+            lines.append(ramp(f"{name}{rising}", f"{name}_phase{rising}", cross, True))
+            lines.append(ramp(f"{name}{falling}", f"{name}_phase{falling}", cross, False))
+        lines.append(conversion.sampler(name, [f"{name}_phase{k}" for k in range(8)], "sample"))
     control = [".control", "set num_threads=1"]
     for k in range(8):
         control += [f"set low_{k} = {CLOCK_AT - FLIP_RANGE:.4e}", f"set high_{k} = {CLOCK_AT + FLIP_RANGE:.4e}"]
@@ -97,8 +97,10 @@ def latch_deck(header, level, low, high, slope, clock_rise=None):
                     f"  alterparam cross_{k} = $middle_{k}"]
     control += ["  reset", f"  tran 2p {CLOCK_AT + 1.5e-9:.4e}", "  let half = 0.5*v(vdd)[0]"]
     for k in range(8):
-        # outn low means inp ended above inn, so the pair crossed before the flip time
-        control += [f"  if v(outn{k})[length(v(outn{k})) - 1] < half",
+        # outn low means the latch's own phase ended above its complement, so the pair crossed
+        # before the flip time
+        output = f"{'a' if k < 4 else 'b'}_ln{k}"
+        control += [f"  if v({output})[length(v({output})) - 1] < half",
                     f"    set low_{k} = $middle_{k}",
                     "  else",
                     f"    set high_{k} = $middle_{k}",
@@ -107,7 +109,7 @@ def latch_deck(header, level, low, high, slope, clock_rise=None):
     for k in range(8):
         control += [f"let found = 0.5*($low_{k} + $high_{k}) - {CLOCK_AT:.4e}",
                     f"echo \"latch_flip_{k} = $&found\""]
-    control += ["meas tran latch_clock_rise when v(clock)=$&half rise=1",
+    control += ["meas tran latch_clock_rise when v(xa.clk_a)=$&half rise=1",
                 f"let found = latch_clock_rise - {CLOCK_AT:.4e}",
                 "echo \"latch_clock_delay = $&found\"",
                 ".endc", ".end"]
@@ -161,14 +163,16 @@ def fine_dnl(step_widths):
     return max((width / mean - 1.0 for width in step_widths), key=abs)
 
 
-def wrong_decisions(time, phases, clock, outputs, vdd, window=DECISION_WINDOW):
-    """Latches whose decision disagrees with the sign of their own pair over the window after
-    the clock rises. A pair that changes sign in the window is not judged. Returns the count
-    of wrong latches and of latches judged."""
+def wrong_decisions(time, phases, clock, outputs, vdd, window=DECISION_WINDOW, flip=0.0):
+    """Latches whose decision disagrees with the sign of their own pair over the window around
+    the instant the latches read, the clock's rise plus `flip` (the mean flip time against the
+    clock, negative when the buffers make them read the ring before their clock). A pair that
+    changes sign in the window is not judged. Returns the count of wrong latches and of
+    latches judged."""
     rises = readout.crossings(time, clock, 0.5 * vdd)
     if len(rises) != 1:
         raise MeasureError(f"the latch clock rose {len(rises)} times, expected once")
-    sample = rises[0]
+    sample = rises[0] + flip - window / 2
     wrong = judged = 0
     for k in range(8):
         difference = [a - b for a, b in zip(phases[k], phases[(k + 4) % 8])]
@@ -208,10 +212,10 @@ def ring_edges(time, phases, events, start, end):
     return level, min(settled), max(settled), slope
 
 
-def latch_flips(folder, header, level, low, high, slope, clock_rise=None):
+def latch_flips(folder, header, level, low, high, slope):
     """The eight flip times from the latch bench, against its clock edge CLOCK_AT, and the delay
     from that edge to the latch clock crossing half the supply."""
-    text = ngspice.run(latch_deck(header, level, low, high, sum(slope) / len(slope), clock_rise), folder,
+    text = ngspice.run(latch_deck(header, level, low, high, sum(slope) / len(slope)), folder,
                        "latches")
     found = ngspice.figures(text)
     flips = [found[f"latch_flip_{k}"] for k in range(8)]
@@ -235,11 +239,12 @@ def main():
         phases = [table[node] for node in PHASES]
         events = readout.typed_events(time, phases, SETTLE, STOP)
         level, low, high, slope = ring_edges(time, phases, events, SETTLE, STOP)
-        flips, _ = latch_flips(folder, ngspice.header(), level, low, high, slope)
+        flips, clock_delay = latch_flips(folder, ngspice.header(), level, low, high, slope)
         shifts = [boundary_shift(k, flips) for k in range(8)]
         step_widths = widths(events, shifts)
         dnl = fine_dnl(step_widths)
-        wrong, judged = wrong_decisions(time, phases, table[CLOCK], [table[node] for node in OUTPUTS], vdd)
+        wrong, judged = wrong_decisions(time, phases, table[CLOCK], [table[node] for node in OUTPUTS], vdd,
+                                        flip=sum(flips) / 8 - clock_delay)
         if judged < 6:
             raise MeasureError(f"only {judged} latches could be judged")
     except (ngspice.SimulationError, MeasureError, KeyError, OSError) as failure:

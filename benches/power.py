@@ -102,6 +102,9 @@ def instance(line):
     return words[0], nodes[:-1], nodes[-1], parameters
 
 
+KIT_DEVICE = "sky130_fd_pr__"
+
+
 def supply_pins(cell, known):
     """Positions of the supply pins of a subcircuit."""
     if cell not in known:
@@ -141,6 +144,12 @@ def split_copy(name, copy, known, place):
             if where not in GROUPS:
                 raise SplitError(f"unknown group {where}")
             nodes = list(nodes)
+            if cell.startswith(KIT_DEVICE):
+                # a kit transistor has no supply pin of its own: its nodes on the supply move
+                nodes = [supply_net(where) if node == SUPPLY else node for node in nodes]
+                moved += 1
+                lines.append(" ".join([label, *nodes, cell, *parameters]))
+                continue
             for index in supply_pins(cell, known):
                 if index >= len(nodes):
                     raise SplitError(f"{label} has fewer pins than {cell}")

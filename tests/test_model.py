@@ -213,13 +213,15 @@ def test_clock_rise_of_a_ramp():
         model.clock_rise(table, 1.8, 1.5e-9)
 
 
-def test_latch_bench_takes_the_core_clock_rise():
-    default = phases.latch_deck("", 0.86, 0.14, 1.64, 7.6e9)
-    assert "sky130_fd_sc_hd__clkinv_4" in default
-    ramped = phases.latch_deck("", 0.86, 0.14, 1.64, 7.6e9, clock_rise=240e-12)
-    assert "clkinv" not in ramped
-    # 400 ps from 0 to the supply, its middle 50 ps after the clock edge
-    assert "vclock clock 0 pwl(0 0 8.5000e-10 0 1.2500e-09 {vdd})" in ramped
+def test_latch_bench_reads_the_phases_through_two_samplers():
+    deck = phases.latch_deck("", 0.86, 0.14, 1.64, 7.6e9)
+    assert deck.count(" ring_core") == 2
+    # latch 1 flips in sampler a on phase 1 rising, latch 5 in sampler b on phase 5 rising
+    assert "va1 a_phase1 0 pwl(0 0.1400" in deck and "va5 a_phase5 0 pwl(0 1.6400" in deck
+    assert "vb5 b_phase5 0 pwl(0 0.1400" in deck and "vb1 b_phase1 0 pwl(0 1.6400" in deck
+    assert "{cross_5 + " in deck and "v(b_ln5)" in deck and "v(a_ln1)" in deck
+    # the clock comes from a ring-like edge on the sample node, through the core's own chain
+    assert "vsample sample 0 pwl(0 0.1400" in deck and "v(xa.clk_a)" in deck
 
 
 # files

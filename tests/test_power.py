@@ -366,4 +366,8 @@ def test_project_hierarchy_splits(tmp_path, monkeypatch):
     for name in ("ring_core_split", "tdc_core_split"):
         for line in copies[name][1]:
             if line.startswith("x"):
-                assert any(word.startswith("supply_") for word in line.split()), line
+                words = line.split()
+                if any(word.startswith(power.KIT_DEVICE) for word in words):
+                    assert "vdd" not in words, line
+                else:
+                    assert any(word.startswith("supply_") for word in words), line
