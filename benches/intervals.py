@@ -24,6 +24,7 @@ REST = 10e-9
 # (step event, offset of the sample from it, reason)
 TARGETS = [
     (10, -10e-12, "late in fine code 1, where a long freeze lag would let h toggle"),
+    (14, -10e-12, "late in fine code 5, where a long freeze lag would let the inner count step"),
     (95, -10e-12, "just before a phase boundary, inner count eleven"),
     (128, -10e-12, "just before the first outer increment"),
     (200, 102e-12, "mid-step"),
@@ -44,7 +45,8 @@ PLACEMENT_RETRIES = 1
 # The bias lines recover slowly from each conversion, and the ring runs up to 0.6% faster
 # after a few of them than the trim search saw. The longest conversions therefore come
 # first, where that error, which grows with the interval, is smallest.
-ORDER = [("target", 4), ("target", 3), ("wrap", 0), ("wrap", 1), ("target", 2), ("target", 1), ("target", 0)]
+ORDER = [("target", 5), ("target", 4), ("wrap", 0), ("wrap", 1), ("target", 3), ("target", 2), ("target", 1),
+         ("target", 0)]
 
 
 def probe_intervals(step, order=ORDER):
