@@ -26,7 +26,7 @@ A conversion's error is taken twice, and the worse figure is the bench's `code_e
 | Bench | What it does | Figures |
 |---|---|---|
 | `convert` | a zero-interval conversion, then one of 37.3 ns at typical | `code_error_steps`, `ring_step_ps`, `freeze_lag_steps` |
-| `intervals` | trim search alone; a probe session of the same sequence as the final one, each Stop one ring period after its target at the trimmed step, records the ring's steps after Start and the Stop-to-sample and Stop-to-freeze latencies; the final session places a zero-interval conversion, the five target conversions and two conversions frozen on the first inner wrap, 10 ns apart, longest first | `code_error_steps`, `ring_step_ps`, `wrap_error_steps`, the margin of each sample from the nearest step, the offset of each wrap freeze from its P0 edge, the smallest and largest freeze lag |
+| `intervals` | trim search alone; a probe session of the same sequence as the final one, each Stop one ring period after its target at the trimmed step, records the ring's steps after Start and the Stop-to-sample and Stop-to-freeze latencies; the final session places a zero-interval conversion, the six target conversions (two of them read 10 ps before the end of fine codes 1 and 5) and two conversions frozen on the first inner wrap, 10 ns apart, longest first | `code_error_steps`, `ring_step_ps`, `wrap_error_steps`, the margin of each sample from the nearest step, the offset of each wrap freeze from its P0 edge, the smallest and largest freeze lag, taken from the instant at which the latches read the ring (their clock plus the aperture measured through the buffers) |
 | `sweep` | trim search alone; a probe conversion sampled 16 steps past the last target records the ring's steps after Start and the Stop-to-sample latency; then 32 conversions, each its own session, sampled 0.1 and 0.9 step into every fine code of the first inner period (codes 0 to 7) and of codes 124 to 131 around the first outer increment; a sample more than 0.05 step from its target is placed once more from its own run. Fine codes 0 and 1 of the first period lie below the zero-interval code and need the Stop before the Start | `code_error_steps` against the ring's own count, `advance_steps` and `advance_min_steps` (the ring's travel from the sample to its last step, over the conversions whose Stop follows the Start), the same for the Stop-before-Start ones, each sample's position, code and advance, `cpu_minutes` and `wall_minutes` |
 | `zero` | Start and Stop together, Stop one step early, Stop four steps late | `offset_steps`, which is the zero-interval code, or the four-step code less four when the zero-interval code is 0 |
 | `power` | one conversion of 200 ns with each block on its own supply, the power from 2 ns after Start to Stop, and the logic's power from the same run (see below) | `power_mw`, the share of each block, `logic_mw` |
