@@ -21,7 +21,7 @@ build/cells/%.spice: cells/%.sch
 # Magic exits 0 after a script error, so the log is checked and the GDS must exist.
 layout: build/layout/ring_core.gds
 
-build/layout/ring_core.gds: layout/ring_core.tcl
+build/layout/ring_core.gds: layout/ring_core.tcl layout/leaves.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/magic.log 2>&1
 	@! grep -n 'Error' build/layout/magic.log || { echo "Magic failed on $<, see build/layout/magic.log"; rm -f $@; exit 1; }

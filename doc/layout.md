@@ -1,6 +1,6 @@
 # Ring core layout
 
-The ring core (`ring_core`) is the one drawn block of the converter. It holds the four delay stages of the ring, the eight phase buffers, the eight StrongARM latches and the two kit inverters that clock them. It is drawn by one Magic Tcl script, `layout/ring_core.tcl`, which writes `build/layout/ring_core.gds` and the `.mag` views next to it. Nothing it writes is committed. The `ring_core` configuration simulates the extracted core in its `trim` bench. The whole-circuit benches still take `spice/ring_core.spice`, the LVS schematic, because the drawn core is outside its trim range (see Results).
+The ring core (`ring_core`) is the one drawn block of the converter. It holds the four delay stages of the ring, the eight phase buffers, the eight StrongARM latches and the two kit inverters that clock them. It is drawn by the Magic Tcl script `layout/ring_core.tcl`, which takes its leaf cells from `layout/leaves.tcl` and writes `build/layout/ring_core.gds` and the `.mag` views next to it. Nothing it writes is committed. The `ring_core` configuration simulates the extracted core in its `trim` bench. The whole-circuit benches still take `spice/ring_core.spice`, the LVS schematic, because the drawn core is outside its trim range (see Results).
 
 ![Ring core layout](plots/ring_core.png)
 
@@ -65,7 +65,7 @@ Every port is labelled on metal in the top cell, and so are the internal latch c
 
 ## Rebuilding
 
-`make layout` runs the script in Magic (`make all` depends on it), and `make layout-plot` redraws the plot above with KLayout. Every device of `delay_cell` (W, L and drawn fingers of M1 to M30) is set in the table at the top of the script, and a resize must be made in `cells/delay_cell.sch` too, since LVS compares the two. The script stops with an error if a device of the `outn` half differs from its mirror image on the `outp` half, or if devices drawn on one diffusion (M2 and M25, M5 and M26, M7, M9 and M12, M8, M10 and M11) differ in width. Only the starving devices (M1, M6, M13, M18) can be drawn in more than one finger. The drawn fingers are not in the schematic, and netgen merges them into one device for LVS.
+`make layout` runs the script in Magic (`make all` depends on it), and `make layout-plot` redraws the plot above with KLayout. Every device of `delay_cell` (W, L and drawn fingers of M1 to M30) is set in the table at the top of `layout/leaves.tcl`, and a resize must be made in `cells/delay_cell.sch` too, since LVS compares the two. The script stops with an error if a device of the `outn` half differs from its mirror image on the `outp` half, or if devices drawn on one diffusion (M2 and M25, M5 and M26, M7, M9 and M12, M8, M10 and M11) differ in width. Only the starving devices (M1, M6, M13, M18) can be drawn in more than one finger. The drawn fingers are not in the schematic, and netgen merges them into one device for LVS.
 
 Magic's DRC does not see two metal1 risers of different nets that overlap, since it merges them into one shape, so only LVS finds such a short. A lane is reached from the n side by a riser going up and from the p side by one coming down. Where an n gate and a p gate stand within 0.4 um of each other, the n gate's lane must therefore lie below the p gate's lane. Two lane orders tried here broke that rule and failed LVS, and the first of them was DRC clean.
 
