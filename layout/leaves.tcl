@@ -194,6 +194,12 @@ proc tag {name layer x y} {
     label $name c $layer
 }
 
+# Instance with its own origin at (x, y), after an orientation of getcell (v, h, 180, ...)
+proc place {cell x y {orientation ""}} {
+    box 0 0 0 0
+    getcell $cell {*}$orientation child 0 0 parent [um $x] [um $y]
+}
+
 proc via1 {x y} { rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}] }
 proc via2 {x y} {
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
@@ -315,8 +321,10 @@ proc check_sizes {} {
     }
 }
 
-proc delay_cell {{min_width 0} {measure 0}} {
-    global C GAP
+# outputs: edge puts the output column of each keeper island on the side of the cell edge, axis puts
+# it on the side of the axis, which brings the stub next to the other half's keeper gate.
+proc delay_cell {{min_width 0} {measure 0} {outputs edge}} {
+    global C GAP SD
     check_sizes
 
     # Starving devices, one gate per finger, the rail on both outer ends of every pair
@@ -339,6 +347,13 @@ proc delay_cell {{min_width 0} {measure 0}} {
     set inverter_n [list [list [size M4 l] inp strip]]
     set keeper_p [list [list [size M12 l] vdd] [list [size M9 l] outn strip] [list [size M7 l] run]]
     set keeper_n [list [list [size M11 l] preset] [list [size M10 l] outn strip] [list [size M8 l] run_b]]
+    set keeper_p_nets {vdd outp psp hp}
+    set keeper_n_nets {vss outp nsp hp}
+    if {$outputs eq "axis"} {
+        foreach name {keeper_p keeper_n keeper_p_nets keeper_n_nets} { set $name [lreverse [set $name]] }
+    } elseif {$outputs ne "edge"} {
+        error "delay_cell: outputs must be edge or axis, not $outputs"
+    }
     set axis_gates_p [list [list [size M29 l] run_b]]
     set axis_gates_n [list [list [size M30 l] run_b]]
     set axis_half [expr {max([island_width $axis_gates_p {vdd run_local}], [island_width $axis_gates_n {vss run_local}]) / 2}]
@@ -350,7 +365,7 @@ proc delay_cell {{min_width 0} {measure 0}} {
     set x_inverter_n [expr {$start + [island_width $switch_n {nsp nsp nvp}] + $GAP}]
     set x_keeper_p [expr {$x_inverter_p + [island_width $inverter_p {pvp outp}] + $GAP}]
     set x_keeper_n [expr {$x_inverter_n + [island_width $inverter_n {nvp outp}] + $GAP}]
-    set end [expr {max($x_keeper_p + [island_width $keeper_p {vdd outp psp hp}], $x_keeper_n + [island_width $keeper_n {vss outp nsp hp}])}]
+    set end [expr {max($x_keeper_p + [island_width $keeper_p $keeper_p_nets], $x_keeper_n + [island_width $keeper_n $keeper_n_nets])}]
     set axis [expr {$end + $GAP + $axis_half}]
     if {$measure} { return [expr {2 * $axis}] }
     if {2 * $axis < $min_width} {
@@ -363,12 +378,12 @@ proc delay_cell {{min_width 0} {measure 0}} {
         [list 0.2 pfetlvt $finger_w(p) $starve_gates(p) $starve_nets(p)] \
         [list $start pfetlvt [size M2 w] $switch_p {psp psp pvp}] \
         [list $x_inverter_p pfetlvt [size M3 w] $inverter_p {pvp outp}] \
-        [list $x_keeper_p pfet [size M9 w] $keeper_p {vdd outp psp hp}]]
+        [list $x_keeper_p pfet [size M9 w] $keeper_p $keeper_p_nets]]
     set n_left [list \
         [list 0.2 nfetlvt $finger_w(n) $starve_gates(n) $starve_nets(n)] \
         [list $start nfetlvt [size M5 w] $switch_n {nsp nsp nvp}] \
         [list $x_inverter_n nfetlvt [size M4 w] $inverter_n {nvp outp}] \
-        [list $x_keeper_n nfet [size M10 w] $keeper_n {vss outp nsp hp}]]
+        [list $x_keeper_n nfet [size M10 w] $keeper_n $keeper_n_nets]]
 
     frame delay_cell $width $wn 3 10 $wp 3
 
@@ -384,15 +399,12 @@ proc delay_cell {{min_width 0} {measure 0}} {
             lassign $device x type w gates nets
             set mirrored {}
             foreach gate [lreverse $gates] {
-                lappend mirrored [lreplace $gate 1 1 [string map $swap [lindex $gate 1]]]
-            }
-            if {$side eq "p" && [lindex $gates 0 1] eq "vdd"} {
-                # M23 (preset_b) sits where M12 (dummy) sits on the left
-                set mirrored [lreplace $mirrored end end [list [size M23 l] preset_b]]
-            }
-            if {$side eq "n" && [lindex $gates 0 1] eq "preset"} {
-                # and M24 (dummy) where M11 (preset) sits
-                set mirrored [lreplace $mirrored end end [list [size M24 l] vss]]
+                # M23 (preset_b) sits where M12 (dummy) sits on the left, and M24 (dummy) where M11 (preset) sits
+                switch -- $side,[lindex $gate 1] {
+                    p,vdd { lappend mirrored [list [size M23 l] preset_b] }
+                    n,preset { lappend mirrored [list [size M24 l] vss] }
+                    default { lappend mirrored [lreplace $gate 1 1 [string map $swap [lindex $gate 1]]] }
+                }
             }
             set x2 [expr {$width - $x - [island_width $gates $nets]}]
             island $side $type $x2 $w $mirrored [string map $swap [lreverse $nets]]
@@ -404,8 +416,13 @@ proc delay_cell {{min_width 0} {measure 0}} {
 
     # Stubs to the phase channel leave through the bottom edge at mirrored places.
     set inp [expr {$x_inverter_p - 0.6}]
-    set outp [expr {$x_inverter_p + [island_width $inverter_p {pvp outp}] + 0.04}]
-    set hp [expr {$x_keeper_p + 1.42}]
+    if {$outputs eq "axis"} {
+        set outp [expr {$x_keeper_p + 2.5 * $SD + [size M7 l] + [size M9 l]}]
+        set hp [expr {$x_inverter_p + [island_width $inverter_p {pvp outp}] + 0.04}]
+    } else {
+        set outp [expr {$x_inverter_p + [island_width $inverter_p {pvp outp}] + 0.04}]
+        set hp [expr {$x_keeper_p + 1.42}]
+    }
     set mirror [list [list inp $inp] [list inn [expr {$width - $inp}]] \
         [list outp $outp] [list outn [expr {$width - $outp}]] \
         [list hp $hp] [list hn [expr {$width - $hp}]] [list run_local $axis]]

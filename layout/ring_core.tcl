@@ -111,15 +111,6 @@ lassign [phase_buffer $slot] buffer_height buffer_out_y
 load ring_core
 set kit_cells [list sky130_fd_sc_hd__tapvpwrvgnd_1 sky130_fd_sc_hd__clkinv_4]
 
-proc place {cell x y {flip ""}} {
-    box 0 0 0 0
-    if {$flip eq ""} {
-        getcell $cell child 0 0 parent [um $x] [um $y]
-    } else {
-        getcell $cell v child 0 0 parent [um $x] [um $y]
-    }
-}
-
 # The buffers sit below the latches, so that only one stub a phase crosses a row of cells.
 set buffer_y 6.4
 set buffer_top [expr {$buffer_y + $buffer_height}]
