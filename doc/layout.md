@@ -141,6 +141,50 @@ A shorter column pitch does not pay much here. The p3 track of the test patch be
 
 Reaching 8 fF needs leaves drawn in another style. The stage's output drains must share diffusion and join in local interconnect and metal1 near the lane. The keeper cross-coupling must be reached without a lane segment across the axis. The latch must join its nets across the bands without metal3 verticals, so that its input pins can sit next to the quad. The channel itself, at about 10 fF, also has to shrink, which needs shorter stubs and tracks than the present rows give.
 
+## Trial extraction
+
+The next core takes the latches off the ring. A ring node then carries only its stage's output, the next stage's input and one buffer input, and the first-stage output of each buffer (`mid`) carries the buffer's second stage, the positive input of one latch and the negative input of another. Before the stage is resized against that load, one ring node and one `mid` node were drawn in the style of this core and extracted. `layout/trial.tcl` draws them with the same leaves (it sources `layout/leaves.tcl`, as the core script does) and writes the trial cell, its flat copy and every extraction to `build/layout/trial`.
+
+The trial cell is one column of the new core with a second stage placed at the far end of the longest link. From the top, it contains:
+
+- the ring row, with stage A, whose `outp` is the node, and stage B, whose `inn` ends the link (in one row a third stage stands between them);
+- the link channel, five metal2 tracks at 1.2 um, the pitch of the core's phase channel. The link lies on the middle track. The other four tracks run the whole width as stand-ins for the other links, and every other stage pin and buffer input crosses the channel as a metal3 stub, so the node has a neighbour on both sides along its whole length. One row needs five tracks where it is fullest, and the two-by-two trials keep the same channel;
+- the two buffers of stage A, flipped, with their inputs right below `outp` and `outn`. The buffer is drawn in a 5 um slot instead of 11.63 um so that both fit under the stage. Their wells must stay 1.27 um apart, so where the outputs are closer than that the buffers step apart and the input stub lands 0.16 um beside the output stub;
+- the `mid` channel, one metal2 track at 1.2 um for each `mid` node;
+- latches k and k+4, the second one mirrored, so that `mid` of buffer k reaches `inp` of latch k and `inn` of latch k+4 over the same 11.63 um as the complementary `mid` reaches the other two.
+
+The column pitch is two latch slots (23.26 um) as in the core, and the stage is drawn at that width.
+
+### Longest link
+
+With today's stage a link does not span a whole number of pitches, because the pins of the two halves are mirrored. In a stage drawn at 23.26 um, `inp` and `outp` leave at 6.99 and 8.71 um, and `outn` and `inn` at 14.56 and 16.27 um. In one row in the folded order 1, 2, 4, 3, the longest of the eight link wires runs from `outp` of stage 2 to `inn` of stage 3, two columns on, and is 2 x 23.26 + 16.27 - 8.71 = 54.08 um long. With the stages two by two, the longest horizontal wire runs from `outp` to `inn` of the next column (30.82 um). The two-by-two trials draw only that wire. The floorplan must still show that the vertical links, between the two rows, come out no longer.
+
+### What a figure includes
+
+Each figure is the sum of every capacitor on the net in the flat extraction, coupling to every other net included (the stand-ins too). It is wiring only: poly over field, local interconnect and metal. The gate capacitance of every device on the net and the junction capacitance of its drains are carried by the device models (through `ad`, `as`, `pd` and `ps`), so a schematic that adds the figure as a capacitor must still carry its own device capacitance. The split comes from extracting each leaf on its own with the same settings. The cell part is the sum of the leaf figures of the pins on the net, and the link part is the rest, so it also holds the coupling between the wiring inside the cells and whatever lies around them. The 0.21 fF between the buffer input and `mid` inside the buffer is counted in both figures.
+
+### Results
+
+Every figure below comes from `make trial` with the `FLOORPLAN` and `OUTPUTS` given, at commit 9498c32. The extraction is flat and capacitance only, with the settings of the signoff extraction (`ext2spice cthresh 0`, `extract no resistance`), in the kit's default extraction style, which has no process corner. Every drawing has 0 errors in Magic's full rules (the target checks it) and in the kit's KLayout deck (`sky130A_mr.drc` on `build/layout/trial/trial.gds`, one thread).
+
+| Try | `FLOORPLAN`, `OUTPUTS` | Link track (um) | Ring node (fF) | In the cells (fF) | In the link (fF) | `mid` (fF) |
+|---|---|---|---|---|---|---|
+| 1 | `row`, `edge` | 54.08 | 16.31 | 9.03 | 7.29 | 8.39 |
+| 2 | `pairs`, `edge` | 30.82 | 13.68 | 9.03 | 4.66 | 8.39 |
+| 3 | `pairs`, `axis` | 29.45 | 13.35 | 8.87 | 4.48 | 8.42 |
+
+The cells hold the stage output (6.04 fF, or 5.90 fF with `axis`), the stage input (2.11 or 2.10 fF) and the buffer input (0.87 fF). The `mid` node holds 6.57 fF in the cells (2.13 fF in the buffer, 2.31 and 2.13 fF in the positive and negative latch inputs) and 1.82 or 1.85 fF in its run, and the complementary `mid` comes out at 8.46 and 8.49 fF. One row with `axis` gives 15.98 fF.
+
+No try reaches 12 fF. The best is try 3, 13.35 fF on the ring node and 8.49 fF on the larger of the two `mid` nodes, with the stages two by two and the stage outputs facing the axis. The design failure note "Trial ring node above its 12 fF budget" gives the reasons.
+
+From tries 1 and 2, the link costs about 0.11 fF per um of track plus about 1.2 fF for its stubs, vias and crossings, which gives the link part for another pitch. In a copy of the script without the four stand-in tracks, try 2 gives 12.56 fF and try 3 12.26 fF. Without the crossing stubs they give 13.30 and 13.02 fF.
+
+The stage part holds only for today's stage drawn at 23.26 um. A resized stage is wider and changes both its own part and the link, so it must be extracted again.
+
+### Stage outputs facing the axis
+
+`delay_cell` takes an `outputs` argument. With `edge`, the core's drawing, each keeper island runs `vdd`, `outp`, `psp`, `hp` from the cell edge towards the axis. With `axis` the island is reversed, so the output column and the output stub sit next to the axis, about 1.5 um nearer the other half's keeper gate, and the `hp` stub takes the old place of the output stub. The lane segment that joins `outp` to that gate shrinks from about 4.7 to 3.0 um. The output's band tracks now run beside those of `hp`, though, so the stage output loses only 0.14 fF, and the longest link is 1.5 um shorter. Drawn at 23.26 um, the `axis` stage has 0 errors in Magic's full rules and matches `cells/delay_cell.sch` in netgen with the kit's setup file. The core does not use it.
+
 ## Fault
 
 `tests/faults/layout_long_phase_wire.patch` is a deliberate test bug that applies to the present script with `patch -p1` and draws the p3 track 30 um longer than the others, running on past the right end of the block. A copy with the patch applied passes DRC and LVS, p3 grows from 22.63 to 25.16 fF, and the other seven phases are unchanged. The block's area in that copy is 8983.8 um^2, since the track leaves the old outline.
