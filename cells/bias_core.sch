@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Bias core: beta multiplier with a Vgs/R output branch, start-up and power-down} -1000 -560 0 0 0.4 0.4 {}
-T {vbias = gate line of the unit sinks, Iref = V(g1)/R2 into five units} -1000 -510 0 0 0.2 0.2 {}
+T {vbias = gate line of the unit sinks, Iref = V(g1)/R2 into twenty units} -1000 -510 0 0 0.2 0.2 {}
 C {ipin.sym} -1000 -420 0 0 {name=p1 lab=enable}
 C {opin.sym} -900 -420 0 0 {name=p2 lab=vbias}
 C {iopin.sym} -1000 -390 0 0 {name=p5 lab=d1}
@@ -75,8 +75,9 @@ C {lab_pin.sym} 1670 -230 0 0 {name=l41 lab=vdd}
 C {lab_pin.sym} 1630 -200 0 0 {name=l42 lab=enable}
 C {lab_pin.sym} 1670 -170 0 0 {name=l43 lab=pr}
 C {lab_pin.sym} 1670 -200 0 0 {name=l44 lab=vdd}
-T {diode device: W/L = 5 at about 3 uA, moderate inversion, so V(g1) stays near Vth} -560 20 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} -500 100 0 0 {name=M5 L=4 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {diode device: 40/8, four times the area of each copy, because its flicker goes
+straight into V(g1) and so into Iref; W/L = 5 keeps V(g1) near Vth} -560 20 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} -500 100 0 0 {name=M5 L=8 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -480 70 0 0 {name=l45 lab=d1}
 C {lab_pin.sym} -520 100 0 0 {name=l46 lab=g1}
 C {lab_pin.sym} -480 130 0 0 {name=l47 lab=vss}
@@ -108,7 +109,7 @@ C {lab_pin.sym} 770 70 0 0 {name=l65 lab=pr}
 C {lab_pin.sym} 730 100 0 0 {name=l66 lab=d1f}
 C {lab_pin.sym} 770 130 0 0 {name=l67 lab=g1}
 C {lab_pin.sym} 770 100 0 0 {name=l68 lab=vss}
-T {sense: four unit widths, so it outpulls M23 before vbias is final} 940 20 0 0 0.15 0.15 {}
+T {sense: W/L = 0.5, five unit widths, so it outpulls M23 before vbias is final} 940 20 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 100 0 0 {name=M24 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 70 0 0 {name=l69 lab=sx}
 C {lab_pin.sym} 980 100 0 0 {name=l70 lab=vbias}
@@ -178,28 +179,28 @@ C {lab_pin.sym} 1470 370 0 0 {name=l117 lab=sx}
 C {lab_pin.sym} 1430 400 0 0 {name=l118 lab=en_b}
 C {lab_pin.sym} 1470 430 0 0 {name=l119 lab=vss}
 C {lab_pin.sym} 1470 400 0 0 {name=l120 lab=vss}
-T {vbias diode: five DAC units, same W and L as every unit sink} -860 620 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} -800 700 0 0 {name=M18 L=16 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {vbias diode: twenty DAC units (2/20 um), units 0 to 4 here} -860 620 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} -800 700 0 0 {name=M18 L=20 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -780 670 0 0 {name=l121 lab=u0}
 C {lab_pin.sym} -820 700 0 0 {name=l122 lab=vbias}
 C {lab_pin.sym} -780 730 0 0 {name=l123 lab=vss}
 C {lab_pin.sym} -780 700 0 0 {name=l124 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -550 700 0 0 {name=M19 L=16 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -550 700 0 0 {name=M19 L=20 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -530 670 0 0 {name=l125 lab=u1}
 C {lab_pin.sym} -570 700 0 0 {name=l126 lab=vbias}
 C {lab_pin.sym} -530 730 0 0 {name=l127 lab=vss}
 C {lab_pin.sym} -530 700 0 0 {name=l128 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -300 700 0 0 {name=M20 L=16 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -300 700 0 0 {name=M20 L=20 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -280 670 0 0 {name=l129 lab=u2}
 C {lab_pin.sym} -320 700 0 0 {name=l130 lab=vbias}
 C {lab_pin.sym} -280 730 0 0 {name=l131 lab=vss}
 C {lab_pin.sym} -280 700 0 0 {name=l132 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -50 700 0 0 {name=M21 L=16 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -50 700 0 0 {name=M21 L=20 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -30 670 0 0 {name=l133 lab=u3}
 C {lab_pin.sym} -70 700 0 0 {name=l134 lab=vbias}
 C {lab_pin.sym} -30 730 0 0 {name=l135 lab=vss}
 C {lab_pin.sym} -30 700 0 0 {name=l136 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 700 0 0 {name=M22 L=16 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 700 0 0 {name=M22 L=20 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 670 0 0 {name=l137 lab=u4}
 C {lab_pin.sym} 180 700 0 0 {name=l138 lab=vbias}
 C {lab_pin.sym} 220 730 0 0 {name=l139 lab=vss}
@@ -209,14 +210,14 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 450 700 0 0 {name=R1 L=15 model=res_high_p
 C {lab_pin.sym} 450 670 0 0 {name=l141 lab=ns}
 C {lab_pin.sym} 450 730 0 0 {name=l142 lab=vss}
 C {lab_pin.sym} 430 700 0 0 {name=l143 lab=vss}
-T {R2: Iref = V(g1)/R2; its length centres the trim code} 650 620 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 700 700 0 0 {name=R2 L=22 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {R2: Iref = V(g1)/R2; its length centres the trim code (21.8 um with the M5 above)} 650 620 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 700 700 0 0 {name=R2 L=21.8 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 700 670 0 0 {name=l144 lab=g1}
 C {lab_pin.sym} 700 730 0 0 {name=l145 lab=vss}
 C {lab_pin.sym} 680 700 0 0 {name=l146 lab=vss}
-T {Cc: the M5/M10 loop has two poles of similar size and rings without it;
-about 1 pF from d1 to g1 gives about 50 degrees of margin} 900 620 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 950 700 0 0 {name=C1 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+T {C1: the M5/M10 loop has two poles of similar size and rings without it;
+48 x 48 um (about 4.5 pF) from d1f to g1 keeps 50 degrees with the larger M5} 900 620 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 950 700 0 0 {name=C1 model=cap_mim_m3_1 W=48 L=48 MF=1 spiceprefix=X}
 C {lab_pin.sym} 950 670 0 0 {name=l147 lab=d1f}
 C {lab_pin.sym} 950 730 0 0 {name=l148 lab=g1}
 T {vbias diode, continued: units 5 to 19} -860 820 0 0 0.15 0.15 {}
@@ -225,7 +226,7 @@ C {lab_pin.sym} -780 870 0 0 {name=lr1 lab=vbias}
 C {lab_pin.sym} -820 900 0 0 {name=lr2 lab=enable}
 C {lab_pin.sym} -780 930 0 0 {name=lr3 lab=u5}
 C {lab_pin.sym} -780 900 0 0 {name=lr4 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -800 1050 0 0 {name=M51 L=16 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -800 1050 0 0 {name=M51 L=20 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -780 1020 0 0 {name=lr5 lab=u5}
 C {lab_pin.sym} -820 1050 0 0 {name=lr6 lab=vbias}
 C {lab_pin.sym} -780 1080 0 0 {name=lr7 lab=vss}
@@ -235,7 +236,7 @@ C {lab_pin.sym} -630 870 0 0 {name=lr9 lab=vbias}
 C {lab_pin.sym} -670 900 0 0 {name=lr10 lab=enable}
 C {lab_pin.sym} -630 930 0 0 {name=lr11 lab=u6}
 C {lab_pin.sym} -630 900 0 0 {name=lr12 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -650 1050 0 0 {name=M52 L=16 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -650 1050 0 0 {name=M52 L=20 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -630 1020 0 0 {name=lr13 lab=u6}
 C {lab_pin.sym} -670 1050 0 0 {name=lr14 lab=vbias}
 C {lab_pin.sym} -630 1080 0 0 {name=lr15 lab=vss}
@@ -245,7 +246,7 @@ C {lab_pin.sym} -480 870 0 0 {name=lr17 lab=vbias}
 C {lab_pin.sym} -520 900 0 0 {name=lr18 lab=enable}
 C {lab_pin.sym} -480 930 0 0 {name=lr19 lab=u7}
 C {lab_pin.sym} -480 900 0 0 {name=lr20 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -500 1050 0 0 {name=M53 L=16 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -500 1050 0 0 {name=M53 L=20 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -480 1020 0 0 {name=lr21 lab=u7}
 C {lab_pin.sym} -520 1050 0 0 {name=lr22 lab=vbias}
 C {lab_pin.sym} -480 1080 0 0 {name=lr23 lab=vss}
@@ -255,7 +256,7 @@ C {lab_pin.sym} -330 870 0 0 {name=lr25 lab=vbias}
 C {lab_pin.sym} -370 900 0 0 {name=lr26 lab=enable}
 C {lab_pin.sym} -330 930 0 0 {name=lr27 lab=u8}
 C {lab_pin.sym} -330 900 0 0 {name=lr28 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -350 1050 0 0 {name=M54 L=16 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -350 1050 0 0 {name=M54 L=20 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -330 1020 0 0 {name=lr29 lab=u8}
 C {lab_pin.sym} -370 1050 0 0 {name=lr30 lab=vbias}
 C {lab_pin.sym} -330 1080 0 0 {name=lr31 lab=vss}
@@ -265,7 +266,7 @@ C {lab_pin.sym} -180 870 0 0 {name=lr33 lab=vbias}
 C {lab_pin.sym} -220 900 0 0 {name=lr34 lab=enable}
 C {lab_pin.sym} -180 930 0 0 {name=lr35 lab=u9}
 C {lab_pin.sym} -180 900 0 0 {name=lr36 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -200 1050 0 0 {name=M55 L=16 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -200 1050 0 0 {name=M55 L=20 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 1020 0 0 {name=lr37 lab=u9}
 C {lab_pin.sym} -220 1050 0 0 {name=lr38 lab=vbias}
 C {lab_pin.sym} -180 1080 0 0 {name=lr39 lab=vss}
@@ -275,7 +276,7 @@ C {lab_pin.sym} -30 870 0 0 {name=lr41 lab=vbias}
 C {lab_pin.sym} -70 900 0 0 {name=lr42 lab=enable}
 C {lab_pin.sym} -30 930 0 0 {name=lr43 lab=u10}
 C {lab_pin.sym} -30 900 0 0 {name=lr44 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -50 1050 0 0 {name=M56 L=16 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -50 1050 0 0 {name=M56 L=20 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -30 1020 0 0 {name=lr45 lab=u10}
 C {lab_pin.sym} -70 1050 0 0 {name=lr46 lab=vbias}
 C {lab_pin.sym} -30 1080 0 0 {name=lr47 lab=vss}
@@ -285,7 +286,7 @@ C {lab_pin.sym} 120 870 0 0 {name=lr49 lab=vbias}
 C {lab_pin.sym} 80 900 0 0 {name=lr50 lab=enable}
 C {lab_pin.sym} 120 930 0 0 {name=lr51 lab=u11}
 C {lab_pin.sym} 120 900 0 0 {name=lr52 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 100 1050 0 0 {name=M57 L=16 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1050 0 0 {name=M57 L=20 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 1020 0 0 {name=lr53 lab=u11}
 C {lab_pin.sym} 80 1050 0 0 {name=lr54 lab=vbias}
 C {lab_pin.sym} 120 1080 0 0 {name=lr55 lab=vss}
@@ -295,7 +296,7 @@ C {lab_pin.sym} 270 870 0 0 {name=lr57 lab=vbias}
 C {lab_pin.sym} 230 900 0 0 {name=lr58 lab=enable}
 C {lab_pin.sym} 270 930 0 0 {name=lr59 lab=u12}
 C {lab_pin.sym} 270 900 0 0 {name=lr60 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 250 1050 0 0 {name=M58 L=16 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 250 1050 0 0 {name=M58 L=20 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 270 1020 0 0 {name=lr61 lab=u12}
 C {lab_pin.sym} 230 1050 0 0 {name=lr62 lab=vbias}
 C {lab_pin.sym} 270 1080 0 0 {name=lr63 lab=vss}
@@ -305,7 +306,7 @@ C {lab_pin.sym} 420 870 0 0 {name=lr65 lab=vbias}
 C {lab_pin.sym} 380 900 0 0 {name=lr66 lab=enable}
 C {lab_pin.sym} 420 930 0 0 {name=lr67 lab=u13}
 C {lab_pin.sym} 420 900 0 0 {name=lr68 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1050 0 0 {name=M59 L=16 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1050 0 0 {name=M59 L=20 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 1020 0 0 {name=lr69 lab=u13}
 C {lab_pin.sym} 380 1050 0 0 {name=lr70 lab=vbias}
 C {lab_pin.sym} 420 1080 0 0 {name=lr71 lab=vss}
@@ -315,7 +316,7 @@ C {lab_pin.sym} 570 870 0 0 {name=lr73 lab=vbias}
 C {lab_pin.sym} 530 900 0 0 {name=lr74 lab=enable}
 C {lab_pin.sym} 570 930 0 0 {name=lr75 lab=u14}
 C {lab_pin.sym} 570 900 0 0 {name=lr76 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 550 1050 0 0 {name=M60 L=16 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 550 1050 0 0 {name=M60 L=20 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 570 1020 0 0 {name=lr77 lab=u14}
 C {lab_pin.sym} 530 1050 0 0 {name=lr78 lab=vbias}
 C {lab_pin.sym} 570 1080 0 0 {name=lr79 lab=vss}
@@ -325,7 +326,7 @@ C {lab_pin.sym} 720 870 0 0 {name=lr81 lab=vbias}
 C {lab_pin.sym} 680 900 0 0 {name=lr82 lab=enable}
 C {lab_pin.sym} 720 930 0 0 {name=lr83 lab=u15}
 C {lab_pin.sym} 720 900 0 0 {name=lr84 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 700 1050 0 0 {name=M61 L=16 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 1050 0 0 {name=M61 L=20 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 1020 0 0 {name=lr85 lab=u15}
 C {lab_pin.sym} 680 1050 0 0 {name=lr86 lab=vbias}
 C {lab_pin.sym} 720 1080 0 0 {name=lr87 lab=vss}
@@ -335,7 +336,7 @@ C {lab_pin.sym} 870 870 0 0 {name=lr89 lab=vbias}
 C {lab_pin.sym} 830 900 0 0 {name=lr90 lab=enable}
 C {lab_pin.sym} 870 930 0 0 {name=lr91 lab=u16}
 C {lab_pin.sym} 870 900 0 0 {name=lr92 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 850 1050 0 0 {name=M62 L=16 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 850 1050 0 0 {name=M62 L=20 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 870 1020 0 0 {name=lr93 lab=u16}
 C {lab_pin.sym} 830 1050 0 0 {name=lr94 lab=vbias}
 C {lab_pin.sym} 870 1080 0 0 {name=lr95 lab=vss}
@@ -345,7 +346,7 @@ C {lab_pin.sym} 1020 870 0 0 {name=lr97 lab=vbias}
 C {lab_pin.sym} 980 900 0 0 {name=lr98 lab=enable}
 C {lab_pin.sym} 1020 930 0 0 {name=lr99 lab=u17}
 C {lab_pin.sym} 1020 900 0 0 {name=lr100 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1050 0 0 {name=M63 L=16 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1050 0 0 {name=M63 L=20 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 1020 0 0 {name=lr101 lab=u17}
 C {lab_pin.sym} 980 1050 0 0 {name=lr102 lab=vbias}
 C {lab_pin.sym} 1020 1080 0 0 {name=lr103 lab=vss}
@@ -355,7 +356,7 @@ C {lab_pin.sym} 1170 870 0 0 {name=lr105 lab=vbias}
 C {lab_pin.sym} 1130 900 0 0 {name=lr106 lab=enable}
 C {lab_pin.sym} 1170 930 0 0 {name=lr107 lab=u18}
 C {lab_pin.sym} 1170 900 0 0 {name=lr108 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1150 1050 0 0 {name=M64 L=16 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1150 1050 0 0 {name=M64 L=20 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1170 1020 0 0 {name=lr109 lab=u18}
 C {lab_pin.sym} 1130 1050 0 0 {name=lr110 lab=vbias}
 C {lab_pin.sym} 1170 1080 0 0 {name=lr111 lab=vss}
@@ -365,7 +366,7 @@ C {lab_pin.sym} 1320 870 0 0 {name=lr113 lab=vbias}
 C {lab_pin.sym} 1280 900 0 0 {name=lr114 lab=enable}
 C {lab_pin.sym} 1320 930 0 0 {name=lr115 lab=u19}
 C {lab_pin.sym} 1320 900 0 0 {name=lr116 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 1050 0 0 {name=M65 L=16 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 1050 0 0 {name=M65 L=20 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 1020 0 0 {name=lr117 lab=u19}
 C {lab_pin.sym} 1280 1050 0 0 {name=lr118 lab=vbias}
 C {lab_pin.sym} 1320 1080 0 0 {name=lr119 lab=vss}
