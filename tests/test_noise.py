@@ -306,3 +306,37 @@ def test_line_filter_is_shared():
     assert noise.group("onoise_r.xfilter.xr1.x0.rbody_thermal") == "shared"
     assert noise.group("onoise.m.xfilter.xm3.msky130_fd_pr__nfet_01v8_lvt.1overf") == "shared"
     assert noise.group("onoise.m.xdut.xm10.msky130_fd_pr__nfet_01v8.1overf") == "stage"
+
+
+# trim codes of bias.sp
+
+def bias_text():
+    return (ROOT / "benches" / "bias.sp").read_text()
+
+
+def test_bias_codes_set_the_trim_bits(tmp_path):
+    text = bias_text()
+    start = text.index("foreach code")
+    end = text.index("* reference: the operating point with enable high")
+    loop = text[start:end]
+    deck = "\n".join(["trim bits of the bias bench",
+                      ".param bit0=0 bit1=0 bit2=0 bit3=0 bit4=0 enable_at_op=0",
+                      ".param vdd=1.8",
+                      "vb0 b0 0 {bit0}", "vb1 b1 0 {bit1}", "vb2 b2 0 {bit2}",
+                      "vb3 b3 0 {bit3}", "vb4 b4 0 {bit4}",
+                      "rb b0 0 1k",
+                      ".control", "set num_threads=1", loop,
+                      "  reset", "  op",
+                      "  let read = v(b0) + 2*v(b1) + 4*v(b2) + 8*v(b3) + 16*v(b4)",
+                      "  echo \"read_code$code = $&read\"",
+                      "end", ".endc", ".end"])
+    _, output, found = run_deck(tmp_path, deck)
+    for code in (0, 16, 31):
+        assert found.get(f"read_code{code}") == pytest.approx(code), output[-2000:]
+
+
+def test_bias_sets_gear_after_the_last_reset():
+    text = bias_text()
+    transient = text.index("tran 1n 3000n")
+    before = text[:transient]
+    assert before.rindex("option method=gear") > before.rindex("reset")

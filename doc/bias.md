@@ -4,15 +4,17 @@ The ring current comes from three leaf cells. `bias_core` makes a reference curr
 
 ## Reference
 
-The core is a beta multiplier: a diode device M5, four copies of it (M6 to M9) over R1, and an lvt PMOS mirror (M3, M4). On its own its current goes as 1/(mu R^2), which spreads about 2.6 to 1 over the corners with the high-sheet poly. We therefore do not use its current. A wide lvt follower M10 closes M5 into a diode and copies V(g1), the Vgs of M5, onto a second resistor R2. Its drain current V(g1)/R2 is the reference, about 26 uA at typical with R2 = 22 um of 0.35 um poly (22.9 kohm). V(g1) stays near the threshold of M5, so it rises at a slow process and in the cold, and in our corners R2 rises with it (high resistance comes with ss_cold, low with ff_hot), so the two partly cancel. An lvt mirror (M11, M12) feeds the reference into twenty unit devices on `vbias` (M18 to M22 and M51 to M65), each with its own always-on switch, so every DAC unit carries a twentieth of it. The length of R2 and the number of reference units together set the unit current and so centre the trim code.
+The core is a beta multiplier: a diode device M5, four devices of its W/L (M6 to M9) over R1, and an lvt PMOS mirror (M3, M4). On its own its current goes as 1/(mu R^2), which spreads about 2.6 to 1 over the corners with the high-sheet poly. We therefore do not use its current. A wide lvt follower M10 closes M5 into a diode and copies V(g1), the Vgs of M5, onto a second resistor R2. Its drain current V(g1)/R2 is the reference, about 26 uA at typical with R2 = 21.8 um of 0.35 um poly (22.7 kohm). V(g1) stays near the threshold of M5, so it rises at a slow process and in the cold, and in our corners R2 rises with it (high resistance comes with ss_cold, low with ff_hot), so the two partly cancel. An lvt mirror (M11, M12) feeds the reference into twenty unit devices on `vbias` (M18 to M22 and M51 to M65), each with its own always-on switch, so every DAC unit carries a twentieth of it. Every unit is an nfet of 2/20 um. The length of R2 and the number of reference units together set the unit current and so centre the trim code.
 
 The reference used to run at 6.8 uA into five units. Every device that carries it adds white noise in proportion to (gm/I)/I, and at that current the reference branch gave most of the shared lines' white noise, so it now runs four times higher for about 60 uW more (see the notes on the noise estimate).
 
-The follower and M5 form a loop with two poles of similar size, at d1 and at g1, and without help it oscillates. C1 (32 x 32 um of MIM, about 2 pF, from the follower's gate to g1) makes M5 look like a plain diode at high frequency. The cell brings the loop out at d1: pin `d1` is the drain of M5 and M3, pin `d1f` the gate of M10 and the top of C1. The level above ties the two pins together, and the `bias_loop` bench ties them through a probe instead.
+M5 sets V(g1) and so the reference, and its flicker goes into the reference one to one, so it is drawn at 40/8 um, four times the area of each of M6 to M9 at the same W/L. Larger multiplier devices and a larger output mirror cut the noise further but spoil the start-up (see the failure notes on the multiplier's low state and on the output mirror).
+
+The follower and M5 form a loop with two poles of similar size, at d1 and at g1, and without help it oscillates. C1 (48 x 48 um of MIM, about 4.6 pF, from the follower's gate to g1) makes M5 look like a plain diode at high frequency. The cell brings the loop out at d1: pin `d1` is the drain of M5 and M3, pin `d1f` the gate of M10 and the top of C1. The level above ties the two pins together, and the `bias_loop` bench ties them through a probe instead.
 
 ## Start-up and power-down
 
-Every self-biased loop here has a zero-current state. The start-up watches `vbias` with M24 (four unit widths of W/L) against a weak pull-up M23. While `vbias` is low, two inverters raise `kick`, which pulls `pg` low to start the multiplier and pulls `pr` low so that M12 charges the unit gates on `vbias` (about 19 pF) quickly. Once M24 outpulls M23, `kick` falls and the loop settles by itself. The inverters give a clean threshold, and the kick devices see a full-rail gate, so no kick current is left once the bias runs.
+Every self-biased loop here has a zero-current state. The start-up watches `vbias` with M24 (W/L = 0.5, five unit widths) against a weak pull-up M23. While `vbias` is low, two inverters raise `kick`, which pulls `pg` low to start the multiplier and pulls `pr` low so that M12 charges the unit gates on `vbias` (about 19 pF) quickly. Once M24 outpulls M23, `kick` falls and the loop settles by itself. The inverters give a clean threshold, and the kick devices see a full-rail gate, so no kick current is left once the bias runs.
 
 `trim_dac` has its own kick for the same reason: M7 senses `vbn` against the weak M6, and while `vbn` is low M12 pulls `vbp` down so the mirror M4 charges `vbn` quickly. M7 is sized to let go even at code 0.
 
@@ -20,7 +22,15 @@ With `enable` low, `pg`, `pr` and `vbp` are pulled to `vdd`, and `d1`, `vbias`, 
 
 ## Trim DAC
 
-Each unit is a sink (nfet W = 2 um, L = 16 um) on `vbias` under a drain-side switch. Units 0 to 19 are switched by `enable`, and the binary groups of 1, 2, 4, 8 and 16 units by `trim0` to `trim4`, every unit a separate instance. The sum is drawn from the PMOS diode M3 on `vbp`, and M4 mirrors it into the NMOS diode on `vbn`. M3 and M4 are single copies of the starving pfet in `delay_cell` (pfet_01v8_lvt 10/1.5 um). The `vbn` diode is a 2 x 2 array of copies of the starving nfet (nfet_01v8_lvt 4/1.5 um): two stacks of two devices, M5 over M16 and M17 over M18. It has twice the W and L of one starving nfet at the same current and so half its flicker. A single device of the same size would not do, because the lvt current density depends on L, and a 16/6 um diode set the ring's nfet current 15% low. The lvt devices leave `vbp` at 0.53 V at ss_cold and code 16, so the unit sinks stay in saturation. Two 25 x 25 um MIM plates sit on each line, `vbp` to `vdd` and `vbn` to `vss`.
+Each unit is a sink (nfet W = 2 um, L = 20 um) on `vbias` under a drain-side switch. At W/L = 0.1 the unit runs further into strong inversion than it did at 2/16 um, which lowers its relative flicker, and it stays in saturation with `vbp` at 0.47 V (ss_cold, code 31). Units 0 to 19 are switched by `enable`, and the binary groups of 1, 2, 4, 8 and 16 units by `trim0` to `trim4`, every unit a separate instance. The sum is drawn from the PMOS diode on `vbp`, and a PMOS mirror of the same build copies it into the NMOS diode on `vbn`. Every device in these three is an exact copy of a starving device of the ring stage (pfet_01v8_lvt 10/1.5 um and nfet_01v8_lvt 4/1.5 um), so each starving device carries the DAC current.
+
+| Part | Build |
+|---|---|
+| `vbp` diode | 3 x 3 array of starving-pfet copies (three rows in series, three copies in a row) |
+| mirror into the `vbn` diode | the same 3 x 3 array, gates on `vbp` |
+| `vbn` diode | 6 x 6 array of starving-nfet copies |
+
+An array with as many rows as copies in a row conducts like one copy at the same current, and its flicker is divided by the row count. A change of the stage's starving devices has to be followed here and in the line filter's boost copies. A single device of the array's total W and L would not do, because the lvt current density depends on L (a 16/6 um diode once set the ring's nfet current 15% low). Each row of a pfet array sits in its own n-well tied to the row's source. With the rows in one well the upper rows see body effect, and the array sets the pfet current about 14% high, against 3% now. The nfet rows share the substrate, which leaves the array about 6% weaker than one copy (the former 2 x 2 array was about 3% weaker), and the smaller R2 takes most of that out. At trim codes 0, 16 and 31 the stage currents read 0.3 to 1.0% above those of the former diodes at every corner. Two 25 x 25 um MIM plates sit on each line, `vbp` to `vdd` and `vbn` to `vss`.
 
 ## Line filter
 
@@ -34,9 +44,9 @@ At enable the lines have to go from the rails to within 0.1% of their operating 
 | bypass | to about 1.85 us | the DAC's diodes through lvt transmission gates | closed |
 | filtered | after that | the resistors only | open |
 
-The vbn boost is four copies of the mirror M4 (gate on the DAC's `vbp` diode) into four copies of the 2 x 2 vbn diode. The vbp boost is four copies of the vbp diode M3 fed by four copies of the vbn diode as sinks, gated from the DAC's `vbn` diode. They reach each line through a T switch of 16 um lvt gates whose middle node is held at the diode once the boost ends, so nothing leaks onto the filtered line. The boost sinks see `vbp` on their drains where their reference sees `vbn`, which puts the vbp boost 2.5 to 3% off at ss_cold and ff_hot. The boost is therefore short, and the bypass phase that follows is long enough for the DAC's diodes to pull both lines to 0.1% at every corner.
+The vbn boost is eight copies of one starving pfet (gate on the DAC's `vbp` diode) into eight 2 x 2 arrays of starving nfets. The vbp boost is eight copies of the starving pfet as diodes, sunk by eight 2 x 2 arrays gated from the DAC's `vbn` diode. These are not exact copies of the DAC's arrays and land about 3% off them. Exact copies of the arrays load the DAC's diode nodes with several picofarads and slowed the start (see the failure note on boost copies of the diode arrays). They reach each line through a T switch of 16 um lvt gates whose middle node is held at the diode once the boost ends, so nothing leaks onto the filtered line. The boost sinks see `vbp` on their drains where their reference sees `vbn`, which puts the vbp boost 2.5 to 3% off at ss_cold and ff_hot. The boost is therefore short, and the DAC's diodes pull both lines in during the bypass phase. At low trim codes they carry little current and settle the lines with C/gm of up to about 560 ns, which is too slow for 0.1% by the time the bypass opens (see the results).
 
-The two timers are copies of a DAC unit (2/16 um on `vbias`) that discharge nfet gate capacitors of 7.5 x 7.5 um (boost) and 17.2 x 17.2 um (bypass) from `vdd`. Each drives an inverter with a 4/0.5 um pfet and a 0.42/4 um nfet, which trips about 0.95 V below the supply at every corner, so the times follow the unit current and the gate oxide and spread by about 15% over the corners. With `enable` low both capacitors are reset to `vdd` and the bypass is closed, so the lines follow the DAC to the rails. At the DC operating point with `enable` high both timers have run down and the filter is in, which is the state every whole-circuit bench starts from.
+The two timers are copies of a DAC unit (2/20 um on `vbias`) that discharge nfet gate capacitors of 7.5 x 7.5 um (boost) and 16.6 x 16.6 um (bypass) from `vdd`. Each drives an inverter with a 4/0.5 um pfet and a 0.42/4 um nfet, which trips about 0.95 V below the supply at every corner, so the times follow the unit current and the gate oxide and spread by about 15% over the corners. With `enable` low both capacitors are reset to `vdd` and the bypass is closed, so the lines follow the DAC to the rails. At the DC operating point with `enable` high both timers have run down and the filter is in, which is the state every whole-circuit bench starts from.
 
 The second timer's sink leaves saturation once its capacitor is nearly empty and dips `vbias` by about 0.3 mV. That happens after the bypass has opened, and the filter holds the lines through it.
 
@@ -58,7 +68,7 @@ The second timer's sink leaves saturation once its capacitor is nearly empty and
 
 ## Benches
 
-`bias` raises `enable` with a 100 ps edge through 50 ohm and two inverters, at trim code 16, with twelve starving-device gates on each filtered line (8 ring, 4 replica cells). On each line one of them has its drain held at mid-supply, and its current is the ring stage current. The reference for that current is the operating point with `enable` high, not a late sample of the transient, because a line that freezes off its value when the bypass opens would otherwise look settled. The transient uses Gear integration (see the failure note on trapezoidal ringing). The bench prints:
+`bias` raises `enable` with a 100 ps edge through 50 ohm and two inverters, with twelve starving-device gates on each filtered line (8 ring, 4 replica cells), at trim codes 0, 31 and 16 in turn. Code 0 carries the least current, so its lines settle slowest, and the two lines sit furthest apart at the ends of the range, so codes 0 and 31 bracket the worst case of the bypass. On each line one of them has its drain held at mid-supply, and its current is the ring stage current. The reference for that current is the operating point with `enable` high, not a late sample of the transient, because a line that freezes off its value when the bypass opens would otherwise look settled. The transient uses Gear integration, set again after every `reset` (see the failure notes on trapezoidal ringing and on the lost integration method). The bench prints each figure below for every code with the suffix `_code0`, `_code31` or `_code16`, and without a suffix the worst of the three for the timing figures. The static figures (currents, voltages, power) are at code 16.
 
 | Figure | Meaning |
 |---|---|
@@ -78,49 +88,45 @@ A bias that never starts, or that ends more than 1% off, reports the whole 2.95 
 
 ## Results
 
-Schematic, `signoff sim signoff/tailtimer.toml BENCH --corner C --out build/sim_BENCH_C`, at trim code 16, with the line filter.
+Schematic, `signoff sim signoff/tailtimer.toml BENCH --corner C --out DIR` on commit a88b6ee, with the line filter. The times are from enable.
 
-| Corner | settle 5% (ns) | settle 0.1% (ns) | bypass (ns) | error from the opening to 300 ns after (%) | vbn / vbp against their diodes, 10 ns ahead (uV) | diodes against the operating point (uV) | vbn / vbp against the operating point, 50 ns after (uV) |
+| Corner | Code | settle 5% (ns) | settle 0.1% (ns) | bypass (ns) | error from the opening to 300 ns after (%) | vbn / vbp against their diodes, 10 ns ahead (uV) | diodes against the operating point (uV) | vbn / vbp against the operating point, 50 ns after (uV) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 557 | window | 1881 | 0.478 | -32 / 32 | -661 / 262 | -726 / 275 |
+| tt | 16 | 489 | window | 1859 | 0.104 | -16 / 6 | -170 / 52 | -210 / 26 |
+| tt | 31 | 420 | 1179 | 1838 | 0.021 | -4 / 1 | -28 / 6 | -49 / -36 |
+| ss_cold | 0 | 559 | window | 1947 | 0.166 | 52 / -5 | 184 / -62 | 197 / -114 |
+| ss_cold | 16 | 560 | window | 1927 | 0.117 | 107 / -4 | 111 / -46 | 185 / -99 |
+| ss_cold | 31 | 533 | window | 1909 | 0.171 | 207 / -4 | 153 / -50 | 329 / -107 |
+| ff_hot | 0 | 503 | window | 1707 | 0.426 | -18 / 45 | -699 / 247 | -757 / 333 |
+| ff_hot | 16 | 414 | 1092 | 1683 | 0.034 | 2 / 10 | -56 / 7 | -82 / 38 |
+| ff_hot | 31 | 351 | 1601 | 1663 | 0.082 | 22 / 1 | 219 / -72 | 220 / -66 |
+
+"Window" means the current is still more than 0.1% off at the end of the 2.95 us window, which is where a line that the bypass let go early stays. The specification's 5% start-up holds at every code (under 560 ns), and the bypass opens before 2 us at every corner. The 0.1% at the opening is missed at code 0 at tt and ff_hot, at every code at ss_cold and narrowly at code 16 at tt. The boost lands about 3% off the DAC's arrays, and the DAC's diodes then settle the lines with C/gm of up to about 560 ns at low codes, which the bypass phase of about 1.3 us does not cover. On the previous bias (single-copy diodes, 2/16 um units) the same bench gave 0.391, 0.110 and 0.444% at tt, ss_cold and ff_hot, worst of the three codes (commit b00d87f).
+
+| Corner | nfet / pfet current, code 16 (uA) | vbias (V) | vbn (V) | vbp (V) | supply (uA) | power (mW) | enable low (nA) |
 |---|---|---|---|---|---|---|---|
-| tt | 426 | 1542 | 1847 | 0.056 | -7 / 3 | -78 / 26 | -114 / -4 |
-| ss_cold | 450 | 1275 | 1921 | 0.033 | 11 / 0 | 13 / -10 | -6 / -62 |
-| ff_hot | 373 | 1237 | 1671 | 0.018 | 10 / 8 | 52 / -18 | 30 / 11 |
+| tt | 48.7 / 47.1 | 0.869 | 0.844 | 0.837 | 148 | 0.267 | 1.4 |
+| ss_cold | 46.9 / 46.2 | 0.890 | 0.850 | 0.533 | 144 | 0.234 | 0.2 |
+| ff_hot | 52.0 / 49.7 | 0.857 | 0.844 | 1.125 | 159 | 0.315 | 223 |
 
-The times are from enable. The lines reach 5% during the boost and 0.1% in the bypass phase. Just before the bypass opens they track their diodes within 11 uV, so what is left is the diodes' own distance from the operating point (the bias core's tail) and the charge of the bypass gates, which moves each line by about 30 uV. The gate edge also kicks the DAC's diode nodes by about 200 uV, and they recover within about 40 ns, after the lines have been let go.
-
-| Corner | nfet / pfet current (uA) | vbias (V) | vbn (V) | vbp (V) | supply (uA) | power (mW) | enable low (nA) |
-|---|---|---|---|---|---|---|---|
-| tt | 48.4 / 46.9 | 0.838 | 0.842 | 0.838 | 154 | 0.277 | 1.3 |
-| ss_cold | 46.4 / 46.0 | 0.863 | 0.848 | 0.534 | 149 | 0.242 | 0.2 |
-| ff_hot | 51.6 / 49.4 | 0.821 | 0.842 | 1.127 | 165 | 0.327 | 202 |
-
-With `enable` low the filter's lvt switches and boost copies leak about 0.2 uA at ff_hot, against 25 nA before the filter. The whole-circuit `standby` bench at tt reads 2.71 uA with `enable` low (0.42 uA before the filter), no ring edge, and the inner counter held in reset. The bias bench's enable-low current from the operating point is 1.3 nA at tt, which points to the 100 pF of the two lines still running to the rails through the DAC's pull-ups in the bench's window. That was not separated further.
+At code 0 the currents are 28.0 / 26.4 uA at tt and at code 31 67.4 / 66.4 uA, 0.3 to 1.0% above the previous bias at every corner. With `enable` low the filter's lvt switches and boost copies leak about 0.2 uA at ff_hot. The bias bench's enable-low current from the operating point is 1.4 nA at tt, which points to the lines still running to the rails through the DAC's pull-ups in the bench's window.
 
 | Corner | phase margin (deg) | unity gain (MHz) | loop gain at 1 kHz (dB) | overshoot after the step (%) | ripple 600 ns later (%) |
 |---|---|---|---|---|---|
-| tt | 64.3 | 14.3 | 40.1 | 0.62 | 0.0050 |
-| ss_cold | 88.7 | 8.8 | 32.2 | 1.02 | 0.0078 |
-| ff_hot | 62.3 | 16.0 | 40.9 | 0.54 | 0.0071 |
+| tt | 67.6 | 5.7 | 39.8 | 0.42 | 0.020 |
+| ss_cold | 90.1 | 3.5 | 34.6 | 0.94 | 0.044 |
+| ff_hot | 63.3 | 6.8 | 41.0 | 0.38 | 0.024 |
 
-The loop gain has a dominant pole near 40 kHz, crosses 0 dB at 14 MHz at tt, and levels out at -18 dB above 300 MHz, where C1 and the gate of M5 form a plain divider. The overshoot is now read at the DAC's diode, which the line's 50 pF no longer loads once the bypass is open.
+The larger C1 halves the loop's unity-gain frequency. After the supply step the current recovers without ringing, and the ripple figure 600 ns later is the tail of that recovery.
 
-`bias_noise` gives 138, 142 and 133 ppm on the filtered nfet half at tt, ss_cold and ff_hot (237, 234 and 236 before the filter), mostly flicker below the filter's corner. Both resistor checks give 1.00, 0.88 and 1.09, and the filter resistor reads 573, 613 and 522 kohm.
+`bias_noise` gives 69.9, 73.2 and 66.7 ppm on the filtered nfet half at tt, ss_cold and ff_hot (138, 142 and 133 on the previous bias), mostly flicker below the filter's corner. Both resistor checks give 1.00, 0.88 and 1.09, and the filter resistor reads 573, 613 and 522 kohm.
 
-The `trim` bench reads the line capacitance with an ac current into each line (50.1 and 49.1 pF at tt, 50.8 and 50.0 at ss_cold, 50.3 and 50.0 at ff_hot) and the net charge that the ring takes from each line by the end of its first round. That is 12.3 fC from `vbn` and -33.5 fC from `vbp` at tt (the running ring gives charge to `vbp`), 2.9 and -13.6 fC at ss_cold, and 19.7 and -50.1 fC at ff_hot, against 1 fC. It is the gate charge of the starving devices between the frozen and the running ring, so the delay cell sets it and the filter only keeps it on the line for the conversion.
-
-Copies of the `bias` deck at other trim codes show that the 0.1% at the opening holds only near code 16:
-
-| Corner | code 0: settle (ns) / bypass (ns) / error (%) | code 31: settle (ns) / bypass (ns) / error (%) |
-|---|---|---|
-| tt | 496 / 1863 / 0.39 | 366 / 1833 / 0.016 |
-| ss_cold | 486 / 1935 / 0.032 | 506 / 1908 / 0.11 |
-| ff_hot | 424 / 1690 / 0.43 | 317 / 1658 / 0.10 |
-
-Code 9 at tt, the code that the trim search picks there, gives 0.135%. The vbp boost's copies see a drain voltage that differs from their reference by vbp - vbn, which grows at low codes (0.21 V at tt and code 0), and at low current the DAC's diodes settle the lines with a time constant of up to 560 ns, so the bypass phase is too short. The specification's 5% start-up holds at every code (under 510 ns). The supply crossings were not rerun after the filter.
+The `trim` bench was not rerun on this bias. On the previous one it read the line capacitance at 50.1 and 49.1 pF at tt (50.8 and 50.0 at ss_cold, 50.3 and 50.0 at ff_hot) and the net charge that the ring takes from each line by the end of its first round at 12.3 fC from `vbn` and -33.5 fC from `vbp` at tt, 2.9 and -13.6 fC at ss_cold, and 19.7 and -50.1 fC at ff_hot, against 1 fC. That charge is the gate charge of the starving devices between the frozen and the running ring, so the delay cell sets it.
 
 ## Open items
 
-- The filtered lines carry 99, 79 and 115 ppm at tt, ss_cold and ff_hot (the `noise` bench), against 60 ppm. The white part is the resistors' kT/C (28 to 44 ppm), and the rest is the flicker of the DAC's diodes, the multiplier diode M5 and the reference units below the filter's corner. Larger diode arrays gave 65.5 ppm at tt on a copy of the noise deck (see the attempt records of the shared noise row). The multiplier and the reference units need area as well, and the bias devices need to run in strong inversion.
-- The ring current is within 0.1% of its operating point when the bypass opens only near trim code 16 (see above). A boost whose vbp copies carry the DAC's own unit current, or a longer bypass phase with a faster bias core, would close it.
+- The filtered lines carry 60.7, 45.3 and 68.5 ppm at tt, ss_cold and ff_hot (the `noise` bench), against 60 ppm, so the row is met at tt and ss_cold in steps and missed at ff_hot after three recorded attempts (see the attempt records of the shared noise row). The larger multiplier devices, output mirror, unit stacks and line capacitors that would close it each spoil the start-up, whose kick watches `vbias` only and whose boost is not exact at every code.
+- The ring current is not within 0.1% of its operating point when the bypass opens at every trim code and corner (up to 0.48%, see above). A boost that is exact at every code, for example one whose vbp sinks are copies of the DAC's units and whose vbn copies follow the DAC's arrays without loading its diode nodes, would let the boost run until the bypass opens.
 - The net release charge is 14 to 50 fC on `vbp` against 1 fC a line, which the delay cell sets.
-- The `vbn` diode array leaves the ring's nfet and pfet currents within 3% at tt and 4% at ff_hot, where the single-device diodes had them within 0.5%.
+- The nfet and pfet starving currents differ by 3% at tt and 4% at ff_hot, as with the former 2 x 2 diode.

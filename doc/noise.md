@@ -49,15 +49,15 @@ Spectra come from `.noise` at 10 points per decade from 0.1 Hz to 100 GHz. Band 
 
 ## Results
 
-`signoff sim signoff/tailtimer.toml noise --corner C --out build/sim_noise_C`, with the bias and DAC as described in the bias and trim DAC notes (twenty reference units, DAC units of 2/16 um, a 2 x 2 `vbn` diode) and the line filter in place (573 kohm and about 50 pF on each line, the bypass open as at the operating point). The ring core is the schematic with its estimated phase wiring. Every figure is an estimate from `.noise`.
+`signoff sim signoff/tailtimer.toml noise --corner C --out DIR` on commit a88b6ee, with the bias and DAC as described in the bias and trim DAC notes (twenty reference units, DAC units of 2/20 um, 3 x 3 arrays for the `vbp` diode and its mirror, a 6 x 6 `vbn` diode, M5 at 40/8 um) and the line filter in place (573 kohm and about 50 pF on each line, the bypass open as at the operating point). The ring core is the schematic with its estimated phase wiring. Every figure is an estimate from `.noise`.
 
 | Corner | Code | Step (ps) | Edge white (ps) | Stage white | Stage flicker | Stage (step) | Shared white (ppm) | Shared flicker (ppm) | Shared (ppm) | Shared (step) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 9 | 203.1 | 0.55 | 0.119 | 0.358 | 0.377 | 40.6 | 90.6 | 99.3 | 0.196 |
-| ss_cold | 19 | 203.7 | 0.33 | 0.072 | 0.132 | 0.150 | 28.5 | 73.1 | 78.5 | 0.154 |
-| ff_hot | 17 | 202.8 | 0.70 | 0.154 | 0.496 | 0.519 | 44.0 | 106.1 | 114.9 | 0.227 |
+| tt | 8 | 205.0 | 0.56 | 0.121 | 0.364 | 0.383 | 41.8 | 44.0 | 60.7 | 0.118 |
+| ss_cold | 18 | 204.9 | 0.34 | 0.073 | 0.131 | 0.150 | 29.3 | 34.6 | 45.3 | 0.089 |
+| ff_hot | 16 | 206.2 | 0.73 | 0.156 | 0.498 | 0.522 | 45.4 | 51.3 | 68.5 | 0.133 |
 
-The stage's share meets its 0.15 step only at ss_cold. The shared lines, held to 0.12 step (60 ppm), are 1.3 to 1.9 times over. Without the filter they carried 236, 168 and 278 ppm, mostly white.
+The stage's share meets its 0.15 step only at ss_cold. The shared lines, held to 0.12 step (60 ppm at 200 ps), meet it at tt and ss_cold and are 11% over at ff_hot. With single-copy diodes, 2/16 um units and a 20/4 um M5 they carried 99.3, 78.5 and 114.9 ppm, and without the filter 236, 168 and 278 ppm, mostly white.
 
 ## What sets the shared noise
 
@@ -67,7 +67,9 @@ A larger diode at the same current lowers only its flicker, since its gm and so 
 
     rho_kTC = 0.5 * sqrt(2) * (gm/I of the starving device) * sqrt(kT/C)
 
-The filter is now built (see the bias and trim DAC notes). Its white part is the resistors' kT/C, 41 ppm at tt, close to the formula with gm/I of about 5 for the starving devices. The flicker below the filter's corner (about 5.5 kHz) is left. At tt it splits into the DAC's diodes (M3 36 ppm, the 2 x 2 vbn diode 67 ppm, M4 20 ppm), the bias core's multiplier diode M5 (26 ppm), the twenty reference units (23 ppm together), and the DAC units and the output mirror M11/M12 (about 17 ppm each). On a copy of the tt noise deck, diodes of three (M3, M4) and two (vbn) times their W and L gave 65.5 ppm. Getting to 60 ppm at every corner needs the multiplier and the reference units larger as well, with the bias devices in strong inversion.
+The filter is now built (see the bias and trim DAC notes). Its white part is the resistors' kT/C, about 37 ppm at tt, close to the formula with gm/I of about 5 for the starving devices, and the bias core's own white noise below the filter's corner adds the rest. The flicker below the filter's corner (about 5.5 kHz) is left. With single-copy diodes it came from the DAC's diodes (M3 36 ppm, the 2 x 2 vbn diode 67 ppm, M4 20 ppm at tt), the multiplier diode M5 (26 ppm), the reference units (23 ppm), and the DAC units and the output mirror M11/M12 (about 17 ppm each).
+
+The diodes are now arrays of starving-device copies with as many rows as copies in a row, which divides their flicker by the row count without moving the stage current, and M5 and the units carry more area and run at a lower gm/I. At tt the flicker then splits into the 6 x 6 vbn diode (22 ppm), the reference units (19), the output mirror M11/M12 (17), the DAC units (17), M5 (16), the 3 x 3 vbp diode (11), M6 to M9 (9) and the mirror into the vbn diode (6). The remaining large terms are the output mirror, the units and M5, and each of the next steps for them (a larger mirror, unit stacks in stronger inversion, larger multiplier devices) or a larger line capacitor spoils the bias's start-up as it is built now (see the attempt records and the bias failure notes).
 
 ## What sets the stage noise
 
