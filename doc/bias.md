@@ -14,9 +14,9 @@ The follower and M5 form a loop with two poles of similar size, at d1 and at g1,
 
 ## Start-up and power-down
 
-Every self-biased loop here has a zero-current state. The start-up watches `vbias` with M24 (W/L = 0.5, five unit widths) against a weak pull-up M23. While `vbias` is low, two inverters raise `kick`, which pulls `pg` low to start the multiplier and pulls `pr` low so that M12 charges the unit gates on `vbias` (about 19 pF) quickly. Once M24 outpulls M23, `kick` falls and the loop settles by itself. The inverters give a clean threshold, and the kick devices see a full-rail gate, so no kick current is left once the bias runs.
+Every self-biased loop here has a zero-current state. The start-up watches `vbias` with M24 (W/L = 0.5, five unit widths) against a weak pull-up M23. While `vbias` is low, two inverters raise `kick`, which pulls `pg` low to start the multiplier and pulls `pr` low so that M12 charges the unit gates on `vbias` (about 24 pF) quickly. Once M24 outpulls M23, `kick` falls and the loop settles by itself. The inverters give a clean threshold, and the kick devices see a full-rail gate, so no kick current is left once the bias runs.
 
-`trim_dac` has its own kick for the same reason: M7 senses `vbn` against the weak M6, and while `vbn` is low M12 pulls `vbp` down so the mirror M4 charges `vbn` quickly. M7 is sized to let go even at code 0.
+`trim_dac` has its own kick for the same reason: M7 senses `vbn` against the weak M6, and while `vbn` is low M12 pulls `vbp` down so the mirror charges `vbn` quickly. M7 is sized to let go even at code 0.
 
 With `enable` low, `pg`, `pr` and `vbp` are pulled to `vdd`, and `d1`, `vbias`, `sx`, `kx` and `vbn` to `vss`. Nothing then conducts but leakage.
 
@@ -40,7 +40,7 @@ At enable the lines have to go from the rails to within 0.1% of their operating 
 
 | Phase | Time after enable (tt) | Lines driven by | Bypass |
 |---|---|---|---|
-| boost | 0 to about 0.5 us | four copies of the DAC's output stage, gated from the DAC's own diodes | open |
+| boost | 0 to about 0.5 us | eight copies each of a starving pfet and of a 2 x 2 array of starving nfets, gated from the DAC's own diodes | open |
 | bypass | to about 1.85 us | the DAC's diodes through lvt transmission gates | closed |
 | filtered | after that | the resistors only | open |
 
@@ -110,7 +110,7 @@ Schematic, `signoff sim signoff/tailtimer.toml BENCH --corner C --out DIR` on co
 | ss_cold | 46.9 / 46.2 | 0.890 | 0.850 | 0.533 | 144 | 0.234 | 0.2 |
 | ff_hot | 52.0 / 49.7 | 0.857 | 0.844 | 1.125 | 159 | 0.315 | 223 |
 
-At code 0 the currents are 28.0 / 26.4 uA at tt and at code 31 67.4 / 66.4 uA, 0.3 to 1.0% above the previous bias at every corner. With `enable` low the filter's lvt switches and boost copies leak about 0.2 uA at ff_hot. The bias bench's enable-low current from the operating point is 1.4 nA at tt, which points to the lines still running to the rails through the DAC's pull-ups in the bench's window.
+At code 0 the currents are 28.0 / 26.4 uA at tt and at code 31 67.4 / 66.4 uA, 0.3 to 1.0% above the previous bias at every corner. The whole-circuit `power` bench at tt (trim code 8, `signoff sim signoff/tailtimer.toml power --corner tt` on commit a88b6ee) gives 0.963 mW in all, 0.231 mW of it in the bias, the DAC and the line filter. With `enable` low the filter's lvt switches and boost copies leak about 0.2 uA at ff_hot. The bias bench's enable-low current from the operating point is 1.4 nA at tt, which points to the lines still running to the rails through the DAC's pull-ups in the bench's window.
 
 | Corner | phase margin (deg) | unity gain (MHz) | loop gain at 1 kHz (dB) | overshoot after the step (%) | ripple 600 ns later (%) |
 |---|---|---|---|---|---|
