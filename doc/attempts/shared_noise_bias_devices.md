@@ -11,7 +11,7 @@ This attempt is taken into the design. It keeps the line filter of attempt 1 (57
 | R2 | 22 um | 21.8 um, which puts the stage current back within 1% at every code |
 | boost copies in the line filter | four of each | eight of each |
 
-An array of n rows in series with n copies in a row conducts like one copy at the same current and has its flicker divided by n, so the DAC still sets the starving devices' current. With the pfet rows in a common well the array sets the pfet current about 14% high, with one well per row about 3%. The power bench at tt (trim code 8) gives 0.963 mW in all, 0.231 mW of it in the bias, the DAC and the line filter. At trim code 16 the bias bench reads 48.7 and 47.1 uA (nfet, pfet) at tt, 46.9 and 46.2 uA at ss_cold and 52.0 and 49.7 uA at ff_hot, 0.4 to 1.0% above the former figures.
+An array of n rows in series with n copies in a row conducts like one copy at the same current and has its flicker divided by n, so the DAC still sets the starving devices' current. With the pfet rows in a common well the array sets the pfet current about 14% high, with one well per row about 3%. The power bench at tt (trim code 8, `signoff sim signoff/tailtimer.toml power --corner tt` on commit a88b6ee) gives 0.963 mW in all, 0.231 mW of it in the bias, the DAC and the line filter. At trim code 16 the bias bench reads 48.7 and 47.1 uA (nfet, pfet) at tt, 46.9 and 46.2 uA at ss_cold and 52.0 and 49.7 uA at ff_hot, 0.4 to 1.0% above the former figures.
 
 ## Figures
 
