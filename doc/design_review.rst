@@ -218,9 +218,10 @@ from the bench runs listed in the README's results table.
      - ``noise`` rows.
 
 A third review read the pending list, the failure and noise notes and the drawn core, with a
-fresh-clone CI run of the whole project. The cases below are the ones built so far. R22, R23,
-R26, R28, R29 and R31 belong to the stage's resizing and the core's new drawing, which are not
-built yet, and are listed in the open items.
+fresh-clone CI run of the whole project. The cases below are the ones built so far. R26 and
+R31 belong to the core's new drawing and the benches' short sessions, which are not built yet,
+and are listed in the open items. R22, R23, R28 and R29 are built on the schematic, with the
+trial extraction's wiring standing in for the drawn core.
 
 .. list-table::
    :header-rows: 1
@@ -231,6 +232,27 @@ built yet, and are listed in the open items.
      - Severity
      - Fix
      - Covered by
+   * - R22
+     - The drawn core could not be trimmed. Its ring nodes carried 22.6 to 23.5 fF of wiring,
+       part of it a phase channel that also fed the latches, and the extracted ring ran at 623,
+       639 and 707 ps a step at code 31.
+     - high
+     - The latches read the first stages of the phase buffers, so a ring node carries its
+       stage's output, the next stage's input and one buffer input. The schematic carries the
+       trial extraction's wiring plus 10% on every ring node (14.7 fF) and buffer output
+       (9.3 fF), and so do the replica stages.
+     - ``trim``, ``phases`` and every whole-circuit bench on the schematic with those loads. The
+       drawn core is still the old floorplan, so ``ring_core`` LVS and its step stay open until
+       the core is drawn again.
+   * - R23
+     - The ring's first round after release was slow, because the stage drew its edges from the
+       charge on its starved rails. The start delay was 416, 194 and 628 ps.
+     - high
+     - The stage was resized against the new node load: wider starving devices, switches that
+       store little charge, and keepers on the supply rails. ``trim`` prints
+       ``start_delay_ps`` and ``first_round_ratio``.
+     - ``trim`` rows ``start_delay`` (at most 61 ps) and ``first_round`` (at most 1.15) at every
+       corner.
    * - R24
      - The shared lines carried 236, 168 and 278 ppm of relative current noise, mostly white,
        against 60 ppm. A first line filter froze at an overshoot because its bypass opened
@@ -258,6 +280,27 @@ built yet, and are listed in the open items.
        within a conversion.
      - ``noise`` row ``shared_noise`` (white part 28 to 44 ppm), ``bias_noise`` row
        ``filter_resistor_noise`` (the filter resistor makes its 4kTR in ``.noise``).
+   * - R28
+     - A ring node with a two-pitch link was estimated at 12.5 fF or more against a 10 fF budget,
+       so a stage sized for 10 fF would not reach 212 ps at ss_cold.
+     - high
+     - One stage, one buffer input and the longest link were drawn in the core's style and
+       extracted (``make trial``). One row gave 16.31 fF, stages two by two 13.68 fF, and two by
+       two with the stage outputs facing the axis 13.35 fF. None reached 12 fF, and the stage was
+       sized against 13.35 fF plus 10%.
+     - The trial extraction in the ring core layout notes, ``trim`` at every corner with the
+       trial wiring.
+   * - R29
+     - Buffered latch inputs add the buffer's first stage to the sample-to-freeze lag, so a Stop
+       read late in fine code 5 (or 1, through ``h``) could freeze the ring past the next P0
+       crossing.
+     - high
+     - The latch clock runs through a copy of the buffer's first stage, loaded by the two clock
+       inverters about as much as a buffer output is loaded. The latch benches drive the ring
+       core as a sampler, so the aperture includes the buffers, and the lag is taken from the
+       instant the latches read.
+     - ``intervals`` with Stops read 10 ps before the end of fine codes 1 and 5 at every corner,
+       and ``sweep`` (row ``fine_sweep``).
    * - R30
      - The power table missed about 0.1 mW of buffers and their short-circuit current.
      - medium
