@@ -59,7 +59,7 @@ The bench took 9.1 to 10.7 CPU minutes a corner on a shared machine, about 7 of 
 | Bench | What it does | Figures |
 |---|---|---|
 | `trim` | binary search of the trim code for a 204 ps step; time error of the early P0 edges against a line fitted after 20 ns | `step_ps`, `code`, `release_error_ps` |
-| `bias` | `enable` through a real driver edge, trim code 16 | `settle_ns` to 95% of the final stage current |
+| `bias` | `enable` through a real driver edge, at trim codes 0, 31 and 16 in turn | `settle_ns` to 95% of the operating-point stage current, `bypass_ns` and `bypass_error_pct`, each the worst of the three codes and also printed for each |
 | `bias_loop` | Tian probe at the follower loop's cut (d1/d1f), then a 100 mV supply step on the settled bias | `phase_margin_deg`, `unity_gain_mhz`, overshoot and late ripple of the stage current |
 | `bias_noise` | `.noise` of vbn as starving-nfet current, and a resistor's noise against 4kTR | `inoise_ppm`, `rnoise_ratio` |
 | `noise` | trim search on the converting core, then `.noise` of one delay cell held at its crossing on the real bias lines | `stage_steps`, `shared_steps` and their parts (estimates from .noise) |
