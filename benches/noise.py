@@ -424,8 +424,8 @@ hn sensen 0 vholdn 1
 xnext outn outp nextp nextn vdd 0 0 vdd vbn vbp vdd 0 delay_cell
 xbufp outp bufp bufp_m vdd 0 phase_buffer
 xbufn outn bufn bufn_m vdd 0 phase_buffer
-cwirep outp 0 {ring_wire}
-cwiren outn 0 {ring_wire}
+cwirep outp 0 {{ring_wire}}
+cwiren outn 0 {{ring_wire}}
 
 * .noise needs an input source, which reaches nothing
 vdummy dummy 0 dc 0 ac 1
