@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Ring trim search: the code whose step is nearest 204 ps, and the time error and start delay after release."""
+"""Ring trim search: the code whose step is nearest 204 ps, and the ring's start after release."""
 
 import os
 import sys
@@ -15,6 +15,12 @@ STOP_NS = 40.0
 TIME_STEP_PS = 20
 CODES = 32
 LINE_HZ = 1e6
+FIRST_ROUND = 8
+PHASES = 8
+
+# starving devices of the delay cell (W, L, fingers), copied onto the lines in the line deck
+STARVING_N = (11.2, 1.5, 2)
+STARVING_P = (56, 1.5, 4)
 
 STANDARD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
@@ -24,13 +30,15 @@ class MeasureError(ValueError):
 
 
 def search_control(phase="p0", supply="vdd", stop_ns=STOP_NS, settle_ns=SETTLE_NS,
-                   target_ps=TARGET_PS, waves=False, time_step_ps=TIME_STEP_PS, run=None, line_nodes=None):
+                   target_ps=TARGET_PS, waves=False, time_step_ps=TIME_STEP_PS, run=None, line_nodes=None,
+                   phase_nodes=None):
     """The .control lines of the trim search, for a deck with `.param trim_code`.
 
     `phase` is the P0 node as the deck sees it (xcore.xring.p0 in a whole circuit). The search
     leaves the chosen code in the vector trim_found and its step in trim_found_ps. With `waves`,
     each run writes P0 to trim_wave_CODE, with `run` (a node) also that node to trim_run_CODE,
-    and with `line_nodes` (two nodes) those to trim_lines_CODE.
+    with `line_nodes` (two nodes) those to trim_lines_CODE, and with `phase_nodes` (P0 to P7)
+    all eight phases to trim_phases_CODE.
     """
     node = f"v({phase})"
     lines = [
@@ -74,6 +82,11 @@ def search_control(phase="p0", supply="vdd", stop_ns=STOP_NS, settle_ns=SETTLE_N
             probe += [
                 "set trim_lines = trim_lines_$&trim_code_next",
                 f"wrdata $trim_lines v({line_nodes[0]}) v({line_nodes[1]})",
+            ]
+        if phase_nodes:
+            probe += [
+                "set trim_phases = trim_phases_$&trim_code_next",
+                "wrdata $trim_phases " + " ".join(f"v({node})" for node in phase_nodes),
             ]
 
     # Binary search for the boundary. The step falls as the code rises, so lo keeps the side at or
@@ -171,11 +184,16 @@ xovf vdd 0 0 vdd vdd ovf sky130_fd_sc_hd__inv_2
 """
 
 
-def deck(header, stop_ns=STOP_NS, settle_ns=SETTLE_NS):
+def deck(header, stop_ns=STOP_NS, settle_ns=SETTLE_NS, phases=False):
     root = ngspice.ROOT
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    phase_nodes = [f"xcore.p{k}" for k in range(PHASES)] if phases else None
     control = "\n".join(search_control(phase="xcore.p0", waves=True, run="xcore.run", stop_ns=stop_ns,
-                                        settle_ns=settle_ns, line_nodes=("xcore.vbn", "xcore.vbp")))
+                                        settle_ns=settle_ns, line_nodes=("xcore.vbn", "xcore.vbp"),
+                                        phase_nodes=phase_nodes))
+    saved = ["xcore.p0", "xcore.run", "xcore.vbn", "xcore.vbp"]
+    if phases:
+        saved += [f"xcore.p{k}" for k in range(1, PHASES)]
     return f"""* trim search on the analog core in its converting state
 {header}
 .include {pdk}/{STANDARD_CELLS}
@@ -186,7 +204,7 @@ def deck(header, stop_ns=STOP_NS, settle_ns=SETTLE_NS):
 {core_lines()}
 .control
 set num_threads=1
-save xcore.p0 xcore.run xcore.vbn xcore.vbp
+save {" ".join(saved)}
 {control}
 .endc
 .end
@@ -257,13 +275,82 @@ def start_delay(edges, release, settle):
     return mean_t - slope * mean_n - release
 
 
+def differential_crossings(times, positive, negative, after):
+    """Times after `after` where positive - negative crosses zero, either way, by linear interpolation."""
+    if not len(times) == len(positive) == len(negative) or len(times) < 2:
+        raise MeasureError("waveform too short or ragged")
+    found = []
+    for k in range(1, len(times)):
+        if times[k] <= after:
+            continue
+        before = positive[k - 1] - negative[k - 1]
+        now = positive[k] - negative[k]
+        if (before < 0) != (now < 0):
+            share = before / (before - now)
+            found.append(times[k - 1] + share * (times[k] - times[k - 1]))
+    return found
+
+
+def step_events(times, phases, release):
+    """Crossings of every phase pair (Pk against Pk+4) after release, in time order."""
+    if len(phases) != PHASES:
+        raise MeasureError(f"{len(phases)} phases, expected {PHASES}")
+    events = []
+    for k in range(PHASES // 2):
+        events += differential_crossings(times, phases[k], phases[k + PHASES // 2], release)
+    return sorted(events)
+
+
+def first_round_ratio(events, step):
+    """Longest of the steps between the first FIRST_ROUND step events, over the settled step.
+
+    The step that ends at the first event is left to the start delay, since it begins at the
+    release itself.
+    """
+    if step <= 0:
+        raise MeasureError(f"settled step {step} s")
+    if len(events) < FIRST_ROUND:
+        raise MeasureError(f"only {len(events)} step events after release")
+    first = events[:FIRST_ROUND]
+    return max(later - earlier for earlier, later in zip(first, first[1:])) / step
+
+
+def read_columns(path, count):
+    """wrdata output of `count` vectors: the time and each vector's values."""
+    times, columns = [], [[] for _ in range(count)]
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 2 * count:
+            raise MeasureError(f"{path}: expected {2 * count} columns, got {len(words)}")
+        times.append(float(words[0]))
+        for index in range(count):
+            columns[index].append(float(words[2 * index + 1]))
+    return times, columns
+
+
+def starving_copy(name, line, width, length, fingers):
+    """One starving device with its gate on `line` and the rest tied to its own rail."""
+    if line == "vbn":
+        device, rail = "sky130_fd_pr__nfet_01v8_lvt", "0"
+    else:
+        device, rail = "sky130_fd_pr__pfet_01v8_lvt", "vdd"
+    drain = (fingers + 1) // 2 * width / fingers
+    source = (fingers + 2) // 2 * width / fingers
+    return (f"{name} {rail} {line} {rail} {rail} {device} L={length} W={width} nf={fingers} "
+            f"ad={drain * 0.29:g} as={source * 0.29:g} "
+            f"pd={2 * ((fingers + 1) // 2) * (width / fingers + 0.29):g} "
+            f"ps={2 * ((fingers + 2) // 2) * (width / fingers + 0.29):g}")
+
+
 def line_deck(header, code):
     """Bias, DAC and line filter at the code with the ring's starving gates on each line, and an
     ac current into each line in turn: the line capacitance is Im(i/v)/w."""
     gates = []
     for k in range(12):
-        gates.append(f"xgn{k} 0 vbn 0 0 sky130_fd_pr__nfet_01v8_lvt L=1.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58")
-        gates.append(f"xgp{k} vdd vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58")
+        gates.append(starving_copy(f"xgn{k}", "vbn", *STARVING_N))
+        gates.append(starving_copy(f"xgp{k}", "vbp", *STARVING_P))
     pins = "\n".join(f"vtrim{k} trim{k} 0 {{vdd*{(code >> k) & 1}}}" for k in range(5))
     return f"""* line capacitance at the operating point
 {header}
@@ -375,7 +462,7 @@ def found(text):
 def main():
     folder = ngspice.run_folder("trim")
     try:
-        text = ngspice.run(deck(ngspice.header()), folder, "trim")
+        text = ngspice.run(deck(ngspice.header(), phases=True), folder, "trim")
         code, step_ps = found(text)
         times, values = read_wave(folder / f"trim_wave_{code}")
         vdd = ngspice.corner()["vdd"]
@@ -386,6 +473,8 @@ def main():
         error_ps = release_error(edges, SETTLE_NS * 1e-9) * 1e12
         release = release_time(*read_wave(folder / f"trim_run_{code}"), vdd / 2)
         delay_ps = start_delay(edges, release, SETTLE_NS * 1e-9) * 1e12
+        phase_times, phases = read_columns(folder / f"trim_phases_{code}", PHASES)
+        ratio = first_round_ratio(step_events(phase_times, phases, release), check_ps * 1e-12)
 
         capacitance = ngspice.figures(ngspice.run(line_deck(ngspice.header(), code), folder, "lines"))
         if "line_capacitance_vbn" not in capacitance or "line_capacitance_vbp" not in capacitance:
@@ -401,6 +490,7 @@ def main():
     print(f"code = {code}")
     print(f"release_error_ps = {error_ps:.2f}")
     print(f"start_delay_ps = {delay_ps:.2f}")
+    print(f"first_round_ratio = {ratio:.4f}")
     for name in ("vbn", "vbp"):
         print(f"line_{name}_pf = {capacitance[f'line_capacitance_{name}'] * 1e12:.3f}")
         print(f"release_charge_{name}_fc = {charge[name] * 1e15:.4f}")

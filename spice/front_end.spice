@@ -43,10 +43,11 @@ xlate_b stop_late vss vss vdd vdd stop_late_b sky130_fd_sc_hd__inv_1
 * are held in their preset states by devices on the real rails.
 xhold enable vss vss vdd vdd hold sky130_fd_sc_hd__inv_1
 
-* run = start_q & enable & ~stop_late. The switch gates load run with about 30 fF and run_b with
-* about 55 fF, so each gets its own strong inverter, and run_b trails run by one small gate.
+* run = start_q & enable & ~stop_late. run_b carries the stages' pfet switches and gets the
+* stronger driver. Its first inverter is an inv_4 because behind an inv_2 run_b trailed run by
+* about 100 ps, and every stage released its n half that long before its p half.
 xgate start_q enable stop_late_b vss vss vdd vdd gate_b sky130_fd_sc_hd__nand3_2
-xgate_p gate_b vss vss vdd vdd gate_p sky130_fd_sc_hd__inv_2
+xgate_p gate_b vss vss vdd vdd gate_p sky130_fd_sc_hd__inv_4
 xrun gate_b vss vss vdd vdd run sky130_fd_sc_hd__inv_4
 xrun_b gate_p vss vss vdd vdd run_b sky130_fd_sc_hd__inv_8
 

@@ -292,3 +292,88 @@ def test_line_deck_sets_the_code_and_both_lines():
     assert "vtrim0 trim0 0 {vdd*1}" in deck and "vtrim1 trim1 0 {vdd*0}" in deck
     assert "vtrim4 trim4 0 {vdd*1}" in deck
     assert "bias_filter" in deck and "iacn 0 vbn" in deck and "iacp 0 vbp" in deck
+
+
+# first round after release
+
+STEP = PERIOD / 8
+
+
+def ring_phases(release, steps, stop, points_per_ns=200, swing=1.8):
+    """Eight phases of a ring whose step events (pair k crossing, k = event mod 4) come after the
+    given step lengths and then at the settled step, each phase a 40 ps ramp around its event."""
+    events = []
+    t = release
+    for n in range(int((stop - release) / STEP) + 8):
+        t += steps[n] if n < len(steps) else STEP
+        events.append(t)
+    times = [k / (points_per_ns * 1e9) for k in range(int(stop * points_per_ns * 1e9) + 1)]
+    ramp = 40e-12
+    phases = [[0.0] * len(times) for _ in range(8)]
+    for k in range(4):
+        own = events[k::4]
+        for index, now in enumerate(times):
+            flips = sum(1 for e in own if e - ramp / 2 <= now)
+            level = float(flips % 2)
+            for e in own:
+                if e - ramp / 2 <= now < e + ramp / 2:
+                    rising = own.index(e) % 2 == 0
+                    share = (now - e + ramp / 2) / ramp
+                    level = share if rising else 1 - share
+            phases[k][index] = level * swing
+            phases[k + 4][index] = (1 - level) * swing
+    return times, phases, events
+
+
+def test_step_events_follow_the_pair_crossings():
+    times, phases, wanted = ring_phases(1e-9, [], 6e-9)
+    found = trim.step_events(times, phases, 1e-9)
+    count = len([e for e in wanted if e < 6e-9 - 30e-12])
+    assert len(found) == count
+    assert max(abs(a - b) for a, b in zip(found, wanted)) < 1e-13
+
+
+def test_first_round_ratio_of_an_even_ring_is_one():
+    times, phases, _ = ring_phases(1e-9, [], 6e-9)
+    events = trim.step_events(times, phases, 1e-9)
+    assert trim.first_round_ratio(events, STEP) == pytest.approx(1.0, abs=1e-3)
+
+
+def test_first_round_ratio_finds_the_slow_step():
+    slow = [STEP * 1.4, STEP, STEP * 1.2, STEP * 1.1, STEP, STEP, STEP, STEP, STEP * 1.5]
+    times, phases, _ = ring_phases(1e-9, slow, 7e-9)
+    events = trim.step_events(times, phases, 1e-9)
+    # the first step runs from the release and the ninth lies past the first round
+    assert trim.first_round_ratio(events, STEP) == pytest.approx(1.2, abs=1e-3)
+
+
+def test_first_round_needs_eight_events():
+    with pytest.raises(trim.MeasureError):
+        trim.first_round_ratio([1e-9 + n * STEP for n in range(7)], STEP)
+    with pytest.raises(trim.MeasureError):
+        trim.first_round_ratio([1e-9 + n * STEP for n in range(8)], 0.0)
+    with pytest.raises(trim.MeasureError):
+        trim.step_events([0.0, 1e-12], [[0.0, 0.0]] * 7, 0.0)
+
+
+def test_phase_columns_read_back(tmp_path):
+    path = tmp_path / "phases"
+    path.write_text("0 0.1 0 0.2\n1e-12 0.3 1e-12 0.4\n")
+    assert trim.read_columns(path, 2) == ([0.0, 1e-12], [[0.1, 0.3], [0.2, 0.4]])
+    with pytest.raises(trim.MeasureError):
+        trim.read_columns(path, 3)
+
+
+def test_search_writes_all_phases_when_asked():
+    nodes = [f"xcore.p{k}" for k in range(8)]
+    lines = trim.search_control(phase="xcore.p0", waves=True, phase_nodes=nodes)
+    assert any(line.strip().startswith("wrdata $trim_phases v(xcore.p0)") and "v(xcore.p7)" in line
+               for line in lines)
+    assert not any("trim_phases" in line for line in trim.search_control(phase="xcore.p0", waves=True))
+
+
+def test_starving_copy_matches_the_cell_formulas():
+    line = trim.starving_copy("xg", "vbp", 4, 1.5, 1)
+    assert line.endswith("ad=1.16 as=1.16 pd=8.58 ps=8.58")
+    line = trim.starving_copy("xg", "vbn", 11.2, 1.5, 2)
+    assert "nfet_01v8_lvt" in line and "ad=1.624 as=3.248" in line
