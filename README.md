@@ -6,8 +6,8 @@ Tailtimer is a time-to-digital converter hard macro for a SPAD time-of-flight se
  start ──► edge_capture ──start_q──► run gate ──run──┐
                                                       ▼
  stop ───► edge_capture ──stop_q──► replica stages ──► ring (4 delay_cell, 8 phases)
-              ▲ set (ovf)              │   │ freeze        │ p0..p7         │ P0, P4 buffered
-              │                        │   └──sample──► sampler (8 sa_latch)  ▼
+              ▲ set (ovf)              │   │ freeze        │ p0..p7 ─► 8 phase buffers, P0, P4 on
+              │                        │   └──sample──► sampler (8 sa_latch on the buffers) ▼
               │                        │                    │        inner counter (8 TSPC) + h
  enable ──► bias_core ──► trim_dac ──► bias_filter ──vbn, vbp──► ring, replicas
  trim[4:0] ────────────────┘                                    ▼        ▼
