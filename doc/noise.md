@@ -6,9 +6,9 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
 
 The bench first searches the trim code whose step is nearest 204 ps, on the analog core in its converting state (the same netlist levels as a conversion, latches precharged). From the settled run at that code it takes, at the rising crossings of P1 against P5 (the outputs of the first stage): the step, the differential slew S = d(v(P1) - v(P5))/dt, the crossing level and the levels of the stage's inputs P4 and P0.
 
-The `.noise` deck then holds one delay cell at that crossing: inputs at the measured levels, both outputs held at the crossing level by bench sources, bias and DAC at the found code with their real lines, and on each output the next stage's input, one phase buffer and two latch inputs. The noise current that the cell pushes into the pair, i = i_p - i_n, is read through noiseless transresistances, and the DC currents through the holding sources give the charging current I = I_p + I_n at the crossing. ngspice gives every noise generator separately, so the spectrum is split by owner (the bias and DAC generators are shared, the cell and its loads are the stage) and by kind (the `1overf` generators are flicker, all others white). The split is checked against the total at every frequency.
+The `.noise` deck then holds one delay cell at that crossing: inputs at the measured levels, both outputs held at the crossing level by bench sources, bias and DAC at the found code with their real lines, and on each output the next stage's input, one phase buffer and the ring node's wiring. The noise current that the cell pushes into the pair, i = i_p - i_n, is read through noiseless transresistances, and the DC currents through the holding sources give the charging current I = I_p + I_n at the crossing. ngspice gives every noise generator separately, so the spectrum is split by owner (the bias and DAC generators are shared, the cell and its loads are the stage) and by kind (the `1overf` generators are flicker, all others white). The split is checked against the total at every frequency.
 
-Holding the outputs puts the load capacitance out of the `.noise` result. The loads still set the slew, which the ring run measures, and from the two we get the node capacitance C = I/S (8 to 9.5 fF in the runs below, which is what a phase node with its latch, buffer and wiring should have).
+Holding the outputs puts the load capacitance out of the `.noise` result. The loads still set the slew, which the ring run measures, and from the two we get the node capacitance C = I/S (27 to 30 fF in the runs below, of which 14.3 fF is the estimated wiring).
 
 ## Delay cell
 
@@ -29,7 +29,7 @@ Flicker is slow against T, so it moves all the edges of one stage together. Each
 
     sigma_flicker(T) = (N / sqrt(M)) * sqrt(integral from 1 Hz to 1/(2T) of S_f(f) |W(f)|^2 df) / I
 
-Below 1.25 MHz, |W|^2 is tau^2 to within 1e-6, so this is the stage's relative flicker current noise times T/sqrt(M), as one would expect. For example at tt (code 9, tau = 205 ps, I = 62.5 uA, S = 7.6 V/ns), the white part is 0.55 ps per edge and 0.118 step after 1949 edges.
+Below 1.25 MHz, |W|^2 is tau^2 to within 1e-6, so this is the stage's relative flicker current noise times T/sqrt(M), as one would expect. For example at tt (code 10, tau = 203 ps, I = 272 uA, S = 9.8 V/ns), the white part is 0.21 ps per edge and 0.045 step after 1968 edges.
 
 ## Shared lines
 
@@ -49,15 +49,15 @@ Spectra come from `.noise` at 10 points per decade from 0.1 Hz to 100 GHz. Band 
 
 ## Results
 
-`signoff sim signoff/tailtimer.toml noise --corner C --out build/sim_noise_C`, with the bias and DAC as described in the bias and trim DAC notes (twenty reference units, DAC units of 2/16 um, a 2 x 2 `vbn` diode) and the line filter in place (573 kohm and about 50 pF on each line, the bypass open as at the operating point). The ring core is the schematic with its estimated phase wiring. Every figure is an estimate from `.noise`.
+`signoff sim signoff/tailtimer.toml noise --corner C --out build/sim_noise_C` at commit 21add1c, with the bias and DAC as described in the bias and trim DAC notes and the line filter in place (573 kohm and about 50 pF on each line, the bypass open as at the operating point). The ring core is the schematic with 14.3 fF of estimated wiring on each ring node, and the lines carry copies of the resized starving devices. Every figure is an estimate from `.noise`.
 
 | Corner | Code | Step (ps) | Edge white (ps) | Stage white | Stage flicker | Stage (step) | Shared white (ppm) | Shared flicker (ppm) | Shared (ppm) | Shared (step) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 9 | 203.1 | 0.55 | 0.119 | 0.358 | 0.377 | 40.6 | 90.6 | 99.3 | 0.196 |
-| ss_cold | 19 | 203.7 | 0.33 | 0.072 | 0.132 | 0.150 | 28.5 | 73.1 | 78.5 | 0.154 |
-| ff_hot | 17 | 202.8 | 0.70 | 0.154 | 0.496 | 0.519 | 44.0 | 106.1 | 114.9 | 0.227 |
+| tt | 10 | 203.2 | 0.21 | 0.045 | 0.088 | 0.099 | 23.9 | 58.6 | 63.3 | 0.125 |
+| ss_cold | 24 | 204.4 | 0.15 | 0.033 | 0.076 | 0.083 | 19.0 | 55.0 | 58.2 | 0.114 |
+| ff_hot | 12 | 206.0 | 0.22 | 0.047 | 0.100 | 0.110 | 23.0 | 57.1 | 61.6 | 0.120 |
 
-The stage's share meets its 0.15 step only at ss_cold. The shared lines, held to 0.12 step (60 ppm), are 1.3 to 1.9 times over. Without the filter they carried 236, 168 and 278 ppm, mostly white.
+The stage's share meets its 0.15 step at every corner. The charging current at the crossing is 272 to 307 uA and the node 27 to 30 fF. The shared lines meet 0.12 step at ss_cold and ff_hot and are 5% over at tt.
 
 ## What sets the shared noise
 
@@ -71,30 +71,9 @@ The filter is now built (see the bias and trim DAC notes). Its white part is the
 
 ## What sets the stage noise
 
-The stage's flicker is dominated by the nfet keeper of the rising output (M10, W = 0.42 um, L = 0.15 um), which at the crossing still conducts from the rising node into the starved rail, and then by the starving nfet of the falling output (M18). At tt they give 0.32 and 0.15 step of the 0.357 step of flicker. We ran copies of the delay cell in the same deck (crossing state and code of the tt run kept, so these are rough):
+At the rising crossing of P1 against P5 the flicker of the resized cell comes from three devices: the starving nfet of the falling output (M18, 51% of the flicker power at tt, 77% at ss_cold, 38% at ff_hot) and the two nfet keepers (M10 and M22, 18% each at tt and 26% each at ff_hot). Both keepers sit on `vss` now, so the keeper of the rising output still conducts against it and the keeper of the falling output helps, and each carries its own flicker. M18 also gives 44 to 47% of the white noise, with the inverter nfet and pfet next. The pfet keepers add about 4% each to the flicker.
 
-| Change to the delay cell | Stage white | Stage flicker | Stage (step) |
-|---|---|---|---|
-| as drawn | 0.118 | 0.357 | 0.376 |
-| starving devices 2x W and L | 0.107 | 0.333 | 0.350 |
-| starving devices 4x W and L | 0.106 | 0.330 | 0.346 |
-| nfet keepers 4x W and L | 0.143 | 0.225 | 0.266 |
-| nfet keepers 4x, starving 2x | 0.132 | 0.179 | 0.222 |
-| nfet keepers 8x, starving 4x | 0.151 | 0.111 | 0.188 |
-| all keepers larger, starving 4x | 0.142 | 0.101 | 0.174 |
-
-No change to the starving devices alone meets 0.15 step, because the keeper stays. Larger keepers carry more crowbar current at the crossing, so the white part rises as their flicker falls.
-
-We then ran the whole `noise` bench (trim search included, `signoff sim signoff/tailtimer.toml noise --corner tt`) on copies of the project with the delay cell changed in its netlist:
-
-| Change to the delay cell (copy of the project) | Code | Stage white | Stage flicker | Stage (step) |
-|---|---|---|---|---|
-| all keepers 0.84/0.3 um | none: 225.7 ps at code 31 | | | |
-| nfet keepers 1.26/0.45 um | none: 275.2 ps at code 31 | | | |
-| starving 2x W, switches and inverters 1.5x W, 12 fF per phase and 15 fF per replica output | 9 | 0.073 | 0.199 | 0.212 |
-| the same with nfet keepers 0.84/0.3 um | 23 | 0.055 | 0.131 | 0.143 |
-
-Larger keepers alone slow the ring out of its trim range, since their gates load the other output. The last stage meets 0.15 step at tt, with 196 uA at the crossing against 63 uA now, but only against 12 fF of wiring per phase. The drawn core carries 23 fF (see the ring core layout document), and against that the stage cannot be trimmed within the power limit, so it is not adopted.
+Two things lowered the stage's share against the old cell (0.377, 0.150 and 0.519 step at tt, ss_cold and ff_hot). The charging current at the crossing is about four times larger (272 uA at tt against 63 uA), so the same noise current moves the edge less. The nfet keepers have 6.7 times the gate area at 0.6/0.7 um, and their length makes them weak as well. A trial cell with 0.42/0.5 um nfet keepers and a 28 um starving pfet gave 0.147 step at ff_hot in the `noise` bench, the two keepers then carrying 59% of the flicker. The starving nfet is still 11.2/1.5 um, so the next step down is its area, which a wider device would put on `nsp` and `nsn`.
 
 ## Limits of the estimate
 

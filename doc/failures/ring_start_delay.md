@@ -72,3 +72,7 @@ The start delay is 0.8 step at tt and 1.5 steps at ff_hot. At ff_hot, stages s2 
 The timed model takes the start as a delay and an exponential drift fitted to the first crossings after release (the `model` bench). In the fresh-clone CI run of commit b8adb39 the start delay was 416, 194 and 628 ps at tt, ss_cold and ff_hot (`trim`), and the first codes above the zero-interval code came out wide. At ff_hot the widest is 1.29 to 1.45 steps over the 8 mismatch samples, so the DNL misses its 0.35 step limit there, and the wide codes add up to an INL of 1.32 to 1.78 steps. At tt the DNL is 0.11 to 0.24 and the INL 0.43 to 0.63, and from code 20 up no code at tt exceeds 0.035. The same loss sets the code error against the interval at ff_hot (1.84 steps), because it falls after the zero-interval sample.
 
 The fix is not found. Moving the zero-interval sample past the slow first switches would put the zero offset past its 3 step limit, since the first four or five steps are slow. What is left is the cell itself, whose stages s2 to s4 start from frozen inputs 0.23 to 0.31 V from the rails at ff_hot.
+
+## Resolution
+
+The stage was resized for the buffered ring node, and the keepers moved to the supplies (see "Slow first round with keepers on the starved rails"). The `trim` bench at commit 21add1c gives start delays of 20.25, 39.72 and -23.09 ps at tt, ss_cold and ff_hot, each first-round step within 1.061 of the settled one, and the rows `start_delay` and `first_round` hold them. The whole-circuit benches were not rerun with this cell.
