@@ -49,15 +49,16 @@ Spectra come from `.noise` at 10 points per decade from 0.1 Hz to 100 GHz. Band 
 
 ## Results
 
-`signoff sim signoff/tailtimer.toml noise --corner C --out build/sim_noise_C` at commit 21add1c, with the bias and DAC as described in the bias and trim DAC notes and the line filter in place (573 kohm and about 50 pF on each line, the bypass open as at the operating point). The ring core is the schematic with 14.3 fF of estimated wiring on each ring node, and the lines carry copies of the resized starving devices. Every figure is an estimate from `.noise`.
+`signoff sim signoff/tailtimer.toml noise --corner C --out DIR` at commit f81abee, with the bias and DAC as described in the bias and trim DAC notes (3 x 3 arrays for the `vbp` diode and its mirror, a 6 x 6 `vbn` diode, 2/20 um units, M5 at 40/8 um), the line filter in place (573 kohm and about 50 pF on each line, the bypass open as at the operating point), and the resized stage described in the stage notes. The ring core is the schematic with 14.7 fF of wiring on each ring node, the trial extraction plus 10%, and the lines carry copies of the resized starving devices. Every figure is an estimate from `.noise`. ss_cold was not run separately and comes from the fresh-clone CI run named in the README.
 
 | Corner | Code | Step (ps) | Edge white (ps) | Stage white | Stage flicker | Stage (step) | Shared white (ppm) | Shared flicker (ppm) | Shared (ppm) | Shared (step) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 10 | 203.2 | 0.21 | 0.045 | 0.088 | 0.099 | 23.9 | 58.6 | 63.3 | 0.125 |
-| ss_cold | 24 | 204.4 | 0.15 | 0.033 | 0.076 | 0.083 | 19.0 | 55.0 | 58.2 | 0.114 |
-| ff_hot | 12 | 206.0 | 0.22 | 0.047 | 0.100 | 0.110 | 23.0 | 57.1 | 61.6 | 0.120 |
+| tt | 10 | 205.4 | 0.21 | 0.045 | 0.087 | 0.098 | 24.0 | 26.4 | 35.7 | 0.069 |
+| ff_hot | 13 | 203.0 | 0.21 | 0.047 | 0.099 | 0.110 | 22.8 | 25.8 | 34.4 | 0.068 |
 
-The stage's share meets its 0.15 step at every corner. The charging current at the crossing is 272 to 307 uA and the node 27 to 30 fF. The shared lines meet 0.12 step at ss_cold and ff_hot and are 5% over at tt.
+Both shares meet their limits. The charging current at the crossing is 274 to 316 uA and the node 28 to 30 fF.
+
+Before the two changes met, each was run on its own. The resized stage on the earlier bias (single-copy diodes, 2/16 um units, commit 21add1c, 14.3 fF) gave a stage share of 0.099, 0.083 and 0.110 step and shared lines of 63.3, 58.2 and 61.6 ppm at tt, ss_cold and ff_hot. The new bias with the earlier stage (commit a88b6ee) gave 60.7, 45.3 and 68.5 ppm. The resized stage draws about 4.5 times the current at the crossing, so the bias devices' flicker, which is fixed in absolute terms by their area, is a smaller fraction of it.
 
 ## What sets the shared noise
 
