@@ -58,7 +58,7 @@ Spectra come from `.noise` at 10 points per decade from 0.1 Hz to 100 GHz. Band 
 
 Both shares meet their limits. The charging current at the crossing is 274 to 316 uA and the node 28 to 30 fF.
 
-Before the two changes met, each was run on its own. The resized stage on the earlier bias (single-copy diodes, 2/16 um units, commit 21add1c, 14.3 fF) gave a stage share of 0.099, 0.083 and 0.110 step and shared lines of 63.3, 58.2 and 61.6 ppm at tt, ss_cold and ff_hot. The new bias with the earlier stage (commit a88b6ee) gave 60.7, 45.3 and 68.5 ppm. The resized stage draws about 4.5 times the current at the crossing, so the bias devices' flicker, which is fixed in absolute terms by their area, is a smaller fraction of it.
+Before the two changes met, each was run on its own. The resized stage on the earlier bias (single-copy diodes, 2/16 um units, commit 21add1c, 14.3 fF) gave a stage share of 0.099, 0.083 and 0.110 step and shared lines of 63.3, 58.2 and 61.6 ppm at tt, ss_cold and ff_hot. The new bias with the earlier stage (commit a88b6ee) gave 60.7, 45.3 and 68.5 ppm. Why the two together give less shared noise than either alone was not analysed. A likely part is the starving devices' operating point: the relative current noise that a line passes on is the stage's gm/I times the line's noise voltage, and the wider starving devices may sit nearer triode at the crossing, which lowers gm/I. This was not checked.
 
 ## What sets the shared noise
 
