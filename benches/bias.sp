@@ -7,7 +7,7 @@ bias start-up: bias_core, trim_dac and bias_filter after enable at trim codes 0,
 * two lines sit furthest apart at the ends of the range, so codes 0 and 31 bracket the worst
 * case. The timing figures are the worst of the three codes, and the static ones are at code 16.
 
-.param wsn=4 wsp=10 lstarve=1.5
+.param wsn=11.2 wsp=56 lstarve=1.5
 .param tedge=50n tstop=3000n
 .param enable_at_op=0
 .param bit0=0 bit1=0 bit2=0 bit3=0 bit4=1

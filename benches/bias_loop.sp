@@ -9,7 +9,7 @@ bias loop check: follower loop gain of bias_core by a Tian probe, and a 100 mV s
 * run down, since their sinks on vbias kick it as they leave saturation. The current is read at
 * the DAC's diode, ahead of the filter, which would hide the loop's ringing.
 
-.param wsn=4 wsp=10 lstarve=1.5
+.param wsn=11.2 wsp=56 lstarve=1.5
 .param tedge=50n tstep=4500n
 
 vdd vdd 0 dc {vdd} pwl(0 {vdd} {tstep} {vdd} {tstep+1n} {vdd+0.1})

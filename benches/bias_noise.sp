@@ -3,7 +3,7 @@ bias noise: vbn line noise of bias_core, trim_dac and bias_filter as stage curre
 * device at mid-supply drain, so the copy's own noise stays out of the figure. inoise_ppm covers
 * 1 Hz to 1.25 MHz at trim code 16 and the nfet half only. The noise bench gives the full estimate.
 
-.param wsn=4 lstarve=1.5
+.param wsn=11.2 lstarve=1.5
 
 vdd vdd 0 dc {vdd} ac 1
 vddl vddl 0 {vdd}

@@ -58,7 +58,7 @@ The bench took 9.1 to 10.7 CPU minutes a corner on a shared machine, about 7 of 
 
 | Bench | What it does | Figures |
 |---|---|---|
-| `trim` | binary search of the trim code for a 204 ps step; time error of the early P0 edges against a line fitted after 20 ns | `step_ps`, `code`, `release_error_ps` |
+| `trim` | binary search of the trim code for a 204 ps step; time error of the early P0 edges against a line fitted after 20 ns; the start of the line through the settled P0 rises against the release; the steps between the first eight phase-pair crossings after release; each line's capacitance from an ac run and its shift over the first round | `step_ps`, `code`, `release_error_ps`, `start_delay_ps`, `first_round_ratio` (longest first-round step over the settled step), `release_charge_fc` |
 | `bias` | `enable` through a real driver edge, at trim codes 0, 31 and 16 in turn | `settle_ns` to 95% of the operating-point stage current, `bypass_ns` and `bypass_error_pct`, each the worst of the three codes and also printed for each |
 | `bias_loop` | Tian probe at the follower loop's cut (d1/d1f), then a 100 mV supply step on the settled bias | `phase_margin_deg`, `unity_gain_mhz`, overshoot and late ripple of the stage current |
 | `bias_noise` | `.noise` of vbn as starving-nfet current, and a resistor's noise against 4kTR | `inoise_ppm`, `rnoise_ratio` |
