@@ -17,7 +17,7 @@ Tailtimer is a time-to-digital converter hard macro for a SPAD time-of-flight se
 
 ## Results
 
-The whole converter is signed off in `signoff/tailtimer.toml`, with the ring core simulated from its schematic and an estimated 2.5 fF of wiring on each phase. The ring core is also drawn (`layout/ring_core.tcl`, 7505 um2), DRC clean and LVS matched, but on its extraction the ring is far too slow to trim, so no figure below comes from the extracted core (see `doc/layout.md` and `signoff/pending`). The table is the one that `signoff run signoff/tailtimer.toml` wrote in the fresh-clone `.ci/run` of commit e34a63c on 2026-12-23 and 24, which took 76 min on 8 cores (533 CPU minutes) against the 30 minute aim. That run ended SIGNOFF FAIL for `tailtimer` on two counts, both mended in the commits after it and not yet rerun as a whole. The enable-low supply current at ff_hot read 13.1 uA, because the bench read it 200 ns after the last toggle while the 100 pF of the new line filters were still running to the rails (the current was falling from 31 to 5.8 uA over the last 100 ns), and the `intervals` bench ran past its 45 minute time-out at tt and ss_cold, so its rows have no figure at those corners. At ff_hot it gave a ring step of 202.96 ps against the trim search's 202.89 ps (0.035%), a code error of 2.078 steps and a wrap error of 2.190. "On the schematic" figures are transistor runs, "on the model" figures come from the timed model fed by block runs on the schematic at the same corner and sample, and the flow and logic rows come from the routed netlist. The status column is signoff's, with the source of each figure added to it. The Where column names the corner (and sample) of the worst figure. Every row that is not met stands in `signoff/pending` with its reason, and so do the parts not built.
+The whole converter is signed off in `signoff/tailtimer.toml`, with the ring core simulated from its schematic. Its latches read the phase buffers' first stages, and each ring node and buffer output carries the wiring of a trial extraction of the new floorplan plus 10% (14.7 and 9.3 fF, see `doc/layout.md`). The drawn ring core (`layout/ring_core.tcl`, 7505 um2) is still the earlier floorplan with the latches on the ring nodes and the earlier stage, so its LVS against the new schematic and its extraction are open, and no figure below comes from an extracted core (see `signoff/pending`). The table below is still the one that `signoff run signoff/tailtimer.toml` wrote in the fresh-clone `.ci/run` of commit e34a63c, on the earlier stage with the latches on the ring nodes and 2.5 fF of estimated wiring. The fresh-clone run of the present design (commit f81abee, 2026-12-24) had not finished when this was written. The figures it had written by then stand in `signoff/pending` where they miss: the power at tt (1.557 mW), the DNL and fine-step width at ss_cold in mismatch samples, and the intervals rows at ss_cold and ff_hot, where the whole-circuit transient stopped with a time step too small. At tt it gave a ring step of 205.37 ps against a trim step of 205.47 ps, a code error of 0.556 step and a wrap error of 0.494 step, and the trim, start, first-round, noise, sigma, standby and agreement rows were met where they had run. "On the schematic" figures are transistor runs, the model rows (DNL, INL, code reversals, sigma, fine-step width) come from the timed model fed by block runs on the schematic at the same corner and sample, and the flow and logic rows come from the routed netlist. The status column is signoff's. The Where column names the corner (and sample) of the worst figure. Every row that is not met stands in `signoff/pending` with its reason, and so do the parts not built.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
