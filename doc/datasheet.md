@@ -43,7 +43,7 @@ The code counts steps from the ring's release, so it carries a fixed offset: a z
 
 ## Performance
 
-Every figure below is from the fresh-clone `.ci/run` of commit e34a63c on 2026-12-23 and 24 (`signoff run signoff/tailtimer.toml`, table `build/signoff/tailtimer/spec/values.csv`), bench by bench as named, except the power at ss_cold and ff_hot, which come from `signoff sim signoff/tailtimer.toml power` on the same circuit. In that run `intervals` ran past its 45 minute time-out at tt and ss_cold, so its rows were not judged there, and the enable-low current was read while the line filters were still running down (see the README). The DNL and INL columns give the range over the 8 mismatch samples of each corner, with tt and ss_cold taken together. "Schematic" figures come from the transistor netlists of the schematics with the wiring of the ring core's trial extraction plus 10% (14.7 fF on each ring node, 9.3 fF on each buffer output). "Model" figures come from the timed model, whose parameters are block runs on the same schematics at that corner and sample. "Logic" figures come from the routed gate netlist of the stock OpenROAD flow. The corners are tt (27 C, 1.8 V), ss_cold (-40 C, 1.62 V, high resistance and capacitance) and ff_hot (85 C, 1.98 V, low resistance and capacitance). A range is the least and greatest of 8 fixed-seed mismatch samples. Figures in bold miss their limit, and each stands in `signoff/pending` with its reason.
+Note that the tables below describe the earlier design (latches on the ring nodes, the earlier stage and bias, 2.5 fF of estimated wiring on each ring phase), not the present schematic. The present design's trim, noise and power figures are in the stage, noise and bias notes, and its open rows in `signoff/pending`. Every figure below is from the fresh-clone `.ci/run` of commit e34a63c on 2026-12-23 and 24 (`signoff run signoff/tailtimer.toml`, table `build/signoff/tailtimer/spec/values.csv`), bench by bench as named, except the power at ss_cold and ff_hot, which come from `signoff sim signoff/tailtimer.toml power` on the same circuit. In that run `intervals` ran past its 45 minute time-out at tt and ss_cold, so its rows were not judged there, and the enable-low current was read while the line filters were still running down (see the README). The DNL and INL columns give the range over the 8 mismatch samples of each corner, with tt and ss_cold taken together. "Schematic" figures come from the transistor netlists of the schematics with estimated wire loads (2.5 fF on each ring phase). "Model" figures come from the timed model, whose parameters are block runs on the same schematics at that corner and sample. "Logic" figures come from the routed gate netlist of the stock OpenROAD flow. The corners are tt (27 C, 1.8 V), ss_cold (-40 C, 1.62 V, high resistance and capacitance) and ff_hot (85 C, 1.98 V, low resistance and capacitance). A range is the least and greatest of 8 fixed-seed mismatch samples. Figures in bold miss their limit, and each stands in `signoff/pending` with its reason.
 
 The logic figures come from the same run, on the routed netlist with the decoder's inputs held until `done` and the decoder's windows set from the measured advance (fine codes 0 to 3 trust the inner count, 4 to 7 take its parity from `h`).
 
