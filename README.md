@@ -17,7 +17,7 @@ Tailtimer is a time-to-digital converter hard macro for a SPAD time-of-flight se
 
 ## Results
 
-The whole converter is signed off in `signoff/tailtimer.toml`, with the ring core simulated from its schematic. Its latches read the phase buffers' first stages, and each ring node and buffer output carries the wiring of a trial extraction of the new floorplan plus 10% (14.7 and 9.3 fF, see `doc/layout.md`). The drawn ring core (`layout/ring_core.tcl`, 7505 um2) is still the earlier floorplan with the latches on the ring nodes and the earlier stage, so its LVS against the new schematic and its extraction are open, and no figure below comes from an extracted core (see `signoff/pending`). The table below is still the one that `signoff run signoff/tailtimer.toml` wrote in the fresh-clone `.ci/run` of commit e34a63c, on the earlier stage with the latches on the ring nodes and 2.5 fF of estimated wiring. The fresh-clone run of the present design (commit f81abee, 2026-12-24) had not finished when this was written. The figures it had written by then stand in `signoff/pending` where they miss: the power at tt (1.557 mW), the DNL and fine-step width at ss_cold in mismatch samples, and the intervals rows at ss_cold and ff_hot, where the whole-circuit transient stopped with a time step too small. At tt it gave a ring step of 205.37 ps against a trim step of 205.47 ps, a code error of 0.556 step and a wrap error of 0.494 step, and the trim, start, first-round, noise, sigma, standby and agreement rows were met where they had run. "On the schematic" figures are transistor runs, the model rows (DNL, INL, code reversals, sigma, fine-step width) come from the timed model fed by block runs on the schematic at the same corner and sample, and the flow and logic rows come from the routed netlist. The status column is signoff's. The Where column names the corner (and sample) of the worst figure. Every row that is not met stands in `signoff/pending` with its reason, and so do the parts not built.
+The whole converter is signed off in `signoff/tailtimer.toml`, with the ring core simulated from its schematic. Its latches read the phase buffers' first stages, and each ring node and buffer output carries the wiring of a trial extraction of the new floorplan plus 10% (14.7 and 9.3 fF, see `doc/layout.md`). The drawn ring core (`layout/ring_core.tcl`, 7505 um2) is still the earlier floorplan with the latches on the ring nodes and the earlier stage, so its LVS against the new schematic and its extraction are open, and no figure below comes from an extracted core (see `signoff/pending`). The table below is still the one that `signoff run signoff/tailtimer.toml` wrote in the fresh-clone `.ci/run` of commit e34a63c, on the earlier stage with the latches on the ring nodes and 2.5 fF of estimated wiring. The fresh-clone `.ci/run` of the present design (commit f81abee, 2026-12-24) took 91.7 min on 8 cores and ended SIGNOFF FAIL for `tailtimer`, on rows that were entered in `signoff/pending` after it: the power at tt (1.557 mW), the DNL and fine-step width at ss_cold in mismatch samples, and the intervals rows at ss_cold and ff_hot, where the whole-circuit transient stopped with a time step too small, and the latch fault, which the phases bench does not catch on the buffered latches. At tt it gave a ring step of 205.37 ps against a trim step of 205.47 ps, a code error of 0.556 step and a wrap error of 0.494 step, and the trim, start, first-round, noise, sigma, standby and agreement rows were met where they had run. "On the schematic" figures are transistor runs, the model rows (DNL, INL, code reversals, sigma, fine-step width) come from the timed model fed by block runs on the schematic at the same corner and sample, and the flow and logic rows come from the routed netlist. The status column is signoff's. The Where column names the corner (and sample) of the worst figure. Every row that is not met stands in `signoff/pending` with its reason, and so do the parts not built.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
