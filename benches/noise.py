@@ -8,6 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import ngspice  # noqa: E402
+import trim  # noqa: E402
 
 INTERVAL = 400e-9
 TARGET_PS = 204.0
@@ -376,16 +377,8 @@ wrdata ring_{code}.txt v(xcore.p1) v(xcore.p5) v(xcore.p4) v(xcore.p0)
 
 def gate_copies(prefix, line, count):
     """Starving-gate copies that load a bias line like the rest of the ring and the replicas."""
-    if line == "vbn":
-        device, width, fingers, rail = "sky130_fd_pr__nfet_01v8_lvt", 11.2, 2, "0"
-    else:
-        device, width, fingers, rail = "sky130_fd_pr__pfet_01v8_lvt", 56, 4, "vdd"
-    finger = width / fingers
-    drain, source = (fingers + 1) // 2, (fingers + 2) // 2
-    area = (f"ad={drain * finger * 0.29:g} as={source * finger * 0.29:g} "
-            f"pd={2 * drain * (finger + 0.29):g} ps={2 * source * (finger + 0.29):g}")
-    return "\n".join(f"x{prefix}{k} {rail} {line} {rail} {rail} {device} L=1.5 W={width} nf={fingers} {area}"
-                     for k in range(1, count + 1))
+    size = trim.STARVING_N if line == "vbn" else trim.STARVING_P
+    return "\n".join(trim.starving_copy(f"x{prefix}{k}", line, *size) for k in range(1, count + 1))
 
 
 def noise_deck(header, code, state):

@@ -7,6 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import ngspice  # noqa: E402
+import readout  # noqa: E402
 
 TARGET_PS = 204.0
 RELEASE_NS = 1.5
@@ -275,30 +276,11 @@ def start_delay(edges, release, settle):
     return mean_t - slope * mean_n - release
 
 
-def differential_crossings(times, positive, negative, after):
-    """Times after `after` where positive - negative crosses zero, either way, by linear interpolation."""
-    if not len(times) == len(positive) == len(negative) or len(times) < 2:
-        raise MeasureError("waveform too short or ragged")
-    found = []
-    for k in range(1, len(times)):
-        if times[k] <= after:
-            continue
-        before = positive[k - 1] - negative[k - 1]
-        now = positive[k] - negative[k]
-        if (before < 0) != (now < 0):
-            share = before / (before - now)
-            found.append(times[k - 1] + share * (times[k] - times[k - 1]))
-    return found
-
-
 def step_events(times, phases, release):
     """Crossings of every phase pair (Pk against Pk+4) after release, in time order."""
     if len(phases) != PHASES:
         raise MeasureError(f"{len(phases)} phases, expected {PHASES}")
-    events = []
-    for k in range(PHASES // 2):
-        events += differential_crossings(times, phases[k], phases[k + PHASES // 2], release)
-    return sorted(events)
+    return readout.ring_events(times, phases, release, times[-1])
 
 
 def first_round_ratio(events, step):
@@ -419,29 +401,12 @@ def release_charge(times, line, release, edges, capacitance, before=0.5e-9):
 
 def read_lines(path):
     """wrdata output of the two lines: time and both values."""
-    times, first, second = [], [], []
-    for line in Path(path).read_text().splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != 4:
-            raise MeasureError(f"{path}: expected four columns, got {line!r}")
-        times.append(float(words[0]))
-        first.append(float(words[1]))
-        second.append(float(words[3]))
+    times, (first, second) = read_columns(path, 2)
     return times, first, second
 
 
 def read_wave(path):
-    times, values = [], []
-    for line in Path(path).read_text().splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != 2:
-            raise MeasureError(f"{path}: expected two columns, got {line!r}")
-        times.append(float(words[0]))
-        values.append(float(words[1]))
+    times, (values,) = read_columns(path, 1)
     return times, values
 
 
