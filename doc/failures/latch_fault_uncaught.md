@@ -4,7 +4,7 @@ The planted fault `latch_inputs_swapped` was not caught in the fresh-clone CI ru
 
 ## Cause
 
-The latch bench bisects each latch's flip time assuming that its output follows its own phase pair. A latch with its inputs swapped decides the other way at every crossing time, so its search runs to the end of the range, and the bench stops before it counts decisions in the ring run. With the latches on the ring nodes the same fault reached the ring-run check first.
+The latch bench bisects each latch's flip time assuming that its output follows its own phase pair. A latch with its inputs swapped decides the other way at every crossing time, so its search runs to the end of the range, and the bench stops before it counts decisions in the ring run. Before, the latch bench drove latches of its own, so a swap in the ring core reached only the ring-run check, which caught it. The bench now drives the ring core itself as a sampler, so the swapped latch enters its flip search.
 
 ## Fix
 
