@@ -17,17 +17,17 @@ Tailtimer is a time-to-digital converter hard macro for a SPAD time-of-flight se
 
 ## Results
 
-The whole converter is signed off in `signoff/tailtimer.toml`, with the ring core simulated from its schematic. Its latches read the phase buffers' first stages, and each ring node and buffer output carries the wiring of a trial extraction of the new floorplan plus 10% (14.7 and 9.3 fF, see `doc/layout.md`). The drawn ring core (`layout/ring_core.tcl`, 7505 um2) is still the earlier floorplan with the latches on the ring nodes and the earlier stage, so its LVS against the new schematic and its extraction are open, and no figure below comes from an extracted core (see `signoff/pending`). The table below is still the one that `signoff run signoff/tailtimer.toml` wrote in the fresh-clone `.ci/run` of commit e34a63c, on the earlier stage with the latches on the ring nodes and 2.5 fF of estimated wiring. The fresh-clone `.ci/run` of the present design (commit f81abee, 2026-12-24) took 91.7 min on 8 cores and ended SIGNOFF FAIL for `tailtimer`, on rows that were entered in `signoff/pending` after it: the power at tt (1.557 mW), the DNL and fine-step width at ss_cold in mismatch samples, and the intervals rows at ss_cold and ff_hot, where the whole-circuit transient stopped with a time step too small, and the latch fault, which the phases bench does not catch on the buffered latches. At tt it gave a ring step of 205.37 ps against a trim step of 205.47 ps, a code error of 0.556 step and a wrap error of 0.494 step, and the trim, start, first-round, noise, sigma, standby and agreement rows were met where they had run. "On the schematic" figures are transistor runs, the model rows (DNL, INL, code reversals, sigma, fine-step width) come from the timed model fed by block runs on the schematic at the same corner and sample, and the flow and logic rows come from the routed netlist. The status column is signoff's. The Where column names the corner (and sample) of the worst figure. Every row that is not met stands in `signoff/pending` with its reason, and so do the parts not built.
+The whole converter is signed off in `signoff/tailtimer.toml`, with the ring core simulated from its schematic. Its latches read the phase buffers' first stages, and each ring node and buffer output carries the wiring of a trial extraction of the new floorplan plus 10% (14.7 and 9.3 fF, see `doc/layout.md`). The drawn ring core (`layout/ring_core.tcl`, 7505 um2) is still the earlier floorplan with the latches on the ring nodes and the earlier stage, so its LVS against the new schematic and its extraction are open, and no figure below comes from an extracted core (see `signoff/pending`). The table below is still the one that `signoff run signoff/tailtimer.toml` wrote in the fresh-clone `.ci/run` of commit e34a63c, on the earlier stage with the latches on the ring nodes and 2.5 fF of estimated wiring, except the rows of the power and of the zero-interval code, which give the present design's figures from the run of f81abee named below. The fresh-clone `.ci/run` of the present design (commit f81abee, 2026-12-24) took 91.7 min on 8 cores and ended SIGNOFF FAIL for `tailtimer`, on rows that were entered in `signoff/pending` after it: the power at tt (1.557 mW), the DNL and fine-step width at ss_cold in mismatch samples, and the intervals rows at ss_cold and ff_hot, where the whole-circuit transient stopped with a time step too small, and the latch fault, which the phases bench does not catch on the buffered latches. At tt it gave a ring step of 205.37 ps against a trim step of 205.47 ps, a code error of 0.556 step and a wrap error of 0.494 step, and the trim, start, first-round, noise, sigma, standby and agreement rows were met where they had run. "On the schematic" figures are transistor runs, the model rows (DNL, INL, code reversals, sigma, fine-step width) come from the timed model fed by block runs on the schematic at the same corner and sample, and the flow and logic rows come from the routed netlist. The status column is signoff's. The Where column names the corner (and sample) of the worst figure. Every row that is not met stands in `signoff/pending` with its reason, and so do the parts not built.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Step, with the trim code chosen at the corner | at least 196, at most 212 | 202.89 | ps | ff_hot | 202.89 | 203.89 | met on the schematic |
 | Code error at five intervals from 1 to 60 ns, two within 20 ps of a phase boundary and one within 20 ps of an outer-counter increment | at most 1 |  | step |  |  |  | not judged: intervals ran past its 45 minute time-out at tt and ss_cold (the ff_hot figures are given above) |
 | Whole circuit converts one interval at typical | at most 1 | 0.66 | step | tt | 0.66 | 0.66 | met on the schematic |
-| Code at zero interval, before any offset subtraction | at least 0, at most 3 | 2 | step | tt | 2 | 2 | met on the schematic |
+| Code at zero interval, before any offset subtraction | at least 0, at most 3 | 0 | step | tt, ss_cold, ff_hot | 0 | 0 | met on the schematic (present design, fresh-clone CI run of f81abee; the earlier design read 2) |
 | Bias at 95% of its final current after enable | at most 1000 | 449.84 | ns | ss_cold | 373.26 | 449.84 | met on the schematic |
 | Phase margin of the bias follower loop, probed without breaking its operating point | at least 45 | 62.307 | deg | ff_hot | 62.307 | 88.723 | met on the schematic |
-| Power while converting | at most 1.5 | 0.9836 | mW | tt | 0.9836 | 0.9836 | met on the schematic |
+| Power while converting | at most 1.5 | 1.557 | mW | tt | 1.557 | 1.557 | missed on the schematic (present design, fresh-clone CI run of f81abee; the earlier design drew 0.9836) |
 | Ring edges with enable low while Start and Stop toggle | at most 0 | 0 | edges | tt | 0 | 0 | met on the schematic |
 | Supply current with enable low (leakage only) | at most 10 | 13.147 | uA | ff_hot | 2.5239 | 13.147 | missed on the schematic |
 | Largest \|DNL\| over the full range, fixed-seed mismatch | at most 0.35 | 0.4318 | step | ff_hot sample 4 | 0.0501 | 0.4318 | missed on the model fed by schematic block runs |
@@ -68,12 +68,12 @@ The planted faults `latch_inputs_swapped` (one latch with its inputs swapped, ro
 
 ## Use
 
-The host raises `enable`, waits 2 us for the bias and its line filters, pulses `arm`, and then sends Start and Stop. `code` is valid from `ready` until the next `arm`. Overflow gives 2047 and a Stop before Start gives a code no higher than the zero-interval code.
+`enable` must be low while the supply comes up and rises only once the supply is within its range, because the line filters' timers are reset only while it is low. The host then raises `enable`, waits 2 us for the bias and its line filters, sets `trim` against its reference clock, pulses `arm`, and then sends Start and Stop. It sets `trim` again whenever the temperature or the supply has moved, because at a fixed code the step follows both. `code` is valid from `ready` until the next `arm`. The code counts steps from the ring's release and carries a fixed offset of 0 to 3 codes, which the host measures once with Start and Stop driven together and subtracts (0 at tt, ss_cold and ff_hot in the `zero` bench of the fresh-clone CI run of f81abee). Overflow gives 2047 and a Stop before Start gives a code no higher than the zero-interval code.
 
 | Pin | Dir | Function |
 |---|---|---|
 | `start`, `stop` | in | 1.8 V edges, driven through 50 ohm with 100 ps rise |
-| `enable` | in | high powers the bias. Low holds the ring and leaves only leakage |
+| `enable` | in | high powers the bias. Low holds the ring and leaves only leakage. Must be low while the supply comes up, and rise only once the supply is within its range, because the line filters' timers are reset only while it is low |
 | `arm` | in | high clears and holds the converter. Its falling edge arms it |
 | `trim[4:0]` | in | ring current trim, static during a conversion |
 | `code[10:0]` | out | result |

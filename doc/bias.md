@@ -88,29 +88,29 @@ A bias that never starts, or that ends more than 1% off, reports the whole 2.95 
 
 ## Results
 
-Schematic, `signoff sim signoff/tailtimer.toml BENCH --corner C --out DIR` on commit a88b6ee, with the line filter. The times are from enable.
+Schematic, with the line filter. The `bias` rows are `signoff sim signoff/tailtimer.toml bias --corner C --out DIR` on commit 11e164b, with the twelve gates on each line drawn as the resized starving devices (11.2/1.5 and 56/1.5 um). The `bias_loop` and `bias_noise` rows further down are from commit a88b6ee, whose decks still loaded the lines with the earlier starving devices (4/1.5 and 10/1.5 um). The times are from enable.
 
 | Corner | Code | settle 5% (ns) | settle 0.1% (ns) | bypass (ns) | error from the opening to 300 ns after (%) | vbn / vbp against their diodes, 10 ns ahead (uV) | diodes against the operating point (uV) | vbn / vbp against the operating point, 50 ns after (uV) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0 | 557 | window | 1881 | 0.478 | -32 / 32 | -661 / 262 | -726 / 275 |
-| tt | 16 | 489 | window | 1859 | 0.104 | -16 / 6 | -170 / 52 | -210 / 26 |
-| tt | 31 | 420 | 1179 | 1838 | 0.021 | -4 / 1 | -28 / 6 | -49 / -36 |
-| ss_cold | 0 | 559 | window | 1947 | 0.166 | 52 / -5 | 184 / -62 | 197 / -114 |
-| ss_cold | 16 | 560 | window | 1927 | 0.117 | 107 / -4 | 111 / -46 | 185 / -99 |
-| ss_cold | 31 | 533 | window | 1909 | 0.171 | 207 / -4 | 153 / -50 | 329 / -107 |
-| ff_hot | 0 | 503 | window | 1707 | 0.426 | -18 / 45 | -699 / 247 | -757 / 333 |
-| ff_hot | 16 | 414 | 1092 | 1683 | 0.034 | 2 / 10 | -56 / 7 | -82 / 38 |
-| ff_hot | 31 | 351 | 1601 | 1663 | 0.082 | 22 / 1 | 219 / -72 | 220 / -66 |
+| tt | 0 | 566 | window | 1881 | 0.604 | -39 / 48 | -861 / 395 | -930 / 424 |
+| tt | 16 | 498 | window | 1859 | 0.137 | -20 / 10 | -237 / 88 | -281 / 67 |
+| tt | 31 | 429 | 1308 | 1838 | 0.028 | -6 / 2 | -45 / 14 | -68 / -24 |
+| ss_cold | 0 | 568 | window | 1947 | 0.134 | 43 / -5 | 156 / -58 | 161 / -105 |
+| ss_cold | 16 | 568 | 1854 | 1927 | 0.079 | 67 / -4 | 88 / -50 | 124 / -99 |
+| ss_cold | 31 | 537 | window | 1909 | 0.162 | 188 / -6 | 160 / -68 | 318 / -121 |
+| ff_hot | 0 | 504 | window | 1707 | 0.555 | -23 / 66 | -935 / 405 | -994 / 504 |
+| ff_hot | 16 | 426 | 1461 | 1683 | 0.070 | -1 / 15 | -142 / 46 | -170 / 78 |
+| ff_hot | 31 | 363 | 1640 | 1663 | 0.093 | 23 / -2 | 253 / -94 | 255 / -91 |
 
-"Window" means the current is still more than 0.1% off at the end of the 2.95 us window, which is where a line that the bypass let go early stays. The specification's 5% start-up holds at every code (under 560 ns), and the bypass opens before 2 us at every corner. The 0.1% at the opening is missed at code 0 at tt and ff_hot, at every code at ss_cold and narrowly at code 16 at tt. The boost lands about 3% off the DAC's arrays, and the DAC's diodes then settle the lines with C/gm of up to about 560 ns at low codes, which the bypass phase of about 1.3 us does not cover. On the previous bias (single-copy diodes, 2/16 um units) the same bench gave 0.391, 0.110 and 0.444% at tt, ss_cold and ff_hot, worst of the three codes (commit b00d87f).
+"Window" means the current is still more than 0.1% off at the end of the 2.95 us window, which is where a line that the bypass let go early stays. The specification's 5% start-up holds at every code (at most 568 ns), and the bypass opens before 2 us at every corner. The 0.1% at the opening is missed at code 0 at tt and ff_hot, at codes 0 and 31 at ss_cold and at code 16 at tt. The boost lands about 3% off the DAC's arrays, and the DAC's diodes then settle the lines with C/gm of up to about 560 ns at low codes, which the bypass phase of about 1.3 us does not cover. With the earlier line loads the same bench gave 0.478, 0.171 and 0.426% at tt, ss_cold and ff_hot, worst of the three codes, and settled to 5% within 560 ns (commit a88b6ee). On the previous bias (single-copy diodes, 2/16 um units) it gave 0.391, 0.110 and 0.444% (commit b00d87f).
 
-| Corner | nfet / pfet current, code 16 (uA) | vbias (V) | vbn (V) | vbp (V) | supply (uA) | power (mW) | enable low (nA) |
+| Corner | nfet / pfet stage current, code 16 (uA) | vbias (V) | vbn (V) | vbp (V) | supply (uA) | power (mW) | enable low (nA) |
 |---|---|---|---|---|---|---|---|
-| tt | 48.7 / 47.1 | 0.869 | 0.844 | 0.837 | 148 | 0.267 | 1.4 |
-| ss_cold | 46.9 / 46.2 | 0.890 | 0.850 | 0.533 | 144 | 0.234 | 0.2 |
-| ff_hot | 52.0 / 49.7 | 0.857 | 0.844 | 1.125 | 159 | 0.315 | 223 |
+| tt | 143.2 / 264.7 | 0.869 | 0.844 | 0.837 | 148 | 0.267 | 1.4 |
+| ss_cold | 143.7 / 261.5 | 0.890 | 0.850 | 0.533 | 144 | 0.234 | 0.2 |
+| ff_hot | 148.6 / 277.5 | 0.857 | 0.844 | 1.125 | 159 | 0.315 | 223 |
 
-At code 0 the currents are 28.0 / 26.4 uA at tt and at code 31 67.4 / 66.4 uA, 0.3 to 1.0% above the previous bias at every corner. The whole-circuit `power` bench at tt (trim code 8, `signoff sim signoff/tailtimer.toml power --corner tt` on commit a88b6ee) gives 0.963 mW in all, 0.231 mW of it in the bias, the DAC and the line filter. With `enable` low the filter's lvt switches and boost copies leak about 0.2 uA at ff_hot. The bias bench's enable-low current from the operating point is 1.4 nA at tt, which points to the lines still running to the rails through the DAC's pull-ups in the bench's window.
+The stage currents are those of one resized starving device on each line. At tt they are 82.8 / 148.2 uA at code 0 and 197.4 / 373.0 uA at code 31. The whole-circuit `power` bench at tt (trim code 8, `signoff sim signoff/tailtimer.toml power --corner tt` on commit a88b6ee, the earlier stage) gives 0.963 mW in all, 0.231 mW of it in the bias, the DAC and the line filter. With `enable` low the filter's lvt switches and boost copies leak about 0.2 uA at ff_hot. The bias bench's enable-low current from the operating point is 1.4 nA at tt, which points to the lines still running to the rails through the DAC's pull-ups in the bench's window.
 
 | Corner | phase margin (deg) | unity gain (MHz) | loop gain at 1 kHz (dB) | overshoot after the step (%) | ripple 600 ns later (%) |
 |---|---|---|---|---|---|
@@ -127,6 +127,6 @@ The `trim` bench was not rerun on this bias. On the previous one it read the lin
 ## Open items
 
 - The filtered lines carry 60.7, 45.3 and 68.5 ppm at tt, ss_cold and ff_hot (the `noise` bench), against 60 ppm, so the row is met at tt and ss_cold in steps and missed at ff_hot after three recorded attempts (see the attempt records of the shared noise row). The larger multiplier devices, output mirror, unit stacks and line capacitors that would close it each spoil the start-up, whose kick watches `vbias` only and whose boost is not exact at every code.
-- The ring current is not within 0.1% of its operating point when the bypass opens at every trim code and corner (up to 0.48%, see above). A boost that is exact at every code, for example one whose vbp sinks are copies of the DAC's units and whose vbn copies follow the DAC's arrays without loading its diode nodes, would let the boost run until the bypass opens.
+- The ring current is not within 0.1% of its operating point when the bypass opens at every trim code and corner (up to 0.60%, see above). A boost that is exact at every code, for example one whose vbp sinks are copies of the DAC's units and whose vbn copies follow the DAC's arrays without loading its diode nodes, would let the boost run until the bypass opens.
 - The net release charge is 14 to 50 fC on `vbp` against 1 fC a line, which the delay cell sets.
 - The nfet and pfet starving currents differ by 3% at tt and 4% at ff_hot, as with the former 2 x 2 diode.
