@@ -17,7 +17,7 @@ Tailtimer is a time-to-digital converter hard macro for a SPAD time-of-flight se
 
 ## Results
 
-The whole converter is signed off in `signoff/tailtimer.toml`, with the ring core simulated from its schematic. Its latches read the phase buffers' first stages, and each ring node and buffer output carries the wiring of a trial extraction of the new floorplan plus 10% (14.7 and 9.3 fF, see `doc/layout.md`). The drawn ring core (`layout/ring_core.tcl`, 7505 um2) is still the earlier floorplan with the latches on the ring nodes and the earlier stage, so its LVS against the new schematic and its extraction are open, and no figure below comes from an extracted core (see `signoff/pending`). The table below is still the one that `signoff run signoff/tailtimer.toml` wrote in the fresh-clone `.ci/run` of commit e34a63c, on the earlier stage with the latches on the ring nodes and 2.5 fF of estimated wiring, except the rows of the power and of the zero-interval code, which give the present design's figures from the run of f81abee named below. The fresh-clone `.ci/run` of the present design (commit f81abee, 2026-12-24) took 91.7 min on 8 cores and ended SIGNOFF FAIL for `tailtimer`, on rows that were entered in `signoff/pending` after it: the power at tt (1.557 mW), the DNL and fine-step width at ss_cold in mismatch samples, and the intervals rows at ss_cold and ff_hot, where the whole-circuit transient stopped with a time step too small, and the latch fault, which the phases bench does not catch on the buffered latches. At tt it gave a ring step of 205.37 ps against a trim step of 205.47 ps, a code error of 0.556 step and a wrap error of 0.494 step, and the trim, start, first-round, noise, sigma, standby and agreement rows were met where they had run. A second fresh-clone `.ci/run`, of commit f938dd4 on 2026-12-24 (82.2 min on 8 cores, empty HOME), ended SIGNOFF OPEN for both configurations, with everything that failed in `signoff/pending`. In it `tailtimer` met 32 of its 40 rows, including the zero-interval code (0 at tt, ss_cold and ff_hot). It missed the power at tt (1.557 mW), the DNL and fine-step width at ss_cold in mismatch samples (0.90 and 0.81 step), the bypass error (0.60% at tt) and the release charge (25.7 fC at ss_cold). The three intervals rows again gave no value at ss_cold and ff_hot, where the transient stopped with a time step too small, and the latch fault was again not caught. "On the schematic" figures are transistor runs, the model rows (DNL, INL, code reversals, sigma, fine-step width) come from the timed model fed by block runs on the schematic at the same corner and sample, and the flow and logic rows come from the routed netlist. The status column is signoff's. The Where column names the corner (and sample) of the worst figure. Every row that is not met stands in `signoff/pending` with its reason, and so do the parts not built.
+The whole converter is signed off in `signoff/tailtimer.toml`, with the ring core simulated from its schematic. Its latches read the phase buffers' first stages, and each ring node and buffer output carries the wiring of a trial extraction of the new floorplan plus 10% (14.7 and 9.3 fF, see `doc/layout.md`). The drawn ring core (`layout/ring_core.tcl`, 7505 um2) is still the earlier floorplan with the latches on the ring nodes and the earlier stage, so its LVS against the new schematic and its extraction are open, and no figure below comes from an extracted core (see `signoff/pending`). The table below is still the one that `signoff run signoff/tailtimer.toml` wrote in the fresh-clone `.ci/run` of commit e34a63c, on the earlier stage with the latches on the ring nodes and 2.5 fF of estimated wiring, except the rows of the power and of the zero-interval code, which give the present design's figures from the run of f81abee named below. The fresh-clone `.ci/run` of the present design at commit f938dd4 (2026-12-24, 82.2 min on 8 cores, empty HOME) ended SIGNOFF OPEN for both configurations, with everything that failed in `signoff/pending`. In it `tailtimer` met 32 of its 40 rows, including the zero-interval code (0 at tt, ss_cold and ff_hot). It missed the power at tt (1.557 mW), the DNL and fine-step width at ss_cold in mismatch samples (0.90 and 0.81 step), the bypass error (0.60% at tt) and the release charge (25.7 fC at ss_cold). The three intervals rows gave no value at ss_cold and ff_hot, where the whole-circuit transient stopped with a time step too small, and the latch fault, which the phases bench does not catch on the buffered latches, was not caught. The earlier run of commit f81abee (91.7 min, the same circuit with the bias decks' earlier line loads) ended SIGNOFF FAIL, because the power, DNL, fine-step width and intervals misses and the latch fault were not yet in `signoff/pending`. At tt it gave a ring step of 205.37 ps against a trim step of 205.47 ps, a code error of 0.556 step and a wrap error of 0.494 step. "On the schematic" figures are transistor runs, the model rows (DNL, INL, code reversals, sigma, fine-step width) come from the timed model fed by block runs on the schematic at the same corner and sample, and the flow and logic rows come from the routed netlist. The status column is signoff's. The Where column names the corner (and sample) of the worst figure. Every row that is not met stands in `signoff/pending` with its reason, and so do the parts not built.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

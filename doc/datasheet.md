@@ -160,7 +160,7 @@ The ring core (four delay cells with a dummy at each end, eight phase buffers, e
 - The ring's step in a conversion depends on the conversions before it, by up to 0.6% at tt, because the bias lines recover slowly from each release and freeze. The model does not carry it, which is why it reads one code below the circuit at 21.7 ns in `agree`.
 - In the earlier design the noise at 400 ns was about twice the 0.3 step limit at tt and ff_hot, with the stage's flicker and the shared lines' white noise both over their budgets after three recorded attempts each (`doc/attempts/`). The present design's noise is in the noise notes.
 - The drawn ring core cannot be trimmed with its 23 fF of wiring per phase, so every transistor figure here is from the schematic.
-- At ss, 85 C and 1.62 V the bias misses its 1 us start-up at every trim code: the ring stage current (the worse of a starving nfet and a starving pfet on the lines) last leaves 5% of its operating point 1.63, 1.28 and 1.08 us after enable at codes 0, 16 and 31, and the bypass opens 1.75 to 1.80 us after enable with the current still 1.3 to 3.9% off, which the filter's 29 us then carries into the first conversions (`bias` bench of `crossings/crossings.toml` at `ss_hot_low_supply`, typical R and C, on commit 11e164b; the times were read from the bench's own transient).
+- At ss, 85 C and 1.62 V the bias misses its 1 us start-up at every trim code, up to 1.63 us at code 0, and the bypass opens with the ring current still up to 3.9% off (`bias` bench at the crossing `ss_hot_low_supply` on commit 11e164b, see the crossings notes).
 - At the crossings of the earlier design the trim did not cover every case: at ss, 85 C and 1.62 V even code 31 gives 220 ps, at ff, 85 C and 1.98 V with high R and C code 31 is needed, and at ff, -40 C and 1.98 V the ring is not starved (`doc/crossings.md`).
 - The model sets the inner counter at the freeze with no counter delay and never leaves the last inner stage between levels, so the logic bench around it does not reach the decoder's one-behind and mixed-wrap branches. The decoder testbenches and `logic_smoke` cover them.
 - After the freeze, some phase nodes rest at intermediate levels (about 0.45 V at typical) until the next arm.
