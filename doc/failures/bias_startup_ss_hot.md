@@ -4,7 +4,7 @@ The `bias` bench at the crossing `ss_hot_low_supply` (`signoff sim crossings/cro
 
 ## Cause
 
-In the transient the boost ends 0.62 to 0.66 us after enable with the worse current still 9.7 to 14.9% off (codes 31 to 0). At tt, ss_cold and ff_hot it ends within 4.4% (the same deck at those corners, each run once by hand with one added `wrdata` line). The DAC's diodes then pull the 50 pF lines the rest of the way at their own C/gm, which is too slow to reach 5% by 1 us. Why the boost copies land so far off at this crossing was not analysed. Their drain voltages and the low supply are the first suspects.
+In the transient the boost ends 0.62 to 0.66 us after enable with the worse current still 9.7 to 14.9% off (codes 31 to 0). At tt, ss_cold and ff_hot it ends within 4.4% (the same deck at those corners, each run once by hand with one added `wrdata` line and without the bench's `.spiceinit`, which moved the printed bypass error by up to 0.02 percentage points). The DAC's diodes then pull the 50 pF lines the rest of the way at their own C/gm, which is too slow to reach 5% by 1 us. Why the boost copies land so far off at this crossing was not analysed. Their drain voltages and the low supply are the first suspects.
 
 ## Fix
 
