@@ -161,6 +161,7 @@ The ring core (four delay cells with a dummy at each end, eight phase buffers, e
 - In the earlier design the noise at 400 ns was about twice the 0.3 step limit at tt and ff_hot, with the stage's flicker and the shared lines' white noise both over their budgets after three recorded attempts each (`doc/attempts/`). The present design's noise is in the noise notes.
 - The drawn ring core cannot be trimmed with its 23 fF of wiring per phase, so every transistor figure here is from the schematic.
 - At ss, 85 C and 1.62 V the bias misses its 1 us start-up at every trim code, up to 1.63 us at code 0, and the bypass opens with the ring current still up to 3.9% off (`bias` bench at the crossing `ss_hot_low_supply` on commit 11e164b, see the crossings notes).
-- At the crossings of the earlier design the trim did not cover every case: at ss, 85 C and 1.62 V even code 31 gives 220 ps, at ff, 85 C and 1.98 V with high R and C code 31 is needed, and at ff, -40 C and 1.98 V the ring is not starved (`doc/crossings.md`).
+- On the present design too, the step at ss, 85 C and 1.62 V stays above 212 ps at trim code 31, the trim's fastest, so no code reaches the specification's window there: 231.42 ps with typical R and C, with the analog core on transistors (`signoff sim crossings/crossings.toml trim --corner ss_hot_low_supply --samples 0` on commit 2096137). The earlier design gave 220 ps there.
+- At the other crossings of the earlier design the trim did not cover every case either: at ff, 85 C and 1.98 V with high R and C code 31 is needed, and at ff, -40 C and 1.98 V the ring is not starved (see the crossings notes).
 - The model sets the inner counter at the freeze with no counter delay and never leaves the last inner stage between levels, so the logic bench around it does not reach the decoder's one-behind and mixed-wrap branches. The decoder testbenches and `logic_smoke` cover them.
 - After the freeze, some phase nodes rest at intermediate levels (about 0.45 V at typical) until the next arm.
