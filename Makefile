@@ -21,22 +21,11 @@ build/cells/%.spice: cells/%.sch
 # Magic exits 0 after a script error, so the log is checked and the GDS must exist.
 layout: build/layout/ring_core.gds
 
-build/layout/ring_core.gds: layout/ring_core.tcl layout/leaves.tcl
+build/layout/ring_core.gds: layout/ring_core.tcl layout/leaves.tcl layout/delay_cell.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/magic.log 2>&1
 	@! grep -n 'Error' build/layout/magic.log || { echo "Magic failed on $<, see build/layout/magic.log"; rm -f $@; exit 1; }
 	@test -s $@ || { echo "Magic wrote no $@"; exit 1; }
-
-# Trial extraction of one ring node and one buffer mid node (layout/trial.tcl), which prints both figures.
-# FLOORPLAN is row or pairs, OUTPUTS (the stage's keeper islands) edge or axis.
-FLOORPLAN ?= pairs
-OUTPUTS ?= axis
-trial:
-	@mkdir -p build/layout/trial
-	FLOORPLAN=$(FLOORPLAN) OUTPUTS=$(OUTPUTS) magic -dnull -noconsole -rcfile $(MAGICRC) layout/trial.tcl < /dev/null > build/layout/trial/magic.log 2>&1
-	@! grep -n 'Error' build/layout/trial/magic.log || { echo "Magic failed on layout/trial.tcl, see build/layout/trial/magic.log"; exit 1; }
-	@grep '^trial: ' build/layout/trial/magic.log
-	@grep -q '^trial: Magic DRC (full rules) 0 errors' build/layout/trial/magic.log || { echo "the trial layout has DRC errors"; exit 1; }
 
 layout-plot: doc/plots/ring_core.png
 
@@ -67,4 +56,4 @@ crossings: all
 clean:
 	rm -rf build
 
-.PHONY: all cells clean convert test signoff layout trial layout-plot datasheet-plots crossings
+.PHONY: all cells clean convert test signoff layout layout-plot datasheet-plots crossings

@@ -1,42 +1,5 @@
-# Leaf cells of the ring core (delay_cell, phase_buffer, sa_latch) and the drawing procedures they share.
-
-# Devices of delay_cell as in its schematic: W, L (um) and the fingers drawn. They are resized
-# together with cells/delay_cell.sch, since LVS compares the two. The outn half is drawn as the
-# mirror image of the outp half, so each device there must equal its partner (M13 = M1 and so on),
-# and devices drawn on one diffusion must share a width (M2 and M25, M5 and M26, M7 M9 M12, M8 M10 M11).
-# M6 and M18 are drawn in two fingers to keep the n band, which every stage stub crosses, short.
-array set device {
-    M1  {10.0 1.5  1}
-    M2  {8.0  0.35 1}
-    M3  {2.0  0.35 1}
-    M4  {1.0  0.15 1}
-    M5  {1.25 0.15 1}
-    M6  {4.0  1.5  2}
-    M7  {0.42 0.25 1}
-    M8  {0.42 0.25 1}
-    M9  {0.42 0.15 1}
-    M10 {0.42 0.15 1}
-    M11 {0.42 0.15 1}
-    M12 {0.42 0.15 1}
-    M13 {10.0 1.5  1}
-    M14 {8.0  0.35 1}
-    M15 {2.0  0.35 1}
-    M16 {1.0  0.15 1}
-    M17 {1.25 0.15 1}
-    M18 {4.0  1.5  2}
-    M19 {0.42 0.25 1}
-    M20 {0.42 0.25 1}
-    M21 {0.42 0.15 1}
-    M22 {0.42 0.15 1}
-    M23 {0.42 0.15 1}
-    M24 {0.42 0.15 1}
-    M25 {8.0  0.35 1}
-    M26 {1.25 0.15 1}
-    M27 {8.0  0.35 1}
-    M28 {1.25 0.15 1}
-    M29 {2.0  0.15 1}
-    M30 {1.0  0.15 1}
-}
+# Leaf cells of the ring core (phase_buffer, sa_latch, clock_copy) and the drawing procedures they
+# share. The delay stage has its own file, delay_cell.tcl.
 
 # Drawing rules in use (um)
 set SD 0.36
@@ -296,155 +259,6 @@ proc finish {pins} {
 }
 
 # ---------------------------------------------------------------------------------------------
-# Delay stage. Left half is the p output side, right half its mirror image, and the run_local
-# inverter for the release dummies sits on the axis. Drawing the halves as mirror images keeps
-# the two outputs' loads equal, so the stage adds no skew between pk and pk+4.
-
-proc size {name field} {
-    global device
-    return [lindex $device($name) [lsearch {w l nf} $field]]
-}
-
-proc check_sizes {} {
-    global device
-    foreach {left right} {M1 M13 M2 M14 M3 M15 M4 M16 M5 M17 M6 M18 M7 M19 M8 M20 M9 M21 M10 M22
-            M11 M24 M12 M23 M25 M27 M26 M28} {
-        if {$device($left) ne $device($right)} { error "delay_cell: $right must equal its mirror image $left" }
-    }
-    foreach group {{M2 M25} {M5 M26} {M7 M9 M12} {M8 M10 M11}} {
-        foreach name [lrange $group 1 end] {
-            if {[size $name w] != [size [lindex $group 0] w]} { error "delay_cell: $group are drawn on one diffusion and must share a width" }
-        }
-    }
-    foreach name [array names device] {
-        if {$name ni {M1 M6 M13 M18} && [size $name nf] != 1} { error "delay_cell: only the starving devices are drawn in fingers" }
-    }
-}
-
-# outputs: edge puts the output column of each keeper island on the side of the cell edge, axis puts
-# it on the side of the axis, which brings the stub next to the other half's keeper gate.
-proc delay_cell {{min_width 0} {measure 0} {outputs edge}} {
-    global C GAP SD
-    check_sizes
-
-    # Starving devices, one gate per finger, the rail on both outer ends of every pair
-    foreach {side name gate rail rail_net} {p M1 vbp vdd psp n M6 vbn vss nsp} {
-        set fingers [size $name nf]
-        set finger_w($side) [expr {round([size $name w] / $fingers * 200) / 200.0}]
-        set starve_gates($side) {}
-        set starve_nets($side) [list $rail]
-        for {set i 0} {$i < $fingers} {incr i} {
-            lappend starve_gates($side) [list [size $name l] $gate]
-            lappend starve_nets($side) [expr {$i % 2 ? $rail : $rail_net}]
-        }
-    }
-    set wp [expr {max($finger_w(p), [size M2 w], [size M3 w], [size M29 w])}]
-    set wn [expr {max($finger_w(n), [size M5 w], [size M4 w], [size M30 w])}]
-
-    set switch_p [list [list [size M25 l] run_local] [list [size M2 l] run_b]]
-    set switch_n [list [list [size M26 l] run_b] [list [size M5 l] run]]
-    set inverter_p [list [list [size M3 l] inp strip]]
-    set inverter_n [list [list [size M4 l] inp strip]]
-    set keeper_p [list [list [size M12 l] vdd] [list [size M9 l] outn strip] [list [size M7 l] run]]
-    set keeper_n [list [list [size M11 l] preset] [list [size M10 l] outn strip] [list [size M8 l] run_b]]
-    set keeper_p_nets {vdd outp psp hp}
-    set keeper_n_nets {vss outp nsp hp}
-    if {$outputs eq "axis"} {
-        foreach name {keeper_p keeper_n keeper_p_nets keeper_n_nets} { set $name [lreverse [set $name]] }
-    } elseif {$outputs ne "edge"} {
-        error "delay_cell: outputs must be edge or axis, not $outputs"
-    }
-    set axis_gates_p [list [list [size M29 l] run_b]]
-    set axis_gates_n [list [list [size M30 l] run_b]]
-    set axis_half [expr {max([island_width $axis_gates_p {vdd run_local}], [island_width $axis_gates_n {vss run_local}]) / 2}]
-
-    # left half from the cell edge to the axis
-    set starve [expr {max([island_width $starve_gates(p) $starve_nets(p)], [island_width $starve_gates(n) $starve_nets(n)])}]
-    set start [expr {0.2 + $starve + $GAP}]
-    set x_inverter_p [expr {$start + [island_width $switch_p {psp psp pvp}] + $GAP}]
-    set x_inverter_n [expr {$start + [island_width $switch_n {nsp nsp nvp}] + $GAP}]
-    set x_keeper_p [expr {$x_inverter_p + [island_width $inverter_p {pvp outp}] + $GAP}]
-    set x_keeper_n [expr {$x_inverter_n + [island_width $inverter_n {nvp outp}] + $GAP}]
-    set end [expr {max($x_keeper_p + [island_width $keeper_p $keeper_p_nets], $x_keeper_n + [island_width $keeper_n $keeper_n_nets])}]
-    set axis [expr {$end + $GAP + $axis_half}]
-    if {$measure} { return [expr {2 * $axis}] }
-    if {2 * $axis < $min_width} {
-        # a wider slot spreads the halves apart from the axis
-        set shift [expr {$min_width / 2 - $axis}]
-        foreach name {start x_inverter_p x_inverter_n x_keeper_p x_keeper_n axis} { set $name [expr {[set $name] + $shift}] }
-    }
-    set width [expr {2 * $axis}]
-    set p_left [list \
-        [list 0.2 pfetlvt $finger_w(p) $starve_gates(p) $starve_nets(p)] \
-        [list $start pfetlvt [size M2 w] $switch_p {psp psp pvp}] \
-        [list $x_inverter_p pfetlvt [size M3 w] $inverter_p {pvp outp}] \
-        [list $x_keeper_p pfet [size M9 w] $keeper_p $keeper_p_nets]]
-    set n_left [list \
-        [list 0.2 nfetlvt $finger_w(n) $starve_gates(n) $starve_nets(n)] \
-        [list $start nfetlvt [size M5 w] $switch_n {nsp nsp nvp}] \
-        [list $x_inverter_n nfetlvt [size M4 w] $inverter_n {nvp outp}] \
-        [list $x_keeper_n nfet [size M10 w] $keeper_n $keeper_n_nets]]
-
-    frame delay_cell $width $wn 3 10 $wp 3
-
-    # right half: the left half mirrored, with the output and input nets exchanged
-    set swap {outp outn outn outp inp inn psp psn pvp pvn hp hn nsp nsn nvp nvn}
-    foreach side {p n} {
-        set left [set ${side}_left]
-        foreach device $left {
-            lassign $device x type w gates nets
-            island $side $type $x $w $gates $nets
-        }
-        foreach device [lreverse $left] {
-            lassign $device x type w gates nets
-            set mirrored {}
-            foreach gate [lreverse $gates] {
-                # M23 (preset_b) sits where M12 (dummy) sits on the left, and M24 (dummy) where M11 (preset) sits
-                switch -- $side,[lindex $gate 1] {
-                    p,vdd { lappend mirrored [list [size M23 l] preset_b] }
-                    n,preset { lappend mirrored [list [size M24 l] vss] }
-                    default { lappend mirrored [lreplace $gate 1 1 [string map $swap [lindex $gate 1]]] }
-                }
-            }
-            set x2 [expr {$width - $x - [island_width $gates $nets]}]
-            island $side $type $x2 $w $mirrored [string map $swap [lreverse $nets]]
-        }
-    }
-    island p pfet [expr {$axis - [island_width $axis_gates_p {vdd run_local}] / 2}] [size M29 w] $axis_gates_p {vdd run_local}
-    island n nfet [expr {$axis - [island_width $axis_gates_n {vss run_local}] / 2}] [size M30 w] $axis_gates_n {vss run_local}
-    strips [track_y l 4]
-
-    # Stubs to the phase channel leave through the bottom edge at mirrored places.
-    set inp [expr {$x_inverter_p - 0.6}]
-    if {$outputs eq "axis"} {
-        set outp [expr {$x_keeper_p + 2.5 * $SD + [size M7 l] + [size M9 l]}]
-        set hp [expr {$x_inverter_p + [island_width $inverter_p {pvp outp}] + 0.04}]
-    } else {
-        set outp [expr {$x_inverter_p + [island_width $inverter_p {pvp outp}] + 0.04}]
-        set hp [expr {$x_keeper_p + 1.42}]
-    }
-    set mirror [list [list inp $inp] [list inn [expr {$width - $inp}]] \
-        [list outp $outp] [list outn [expr {$width - $outp}]] \
-        [list hp $hp] [list hn [expr {$width - $hp}]] [list run_local $axis]]
-    # preset_b, which rests while the ring runs, lies between the two output lanes
-    route {
-        vbn {l 0} preset {l 1} run {l 2} inp {l 3} inn {l 3} run_b {l 4} outp {n 2 p 2 l 5} outn {n 2 p 2 l 7}
-        preset_b {l 6} run_local {n 1 p 1 l 8} vbp {l 9}
-        psp {p 0} psn {p 0} pvp {p 1} pvn {p 1} hp {n 1 p 1} hn {n 1 p 1}
-        nsp {n 0} nsn {n 0} nvp {n 1} nvn {n 1}
-    } {vbn preset run run_b preset_b vbp} $mirror
-    foreach net {inp inn} { vertical $net [lindex [lsearch -index 0 -inline $mirror $net] 1] {l 3} bottom }
-    foreach {net lane} {outp 5 outn 7} {
-        vertical $net [lindex [lsearch -index 0 -inline $mirror $net] 1] [list n 2 p 2 l $lane] bottom
-    }
-    foreach net {hp hn} { vertical $net [lindex [lsearch -index 0 -inline $mirror $net] 1] {n 1 p 1} }
-    vertical run_local $axis {n 1 p 1 l 8}
-    finish [list inp l 3 $inp inn l 3 [expr {$width - $inp}] outp n 2 $outp outn n 2 [expr {$width - $outp}] \
-        vbn l 0 0.5 preset l 1 0.5 run l 2 0.5 run_b l 4 0.5 preset_b l 6 0.5 vbp l 9 0.5]
-    return [list $width $C(top) [list $inp [expr {$width - $inp}] $outp [expr {$width - $outp}]]]
-}
-
-# ---------------------------------------------------------------------------------------------
 # StrongARM latch. The input pair is one common-centroid quad (inp inn inn inp) sharing the tail,
 # and every other device has its mirror image across the axis. The cell is as wide as a buffer
 # slot so that the two rows keep one pitch.
@@ -498,8 +312,9 @@ proc sa_latch {width} {
 }
 
 # ---------------------------------------------------------------------------------------------
-# Phase buffer, in a slot as wide as a latch. Its row is flipped, so the input leaves through the
-# top edge and crosses the free part of the latch slot above on its way to the channel.
+# Phase buffer, drawn narrow so that the two buffers of a column fit under the stage. Its row is
+# flipped, so the input leaves through the top edge towards the phase channel and the first-stage
+# output (mid) through the bottom edge towards the latches.
 
 proc phase_buffer {width} {
     global C GAP
@@ -511,8 +326,25 @@ proc phase_buffer {width} {
     strips [track_y l 1]
     route {in {l 0} mid {n 0 p 0 l 1} out {n 1 p 1}} {} {{in 0.7} {mid 3.7} {out 4.35}}
     vertical in 0.7 {l 0} bottom
-    vertical mid 3.7 {n 0 p 0 l 1}
+    vertical mid 3.7 {n 0 p 0 l 1} top
     vertical out 4.35 {n 1 p 1}
-    finish {in l 0 0.7 out p 1 3.8}
-    return [list $C(top) [track_y p 1]]
+    finish {in l 0 0.7 mid l 1 3.7 out p 1 3.8}
+    return [list $C(top) [track_y p 1] {0.7 3.7 4.35}]
+}
+
+# ---------------------------------------------------------------------------------------------
+# Latch clock copy: the buffer's first stage alone, with the same devices and drawing, so that the
+# latch clock sees the delay that the latches see on the phases.
+
+proc clock_copy {width} {
+    global C
+    frame clock_copy $width 0.42 1 2 0.84 1
+    island n nfet 1.3 0.42 {{0.15 in strip}} {out vss}
+    island p pfet 1.3 0.84 {{0.15 in strip}} {out vdd}
+    strips [track_y l 1]
+    route {in {l 0} out {n 0 p 0 l 1}} {} {{in 0.7} {out 2.4}}
+    vertical in 0.7 {l 0} top
+    vertical out 2.4 {n 0 p 0 l 1} top
+    finish {in l 0 0.7 out l 1 2.4}
+    return [list $C(top) {0.7 2.4}]
 }

@@ -1,10 +1,8 @@
 * Start and Stop capture, replica lag and ring gating
 
-* Wiring of a ring node and of a phase buffer's first-stage output: the trial extraction of the
-* ring core (stages two by two, 13.35 and 8.42 fF, see the ring core layout notes) plus 10%.
-* The ring core's schematic and the replicas here carry them until the core is drawn.
-.param ring_wire = 14.7f
-.param buffer_wire = 9.3f
+* Wiring of a ring node in the extracted ring core (mean of p0 to p7, see the ring core layout
+* notes), which the replicas here carry
+.param ring_wire = 14.0f
 
 .subckt front_end start stop enable arm armed ovf vbn vbp run run_b preset preset_b start_q stop_q sample vdd vss
 

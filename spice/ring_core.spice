@@ -1,4 +1,5 @@
-* Ring core: ring, phase buffers, latches and their clock drivers, drawn as one block
+* Ring core: ring, phase buffers, latches and their clock drivers, drawn as one block.
+* This is its LVS schematic, with no wiring; the benches simulate the extracted layout.
 
 .subckt ring_core run run_b preset preset_b vbn vbp sample p0 p1 p2 p3 p4 p5 p6 p7 clk0 clk4
 + lp0 lp1 lp2 lp3 lp4 lp5 lp6 lp7 ln0 ln1 ln2 ln3 ln4 ln5 ln6 ln7 vdd vss
@@ -30,7 +31,7 @@ xbuffer_dummy_right vss buffer_dummy_right buffer_dummy_right_m vdd vss phase_bu
 * Latch clock through a copy of the buffer's first stage, so the latches see the clock as late
 * as they see the phases and the buffer's delay stays out of the sample-to-freeze lag. The two
 * clock inverters' inputs (20.4 fF) load the copy about as much as a buffer's second stage, two
-* latch inputs and the trial wiring load mk (about 20 fF).
+* latch inputs and their wiring load mk (about 20 fF).
 xclock_copy_p sample_d sample vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0 mult=1 m=1
 xclock_copy_n sample_d sample vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
 xbranch_a sample_d vss vss vdd vdd clk_a sky130_fd_sc_hd__clkinv_4
@@ -47,25 +48,6 @@ xl4 clk_b m0 m4 lp4 ln4 vdd vss sa_latch
 xl5 clk_b m1 m5 lp5 ln5 vdd vss sa_latch
 xl6 clk_b m2 m6 lp6 ln6 vdd vss sa_latch
 xl7 clk_b m3 m7 lp7 ln7 vdd vss sa_latch
-
-* Phase and buffer wiring until the core is drawn. ring_wire and buffer_wire are set in the
-* front end, which carries the same ring node wiring on its replicas.
-cwire_p0 p0 vss {ring_wire}
-cwire_p1 p1 vss {ring_wire}
-cwire_p2 p2 vss {ring_wire}
-cwire_p3 p3 vss {ring_wire}
-cwire_p4 p4 vss {ring_wire}
-cwire_p5 p5 vss {ring_wire}
-cwire_p6 p6 vss {ring_wire}
-cwire_p7 p7 vss {ring_wire}
-cwire_m0 m0 vss {buffer_wire}
-cwire_m1 m1 vss {buffer_wire}
-cwire_m2 m2 vss {buffer_wire}
-cwire_m3 m3 vss {buffer_wire}
-cwire_m4 m4 vss {buffer_wire}
-cwire_m5 m5 vss {buffer_wire}
-cwire_m6 m6 vss {buffer_wire}
-cwire_m7 m7 vss {buffer_wire}
 
 * dummy latches, held in precharge
 xlatch_dummy_left vss vss vss latch_dummy_left_p latch_dummy_left_n vdd vss sa_latch
