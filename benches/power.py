@@ -104,6 +104,12 @@ def instance(line):
 
 KIT_DEVICE = "sky130_fd_pr__"
 
+# Nets of the ring in the extracted core, which is one flat subcircuit: the phases and the
+# stages' own nets, named as in the schematic. A kit transistor with its drain or source on one
+# of them belongs to the ring. The dummy stages' nets carry no schematic name, so their leakage
+# counts with the buffers and latches.
+RING_NET = re.compile(r"p[0-7]|xs\d+_\w+")
+
 
 def supply_pins(cell, known):
     """Positions of the supply pins of a subcircuit."""
@@ -120,7 +126,8 @@ def split_copy(name, copy, known, place):
     """A copy of subcircuit `name` called `copy`, with one port for each group's supply added
     behind its own ports. `place(cell)` gives, for an instance of `cell`, its group (its
     supply pins move to that group's supply), None (it stays as it is) or the pair
-    (subcircuit, groups) of a split copy that takes those groups' supplies behind its pins."""
+    (subcircuit, groups) of a split copy that takes those groups' supplies behind its pins.
+    `place` also gets the instance's nodes, since a flat netlist holds kit transistors only."""
     if name not in known:
         raise SplitError(f"no definition of {name}")
     ports, body = known[name]
@@ -133,7 +140,7 @@ def split_copy(name, copy, known, place):
             lines.append(line)
             continue
         label, nodes, cell, parameters = instance(line)
-        where = place(cell)
+        where = place(cell, nodes)
         if where is None:
             lines.append(line)
             continue
@@ -167,15 +174,19 @@ def split_copy(name, copy, known, place):
 def split_hierarchy(known):
     """Copies of tailtimer, tdc_core and ring_core with each group's instances on its own supply.
     The leaf cells, the front end, the inner counter and the logic are used as they are."""
-    def ring_place(cell):
-        return "ring" if cell == "delay_cell" else "buffers_latches"
+    def ring_place(cell, nodes):
+        if cell == "delay_cell":
+            return "ring"
+        if cell.startswith(KIT_DEVICE) and any(RING_NET.fullmatch(node) for node in (nodes[0], nodes[2])):
+            return "ring"
+        return "buffers_latches"
 
-    def core_place(cell):
+    def core_place(cell, nodes):
         if cell == "ring_core":
             return ("ring_core_split", GROUPS)
         return CORE_GROUPS.get(cell, CORE_DEFAULT)
 
-    def top_place(cell):
+    def top_place(cell, nodes):
         return ("tdc_core_split", GROUPS) if cell == "tdc_core" else None
 
     return "\n\n".join([

@@ -220,8 +220,8 @@ from the bench runs listed in the README's results table.
 A third review read the pending list, the failure and noise notes and the drawn core, with a
 fresh-clone CI run of the whole project. The cases below are the ones built so far. R26 and
 R31 belong to the core's new drawing and the benches' short sessions, which are not built yet,
-and are listed in the open items. R22, R23, R28 and R29 are built on the schematic, with the
-trial extraction's wiring standing in for the drawn core.
+and are listed in the open items. R22, R23, R28 and R29 are built, and every whole-circuit
+bench runs on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -238,12 +238,10 @@ trial extraction's wiring standing in for the drawn core.
        639 and 707 ps a step at code 31.
      - high
      - The latches read the first stages of the phase buffers, so a ring node carries its
-       stage's output, the next stage's input and one buffer input. The schematic carries the
-       trial extraction's wiring plus 10% on every ring node (14.7 fF) and buffer output
-       (9.3 fF), and so do the replica stages.
-     - ``trim``, ``phases`` and every whole-circuit bench on the schematic with those loads. The
-       drawn core is still the old floorplan, so ``ring_core`` LVS and its step stay open until
-       the core is drawn again.
+       stage's output, the next stage's input and one buffer input. The drawn core carries
+       13.75 to 14.23 fF of wiring on each ring node.
+     - ``ring_core`` step on the extraction at every corner, and every whole-circuit bench on
+       the extracted core.
    * - R23
      - The ring's first round after release was slow, because the stage drew its edges from the
        charge on its starved rails. The start delay was 416, 194 and 628 ps.
@@ -288,8 +286,7 @@ trial extraction's wiring standing in for the drawn core.
        extracted (``make trial``). One row gave 16.31 fF, stages two by two 13.68 fF, and two by
        two with the stage outputs facing the axis 13.35 fF. None reached 12 fF, and the stage was
        sized against 13.35 fF plus 10%.
-     - The trial extraction in the ring core layout notes, ``trim`` at every corner with the
-       trial wiring.
+     - ``ring_core`` step on the extraction at every corner (codes 7, 17 and 10).
    * - R29
      - Buffered latch inputs add the buffer's first stage to the sample-to-freeze lag, so a Stop
        read late in fine code 5 (or 1, through ``h``) could freeze the ring past the next P0
@@ -308,6 +305,12 @@ trial extraction's wiring standing in for the drawn core.
        bias with the DAC and filter, and the front end from separate supply sources.
      - ``power`` at typical (row ``power``), with the shares printed and checked against the
        single-supply total of the same run.
+   * - R33
+     - The drawn core fell behind its resized stage and buffered latches, so it could not be
+       extracted.
+     - high
+     - Leaves and core drawn again, keepers on the stage axis.
+     - ``ring_core`` DRC, LVS and step.
 
 A conversion outside every bench of the project gave one more case.
 

@@ -125,15 +125,16 @@ lassign [clock_copy $copy_width] copy_height copy_pins
 lassign $copy_pins copy_in copy_out
 
 load ring_core
-set kit_cells [list sky130_fd_sc_hd__tapvpwrvgnd_1 sky130_fd_sc_hd__clkinv_4]
+set kit_cells [list sky130_fd_sc_hd__tapvpwrvgnd_1 sky130_fd_sc_hd__clkinv_8]
 set right [column_x 4]
 
-# Clock channel above the driver row: sample, sample_d, vss (for the dummy latches), clk_b, clk_a
-set channel {sample 5.0 sample_d 5.7 vss 6.4 clk_b 7.1 clk_a 7.8}
-foreach {net y} $channel { set channel_y($net) $y }
+# Clock channel above the driver row. clk_a and clk_b switch together, so they lie side by side,
+# and no rail track runs beside them, since every fF there slows the latch clock.
+set channel_bottom [expr {$copy_height + 0.6}]
+foreach {net offset} {sample 0 sample_d 0.7 clk_b 1.6 clk_a 2.5} { set channel_y($net) [expr {$channel_bottom + $offset}] }
 
 # Rows
-set latch_y 8.6
+set latch_y [expr {$channel_y(clk_a) + 1.1}]
 set latch_top [expr {$latch_y + $latch_height}]
 set mid_pitch 1.0
 set mid_vss_y [expr {$latch_top + 0.6}]
@@ -144,8 +145,8 @@ set buffer_top [expr {$buffer_y + $buffer_height}]
 
 # Phase channel from the top, shields named by their rail and a free track marked -. Every phase
 # lies between the phases one step before and after it, never next to its complement, and the
-# free tracks keep the full-length shields off the two edge phases. Of the eight rotations of the
-# order, starting at p4 gives the most even wiring, since the tracks start at different places.
+# free tracks keep the full-length shields off the two edge phases. The tracks start at different
+# places, and of the sixteen orders that keep the rule, this one gives the most even wiring.
 set channel_tracks {vdd - 4 5 6 7 0 1 2 3 - vss}
 set bus_pitch 1.2
 set bus_bottom [expr {$buffer_top + 0.6}]
@@ -265,32 +266,39 @@ for {set c -1} {$c <= 4} {incr c} {
     }
 }
 
-# Clock channel tracks
-rect m2 [expr {[lindex $vss_spine 0] + 0.1}] [expr {$channel_y(vss) - 0.14}] $right [expr {$channel_y(vss) + 0.14}]
-via1 [expr {[lindex $vss_spine 0] + 0.5}] $channel_y(vss)
-foreach net {clk_b clk_a} {
-    rect m2 0 [expr {$channel_y($net) - 0.14}] $right [expr {$channel_y($net) + 0.14}]
-}
+# Clock channel tracks, from the first latch clock to the last. A dummy latch takes its clock
+# from its own vss rail.
+set clock_from [expr {[column_x 0] - $slot / 2}]
+set clock_to [expr {[column_x 3] + $slot / 2}]
+foreach net {clk_b clk_a} { m2track $channel_y($net) $clock_from $clock_to }
 for {set c -1} {$c <= 4} {incr c} {
     set x [column_x $c]
     foreach {axis latch} [list [expr {$x - $slot / 2}] [expr {$c >= 0 && $c <= 3 ? [column_phase $c] : -1}] \
             [expr {$x + $slot / 2}] [expr {$c >= 0 && $c <= 3 ? [complement [column_phase $c]] : -1}]] {
         if {($c < 0 && $axis < $x) || ($c > 3 && $axis > $x)} continue
-        set net [expr {$latch < 0 ? "vss" : ($latch < 4 ? "clk_a" : "clk_b")}]
-        m3line $axis [expr {$channel_y(vss) - 0.17}] $latch_y
+        if {$latch < 0} {
+            set y [expr {$latch_y + 0.24}]
+            m3line $axis [expr {$y - 0.17}] [expr {$latch_y + 0.6}]
+            via2 $axis $y
+            rect m2 [expr {$axis - 0.19}] [expr {$y - 0.14}] [expr {$axis + 0.19}] [expr {$y + 0.14}]
+            via1 $axis $y
+            continue
+        }
+        set net [expr {$latch < 4 ? "clk_a" : "clk_b"}]
+        m3line $axis [expr {$channel_y(clk_b) - 0.17}] $latch_y
         via2 $axis $channel_y($net)
     }
 }
 
 # Clock copy and drivers: the copy, then two kit inverters between well taps, each pin lifted to
 # its channel track by metal3
-set driver_x [expr {[column_x 2] - 3.68}]
+set driver_x [expr {[column_x 2] - 7.44}]
 set copy_x [expr {$driver_x - 2.0 - $copy_width}]
 place clock_copy $copy_x 0
 place sky130_fd_sc_hd__tapvpwrvgnd_1 $driver_x 0
-place sky130_fd_sc_hd__clkinv_4 [expr {$driver_x + 0.46}] 0
-place sky130_fd_sc_hd__clkinv_4 [expr {$driver_x + 3.68}] 0
-place sky130_fd_sc_hd__tapvpwrvgnd_1 [expr {$driver_x + 6.9}] 0
+place sky130_fd_sc_hd__clkinv_8 [expr {$driver_x + 0.46}] 0
+place sky130_fd_sc_hd__clkinv_8 [expr {$driver_x + 6.44}] 0
+place sky130_fd_sc_hd__tapvpwrvgnd_1 [expr {$driver_x + 12.42}] 0
 proc lift {x y target} {
     rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
     rect m1 [expr {$x - 0.13}] [expr {$y - 0.2}] [expr {$x + 0.13}] [expr {$y + 0.2}]
@@ -301,10 +309,10 @@ proc lift {x y target} {
     via2 $x $target
 }
 set sample_xs {}
-foreach {cell net} {0.46 clk_a 3.68 clk_b} {
+foreach {cell net} {0.46 clk_a 6.44 clk_b} {
     set x [expr {$driver_x + $cell}]
     lift [expr {$x + 1.0}] 1.18 $channel_y(sample_d)
-    lift [expr {$x + 2.99}] 1.18 $channel_y($net)
+    lift [expr {$x + 5.295}] 1.18 $channel_y($net)
     lappend sample_xs [expr {$x + 1.0}]
 }
 foreach {pin net} [list $copy_in sample $copy_out sample_d] {
@@ -323,7 +331,7 @@ rect m1 [lindex $vdd_spine 0] -0.24 [lindex $vdd_spine 1] $ring_top
 set spine_left [lindex $vss_spine 0]
 set spine_right [lindex $vdd_spine 1]
 rect m1 $spine_left -0.24 $driver_x 0.24
-rect m1 [expr {$driver_x + 7.36}] 2.48 $spine_right 2.96
+rect m1 [expr {$driver_x + 12.88}] 2.48 $spine_right 2.96
 rect m1 [expr {$copy_x + $copy_width}] [expr {$copy_height - 0.48}] $spine_right $copy_height
 rect m1 $spine_left $latch_y 0 [expr {$latch_y + 0.48}]
 rect m1 $right [expr {$latch_top - 0.48}] $spine_right $latch_top
@@ -339,7 +347,7 @@ foreach {net y} [array get ring_lane] {
     tag $net m2 [expr {$ring_x + $pitch + 1.0}] [expr {$ring_y + $y}]
 }
 tag sample m2 [expr {$pin_x(sample) - 0.8}] $channel_y(sample)
-foreach net {clk_a clk_b} { tag $net m2 10.0 $channel_y($net) }
+foreach net {clk_a clk_b} { tag $net m2 [expr {$clock_from + 0.5}] $channel_y($net) }
 for {set c 0} {$c <= 3} {incr c} {
     set x [column_x $c]
     set k [column_phase $c]

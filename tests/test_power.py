@@ -295,6 +295,28 @@ def test_core_groups_and_new_bias_instances():
     assert lines["cwire"] == ["cwire", "a", "vss", "2f"]
 
 
+def test_extracted_ring_core_split_by_net():
+    flat = """.subckt ring_core p0 p4 m0 vdd vss
+X0 p0 p4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+X1 xs1_psp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=1.5
+X2 vdd run_b xs1_run_local vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+X3 m0 p0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+X4 m0 p0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X5 vdd m0 spare0 vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15
+.ends ring_core
+"""
+    start = DESIGN.index(".subckt ring_core")
+    end = DESIGN.index(".ends ring_core") + len(".ends ring_core\n")
+    text = power.split_hierarchy(power.subcircuits(DESIGN[:start] + flat + DESIGN[end:]))
+    lines = {line.split()[0]: line.split() for line in text.splitlines() if line.strip()}
+    assert lines["X0"][3:5] == ["supply_ring", "supply_ring"]
+    assert lines["X1"][3] == "supply_ring"
+    assert lines["X2"][1] == "supply_ring"
+    assert lines["X3"][3] == "supply_buffers_latches"
+    assert lines["X4"][3:5] == ["vss", "vss"]
+    assert lines["X5"][1] == "supply_buffers_latches"
+
+
 def test_logic_stays_on_the_one_supply():
     lines = split_lines()
     assert lines["xlogic"] == ["xlogic", "a", "vdd", "vss", "logic"]

@@ -22,4 +22,4 @@ for layer in view.each_layer():
     layer.visible = (layer.source_layer, layer.source_datatype) in shown
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 1400, 560)
+view.save_image(png, 1400, 760)

@@ -2,7 +2,7 @@
 
 The ring stage (`cells/delay_cell.sch`) is a pseudo-differential current-starved inverter pair. Each half runs from its own starved rails: a long lvt pfet on `vbp` feeds `psp` (or `psn`), a long lvt nfet on `vbn` feeds `nsp` (or `nsn`), and a gate switch on each side connects the rail to the inverter. Freezing opens the switches of every stage at once, so the starving current stops reaching the nodes while the bias lines stay where they are. Cross-coupled keepers on the supplies hold both outputs at the rails while frozen and give each edge some regeneration while running. A preset device on each output sets the fixed state (fine code 0) while `arm` is high.
 
-The cell is sized against a ring node of 14.3 fF of wiring (`ring_wire` in the front end, the trial figure of 13 fF plus 10%), one phase buffer input and the next stage's inputs. The `noise` bench reads the whole node at 27 to 30 fF from the charging current and the slew.
+The cell was sized against a ring node of 14.3 fF of estimated wiring, one phase buffer input and the next stage's inputs. In the drawn core each ring node carries 13.75 to 14.23 fF of extracted wiring (see the ring core layout notes). The `noise` bench reads the whole node at 27 to 30 fF from the charging current and the slew.
 
 ## Devices
 
@@ -62,7 +62,7 @@ The `power` bench at tt gave 1.4901 mW against 1.5 mW (ring 0.699 mW, buffers an
 
 ## Ring node wiring
 
-The trial extraction will replace `ring_wire`. The step moves with it as follows (`python3 benches/ring_wire.py DIR/spec/trim/C`, on the trim runs above at commit 21add1c):
+The step moves with the node's wiring as follows. These runs were made at commit 21add1c, on the schematic core with its wiring as a capacitor on every ring node, by moving that capacitor at fixed codes in the analog core of each corner's trim run.
 
 | Corner | Code | 12.3 fF | 14.3 fF | 16.3 fF | ps per fF |
 |---|---|---|---|---|---|
@@ -73,7 +73,7 @@ The trial extraction will replace `ring_wire`. The step moves with it as follows
 | ff_hot | 16 | 172.55 | 188.48 | 204.49 | 8.0 |
 | ff_hot | 29 | 145.68 | 157.56 | 169.61 | 6.0 |
 
-For example, an extracted node of 15 fF puts ss_cold at about 205 ps at code 29, and the search then needs code 30 or 31. ss_cold therefore sets the most wiring the cell can carry, about 14.8 fF for code 29.
+ss_cold sets the most wiring the cell can carry, about 14.8 fF for code 29. The drawn core needs only codes 7, 17 and 10 at tt, ss_cold and ff_hot (see the ring core layout notes), so its ring runs faster than the 14.3 fF estimate did.
 
 ## Release charge
 
