@@ -333,14 +333,14 @@ proc phase_buffer {width} {
 }
 
 # ---------------------------------------------------------------------------------------------
-# Latch clock copy: the buffer's first stage at twice its width, drawn the same way, since it
-# drives two clkinv_8 inputs, about twice the load of a buffer's first stage.
+# Latch clock copy: the buffer's first stage alone, with the same devices and drawing, so that the
+# latch clock sees the delay that the latches see on the phases.
 
 proc clock_copy {width} {
     global C
-    frame clock_copy $width 0.84 1 2 1.68 1
-    island n nfet 1.3 0.84 {{0.15 in strip}} {out vss}
-    island p pfet 1.3 1.68 {{0.15 in strip}} {out vdd}
+    frame clock_copy $width 0.42 1 2 0.84 1
+    island n nfet 1.3 0.42 {{0.15 in strip}} {out vss}
+    island p pfet 1.3 0.84 {{0.15 in strip}} {out vdd}
     strips [track_y l 1]
     route {in {l 0} out {n 0 p 0 l 1}} {} {{in 0.7} {out 2.4}}
     vertical in 0.7 {l 0} top

@@ -125,7 +125,7 @@ lassign [clock_copy $copy_width] copy_height copy_pins
 lassign $copy_pins copy_in copy_out
 
 load ring_core
-set kit_cells [list sky130_fd_sc_hd__tapvpwrvgnd_1 sky130_fd_sc_hd__clkinv_8]
+set kit_cells [list sky130_fd_sc_hd__tapvpwrvgnd_1 sky130_fd_sc_hd__clkinv_4]
 set right [column_x 4]
 
 # Clock channel above the driver row. clk_a and clk_b switch together, so they lie side by side,
@@ -292,13 +292,13 @@ for {set c -1} {$c <= 4} {incr c} {
 
 # Clock copy and drivers: the copy, then two kit inverters between well taps, each pin lifted to
 # its channel track by metal3
-set driver_x [expr {[column_x 2] - 7.44}]
+set driver_x [expr {[column_x 2] - 3.68}]
 set copy_x [expr {$driver_x - 2.0 - $copy_width}]
 place clock_copy $copy_x 0
 place sky130_fd_sc_hd__tapvpwrvgnd_1 $driver_x 0
-place sky130_fd_sc_hd__clkinv_8 [expr {$driver_x + 0.46}] 0
-place sky130_fd_sc_hd__clkinv_8 [expr {$driver_x + 6.44}] 0
-place sky130_fd_sc_hd__tapvpwrvgnd_1 [expr {$driver_x + 12.42}] 0
+place sky130_fd_sc_hd__clkinv_4 [expr {$driver_x + 0.46}] 0
+place sky130_fd_sc_hd__clkinv_4 [expr {$driver_x + 3.68}] 0
+place sky130_fd_sc_hd__tapvpwrvgnd_1 [expr {$driver_x + 6.9}] 0
 proc lift {x y target} {
     rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
     rect m1 [expr {$x - 0.13}] [expr {$y - 0.2}] [expr {$x + 0.13}] [expr {$y + 0.2}]
@@ -309,10 +309,10 @@ proc lift {x y target} {
     via2 $x $target
 }
 set sample_xs {}
-foreach {cell net} {0.46 clk_a 6.44 clk_b} {
+foreach {cell net} {0.46 clk_a 3.68 clk_b} {
     set x [expr {$driver_x + $cell}]
     lift [expr {$x + 1.0}] 1.18 $channel_y(sample_d)
-    lift [expr {$x + 5.295}] 1.18 $channel_y($net)
+    lift [expr {$x + 2.99}] 1.18 $channel_y($net)
     lappend sample_xs [expr {$x + 1.0}]
 }
 foreach {pin net} [list $copy_in sample $copy_out sample_d] {
@@ -331,7 +331,7 @@ rect m1 [lindex $vdd_spine 0] -0.24 [lindex $vdd_spine 1] $ring_top
 set spine_left [lindex $vss_spine 0]
 set spine_right [lindex $vdd_spine 1]
 rect m1 $spine_left -0.24 $driver_x 0.24
-rect m1 [expr {$driver_x + 12.88}] 2.48 $spine_right 2.96
+rect m1 [expr {$driver_x + 7.36}] 2.48 $spine_right 2.96
 rect m1 [expr {$copy_x + $copy_width}] [expr {$copy_height - 0.48}] $spine_right $copy_height
 rect m1 $spine_left $latch_y 0 [expr {$latch_y + 0.48}]
 rect m1 $right [expr {$latch_top - 0.48}] $spine_right $latch_top

@@ -29,15 +29,13 @@ xbuffer_dummy_left vss buffer_dummy_left buffer_dummy_left_m vdd vss phase_buffe
 xbuffer_dummy_right vss buffer_dummy_right buffer_dummy_right_m vdd vss phase_buffer
 
 * Latch clock through a copy of the buffer's first stage, so the latches see the clock as late
-* as they see the phases and the buffer's delay stays out of the sample-to-freeze lag. The copy
-* is twice the buffer's first stage and drives two clkinv_8 inputs (about 40 fF), twice what a
-* buffer's second stage, two latch inputs and their wiring put on mk. The clkinv_8 drivers keep
-* the latch clock edge short against its extracted wiring, since at ss_cold a slow clock edge
-* lets a latch decide on phases that cross a few hundred ps after it.
-xclock_copy_p sample_d sample vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 mult=1 m=1
-xclock_copy_n sample_d sample vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0 mult=1 m=1
-xbranch_a sample_d vss vss vdd vdd clk_a sky130_fd_sc_hd__clkinv_8
-xbranch_b sample_d vss vss vdd vdd clk_b sky130_fd_sc_hd__clkinv_8
+* as they see the phases and the buffer's delay stays out of the sample-to-freeze lag. The two
+* clock inverters' inputs (20.4 fF) load the copy about as much as a buffer's second stage, two
+* latch inputs and their wiring load mk (about 20 fF).
+xclock_copy_p sample_d sample vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0 mult=1 m=1
+xclock_copy_n sample_d sample vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
+xbranch_a sample_d vss vss vdd vdd clk_a sky130_fd_sc_hd__clkinv_4
+xbranch_b sample_d vss vss vdd vdd clk_b sky130_fd_sc_hd__clkinv_4
 
 * Latch k compares buffered phase k with buffered phase k+4. mk is inverted, so the pair is
 * crossed to keep lpk high when phase k is high. Every mk carries one positive and one

@@ -8,12 +8,12 @@ The ring core (`ring_core`) is the one drawn block of the converter. It holds th
 
 The block is built in columns. Stage k drives exactly pk and pk+4, and buffers k and k+4 and latches k and k+4 load exactly that pair through the buffers' first-stage outputs (`mid`), so each column holds one stage with its two buffers and two latches below it. The only phase wires that leave a column are the links from a stage's outputs to the next stage's inputs, and the `mid` wires never leave their column. The stages stand in the folded order 1, 2, 4, 3, so that every link spans one or two columns and the crossed wrap from stage 4 to stage 1 is no longer than the others. Every phase track is drawn to the length of the longest one, so the one-column links carry the same wire as the two-column links.
 
-The block is 143 um by 76 um (10959 um2), built in rows from the bottom:
+The block is 143 um by 76 um (10919 um2), built in rows from the bottom:
 
 | Row | Contents | Pitch |
 |---|---|---|
 | clock drivers | the clock copy, then two `sky130_fd_sc_hd__clkinv_4` between two well taps | kit rows |
-| clock channel | metal2 tracks `sample`, `sample_d`, `vss`, `clk_b`, `clk_a` | 0.7 um |
+| clock channel | metal2 tracks `sample`, `sample_d`, `clk_b`, `clk_a` | 0.7 and 0.9 um |
 | latches | dummy, then latches k and k+4 of each column (k+4 mirrored), dummy | 11.63 um |
 | mid channel | a `vss` track for the dummy latches, then `mid` k and k+4 of each column | 1.0 um |
 | phase buffers (flipped) | dummy, then buffers k and k+4 of each column, abutting on its centre line, dummy | 23.26 um a pair |
@@ -43,6 +43,10 @@ Each phase is one metal2 track in the phase channel, 50.00 um long, starting at 
 In columns 1 and 2 (stages 2 and 4), whose outputs run two columns on, the left buffer takes the complement of the stage's `outp` phase, so each buffer sits inside the span of its link and adds nothing to the longest track.
 
 The tracks are stacked in phase order, so every phase lies between the phases one step before and one step after it and never next to its complement. The tracks start at different places, so the overlap of two neighbours depends on where the order starts and which way it runs. Of the sixteen such orders, p4 to p7 and then p0 to p3 from the top gives the most even wiring (13.75 to 14.23 fF). The other fifteen spread by 0.77 to 1.53 fF (`signoff extract` of each). The two edge phases have a free track and then a shield on their outer side.
+
+## Latch clock
+
+The copy of the buffer's first stage takes `sample` and drives `sample_d`, which reaches the inputs of the two `clkinv_4` drivers. `clk_a` (latches 0 to 3) and `clk_b` (latches 4 to 7) run side by side from the first latch clock to the last, since they switch together, and no rail track runs beside them. The dummy latches take their clock from their own `vss` rail. Each latch reaches its clock through one metal3 stub from below. The clock wiring still slows the latches at ss_cold (see the open items and the failure note "A latch turned over at ss_cold on the extracted core").
 
 ## Matching
 
@@ -87,10 +91,11 @@ The wiring of a net is the sum of every capacitor on it in `build/extracted/ring
 |---|---|
 | DRC, the kit's KLayout deck and Magic's full rules | 0 errors |
 | LVS, Magic and netgen | match |
-| Area (`ring_core.area_um2`) | 10959 um2 |
+| Area (`ring_core.area_um2`) | 10919 um2 |
 | Wiring of p0 to p7 | 14.23, 14.20, 14.15, 14.05, 13.89, 14.09, 13.96, 13.75 fF |
 | Coupling of p0, p1, p2, p3 to their complements | 1.12, 1.12, 1.23, 1.49 fF |
 | Wiring of `mid` 0 to 7 | 8.85 to 8.87 fF |
+| Wiring of `clk_a` and `clk_b` | 29.56 and 29.32 fF |
 
 The phases carry 14.04 fF on average with a spread of 0.48 fF (3.4% of the mean). The front end's replica stages carry the same 14.0 fF as a capacitor, since they stay schematic. About 6 fF of each phase is coupling to other phases, mostly to the two neighbouring tracks and, inside the stage, to the complement through the keepers.
 
