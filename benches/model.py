@@ -92,9 +92,11 @@ def fit_drift(ages, errors, shortest=20e-12, longest=100e-9, points=200):
     """Least-squares fit of errors = amplitude * exp(-age / tau): (amplitude, tau).
 
     For each tau the amplitude is linear, so tau is found on a log grid and refined by golden
-    section between the grid's neighbours. A tau at either end of the range fails. The
-    amplitude is held at or above -tau, because a larger negative drift would run the modelled
-    ring backwards after release.
+    section between the grid's neighbours. A tau at the long end of the range fails. One at the
+    short end means that the drift is over before the first event after the release, where every
+    shorter tau gives the same model, so the shortest is returned. The amplitude is held at or
+    above -tau, because a larger negative drift would run the modelled ring backwards after
+    release.
     """
     if len(ages) != len(errors) or len(ages) < 3:
         raise MeasureError(f"{len(ages)} early events are too few for a drift fit")
@@ -110,8 +112,10 @@ def fit_drift(ages, errors, shortest=20e-12, longest=100e-9, points=200):
     grid = [math.log(shortest) + (math.log(longest) - math.log(shortest)) * i / (points - 1) for i in range(points)]
     costs = [fit(math.exp(x))[1] for x in grid]
     best = min(range(points), key=costs.__getitem__)
-    if best in (0, points - 1):
+    if best == points - 1:
         raise MeasureError(f"the drift time constant sits at the end of its range ({math.exp(grid[best]):.3e} s)")
+    if best == 0:
+        return fit(shortest)[0], shortest
     low, high = grid[best - 1], grid[best + 1]
     ratio = (math.sqrt(5) - 1) / 2
     for _ in range(60):
@@ -158,7 +162,8 @@ def core_timing(table, vdd, stop_edge, flip, window=DECISION_WINDOW):
     """Stop-to-clock and Stop-to-freeze latencies, the skew of the two latch clocks, and the mean
     time from a latch's clock to its decision. A latch whose pair crosses within the window of
     its flip instant (clock plus flip) regenerates slowly, by an amount that depends only on
-    where the Stop fell, so it is left out of the mean."""
+    where the Stop fell, so it is left out of the mean. Such a latch can also take both outputs
+    through half supply before one of them wins, which fails anywhere else."""
     time, half = table["time"], 0.5 * vdd
     rises = [first_after(readout.crossings(time, table[node], half), stop_edge, node) for node in CLOCKS]
     freeze = first_after(readout.crossings(time, table[RUN], half, rising=False), stop_edge, RUN)
@@ -168,12 +173,12 @@ def core_timing(table, vdd, stop_edge, flip, window=DECISION_WINDOW):
         falls = [later[0] for later in
                  ([t for t in readout.crossings(time, table[node], half, rising=False) if t > clock]
                   for node in (f"lp{k}", f"ln{k}")) if later]
-        if len(falls) != 1:
-            raise MeasureError(f"latch {k}: {len(falls)} outputs fell after its clock, expected one")
-        slowest = max(slowest, falls[0] - clock)
         difference = [a - b for a, b in zip(table[PHASES[k]], table[PHASES[(k + 4) % 8]])]
         near = [t for t in readout.crossings(time, difference, 0.0) + readout.crossings(time, difference, 0.0, False)
                 if abs(t - clock - flip) < window]
+        if not falls or len(falls) > (2 if near else 1):
+            raise MeasureError(f"latch {k}: {len(falls)} outputs fell after its clock, expected one")
+        slowest = max(slowest, max(falls) - clock)
         if not near:
             decisions.append(falls[0] - clock)
     if len(decisions) < 4:

@@ -19,8 +19,9 @@ END = 27e-9
 SLOPE_SPAN = 10e-12
 DECISION_WINDOW = 200e-12
 CLOCK_AT = 1e-9
-FLIP_RANGE = 400e-12
-FLIP_RUNS = 12
+# At ss_cold the extracted core's latches flip up to about 400 ps after their clock edge
+FLIP_RANGE = 700e-12
+FLIP_RUNS = 13
 PHASES = [f"xcore.p{k}" for k in range(8)]
 CLOCK = "xcore.xring.clk_a"
 OUTPUTS = [f"lp{k}" for k in range(8)] + [f"ln{k}" for k in range(8)]
@@ -95,7 +96,7 @@ def latch_deck(header, level, low, high, slope):
         control += [f"  let middle = 0.5*($low_{k} + $high_{k})",
                     f"  set middle_{k} = \"$&middle\"",
                     f"  alterparam cross_{k} = $middle_{k}"]
-    control += ["  reset", f"  tran 2p {CLOCK_AT + 1.5e-9:.4e}", "  let half = 0.5*v(vdd)[0]"]
+    control += ["  reset", f"  tran 2p {CLOCK_AT + FLIP_RANGE + 1.5e-9:.4e}", "  let half = 0.5*v(vdd)[0]"]
     for k in range(8):
         # outn low means the latch's own phase ended above its complement, so the pair crossed
         # before the flip time

@@ -116,6 +116,14 @@ def test_drift_fit_known_answers():
         assert found_tau == pytest.approx(tau, rel=1e-4)
 
 
+def test_drift_over_before_the_first_event_takes_the_shortest_tau():
+    ages = [0.0] + [0.2e-9 * index for index in range(1, 90)]
+    errors = [18e-12] + [0.0] * 89
+    found, found_tau = model.fit_drift(ages, errors)
+    assert found_tau == pytest.approx(20e-12)
+    assert found == pytest.approx(18e-12, rel=1e-6)
+
+
 def test_drift_fit_refuses_a_constant_error():
     ages = [0.2e-9 * index for index in range(1, 90)]
     with pytest.raises(model.MeasureError):
@@ -199,6 +207,8 @@ def test_core_timing_leaves_out_a_latch_at_its_crossing():
     assert found["decision"] == pytest.approx(120e-12, abs=1.5e-12)
     assert found["decision_latches"] == 6
     assert found["slowest_decision"] == pytest.approx(230e-12, abs=1.5e-12)
+    table["ln2"] = step_wave(time, clock + 150e-12, True)
+    assert model.core_timing(table, 1.8, stop_edge, flip)["decision_latches"] == 6
     table["ln3"] = table["lp3"]
     with pytest.raises(model.MeasureError):
         model.core_timing(table, 1.8, stop_edge, flip)

@@ -116,11 +116,11 @@ Once the conversion is over and the ring is frozen, the core draws more than whi
 
 | Block | Area (um2) | Source |
 |---|---|---|
-| Ring core (4 delay cells, 8 phase buffers, 8 latches, clock drivers, dummies) | 7505 | drawn, `ring_core.area_um2` of `signoff/ring_core.toml` |
+| Ring core (4 delay cells, 8 phase buffers, 8 latches, clock copy and drivers, dummies) | 10919 | drawn, `ring_core.area_um2` of `signoff/ring_core.toml` |
 | Logic | 7129 (2992 of cells) | the flow's die, 84.4 um square at 35% use |
 | Bias core and trim DAC | about 8200 | estimate: twice the device area of their schematics (2226 and 1899 um2), not drawn |
 | Front end and inner counter | about 2100 | estimate: twice the device area, not drawn |
-| Total | about 25,000 | |
+| Total | about 28,000 | |
 
 The model bench does not print an area, which is listed in `signoff/pending`.
 
@@ -150,7 +150,7 @@ The eight phases at release and the sample and freeze after Stop, bench `convert
 
 ## Layout
 
-The ring core (four delay cells with a dummy at each end, eight phase buffers, eight latches with their two clock drivers) is drawn by `layout/ring_core.tcl` in Magic, in columns of one stage with its two latches and two buffers. It measures 143 um by 52 um (7505 um2), is DRC clean in the kit's KLayout deck and in Magic's full rules, and matches its schematic in LVS. The eight phases run as equal tracks in one channel, and their extracted wiring lies between 22.6 and 23.5 fF each. That is about three times the phase node's own capacitance, so the drawn ring runs at 623 ps a step at code 31 at tt, and the extracted core cannot be trimmed (`doc/failures/ring_phase_wiring.md`). Every transistor figure above is therefore from the schematic of the ring core with an estimated 2.5 fF on each phase.
+The ring core (four delay cells with a dummy at each end, eight phase buffers, eight latches, the latch clock's copy of a buffer stage and its two drivers) is drawn by `layout/ring_core.tcl` in Magic, in columns of one stage with its two buffers and two latches. It measures 143 um by 76 um (10919 um2), is DRC clean in the kit's KLayout deck and in Magic's full rules, and matches its schematic in LVS (`signoff run signoff/ring_core.toml`). The eight phases run as equal tracks in one channel and carry 13.75 to 14.23 fF of extracted wiring each, and every transistor figure of this datasheet's Performance table comes from a run with the extracted core. The ring core layout notes give the floorplan and the matching.
 
 ![Ring core layout](plots/ring_core.png)
 
@@ -159,7 +159,7 @@ The ring core (four delay cells with a dummy at each end, eight phase buffers, e
 - In the earlier design the first switch of each stage after release took about 1.5 steps, so the ring started late by 416 ps at tt and 628 ps at ff_hot (`trim`, start delay). The loss came after the zero-interval sample, so at ff_hot every longer interval read 1.4 to 2.1 steps low against the zero-interval code plus the interval over the step, and the first codes above the zero-interval code were up to 1.45 steps wide, which set the DNL and INL at ff_hot. The present stage's start delay is in the stage notes.
 - The ring's step in a conversion depends on the conversions before it, by up to 0.6% at tt, because the bias lines recover slowly from each release and freeze. The model does not carry it, which is why it reads one code below the circuit at 21.7 ns in `agree`.
 - In the earlier design the noise at 400 ns was about twice the 0.3 step limit at tt and ff_hot, with the stage's flicker and the shared lines' white noise both over their budgets after three recorded attempts each (`doc/attempts/`). The present design's noise is in the noise notes.
-- The drawn ring core cannot be trimmed with its 23 fF of wiring per phase, so every transistor figure here is from the schematic.
+- At ss_cold one latch of the extracted core decides against the sign of its own phase pair in the `phases` bench, because the latch clock's drawn wiring slows its edge and a slow latch at -40 C is turned over by mids that cross a few hundred ps after its clock (see the failure note "A latch turned over at ss_cold on the extracted core").
 - At ss, 85 C and 1.62 V the bias misses its 1 us start-up at every trim code, up to 1.63 us at code 0, and the bypass opens with the ring current still up to 3.9% off (`bias` bench at the crossing `ss_hot_low_supply` on commit 11e164b, see the crossings notes).
 - On the present design too, the step at ss, 85 C and 1.62 V stays above 212 ps at trim code 31, the trim's fastest, so no code reaches the specification's window there: 231.42 ps with typical R and C, with the analog core on transistors (`signoff sim crossings/crossings.toml trim --corner ss_hot_low_supply --samples 0` on commit 2096137). The earlier design gave 220 ps there.
 - At the other crossings of the earlier design the trim did not cover every case either: at ff, 85 C and 1.98 V with high R and C code 31 is needed, and at ff, -40 C and 1.98 V the ring is not starved (see the crossings notes).

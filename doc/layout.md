@@ -79,7 +79,7 @@ Magic's DRC does not see two metal1 risers of different nets that overlap, since
 
 ## Results
 
-The figures below come from the script at commit da0f950, with these commands:
+The figures below come from the script at commit 6988cc4, with these commands:
 
     make layout
     signoff run signoff/ring_core.toml
@@ -99,7 +99,7 @@ The wiring of a net is the sum of every capacitor on it in `build/extracted/ring
 
 The phases carry 14.04 fF on average with a spread of 0.48 fF (3.4% of the mean). The front end's replica stages carry the same 14.0 fF as a capacitor, since they stay schematic. About 6 fF of each phase is coupling to other phases, mostly to the two neighbouring tracks and, inside the stage, to the complement through the keepers.
 
-On the extracted core, the ring core's `trim` bench (bias core, trim DAC, line filters and front end as schematics) gives these steps:
+On the extracted core, the ring core's `trim` bench (bias core, trim DAC, line filters and front end as schematics) gives these steps in the same `signoff run signoff/ring_core.toml`:
 
 | Corner | Code | Step (ps) | Start delay (ps) | First round |
 |---|---|---|---|---|
