@@ -39,78 +39,72 @@ A Start edge releases a four-stage gated ring oscillator from a fixed state, and
 | `code` settled at its pins before `ready` rises | 2.02 ns | 0.74 ns | same |
 | Stop pin to `ready` in the whole circuit | 17.8 ns (ss_cold) | 6.5 ns (ff_hot) | `logic_smoke`, routed netlist with the corner's SDF, from `stop_q` |
 
-The code counts steps from the ring's release and carries a fixed offset of 0 to 3 codes, which the host measures once with Start and Stop driven together and subtracts. On the present design the `zero` bench read 0 at tt, ss_cold and ff_hot (fresh-clone CI run of commit f81abee). An interval longer than the range sets the overflow, which stops the conversion and gives 2047. A Stop before Start gives a code no higher than the zero-interval code. With `enable` low, the bias is off, the ring and its replica stages are held in their preset states, the inner counter is held in reset, and the pin receivers ignore Start and Stop.
+The code counts steps from the ring's release and carries a fixed offset of 0 to 3 codes, which the host measures once with Start and Stop driven together and subtracts. On the extracted core the `zero` bench read 0, 0 and 1 at tt, ss_cold and ff_hot (fresh-clone CI run of commit 0e7cc1c). An interval longer than the range sets the overflow, which stops the conversion and gives 2047. A Stop before Start gives a code no higher than the zero-interval code. With `enable` low, the bias is off, the ring and its replica stages are held in their preset states, the inner counter is held in reset, and the pin receivers ignore Start and Stop.
 
 ## Performance
 
-Note that the tables below describe the earlier design (latches on the ring nodes, the earlier stage and bias, 2.5 fF of estimated wiring on each ring phase), not the present schematic. The present design's trim and noise figures are in the stage, noise and bias notes, its power at the head of the Power section, and its open rows in `signoff/pending`. Every figure below is from the fresh-clone `.ci/run` of commit e34a63c on 2026-12-23 and 24 (`signoff run signoff/tailtimer.toml`, table `build/signoff/tailtimer/spec/values.csv`), bench by bench as named, except the power at ss_cold and ff_hot, which come from `signoff sim signoff/tailtimer.toml power` on the same circuit. In that run `intervals` ran past its 45 minute time-out at tt and ss_cold, so its rows were not judged there, and the enable-low current was read while the line filters were still running down (see the README). The DNL and INL columns give the range over the 8 mismatch samples of each corner, with tt and ss_cold taken together. "Schematic" figures come from the transistor netlists of the schematics with estimated wire loads (2.5 fF on each ring phase). "Model" figures come from the timed model, whose parameters are block runs on the same schematics at that corner and sample. "Logic" figures come from the routed gate netlist of the stock OpenROAD flow. The corners are tt (27 C, 1.8 V), ss_cold (-40 C, 1.62 V, high resistance and capacitance) and ff_hot (85 C, 1.98 V, low resistance and capacitance). A range is the least and greatest of 8 fixed-seed mismatch samples. Figures in bold miss their limit, and each stands in `signoff/pending` with its reason.
-
-The logic figures come from the same run, on the routed netlist with the decoder's inputs held until `done` and the decoder's windows set from the measured advance (fine codes 0 to 3 trust the inner count, 4 to 7 take its parity from `h`).
+Every figure below is from the fresh-clone `.ci/run` of commit 0e7cc1c (`signoff run signoff/tailtimer.toml`, bench by bench as named, read from each bench's log in `build/signoff/tailtimer/spec`). Every transistor run simulates the drawn ring core from its extraction (capacitance only) and the other analog blocks from their schematics with estimated wire loads. "Extracted" figures are such transistor runs. "Model" figures come from the timed model, whose parameters are block runs on the same netlists at that corner and sample. "Logic" figures come from the routed gate netlist of the stock OpenROAD flow. The corners are tt (27 C, 1.8 V), ss_cold (-40 C, 1.62 V, high resistance and capacitance) and ff_hot (85 C, 1.98 V, low resistance and capacitance). A range is the least and greatest over the 8 fixed-seed mismatch samples of that corner. Figures that miss their limit stand in `signoff/pending` with their reasons.
 
 | Parameter | Source | tt | ss_cold | ff_hot | Specification |
 |---|---|---|---|---|---|
-| Step after trim, core as it converts (ps) | schematic, `trim` | 203.26 | 203.89 | 202.89 | 196 to 212 |
-| Trim code chosen | schematic, `trim` | 9 | 19 | 17 | (budget 2 to 29) |
-| Step while converting (ps) | schematic, `intervals` | not judged | not judged | 202.96 | 196 to 212 |
-| Code error at five placed intervals (steps) | schematic, `intervals` | not judged | not judged | **2.078** | at most 1 |
-| Code error at two freezes on the first inner wrap (steps) | schematic, `intervals` | not judged | not judged | **2.190** | at most 1 |
-| Code error at 37.3 ns (steps) | schematic, `convert` | 0.66 | | | at most 1 |
-| Zero-interval code (steps), earlier design (the present one reads 0, see Operation) | schematic, `zero` | 2 | 2 | 2 | 0 to 3 |
-| Time error after release (ps) | schematic, `trim` | 2.59 | 1.89 | 24.33 | at most 61 (0.3 step) |
-| Largest \|DNL\| (steps) | model, `model` | 0.05 to 0.34 | 0.05 to 0.34 | **0.24 to 0.43** | at most 0.35 (stretch 0.2) |
-| Largest \|INL\|, endpoint fit (steps) | model, `model` | up to 0.73 | up to 0.73 | **1.02 to 1.58** | at most 1.0 |
-| Codes falling as the interval grows | model, `model` | 0 | 0 | 0 | 0 |
-| Single-shot sigma at 400 ns, quantization excluded, estimate from .noise (steps) | model, `model` | **0.422** | 0.213 | **0.563** | at most 0.3 (stretch 0.2) |
-| Largest fine-step width error as the latches see it (steps) | schematic, `model` block runs | 0.02 to 0.18 over all 24 samples | | | at most 0.25 |
-| Latch decisions against their own phase pair, wrong | schematic, `phases` | 0 | 0 | 0 | 0 |
-| Model step against the transistor step (%) | model and schematic, `agree` | 0.046 | 0.038 | 0.050 | at most 3 |
-| Model code against the transistor code (steps) | model and schematic, `agree` | 0 | 1 | 1 | at most 1 |
-| Bias settling to 95% (ns) | schematic, `bias` | 426.0 | 449.8 | 373.3 | at most 1000 |
-| Phase margin of the bias follower loop (deg) | schematic, `bias_loop` | 64.3 | 88.7 | 62.3 | at least 45 |
-| Stage jitter at 400 ns, estimate from .noise (steps) | schematic, `noise` | **0.377** | 0.150 | **0.519** | at most 0.15 |
-| Shared-line noise at 400 ns, filtered lines, estimate from .noise (steps) | schematic, `noise` | **0.196** | **0.154** | **0.227** | at most 0.12 |
-| Power while converting (mW), earlier design (the present one draws 1.557 at tt, see Power) | schematic and logic, `power` | 0.984 | 0.812 | 1.495 | at most 1.5 at tt |
-| Supply current, enable low, 200 ns after the last toggle (uA) | schematic, `standby` | 2.71 | 2.52 | **13.15** | at most 10 |
-| Ring edges, enable low, pins toggling | schematic, `standby` | 0 | 0 | 0 | 0 |
-| Code error of Stops 0.1 and 0.9 step into every fine code, against the ring's own count (steps) | schematic, `sweep` | 1 | 1 | 1 | at most 1 (project) |
-| Bypass of the line filters after enable (ns) | schematic, `bias` | 1847 | 1921 | 1671 | at most 2000 (project) |
-| Ring current from its operating point at the bypass, trim code 16 (%) | schematic, `bias` | 0.056 | 0.033 | 0.018 | at most 0.1 (project) |
-| Net charge from a filtered line in the first round (fC) | schematic, `trim` | **33.5** | **13.6** | **50.1** | at most 1 (project) |
+| Step after trim, core as it converts (ps) | extracted, `trim` | 201.93 | 204.22 | 203.26 | 196 to 212 |
+| Trim code chosen | extracted, `trim` | 7 | 17 | 10 | (budget 2 to 29) |
+| Start delay after release (ps) | extracted, `trim` | -18.54 | -3.31 | -64.42 | at most 61 (project) |
+| Longest first-round step over the settled step | extracted, `trim` | 1.109 | 1.046 | 1.117 | at most 1.15 (project) |
+| Time error after release (ps) | extracted, `trim` | 0.14 | 0.14 | 0.82 | at most 61 (project) |
+| Step while converting (ps) | extracted, `intervals` | 201.85 | no value | 203.22 | 196 to 212 (project) |
+| Code error at five placed intervals (steps) | extracted, `intervals` | 1.000 | no value | 1.000 | at most 1 |
+| Code error at two freezes on the first inner wrap (steps) | extracted, `intervals` | 0.155 | no value | 0.142 | at most 1 (project) |
+| Code error at 37.3 ns (steps) | extracted, `convert` | 1.000 | | | at most 1 |
+| Zero-interval offset (steps) | extracted, `zero` | 0 | 0 | 1 | 0 to 3 |
+| Code error of Stops 0.1 and 0.9 step into every fine code, against the ring's own count (steps) | extracted, `sweep` | 1 | 1 | 1 | at most 1 (project) |
+| Latches deciding against their own phase pair | extracted, `phases` | 0 | 1 | 0 | 0 (project) |
+| Largest \|DNL\| (steps) | model, `model` | 0.14 to 0.30 | 0.52 to 0.98 (5 of 8 samples) | 0.08 to 0.27 | at most 0.35 (stretch 0.2) |
+| Largest \|INL\|, endpoint fit (steps) | model, `model` | 0.15 to 0.34 | 0.67 to 1.24 (5 of 8 samples) | 0.09 to 0.21 | at most 1.0 |
+| Codes falling as the interval grows | model, `model` | 0 to 0 | 0 to 0 (5 of 8 samples) | 0 to 0 | 0 |
+| Largest fine-step width error as the latches see it (steps) | extracted block runs, `model` | 0.16 to 0.30 | 0.29 to 0.90 (5 of 8 samples) | 0.11 to 0.23 | at most 0.25 (project) |
+| Single-shot sigma at 400 ns, quantization excluded, estimate from .noise (steps) | model, `model` | 0.126 | 0.109 | 0.136 | at most 0.3 (stretch 0.2) |
+| Model step against the transistor step (%) | model and extracted, `agree` | 0.001 | 0.000 | 0.001 | at most 3 |
+| Model code against the transistor code (steps) | model and extracted, `agree` | 0 | 1 | 1 | at most 1 |
+| Stage jitter at 400 ns, estimate from .noise (steps) | schematic with the extracted wiring, `noise` | 0.102 | 0.084 | 0.115 | at most 0.15 (project) |
+| Shared-line noise at 400 ns, estimate from .noise (steps) | schematic, `noise` | 0.073 | 0.067 | 0.070 | at most 0.12 (project) |
+| Bias settling to 95% (ns) | schematic, `bias` | 566.4 | 568.3 | 503.5 | at most 1000 |
+| Phase margin of the bias follower loop (deg) | schematic, `bias_loop` | 67.6 | 90.1 | 63.3 | at least 45 |
+| Bypass of the line filters after enable (ns) | schematic, `bias` | 1881 | 1947 | 1707 | at most 2000 (project) |
+| Ring current from its operating point at the bypass, worst of codes 0, 16 and 31 (%) | schematic, `bias` | 0.604 | 0.162 | 0.555 | at most 0.1 (project) |
+| Net charge from a filtered line in the first round (fC) | extracted, `trim` | 17.0 | 21.9 | 32.4 | at most 1 (project) |
+| Power while converting (mW) | extracted and logic, `power` | 1.644 | | | at most 1.5 at tt |
+| Supply current, enable low, after 1.5 us (uA) | extracted, `standby` | 0.115 | 0.048 | 4.178 | at most 10 |
+| Ring edges, enable low, pins toggling | extracted, `standby` | 0 | 0 | 0 | 0 |
 
 | Logic | Source | Slow corner | Fast corner | Specification |
 |---|---|---|---|---|
 | Routing violations | logic, `flow` | 0 | | 0 |
 | Worst setup slack, 5% derate (ns) | logic, `flow` | 0.518 | 0.430 | at least 0 |
-| Worst hold slack, 5% derate (ns) | logic, `flow` | 0.583 | 0.181 | at least 0 |
-| Failures of the logic bench around the model (10,629 conversions at each SDF corner) | logic and model, `logic` | 0 | 0 | 0 |
+| Worst hold slack, 5% derate (ns) | logic, `flow` | 0.583 | 0.180 | at least 0 |
+| Failures of the logic bench around the model | logic and model, `logic` | 0 | | 0 |
 | Unknown outputs after arm | logic, `reset` | 0 | | 0 |
 
-The error against the interval is the code plus one half, less the ring's position at a zero-interval sample in the same run plus the interval over the trimmed step, so it also sees a ring that runs at another step than the trim found, or that starts late. The DNL and INL are taken over the codes above the zero-interval code. The codes from 1 to the zero-interval code are reached only by a Stop before or with the Start, and including them the model at tt gives 0.46 step of DNL and 1.22 step of INL (nominal run).
+The error against the interval is the code plus one half, less the ring's position at a zero-interval sample in the same run plus the interval over the trimmed step, so it also sees a ring that runs at another step than the trim found, or that starts late. The DNL and INL are taken over the codes above the zero-interval code. At ss_cold the latches read the zero-interval conversion before the ring is released, so `intervals` gives no value there (see `signoff/pending`).
 
 ## Power
 
-The present design draws 1.557 mW while converting at tt, against the specification's 1.5 mW: missed (`power` bench in the fresh-clone CI run of commit f81abee: ring 0.700 mW, buffers with latches and their clock 0.398 mW, inner counter 0.131 mW, bias 0.240 mW, logic 0.087 mW). The row stands in `signoff/pending`. The block table and the paragraphs below it are of the earlier design (latches on the ring nodes, the earlier stage and bias, 2.5 fF of estimated wiring on each ring phase), not of the present one.
+The converter draws 1.644 mW while converting at tt, against the specification's 1.5 mW, so the row is missed and stands in `signoff/pending`. Each block of the analog core is fed from its own 0 V sense source on the one supply in the `power` bench, during one conversion of 200 ns, and its share is its mean power from 2 ns after Start to Stop. In the extracted core the ring's share is every transistor with its drain or source on a phase or on a stage's own net, and the rest of the core (buffers, latches, clock copy and drivers, and the dummy stages' leakage) is the second row. The shares add up to the single supply to within 0.01% (here -0.002%, and the bench fails beyond 1%). The logic's figure is OpenSTA's `report_power` on the routed netlist with the switching that the same run dumped from arm to `ready`. The figures come from the same fresh-clone CI run as the Performance table, at tt only, where the specification sets its limit.
 
-Each block of the analog core is fed from its own 0 V sense source on the one supply in the `power` bench, during one conversion of 200 ns, and its share is its mean power from 2 ns after Start to Stop. The shares add up to the single supply within 0.01% at every corner (the bench fails beyond 1%). The logic's figure is OpenSTA's `report_power` on the routed netlist with the switching that the same run dumped from arm to `ready`. The figures come from `signoff sim signoff/tailtimer.toml power --corner CORNER`, one run a corner, on 2026-12-23.
+| Block (mW, converting, tt) | Extracted core | Plan |
+|---|---|---|
+| Ring, 4 stages | 0.718 | 0.55 |
+| Phase buffers, latches, the latch clock's copy and drivers | 0.478 | 0.30 |
+| Inner counter, `h` and `g` | 0.133 | 0.25 |
+| Bias core, trim DAC and line filters | 0.227 | 0.12 |
+| Front end (receivers, capture flops, replica stages, run gate) | 0.0004 | 0.05 |
+| Transistors, one supply | 1.557 | |
+| Logic, routed netlist with the run's own switching | 0.087 | 0.10 |
+| Total | 1.644 | 1.37 |
 
-| Block (mW, converting) | tt | ss_cold | ff_hot | Plan |
-|---|---|---|---|---|
-| Ring, 4 stages and 2 dummy stages | 0.292 | 0.213 | 0.473 | 0.55 |
-| Phase buffers, latches and their clock drivers | 0.225 | 0.167 | 0.401 | 0.30 |
-| Inner counter, `h` and `g` | 0.133 | 0.108 | 0.173 | 0.25 |
-| Bias core and trim DAC | 0.245 | 0.254 | 0.332 | 0.12 |
-| Front end (receivers, capture flops, replica stages, run gate) | 0.0003 | 0.0002 | 0.005 | 0.05 |
-| Transistors, one supply | 0.895 | 0.741 | 1.384 | |
-| Logic, routed netlist with the run's own switching | 0.089 | 0.070 | 0.112 | 0.10 |
-| Total | 0.983 | 0.812 | 1.495 | 1.37 |
+The ring and the buffers draw more than the plan, because the resized stage draws about 2.4 times the earlier stage's current and the buffers' first stages drive the latch inputs and the drawn wiring. The bias core and DAC draw about twice their row. The replica stages run only between the sample and the freeze, so the front end draws almost nothing while the ring runs.
 
-The specification limits the power to 1.5 mW at typical only. In the earlier design of this table the ff_hot total (1.98 V, 85 C) came within 0.005 mW of that figure. The logic's Liberty corner is tt_025C_1v80, ss_n40C_1v60 and ff_100C_1v95 in the three columns, and its switching comes from the run with the SDF of the same corner (the slow and fast SDF for ss_cold and ff_hot).
-
-The ring is below the plan's row because that row counts the drawn core's 25 fF a node, while these runs use the schematic with 2.5 fF of estimated wiring. The bias core and DAC draw twice their row. The replica stages run only between the sample and the freeze, so the front end draws almost nothing while the ring runs.
-
-The logic drew 0.359 mW at tt in the earlier estimate, which set activities on the ports and let OpenSTA propagate them by probability, so that the decoder followed `h` and the inner count through the whole conversion. The decoder's count inputs are now held until `done` (see Logic, Decoder), and its cells hardly switch before the code is captured. Of the 0.089 mW at tt, about 0.016 mW is the port buffer of `h`, which follows every P4 rise, about 0.014 mW the inner count's port buffers and 0.015 mW the clock tree on `q[7]`. OpenSTA annotates all 1089 pins of the netlist from the dump.
-
-Once the conversion is over and the ring is frozen, the core draws more than while it runs: 0.780 mW at tt (0.568 mW at ss_cold, 1.220 mW at ff_hot), of which the frozen ring takes 0.533 mW against 0.292 mW while running. A converter that is enabled and waiting therefore draws about 0.8 mW at typical.
+Once the conversion is over and the ring is frozen, the core draws 0.696 mW at tt, of which the frozen ring takes 0.313 mW, most of it through the steering pairs. A converter that is enabled and waiting therefore draws about that much at typical.
 
 ## Area
 
@@ -125,6 +119,8 @@ Once the conversion is over and the ring is frozen, the core draws more than whi
 The model bench does not print an area, which is listed in `signoff/pending`.
 
 ## Curves
+
+The curves below come from runs of the earlier design (the schematic core with 2.5 fF of estimated wiring on each phase and the latches on the ring nodes), since `make datasheet-plots` has not been run on the present one. They show the shape of each figure, not the present values, which are in the Performance table.
 
 The step against the trim code, with the core as it converts (schematic, `trim_sweep` runs of `make datasheet-plots`). At typical the step hardly moves from code 0 to 2, and at ss_cold code 31 gives 189 ps, so the trim covers each corner with spare codes on the side that matters.
 
@@ -156,7 +152,7 @@ The ring core (four delay cells with a dummy at each end, eight phase buffers, e
 
 ## Known limitations
 
-- In the earlier design the first switch of each stage after release took about 1.5 steps, so the ring started late by 416 ps at tt and 628 ps at ff_hot (`trim`, start delay). The loss came after the zero-interval sample, so at ff_hot every longer interval read 1.4 to 2.1 steps low against the zero-interval code plus the interval over the step, and the first codes above the zero-interval code were up to 1.45 steps wide, which set the DNL and INL at ff_hot. The present stage's start delay is in the stage notes.
+- At ss_cold the DNL and the fine-step width errors of the model miss their limits in every mismatch sample that ran, the INL in two of them, and in three samples a latch of the model's block run had not decided by the end of the run, so those samples give no value (see `signoff/pending`).
 - The ring's step in a conversion depends on the conversions before it, by up to 0.6% at tt, because the bias lines recover slowly from each release and freeze. The model does not carry it, which is why it reads one code below the circuit at 21.7 ns in `agree`.
 - In the earlier design the noise at 400 ns was about twice the 0.3 step limit at tt and ff_hot, with the stage's flicker and the shared lines' white noise both over their budgets after three recorded attempts each (`doc/attempts/`). The present design's noise is in the noise notes.
 - At ss_cold one latch of the extracted core decides against the sign of its own phase pair in the `phases` bench, because the latch clock's drawn wiring slows its edge and a slow latch at -40 C is turned over by mids that cross a few hundred ps after its clock (see the failure note "A latch turned over at ss_cold on the extracted core").

@@ -54,7 +54,7 @@ The copy of the buffer's first stage takes `sample` and drives `sample_d`, which
 - Each stage is drawn as two mirror images about its axis, so the stage adds no skew between pk and pk+4. The only devices that differ between the halves are the two preset devices and their dummies (a device of the same size with its gate on a rail), which sit at mirrored places. The keeper cross-coupling in the lane is the one wire that is not mirrored (`outp` crosses on the `vbn` track and `outn` on the `preset` track).
 - Each phase node carries exactly one buffer input, one stage input and one stage output, each through one stub and one via, and each `mid` node one buffer's second stage, one positive and one negative latch input.
 - The latches are identical instances in one row with a dummy at each end, and so are the buffers. The latch input pair is one common-centroid quad (inp, inn, inn, inp) on two islands that share the tail, and every other latch device has its mirror image across the latch axis.
-- `clk_a` and `clk_b` both run the full length of the latch row, and every latch reaches its clock through the same stub and via.
+- `clk_a` and `clk_b` both run from the first latch clock to the last, and every latch reaches its clock through the same stub and via.
 
 The dummies are tied so that they draw no current. A dummy stage has `inp` on `vss` and `inn` on `vdd` and shares the ring-wide nets, a dummy latch has its clock and inputs on `vss`, and a dummy buffer has its input on `vss`. The dummy stage and buffer stubs drop to the shields, and the dummy latch inputs to the `vss` track of the mid channel. `spice/ring_core.spice` carries the same instances with the same ties.
 
