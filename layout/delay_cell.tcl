@@ -168,49 +168,6 @@ proc check_risers {} {
     }
 }
 
-# Poly lines across the lane as strips of leaves.tcl, but each n gate pairs with the nearest p gate
-# of its net, since run_b crosses the axis island twice. A pair that lines up needs no jog.
-proc pair_strips {jog} {
-    global C
-    foreach gate $C(strip,n) {
-        lassign $gate net xn
-        set xp ""
-        foreach candidate $C(strip,p) {
-            lassign $candidate pnet x
-            if {$pnet eq $net && ($xp eq "" || abs($x - $xn) < abs($xp - $xn))} { set xp $x }
-        }
-        if {$xp eq ""} { error "gate of $net drawn as a strip on the n side only" }
-        if {abs($xp - $xn) < 0.001} {
-            rect poly [expr {$xn - 0.075}] [lane_y n 0.16] [expr {$xn + 0.075}] [lane_y p 0.16]
-        } else {
-            rect poly [expr {$xn - 0.075}] [lane_y n 0.16] [expr {$xn + 0.075}] [expr {$jog + 0.075}]
-            rect poly [expr {min($xn, $xp) - 0.075}] [expr {$jog - 0.075}] [expr {max($xn, $xp) + 0.075}] [expr {$jog + 0.075}]
-            rect poly [expr {$xp - 0.075}] [expr {$jog - 0.075}] [expr {$xp + 0.075}] [lane_y p 0.16]
-        }
-        lappend C(strips) [list $net $xn $xp $jog]
-    }
-}
-
-# poly_contact without the via, for a strip reached in metal1
-proc poly_pad {x y} {
-    rect poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
-    rect pc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    rect li [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
-    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.165}] [expr {$x + 0.13}] [expr {$y + 0.165}]
-}
-
-# Metal1 columns as in leaves.tcl, except that a column off the rail reaches only the band's last
-# track. Local interconnect already joins the contact over its full height.
-proc short_columns {side rail} {
-    global C
-    foreach column $C(sd,$side) {
-        lassign $column net cx w
-        set depth [expr {$net eq $rail ? ($side eq "n" ? $C(yl0) - 0.2 : $C(top) - 0.2 - $C(yl1)) : $C(depth,$side)}]
-        rect m1 [expr {$cx - 0.13}] [band_y $side 0.06] [expr {$cx + 0.13}] [band_y $side $depth]
-    }
-}
-
 # ---------------------------------------------------------------------------------------------
 # Left half is the outp side and the right half its mirror image. The keepers stand on one island
 # in each band across the axis, next to the output drains, so the keeper gates, the output drains
@@ -308,7 +265,7 @@ proc delay_cell {{min_width 0} {measure 0}} {
     stack p [expr {$axis - $half_p}] $axis_p_gates $axis_p_nets
     stack n [expr {$axis - $half_n}] $axis_n_gates $axis_n_nets
     check_risers
-    pair_strips [track_y l $delay_lane(run)]
+    strips [track_y l $delay_lane(run)]
 
     # vbp above M1
     set vbp_y [lindex [lsearch -index 0 -inline $C(top,p) vbp] 2]
@@ -362,8 +319,8 @@ proc delay_cell {{min_width 0} {measure 0}} {
         rect m1 [expr {$p_own - 0.13}] [expr {$jog - 0.115}] [expr {$p_own + 0.13}] [expr {$C(yl1) + 0.06}]
     }
 
-    short_columns n vss
-    short_columns p vdd
+    columns n vss 0
+    columns p vdd 0
     tag vss m1 0.3 0.24
     tag vdd m1 0.3 [expr {$C(top) - 0.24}]
     tag vbp m2 0.5 $vbp_y

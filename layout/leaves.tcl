@@ -127,28 +127,40 @@ proc island {side type x w gates nets} {
     return [expr {$x + $width}]
 }
 
-# Poly line across the gate lane from an n gate to the p gate of the same net, with one jog at
-# height jog. The pair needs no metal risers, which would each cross half the lane tracks.
+# Poly line across the gate lane from an n gate to the nearest p gate of the same net, with one
+# jog at height jog where the two do not line up. The pair needs no metal risers, which would
+# each cross half the lane tracks.
 proc strips {jog} {
     global C
     foreach gate $C(strip,n) {
         lassign $gate net xn
-        set match [lsearch -index 0 -inline $C(strip,p) $net]
-        if {$match eq ""} { error "gate of $net drawn as a strip on the n side only" }
-        set xp [lindex $match 1]
-        rect poly [expr {$xn - 0.075}] [lane_y n 0.16] [expr {$xn + 0.075}] [expr {$jog + 0.075}]
-        rect poly [expr {min($xn, $xp) - 0.075}] [expr {$jog - 0.075}] [expr {max($xn, $xp) + 0.075}] [expr {$jog + 0.075}]
-        rect poly [expr {$xp - 0.075}] [expr {$jog - 0.075}] [expr {$xp + 0.075}] [lane_y p 0.16]
+        set xp ""
+        foreach candidate $C(strip,p) {
+            lassign $candidate pnet x
+            if {$pnet eq $net && ($xp eq "" || abs($x - $xn) < abs($xp - $xn))} { set xp $x }
+        }
+        if {$xp eq ""} { error "gate of $net drawn as a strip on the n side only" }
+        if {abs($xp - $xn) < 0.001} {
+            rect poly [expr {$xn - 0.075}] [lane_y n 0.16] [expr {$xn + 0.075}] [lane_y p 0.16]
+        } else {
+            rect poly [expr {$xn - 0.075}] [lane_y n 0.16] [expr {$xn + 0.075}] [expr {$jog + 0.075}]
+            rect poly [expr {min($xn, $xp) - 0.075}] [expr {$jog - 0.075}] [expr {max($xn, $xp) + 0.075}] [expr {$jog + 0.075}]
+            rect poly [expr {$xp - 0.075}] [expr {$jog - 0.075}] [expr {$xp + 0.075}] [lane_y p 0.16]
+        }
         lappend C(strips) [list $net $xn $xp $jog]
     }
 }
 
-proc poly_contact {x y} {
+# Poly contact up to metal1, and with a via to metal2
+proc poly_pad {x y} {
     rect poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
     rect pc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
     rect li [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
     rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
     rect m1 [expr {$x - 0.13}] [expr {$y - 0.165}] [expr {$x + 0.13}] [expr {$y + 0.165}]
+}
+proc poly_contact {x y} {
+    poly_pad $x $y
     via1 $x $y
 }
 
@@ -172,12 +184,15 @@ proc m2track {y x1 x2} { rect m2 [expr {$x1 - 0.19}] [expr {$y - 0.14}] [expr {$
 proc m3line {x y1 y2} { rect m3 [expr {$x - 0.17}] $y1 [expr {$x + 0.17}] $y2 }
 
 # Metal1 over every source and drain column: the rail net's run into the rail, the others reach
-# only as deep as the device or the band's last track, to keep the phase nets short.
-proc columns {side rail} {
+# only as deep as the device or the band's last track, to keep the phase nets short. With
+# to_device 0 they reach only the band's last track, where local interconnect already joins
+# the contact over its full height.
+proc columns {side rail {to_device 1}} {
     global C
     foreach column $C(sd,$side) {
         lassign $column net cx w
-        set depth [expr {$net eq $rail ? ($side eq "n" ? $C(yl0) - 0.2 : $C(top) - 0.2 - $C(yl1)) : max($w, $C(depth,$side))}]
+        set reach [expr {$to_device ? max($w, $C(depth,$side)) : $C(depth,$side)}]
+        set depth [expr {$net eq $rail ? ($side eq "n" ? $C(yl0) - 0.2 : $C(top) - 0.2 - $C(yl1)) : $reach}]
         rect m1 [expr {$cx - 0.13}] [band_y $side 0.06] [expr {$cx + 0.13}] [band_y $side $depth]
     }
 }
