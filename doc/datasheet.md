@@ -110,7 +110,7 @@ Once the conversion is over and the ring is frozen, the core draws 0.696 mW at t
 
 | Block | Area (um2) | Source |
 |---|---|---|
-| Ring core (4 delay cells, 8 phase buffers, 8 latches, clock copy and drivers, dummies) | 10919 | drawn, `ring_core.area_um2` of `signoff/ring_core.toml` |
+| Ring core (4 delay cells, 8 phase buffers, 8 latches, clock copy and drivers, dummies) | 10919 | drawn, `ring_core.area_um2` of `signoff/ring_core.toml`, fresh-clone CI run of 0e7cc1c |
 | Logic | 7129 (2992 of cells) | the flow's die, 84.4 um square at 35% use |
 | Bias core and trim DAC | about 8200 | estimate: twice the device area of their schematics (2226 and 1899 um2), not drawn |
 | Front end and inner counter | about 2100 | estimate: twice the device area, not drawn |
@@ -146,7 +146,7 @@ The eight phases at release and the sample and freeze after Stop, bench `convert
 
 ## Layout
 
-The ring core (four delay cells with a dummy at each end, eight phase buffers, eight latches, the latch clock's copy of a buffer stage and its two drivers) is drawn by `layout/ring_core.tcl` in Magic, in columns of one stage with its two buffers and two latches. It measures 143 um by 76 um (10919 um2), is DRC clean in the kit's KLayout deck and in Magic's full rules, and matches its schematic in LVS (`signoff run signoff/ring_core.toml`). The eight phases run as equal tracks in one channel and carry 13.75 to 14.23 fF of extracted wiring each, and every transistor figure of this datasheet's Performance table comes from a run with the extracted core. The ring core layout notes give the floorplan and the matching.
+The ring core (four delay cells with a dummy at each end, eight phase buffers, eight latches, the latch clock's copy of a buffer stage and its two drivers) is drawn by `layout/ring_core.tcl` in Magic, in columns of one stage with its two buffers and two latches. It measures 143 um by 76 um (10919 um2), is DRC clean in the kit's KLayout deck and in Magic's full rules, and matches its schematic in LVS (`signoff run signoff/ring_core.toml` on commit 6988cc4 and in the fresh-clone CI run of 0e7cc1c). The eight phases run as equal tracks in one channel and carry 13.75 to 14.23 fF of extracted wiring each, and every transistor figure of this datasheet's Performance table comes from a run with the extracted core. The ring core layout notes give the floorplan and the matching.
 
 ![Ring core layout](plots/ring_core.png)
 
