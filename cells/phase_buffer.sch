@@ -5,9 +5,10 @@ V {}
 S {}
 E {}
 T {Phase buffer, two inverters} -200 -320 0 0 0.4 0.4 {}
-T {first stage: minimum size, the only load the buffer puts on a phase node.
-Its output (mid) feeds the two latches that read this phase.} -220 -165 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} -200 -100 0 0 {name=M1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {first stage: the only load the buffer puts on a phase node. Its output (mid) feeds the two latches
+that read this phase. The pfet is four times the nfet: a pair's rising mid then keeps up with its falling
+one, and the pair crosses high enough for the latches' low-Vt input pair to conduct at ss, -40 C.} -220 -165 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} -200 -100 0 0 {name=M1 L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 -70 0 0 {name=l1 lab=mid}
 C {lab_pin.sym} -220 -100 0 0 {name=l2 lab=in}
 C {lab_pin.sym} -180 -130 0 0 {name=l3 lab=vdd}

@@ -276,21 +276,27 @@ proc finish {pins} {
 # ---------------------------------------------------------------------------------------------
 # StrongARM latch. The input pair is one common-centroid quad (inp inn inn inp) sharing the tail,
 # and every other device has its mirror image across the axis. The cell is as wide as a buffer
-# slot so that the two rows keep one pitch.
+# slot so that the two rows keep one pitch. The input pair, the regenerating nfets and the hold
+# devices are low-Vt: at ss, -40 C and 1.62 V the mids cross at about 0.6 V, at the threshold
+# of a normal nfet, and with normal devices the latch neither integrated nor regenerated within a
+# step there. The tracks keep the two sides alike where they can: in the lane an empty track
+# lies between the inputs and the outputs and another between the outputs and the clock, which
+# must stay at the top of the lane since its p gates are contacted there, and in the n band the
+# tail runs on both sides of the xn and xp tracks, so the tail kicks both sides alike.
 
 proc sa_latch {width} {
     global C GAP LATCH_PIN
     set x [expr {$width / 2 - 5.285}]
-    frame sa_latch $width 1 4 5 1 2
+    frame sa_latch $width 1 5 7 1 2
     set axis [expr {$width / 2}]
     foreach device {
         {nfet 1 {{0.15 clk}} {vss tail}}
-        {nfet 0.42 {{0.5 outp}} {tail outn}}
-        {nfet 1 {{0.15 outp}} {outn xn}}
-        {nfet 0.5 {{0.15 inp} {0.15 inn}} {xn tail xp}}
-        {nfet 0.5 {{0.15 inn} {0.15 inp}} {xp tail xn}}
-        {nfet 1 {{0.15 outn}} {xp outp}}
-        {nfet 0.42 {{0.5 outn}} {outp tail}}
+        {nfetlvt 0.42 {{0.5 outp}} {tail outn}}
+        {nfetlvt 1 {{0.15 outp}} {outn xn}}
+        {nfetlvt 0.5 {{0.15 inp} {0.15 inn}} {xn tail xp}}
+        {nfetlvt 0.5 {{0.15 inn} {0.15 inp}} {xp tail xn}}
+        {nfetlvt 1 {{0.15 outn}} {xp outp}}
+        {nfetlvt 0.42 {{0.5 outn}} {outp tail}}
         {nfet 1 {{0.15 clk}} {tail vss}}
     } {
         lassign $device type w gates nets
@@ -311,17 +317,17 @@ proc sa_latch {width} {
     set verticals {}
     foreach {net offset} $places { lappend verticals [list $net [expr {$axis + $offset}]] }
     route {
-        inp {l 0} inn {l 1} outp {n 3 p 0 l 2} outn {n 3 p 0 l 3} clk {l 4}
-        tail {n 0} xn {n 1 p 1} xp {n 2 p 1}
+        inp {l 0} inn {l 1} outp {n 4 p 0 l 3} outn {n 4 p 0 l 4} clk {l 6}
+        tail {n 0 n 3} xn {n 1 p 1} xp {n 2 p 1}
     } {} $verticals
     vertical inp [expr {$axis - $LATCH_PIN}] {l 0} top
     vertical inn [expr {$axis + $LATCH_PIN}] {l 1} top
-    vertical clk $axis {l 4} bottom
-    vertical outn [expr {$axis - 1.385}] {n 3 p 0 l 3}
-    vertical outp [expr {$axis + 1.385}] {n 3 p 0 l 2}
+    vertical clk $axis {l 6} bottom
+    vertical outn [expr {$axis - 1.385}] {n 4 p 0 l 4}
+    vertical outp [expr {$axis + 1.385}] {n 4 p 0 l 3}
     vertical xn [expr {$axis - 2.025}] {n 1 p 1}
     vertical xp [expr {$axis + 2.025}] {n 2 p 1}
-    finish [list inp l 0 [expr {$axis - $LATCH_PIN}] inn l 1 [expr {$axis + $LATCH_PIN}] clk l 4 $axis \
+    finish [list inp l 0 [expr {$axis - $LATCH_PIN}] inn l 1 [expr {$axis + $LATCH_PIN}] clk l 6 $axis \
         outn p 0 [expr {$axis - 1.2}] outp p 0 [expr {$axis + 1.2}]]
     return [list $C(top) [track_y p 0]]
 }
@@ -336,7 +342,7 @@ proc phase_buffer {width} {
     frame phase_buffer $width 1.26 2 3 2.52 2
     set x [island n nfet 1.3 0.42 {{0.15 in strip}} {mid vss}]
     island n nfet [expr {$x + $GAP}] 1.26 {{0.15 mid}} {vss out}
-    set x [island p pfet 1.3 0.84 {{0.15 in strip}} {mid vdd}]
+    set x [island p pfet 1.3 1.68 {{0.15 in strip}} {mid vdd}]
     island p pfet [expr {$x + $GAP}] 2.52 {{0.15 mid}} {vdd out}
     strips [track_y l 1]
     route {in {l 0} mid {n 0 p 0 l 1} out {n 1 p 1}} {} {{in 0.7} {mid 3.7} {out 4.35}}
@@ -353,9 +359,9 @@ proc phase_buffer {width} {
 
 proc clock_copy {width} {
     global C
-    frame clock_copy $width 0.42 1 2 0.84 1
+    frame clock_copy $width 0.42 1 2 1.68 1
     island n nfet 1.3 0.42 {{0.15 in strip}} {out vss}
-    island p pfet 1.3 0.84 {{0.15 in strip}} {out vdd}
+    island p pfet 1.3 1.68 {{0.15 in strip}} {out vdd}
     strips [track_y l 1]
     route {in {l 0} out {n 0 p 0 l 1}} {} {{in 0.7} {out 2.4}}
     vertical in 0.7 {l 0} top

@@ -32,7 +32,7 @@ xbuffer_dummy_right vss buffer_dummy_right buffer_dummy_right_m vdd vss phase_bu
 * as they see the phases and the buffer's delay stays out of the sample-to-freeze lag. The two
 * clock inverters' inputs (20.4 fF) load the copy about as much as a buffer's second stage, two
 * latch inputs and their wiring load mk (about 20 fF).
-xclock_copy_p sample_d sample vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0 mult=1 m=1
+xclock_copy_p sample_d sample vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.173 nrs=0.173 sa=0 sb=0 sd=0 mult=1 m=1
 xclock_copy_n sample_d sample vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
 xbranch_a sample_d vss vss vdd vdd clk_a sky130_fd_sc_hd__clkinv_4
 xbranch_b sample_d vss vss vdd vdd clk_b sky130_fd_sc_hd__clkinv_4
