@@ -25,8 +25,9 @@ import trim  # noqa: E402
 
 MeasureError = readout.MeasureError
 
-SEARCH_NS = 30
-SEARCH_SETTLE_NS = 14
+# the search only picks the code; the widths are taken in steps of the ring's own period
+SEARCH_NS = 24
+SEARCH_SETTLE_NS = 12
 RELEASE = trim.RELEASE_NS * 1e-9
 # first Stop of the grid, after the release
 SETTLED = 6e-9

@@ -311,6 +311,12 @@ bench runs on the extracted core.
      - high
      - Leaves and core drawn again, keepers on the stage axis.
      - ``ring_core`` DRC, LVS and step.
+   * - R34
+     - At ss_cold the mids crossed near the latch threshold and the drawn latch was lopsided, so
+       fine widths missed by 1.1 step.
+     - high
+     - Low-Vt latch nfets, mirrored latch tracks, wider buffer first stage.
+     - ``latch_sweep`` (row ``latch_widths``), ``model``.
 
 A conversion outside every bench of the project gave one more case.
 

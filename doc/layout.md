@@ -8,7 +8,7 @@ The ring core (`ring_core`) is the one drawn block of the converter. It holds th
 
 The block is built in columns. Stage k drives exactly pk and pk+4, and buffers k and k+4 and latches k and k+4 load exactly that pair through the buffers' first-stage outputs (`mid`), so each column holds one stage with its two buffers and two latches below it. The only phase wires that leave a column are the links from a stage's outputs to the next stage's inputs, and the `mid` wires never leave their column. The stages stand in the folded order 1, 2, 4, 3, so that every link spans one or two columns and the crossed wrap from stage 4 to stage 1 is no longer than the others. Every phase track is drawn to the length of the longest one, so the one-column links carry the same wire as the two-column links.
 
-The block is 143 um by 76 um (10919 um2), built in rows from the bottom:
+The block is 143 um by 79 um (11245 um2), built in rows from the bottom:
 
 | Row | Contents | Pitch |
 |---|---|---|
@@ -53,7 +53,7 @@ The copy of the buffer's first stage takes `sample` and drives `sample_d`, which
 - The stages are identical instances in one row with one orientation, and a dummy stage closes each end, so every stage has a stage on both sides.
 - Each stage is drawn as two mirror images about its axis, so the stage adds no skew between pk and pk+4. The only devices that differ between the halves are the two preset devices and their dummies (a device of the same size with its gate on a rail), which sit at mirrored places. The keeper cross-coupling in the lane is the one wire that is not mirrored (`outp` crosses on the `vbn` track and `outn` on the `preset` track).
 - Each phase node carries exactly one buffer input, one stage input and one stage output, each through one stub and one via, and each `mid` node one buffer's second stage, one positive and one negative latch input.
-- The latches are identical instances in one row with a dummy at each end, and so are the buffers. The latch input pair is one common-centroid quad (inp, inn, inn, inp) on two islands that share the tail, and every other latch device has its mirror image across the latch axis.
+- The latches are identical instances in one row with a dummy at each end, and so are the buffers. The latch input pair is one common-centroid quad (inp, inn, inn, inp) on two islands that share the tail, and every other latch device has its mirror image across the latch axis. The latch's tracks are mirror images where the gate contacts allow: the tail runs on both sides of the `xn` and `xp` tracks in the n band, and in the lane an empty track lies between the inputs and the outputs and another between `outn` and the clock, which must stay at the top of the lane because its p gates are contacted there. The clock still couples 1.03 fF into `outn` and 0.81 fF into `outp`, against 1.20 and 0.74 fF with the clock track next to `outn`.
 - `clk_a` and `clk_b` both run from the first latch clock to the last, and every latch reaches its clock through the same stub and via.
 
 The dummies are tied so that they draw no current. A dummy stage has `inp` on `vss` and `inn` on `vdd` and shares the ring-wide nets, a dummy latch has its clock and inputs on `vss`, and a dummy buffer has its input on `vss`. The dummy stage and buffer stubs drop to the shields, and the dummy latch inputs to the `vss` track of the mid channel. `spice/ring_core.spice` carries the same instances with the same ties.
@@ -79,7 +79,7 @@ Magic's DRC does not see two metal1 risers of different nets that overlap, since
 
 ## Results
 
-The figures below come from the script at commit 6988cc4, with these commands:
+The figures below come from the script at commit 5111ae9, with these commands:
 
     make layout
     signoff run signoff/ring_core.toml
@@ -91,15 +91,16 @@ The wiring of a net is the sum of every capacitor on it in `build/extracted/ring
 |---|---|
 | DRC, the kit's KLayout deck and Magic's full rules | 0 errors |
 | LVS, Magic and netgen | match |
-| Area (`ring_core.area_um2`) | 10919 um2 |
-| Wiring of p0 to p7 | 14.23, 14.20, 14.15, 14.05, 13.89, 14.09, 13.96, 13.75 fF |
+| Area (`ring_core.area_um2`) | 11245 um2 |
+| Wiring of p0 to p7 | 14.26, 14.23, 14.17, 14.07, 13.92, 14.11, 13.99, 13.78 fF |
 | Coupling of p0, p1, p2, p3 to their complements | 1.12, 1.12, 1.23, 1.49 fF |
-| Wiring of `mid` 0 to 7 | 8.85 to 8.87 fF |
-| Wiring of `clk_a` and `clk_b` | 29.56 and 29.32 fF |
+| Wiring of `mid` 0 to 7 | 9.11 to 9.13 fF |
+| Latch 0: clock into `outn` and `outp`, tail into `xn` and `xp` | 1.03 and 0.81 fF, 1.24 and 1.07 fF |
+| Wiring of `clk_a` and `clk_b` | 30.30 and 29.98 fF |
 
-The phases carry 14.04 fF on average with a spread of 0.48 fF (3.4% of the mean). The front end's replica stages carry the same 14.0 fF as a capacitor, since they stay schematic. About 6 fF of each phase is coupling to other phases, mostly to the two neighbouring tracks and, inside the stage, to the complement through the keepers.
+The phases carry 14.06 fF on average with a spread of 0.48 fF (3.4% of the mean). The front end's replica stages carry the same 14.0 fF as a capacitor, since they stay schematic. About 6 fF of each phase is coupling to other phases, mostly to the two neighbouring tracks and, inside the stage, to the complement through the keepers.
 
-On the extracted core, the ring core's `trim` bench (bias core, trim DAC, line filters and front end as schematics) gives these steps in the same `signoff run signoff/ring_core.toml`:
+On the extracted core of commit 6988cc4, before the buffer's first-stage pfet was widened to 1.68 um, the ring core's `trim` bench (bias core, trim DAC, line filters and front end as schematics) gave these steps in `signoff run signoff/ring_core.toml`:
 
 | Corner | Code | Step (ps) | Start delay (ps) | First round |
 |---|---|---|---|---|
@@ -111,7 +112,7 @@ The schematic with 14.7 fF of estimated wiring needed codes 10, 25 and 12, so th
 
 ## Where the wiring is
 
-Each leaf view in `build/layout` was also extracted on its own in Magic, with the settings of the signoff extraction (`ext2spice cthresh 0`, no resistance). A phase net carries:
+Each leaf view in `build/layout` of commit 6988cc4 was also extracted on its own in Magic, with the settings of the signoff extraction (`ext2spice cthresh 0`, no resistance); the leaves were not extracted again after the buffer's first stage and the latch changed. A phase net carried:
 
 | Part | Per phase (fF) |
 |---|---|
