@@ -110,9 +110,14 @@ def latch_deck(header, level, low, high, slope):
     for k in range(8):
         control += [f"let found = 0.5*($low_{k} + $high_{k}) - {CLOCK_AT:.4e}",
                     f"echo \"latch_flip_{k} = $&found\""]
+    # Each sampler has its own copy of the clock chain, whose mismatch the core's one chain does
+    # not have, so sampler b's clock is measured too and its latches are referred to it.
     control += ["meas tran latch_clock_rise when v(xa.clk_a)=$&half rise=1",
                 f"let found = latch_clock_rise - {CLOCK_AT:.4e}",
                 "echo \"latch_clock_delay = $&found\"",
+                "meas tran latch_clock_rise_b when v(xb.clk_b)=$&half rise=1",
+                f"let found = latch_clock_rise_b - {CLOCK_AT:.4e}",
+                "echo \"latch_clock_delay_b = $&found\"",
                 ".endc", ".end"]
     return "\n".join(lines + control) + "\n"
 
@@ -215,16 +220,26 @@ def ring_edges(time, phases, events, start, end):
 
 def latch_flips(folder, header, level, low, high, slope):
     """The eight flip times from the latch bench, against its clock edge CLOCK_AT, and the delay
-    from that edge to the latch clock crossing half the supply."""
+    from that edge to the latch clock crossing half the supply. The flips of sampler b (latches
+    4 to 7) are moved by the skew between its latch clock and sampler a's, since the core drives
+    all eight latches from one copy of the buffer stage and the bench's two copies differ by
+    their own mismatch."""
     text = ngspice.run(latch_deck(header, level, low, high, sum(slope) / len(slope)), folder,
                        "latches")
     found = ngspice.figures(text)
     flips = [found[f"latch_flip_{k}"] for k in range(8)]
     if any(abs(abs(flip) - FLIP_RANGE) < 1e-12 for flip in flips):
         raise MeasureError(f"a latch flip time sits at the end of the search range: {flips}")
-    if "latch_clock_delay" not in found:
-        raise MeasureError("the latch bench did not measure its clock edge")
-    return flips, found["latch_clock_delay"]
+    if "latch_clock_delay" not in found or "latch_clock_delay_b" not in found:
+        raise MeasureError("the latch bench did not measure both clock edges")
+    return refer_to_own_clock(flips, found["latch_clock_delay"], found["latch_clock_delay_b"]), \
+        found["latch_clock_delay"]
+
+
+def refer_to_own_clock(flips, clock_a, clock_b):
+    """Flips of latches 4 to 7 (sampler b) moved by the skew of sampler b's clock against sampler
+    a's, so that every flip is taken against one clock edge, as in the core."""
+    return [flip if k < 4 else flip - (clock_b - clock_a) for k, flip in enumerate(flips)]
 
 
 def main():

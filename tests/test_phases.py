@@ -105,3 +105,10 @@ def test_wrong_decisions_counts_a_swapped_latch():
     assert wrong == 1
     with pytest.raises(phases.MeasureError):
         phases.wrong_decisions(time, waves, [0.0] * len(time), outputs, vdd)
+
+
+def test_sampler_b_flips_are_referred_to_its_own_clock():
+    flips = [1e-12, 2e-12, 3e-12, 4e-12, 80e-12, 81e-12, 82e-12, 83e-12]
+    found = phases.refer_to_own_clock(flips, 300e-12, 375e-12)
+    assert found[:4] == flips[:4]
+    assert found[4:] == pytest.approx([5e-12, 6e-12, 7e-12, 8e-12])

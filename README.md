@@ -17,7 +17,7 @@ Tailtimer is a time-to-digital converter hard macro for a SPAD time-of-flight se
 
 ## Results
 
-The whole converter is signed off in `signoff/tailtimer.toml`. Every whole-circuit bench simulates the drawn ring core (`layout/ring_core.tcl`, 10919 um2) from its extraction, capacitance only, with the bias core, trim DAC, line filters, front end and inner counter as schematics. Each ring node carries 13.75 to 14.23 fF of extracted wiring and each buffer output 8.85 to 8.87 fF (see `doc/layout.md`). signoff labels every transistor row "on the schematic", because the undrawn blocks are schematics in the same runs. The model rows (DNL, INL, code reversals, sigma, fine-step width) come from the timed model fed by block runs on the same netlists at the same corner and sample, and the flow and logic rows come from the routed netlist. The status column is signoff's, and the Where column names the corner (and sample) of the worst figure. Every row that is not met stands in `signoff/pending` with its reason, and so do the parts not built.
+The whole converter is signed off in `signoff/tailtimer.toml`. Every whole-circuit bench simulates the drawn ring core (`layout/ring_core.tcl`, 11245 um2) from its extraction, capacitance only, with the bias core, trim DAC, line filters, front end and inner counter as schematics. Each ring node carries 13.78 to 14.26 fF of extracted wiring and each buffer output 9.11 to 9.13 fF (see `doc/layout.md`). signoff labels every transistor row "on the schematic", because the undrawn blocks are schematics in the same runs. The model rows (DNL, INL, code reversals, sigma, fine-step width) come from the timed model fed by block runs on the same netlists at the same corner and sample, and the flow and logic rows come from the routed netlist. The status column is signoff's, and the Where column names the corner (and sample) of the worst figure. Every row that is not met stands in `signoff/pending` with its reason, and so do the parts not built.
 
 The table below is the one that `signoff run signoff/tailtimer.toml` wrote in the fresh-clone `.ci/run` of commit 0e7cc1c (2026-12-25, 98.3 min on 8 cores, empty HOME), the first with every whole-circuit bench on the extracted core. In it 28 of the 40 spec items of `tailtimer` passed, and it ended SIGNOFF FAIL, because three misses of that run were not yet on the list of open items: the INL at ss_cold (1.24 step in sample 1, no value in three samples), the code reversals (no value in the same three samples) and the start delay, which is -64.42 ps at ff_hot and which signoff does not judge by its sign against a lone maximum. They are listed in `signoff/pending` now, and CI has not been run again since. "Not measured" rows gave no value at ss_cold: there the latches read the zero-interval conversion before the ring is released, so `intervals` stops, and in model samples 5, 7 and 8 a latch of the block run had not decided by the end of the run.
 

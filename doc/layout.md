@@ -100,15 +100,15 @@ The wiring of a net is the sum of every capacitor on it in `build/extracted/ring
 
 The phases carry 14.06 fF on average with a spread of 0.48 fF (3.4% of the mean). The front end's replica stages carry the same 14.0 fF as a capacitor, since they stay schematic. About 6 fF of each phase is coupling to other phases, mostly to the two neighbouring tracks and, inside the stage, to the complement through the keepers.
 
-On the extracted core of commit 6988cc4, before the buffer's first-stage pfet was widened to 1.68 um, the ring core's `trim` bench (bias core, trim DAC, line filters and front end as schematics) gave these steps in `signoff run signoff/ring_core.toml`:
+On the extracted core, the ring core's `trim` bench (bias core, trim DAC, line filters and front end as schematics) gives these steps in `signoff run signoff/ring_core.toml` of the fresh-clone CI run of 7c45f2c:
 
 | Corner | Code | Step (ps) | Start delay (ps) | First round |
 |---|---|---|---|---|
-| tt | 7 | 201.93 | -18.54 | 1.109 |
-| ss_cold | 17 | 204.22 | -3.31 | 1.046 |
-| ff_hot | 10 | 203.26 | -64.42 | 1.117 |
+| tt | 9 | 202.82 | -22.10 | 1.100 |
+| ss_cold | 22 | 204.32 | -5.25 | 1.041 |
+| ff_hot | 12 | 202.43 | -64.59 | 1.107 |
 
-The schematic with 14.7 fF of estimated wiring needed codes 10, 25 and 12, so the drawn ring is faster than that estimate and leaves spare codes on both sides at every corner. signoff counts this row as met on the schematic only, because the bench also needs blocks that are not drawn (see `signoff/pending`).
+Before the buffer's first-stage pfet was widened from 0.84 to 1.68 um the same bench chose codes 7, 17 and 10 (commit 6988cc4); the wider gate on every phase costs two to five codes, and spare codes remain on both sides at every corner. signoff counts this row as met on the schematic only, because the bench also needs blocks that are not drawn (see `signoff/pending`).
 
 ## Where the wiring is
 
