@@ -76,7 +76,7 @@ The `phases` bench (and the block runs of `model`, with their own window) takes 
 
 The flip times come from ring-like edges (the ring's own swing, crossing level and mean slope), because a static input difference is no test of this latch. At ss and -40 C with 1.62 V it does not regenerate from a 0.7 V common mode within 7 ns, while in the ring its inputs are pulled apart by the edges.
 
-The flip times come from eight latches beside the core in the same run, not from the eight wired to the ring, because those cannot be driven apart from the ring. Their mismatch draws are therefore other samples of the same distribution, and the figure is a statistical stand-in for the wired latches.
+The flip times come from eight latches beside the core in the same run, not from the eight wired to the ring, because those cannot be driven apart from the ring. Their mismatch draws are therefore other samples of the same distribution, and the figure is a statistical stand-in for the wired latches. The two samplers each have their own copy of the latch clock chain, while the core drives all eight latches from one copy, so the flips of sampler b (latches 4 to 7) are moved by the skew of its latch clock against sampler a's; with the buffers' 1.68 um first-stage pfet the copy's delay follows its minimum nfet's mismatch, and in tt sample 3 of the CI run of 7c45f2c sampler b's clock rose 71 ps after sampler a's, measured on that sample's latch deck, while `clk_a` and `clk_b` of one copy differed by 1 ps.
 
 The same run checks every wired latch against the sign of its phase pair over the 200 ps after its clock rises. A pair that changes sign in that window is not judged, and the bench fails when fewer than six latches can be judged.
 

@@ -43,39 +43,40 @@ The code counts steps from the ring's release and carries a fixed offset of 0 to
 
 ## Performance
 
-Every figure below is from the fresh-clone `.ci/run` of commit 0e7cc1c (`signoff run signoff/tailtimer.toml`, bench by bench as named, read from each bench's log in `build/signoff/tailtimer/spec`). Every transistor run simulates the drawn ring core from its extraction (capacitance only) and the other analog blocks from their schematics with estimated wire loads. "Extracted" figures are such transistor runs. "Model" figures come from the timed model, whose parameters are block runs on the same netlists at that corner and sample. "Logic" figures come from the routed gate netlist of the stock OpenROAD flow. The corners are tt (27 C, 1.8 V), ss_cold (-40 C, 1.62 V, high resistance and capacitance) and ff_hot (85 C, 1.98 V, low resistance and capacitance). A range is the least and greatest over the 8 fixed-seed mismatch samples of that corner. Figures that miss their limit stand in `signoff/pending` with their reasons.
+Figures marked (a) are from the fresh-clone `.ci/run` of commit 7c45f2c, the present circuit with low-Vt latch nfets, mirrored latch tracks and a 1.68 um first-stage pfet in the buffers (`signoff run signoff/tailtimer.toml`, bench by bench as named, read from each bench's log in `build/signoff/tailtimer/spec`). Figures marked (b) are from the fresh-clone run of 0e7cc1c, the circuit before those changes, where that run had not yet given the bench's figure when this page was written; they are not the present circuit's. Figures marked (c) are from `signoff sim` runs of the present circuit named in the failure notes on the fine-code widths at ss_cold and on the latch turned over at ss_cold. Every transistor run simulates the drawn ring core from its extraction (capacitance only) and the other analog blocks from their schematics with estimated wire loads. "Extracted" figures are such transistor runs. "Model" figures come from the timed model, whose parameters are block runs on the same netlists at that corner and sample. "Logic" figures come from the routed gate netlist of the stock OpenROAD flow. The corners are tt (27 C, 1.8 V), ss_cold (-40 C, 1.62 V, high resistance and capacitance) and ff_hot (85 C, 1.98 V, low resistance and capacitance). A range is the least and greatest over the 8 fixed-seed mismatch samples of that corner. Figures that miss their limit stand in `signoff/pending` with their reasons.
 
 | Parameter | Source | tt | ss_cold | ff_hot | Specification |
 |---|---|---|---|---|---|
-| Step after trim, core as it converts (ps) | extracted, `trim` | 201.93 | 204.22 | 203.26 | 196 to 212 |
-| Trim code chosen | extracted, `trim` | 7 | 17 | 10 | (budget 2 to 29) |
-| Start delay after release (ps) | extracted, `trim` | -18.54 | -3.31 | -64.42 | at most 61 (project) |
-| Longest first-round step over the settled step | extracted, `trim` | 1.109 | 1.046 | 1.117 | at most 1.15 (project) |
-| Time error after release (ps) | extracted, `trim` | 0.14 | 0.14 | 0.82 | at most 61 (project) |
-| Step while converting (ps) | extracted, `intervals` | 201.85 | no value | 203.22 | 196 to 212 (project) |
-| Code error at five placed intervals (steps) | extracted, `intervals` | 1.000 | no value | 1.000 | at most 1 |
-| Code error at two freezes on the first inner wrap (steps) | extracted, `intervals` | 0.155 | no value | 0.142 | at most 1 (project) |
-| Code error at 37.3 ns (steps) | extracted, `convert` | 1.000 | | | at most 1 |
-| Zero-interval offset (steps) | extracted, `zero` | 0 | 0 | 1 | 0 to 3 |
-| Code error of Stops 0.1 and 0.9 step into every fine code, against the ring's own count (steps) | extracted, `sweep` | 1 | 1 | 1 | at most 1 (project) |
-| Latches deciding against their own phase pair | extracted, `phases` | 0 | 1 | 0 | 0 (project) |
-| Largest \|DNL\| (steps) | model, `model` | 0.14 to 0.30 | 0.52 to 0.98 (5 of 8 samples) | 0.08 to 0.27 | at most 0.35 (stretch 0.2) |
-| Largest \|INL\|, endpoint fit (steps) | model, `model` | 0.15 to 0.34 | 0.67 to 1.24 (5 of 8 samples) | 0.09 to 0.21 | at most 1.0 |
-| Codes falling as the interval grows | model, `model` | 0 to 0 | 0 to 0 (5 of 8 samples) | 0 to 0 | 0 |
-| Largest fine-step width error as the latches see it (steps) | extracted block runs, `model` | 0.16 to 0.30 | 0.29 to 0.90 (5 of 8 samples) | 0.11 to 0.23 | at most 0.25 (project) |
-| Single-shot sigma at 400 ns, quantization excluded, estimate from .noise (steps) | model, `model` | 0.126 | 0.109 | 0.136 | at most 0.3 (stretch 0.2) |
-| Model step against the transistor step (%) | model and extracted, `agree` | 0.001 | 0.000 | 0.001 | at most 3 |
-| Model code against the transistor code (steps) | model and extracted, `agree` | 0 | 1 | 1 | at most 1 |
-| Stage jitter at 400 ns, estimate from .noise (steps) | schematic with the extracted wiring, `noise` | 0.102 | 0.084 | 0.115 | at most 0.15 (project) |
-| Shared-line noise at 400 ns, estimate from .noise (steps) | schematic, `noise` | 0.073 | 0.067 | 0.070 | at most 0.12 (project) |
-| Bias settling to 95% (ns) | schematic, `bias` | 566.4 | 568.3 | 503.5 | at most 1000 |
-| Phase margin of the bias follower loop (deg) | schematic, `bias_loop` | 67.6 | 90.1 | 63.3 | at least 45 |
-| Bypass of the line filters after enable (ns) | schematic, `bias` | 1881 | 1947 | 1707 | at most 2000 (project) |
-| Ring current from its operating point at the bypass, worst of codes 0, 16 and 31 (%) | schematic, `bias` | 0.604 | 0.162 | 0.555 | at most 0.1 (project) |
-| Net charge from a filtered line in the first round (fC) | extracted, `trim` | 17.0 | 21.9 | 32.4 | at most 1 (project) |
-| Power while converting (mW) | extracted and logic, `power` | 1.644 | | | at most 1.5 at tt |
-| Supply current, enable low, after 1.5 us (uA) | extracted, `standby` | 0.115 | 0.048 | 4.178 | at most 10 |
-| Ring edges, enable low, pins toggling | extracted, `standby` | 0 | 0 | 0 | 0 |
+| Step after trim, core as it converts (ps) (a) | extracted, `trim` | 202.82 | 204.32 | 202.43 | 196 to 212 |
+| Trim code chosen (a) | extracted, `trim` | 9 | 22 | 12 | (budget 2 to 29) |
+| Start delay after release (ps) (a) | extracted, `trim` | -22.10 | -5.25 | -64.59 | at most 61 (project) |
+| Longest first-round step over the settled step (a) | extracted, `trim` | 1.100 | 1.041 | 1.107 | at most 1.15 (project) |
+| Time error after release (ps) (a) | extracted, `trim` | 0.04 | 0.29 | 0.53 | at most 61 (project) |
+| Step while converting (ps) (a) | extracted, `intervals` | 202.74 | no value | 202.38 | 196 to 212 (project) |
+| Code error at five placed intervals (steps) (a) | extracted, `intervals` | 0.665 | no value | 1.000 | at most 1 |
+| Code error at two freezes on the first inner wrap (steps) (a) | extracted, `intervals` | 0.191 | no value | 0.253 | at most 1 (project) |
+| Code error at 37.3 ns (steps) (a) | extracted, `convert` | 0.499 | | | at most 1 |
+| Zero-interval offset (steps) (a) | extracted, `zero` | 1 | 1 | 1 | 0 to 3 |
+| Code error of Stops 0.1 and 0.9 step into every fine code, against the ring's own count (steps) (b) | extracted, `sweep` | 1 | 1 | 1 | at most 1 (project) |
+| Latches deciding against their own phase pair, tt and ff_hot (b), ss_cold (c) | extracted, `phases` | 0 | 0 | 0 | 0 (project) |
+| Largest \|DNL\| (steps) (b) | model, `model` | 0.14 to 0.30 | 0.52 to 0.98 (5 of 8 samples) | 0.08 to 0.27 | at most 0.35 (stretch 0.2) |
+| Largest \|INL\|, endpoint fit (steps) (b) | model, `model` | 0.15 to 0.34 | 0.67 to 1.24 (5 of 8 samples) | 0.09 to 0.21 | at most 1.0 |
+| Codes falling as the interval grows (b) | model, `model` | 0 to 0 | 0 to 0 (5 of 8 samples) | 0 to 0 | 0 |
+| Largest fine-step width error as the latches see it (steps) (b) | extracted block runs, `model` | 0.16 to 0.30 | 0.29 to 0.90 (5 of 8 samples) | 0.11 to 0.23 | at most 0.25 (project) |
+| Largest fine-code width error, Stop swept over one ring period on the converting core (steps) (c) | extracted, `latch_sweep` | | 0.385 and 0.163 (samples 1 and 2) | | at most 0.25 (project) |
+| Single-shot sigma at 400 ns, quantization excluded, estimate from .noise (steps) (b) | model, `model` | 0.126 | 0.109 | 0.136 | at most 0.3 (stretch 0.2) |
+| Model step against the transistor step (%) (b) | model and extracted, `agree` | 0.001 | 0.000 | 0.001 | at most 3 |
+| Model code against the transistor code (steps) (b) | model and extracted, `agree` | 0 | 1 | 1 | at most 1 |
+| Stage jitter at 400 ns, estimate from .noise (steps) (b) | schematic with the extracted wiring, `noise` | 0.102 | 0.084 | 0.115 | at most 0.15 (project) |
+| Shared-line noise at 400 ns, estimate from .noise (steps) (b) | schematic, `noise` | 0.073 | 0.067 | 0.070 | at most 0.12 (project) |
+| Bias settling to 95% (ns) (b) | schematic, `bias` | 566.4 | 568.3 | 503.5 | at most 1000 |
+| Phase margin of the bias follower loop (deg) (b) | schematic, `bias_loop` | 67.6 | 90.1 | 63.3 | at least 45 |
+| Bypass of the line filters after enable (ns) (b) | schematic, `bias` | 1881 | 1947 | 1707 | at most 2000 (project) |
+| Ring current from its operating point at the bypass, worst of codes 0, 16 and 31 (%) (b) | schematic, `bias` | 0.604 | 0.162 | 0.555 | at most 0.1 (project) |
+| Net charge from a filtered line in the first round (fC) (a) | extracted, `trim` | 17.3 | 21.1 | 29.4 | at most 1 (project) |
+| Power while converting (mW) (a) | extracted and logic, `power` | 1.675 | | | at most 1.5 at tt |
+| Supply current, enable low, after 1.5 us (uA) (b) | extracted, `standby` | 0.115 | 0.048 | 4.178 | at most 10 |
+| Ring edges, enable low, pins toggling (b) | extracted, `standby` | 0 | 0 | 0 | 0 |
 
 | Logic | Source | Slow corner | Fast corner | Specification |
 |---|---|---|---|---|
@@ -89,28 +90,28 @@ The error against the interval is the code plus one half, less the ring's positi
 
 ## Power
 
-The converter draws 1.644 mW while converting at tt, against the specification's 1.5 mW, so the row is missed and stands in `signoff/pending`. Each block of the analog core is fed from its own 0 V sense source on the one supply in the `power` bench, during one conversion of 200 ns, and its share is its mean power from 2 ns after Start to Stop. In the extracted core the ring's share is every transistor with its drain or source on a phase or on a stage's own net, and the rest of the core (buffers, latches, clock copy and drivers, and the dummy stages' leakage) is the second row. The shares add up to the single supply to within 0.01% (here -0.002%, and the bench fails beyond 1%). The logic's figure is OpenSTA's `report_power` on the routed netlist with the switching that the same run dumped from arm to `ready`. The figures come from the same fresh-clone CI run as the Performance table, at tt only, where the specification sets its limit.
+The converter draws 1.675 mW while converting at tt, against the specification's 1.5 mW, so the row is missed and stands in `signoff/pending`. Each block of the analog core is fed from its own 0 V sense source on the one supply in the `power` bench, during one conversion of 200 ns, and its share is its mean power from 2 ns after Start to Stop. In the extracted core the ring's share is every transistor with its drain or source on a phase or on a stage's own net, and the rest of the core (buffers, latches, clock copy and drivers, and the dummy stages' leakage) is the second row. The shares add up to the single supply to within 0.01% (0.000% in this run, and the bench fails beyond 1%). The logic's figure is OpenSTA's `report_power` on the routed netlist with the switching that the same run dumped from arm to `ready`. The figures come from the fresh-clone CI run of 7c45f2c, at tt only, where the specification sets its limit. The wider first stage of the buffers and the low-Vt latches added 0.031 mW against the run of 0e7cc1c (1.644 mW).
 
 | Block (mW, converting, tt) | Extracted core | Plan |
 |---|---|---|
-| Ring, 4 stages | 0.718 | 0.55 |
-| Phase buffers, latches, the latch clock's copy and drivers | 0.478 | 0.30 |
+| Ring, 4 stages | 0.732 | 0.55 |
+| Phase buffers, latches, the latch clock's copy and drivers | 0.486 | 0.30 |
 | Inner counter, `h` and `g` | 0.133 | 0.25 |
-| Bias core, trim DAC and line filters | 0.227 | 0.12 |
+| Bias core, trim DAC and line filters | 0.236 | 0.12 |
 | Front end (receivers, capture flops, replica stages, run gate) | 0.0004 | 0.05 |
-| Transistors, one supply | 1.557 | |
-| Logic, routed netlist with the run's own switching | 0.087 | 0.10 |
-| Total | 1.644 | 1.37 |
+| Transistors, one supply | 1.587 | |
+| Logic, routed netlist with the run's own switching | 0.088 | 0.10 |
+| Total | 1.675 | 1.37 |
 
 The ring and the buffers draw more than the plan, because the resized stage draws about 2.4 times the earlier stage's current and the buffers' first stages drive the latch inputs and the drawn wiring. The bias core and DAC draw about twice their row. The replica stages run only between the sample and the freeze, so the front end draws almost nothing while the ring runs.
 
-Once the conversion is over and the ring is frozen, the core draws 0.696 mW at tt, of which the frozen ring takes 0.313 mW, most of it through the steering pairs. A converter that is enabled and waiting therefore draws about that much at typical.
+In the run of 0e7cc1c, once the conversion was over and the ring frozen, the core drew 0.696 mW at tt, of which the frozen ring takes 0.313 mW, most of it through the steering pairs. A converter that is enabled and waiting therefore draws about that much at typical.
 
 ## Area
 
 | Block | Area (um2) | Source |
 |---|---|---|
-| Ring core (4 delay cells, 8 phase buffers, 8 latches, clock copy and drivers, dummies) | 10919 | drawn, `ring_core.area_um2` of `signoff/ring_core.toml`, fresh-clone CI run of 0e7cc1c |
+| Ring core (4 delay cells, 8 phase buffers, 8 latches, clock copy and drivers, dummies) | 11245 | drawn, `ring_core.area_um2` of `signoff/ring_core.toml`, fresh-clone CI run of 7c45f2c |
 | Logic | 7129 (2992 of cells) | the flow's die, 84.4 um square at 35% use |
 | Bias core and trim DAC | about 8200 | estimate: twice the device area of their schematics (2226 and 1899 um2), not drawn |
 | Front end and inner counter | about 2100 | estimate: twice the device area, not drawn |
@@ -146,16 +147,16 @@ The eight phases at release and the sample and freeze after Stop, bench `convert
 
 ## Layout
 
-The ring core (four delay cells with a dummy at each end, eight phase buffers, eight latches, the latch clock's copy of a buffer stage and its two drivers) is drawn by `layout/ring_core.tcl` in Magic, in columns of one stage with its two buffers and two latches. It measures 143 um by 76 um (10919 um2), is DRC clean in the kit's KLayout deck and in Magic's full rules, and matches its schematic in LVS (`signoff run signoff/ring_core.toml` on commit 6988cc4 and in the fresh-clone CI run of 0e7cc1c). The eight phases run as equal tracks in one channel and carry 13.75 to 14.23 fF of extracted wiring each, and every transistor figure of this datasheet's Performance table comes from a run with the extracted core. The ring core layout notes give the floorplan and the matching.
+The ring core (four delay cells with a dummy at each end, eight phase buffers, eight latches, the latch clock's copy of a buffer stage and its two drivers) is drawn by `layout/ring_core.tcl` in Magic, in columns of one stage with its two buffers and two latches. It measures 143 um by 79 um (11245 um2), is DRC clean in the kit's KLayout deck and in Magic's full rules, and matches its schematic in LVS (fresh-clone CI run of 7c45f2c). The eight phases run as equal tracks in one channel and carry 13.78 to 14.26 fF of extracted wiring each, and every transistor figure of this datasheet's Performance table comes from a run with the extracted core. The ring core layout notes give the floorplan and the matching.
 
 ![Ring core layout](plots/ring_core.png)
 
 ## Known limitations
 
-- At ss_cold the DNL and the fine-step width errors of the model miss their limits in every mismatch sample that ran, the INL in two of them, and in three samples a latch of the model's block run had not decided by the end of the run, so those samples give no value (see `signoff/pending`).
+- At ss_cold the latches used to decide late and lopsided: the mids crossed near the input pair's threshold and the drawn latch coupled its clock and tail unevenly. Low-Vt latch nfets, mirrored latch tracks and a 1.68 um first-stage pfet in the buffers cut the largest fine-code width error of the Stop sweep on transistors from 1.004 and 1.144 step to 0.385 and 0.163 step in two mismatch samples, against the project's 0.25; after three recorded attempts the row stands in `signoff/pending` as unmet with that figure. The rest follows the mismatch of the buffers' minimum first-stage nfet and of the ring (failure note on the fine-code widths at ss_cold).
 - The ring's step in a conversion depends on the conversions before it, by up to 0.6% at tt, because the bias lines recover slowly from each release and freeze. The model does not carry it, which is why it reads one code below the circuit at 21.7 ns in `agree`.
 - In the earlier design the noise at 400 ns was about twice the 0.3 step limit at tt and ff_hot, with the stage's flicker and the shared lines' white noise both over their budgets after three recorded attempts each (`doc/attempts/`). The present design's noise is in the noise notes.
-- At ss_cold one latch of the extracted core decides against the sign of its own phase pair in the `phases` bench, because the latch clock's drawn wiring slows its edge and a slow latch at -40 C is turned over by mids that cross a few hundred ps after its clock (see the failure note "A latch turned over at ss_cold on the extracted core").
+- The model's rows in the table above (DNL, INL, code reversals, fine-step widths, sigma) are from the circuit before the latch change (b). On the present circuit the unfinished CI run of 7c45f2c gave a DNL of 0.175 to 0.224 step and an INL of 0.157 to 0.347 step at ss_cold in samples 1, 2, 4, 5 and 6, and with the latch bench's samplers referred to their own clocks (commit c1c383a) tt samples 1 to 3 gave a DNL of 0.163, 0.127 and 0.098 step; the README gives the rest of that run.
 - At ss, 85 C and 1.62 V the bias misses its 1 us start-up at every trim code, up to 1.63 us at code 0, and the bypass opens with the ring current still up to 3.9% off (`bias` bench at the crossing `ss_hot_low_supply` on commit 11e164b, see the crossings notes).
 - On the present design too, the step at ss, 85 C and 1.62 V stays above 212 ps at trim code 31, the trim's fastest, so no code reaches the specification's window there: 231.42 ps with typical R and C, with the analog core on transistors (`signoff sim crossings/crossings.toml trim --corner ss_hot_low_supply --samples 0` on commit 2096137). The earlier design gave 220 ps there.
 - At the other crossings of the earlier design the trim did not cover every case either: at ff, 85 C and 1.98 V with high R and C code 31 is needed, and at ff, -40 C and 1.98 V the ring is not starved (see the crossings notes).

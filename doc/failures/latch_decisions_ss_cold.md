@@ -14,4 +14,4 @@ The latch clocks `clk_a` and `clk_b` carried 36 and 39 fF of drawn wiring, which
 
 ## State
 
-The core keeps the clock of attempt 1, with `clkinv_4` drivers and the copy at the buffer's width, since attempt 2 trades a row of the specification for a row of the project. The row `latch_decisions` stands in the open items with one wrong latch at ss_cold. A fix needs a latch clock that is both sharp and as late as the buffers, for example a delay in front of stronger drivers, or a latch that regenerates faster at -40 C.
+The core kept the clock of attempt 1. The latch change that the failure note on the fine-code widths at ss_cold describes (low-Vt latch nfets, mirrored latch tracks, a 1.68 um first-stage pfet in the buffers, so the mids cross at about 0.96 V) makes the latches decide within a few hundred ps at ss_cold, and the `phases` bench then finds no wrong latch there (`signoff sim signoff/tailtimer.toml phases --corner ss_cold` on commit c1c383a, trim code 22, 6 latches judged). The row `latch_decisions` is no longer an open item.
