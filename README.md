@@ -19,7 +19,7 @@ Tailtimer is a time-to-digital converter hard macro for a SPAD time-of-flight se
 
 The whole converter is signed off in `signoff/tailtimer.toml`. Every whole-circuit bench simulates the drawn ring core (`layout/ring_core.tcl`, 11245 um2) from its extraction, capacitance only, with the bias core, trim DAC, line filters, front end and inner counter as schematics. Each ring node carries 13.78 to 14.26 fF of extracted wiring and each buffer output 9.11 to 9.13 fF (see `doc/layout.md`). signoff labels every transistor row "on the schematic", because the undrawn blocks are schematics in the same runs. The model rows (DNL, INL, code reversals, sigma, fine-step width) come from the timed model fed by block runs on the same netlists at the same corner and sample, and the flow and logic rows come from the routed netlist. The status column is signoff's, and the Where column names the corner (and sample) of the worst figure. Every row that is not met stands in `signoff/pending` with its reason, and so do the parts not built.
 
-The latches were changed after the table below was made: low-Vt nfets in the latch, mirror-image latch tracks, and a first-stage pfet of 1.68 um in the phase buffers and the clock copy, so that at ss_cold the mids cross at about 0.96 V instead of 0.59 V and the latches decide within a few hundred ps (`doc/failures/latch_widths_ss_cold.md`). A fresh-clone `.ci/run` of that circuit (commit 7c45f2c, started 2026-12-26 20:09) had given these figures when this page was written, and had not finished: step after trim 202.82, 204.32 and 202.43 ps at codes 9, 22 and 12 (tt, ss_cold, ff_hot), zero-interval offset 1, 1 and 1, power 1.675 mW at tt, code error at the placed intervals 0.665 and 1.000 step at tt and ff_hot, and from the model at ss_cold a DNL of 0.175 to 0.224 step and an INL of 0.157 to 0.347 step in samples 1, 2, 4, 5 and 6, against 0.52 to 0.98 and up to 1.24 before. In ss_cold samples 3 and 7 and tt samples 3 and 7 of that run the latch bench's second sampler read 50 to 140 ps later than the first (71 ps of clock skew measured on the latch deck of tt sample 3), from the mismatch of its own clock copy, which the core does not have, and the model took that skew as latch offsets (DNL 0.675, 0.514, 0.401 and 0.385 step); commit c1c383a refers each sampler to its own clock, and tt samples 1 to 3 then gave a DNL of 0.163, 0.127 and 0.098 step (`signoff sim`). The Stop swept over one ring period on the transistor core (row `latch_widths`) gives a largest fine-code width error of 0.385 and 0.163 step in two ss_cold samples, against the project's 0.25, after three recorded attempts; it stands in `signoff/pending` as unmet. The table itself is the one that `signoff run signoff/tailtimer.toml` wrote in the fresh-clone `.ci/run` of commit 0e7cc1c (2026-12-25, 98.3 min on 8 cores, empty HOME), on the circuit before the latch change. In it 28 of the 40 spec items of `tailtimer` passed, and it ended SIGNOFF FAIL, because three misses of that run were not yet on the list of open items: the INL at ss_cold (1.24 step in sample 1, no value in three samples), the code reversals (no value in the same three samples) and the start delay, which is -64.42 ps at ff_hot and which signoff does not judge by its sign against a lone maximum. "Not measured" rows gave no value at ss_cold: there the latches read the zero-interval conversion before the ring is released, so `intervals` stops, and in model samples 5, 7 and 8 a latch of the block run had not decided by the end of the run.
+The latches were changed after the table below was made: low-Vt nfets in the latch, mirror-image latch tracks, and a first-stage pfet of 1.68 um in the phase buffers and the clock copy, so that at ss_cold the mids cross at about 0.96 V instead of 0.59 V and the latches decide within a few hundred ps (`doc/failures/latch_widths_ss_cold.md`). A fresh-clone `.ci/run` of that circuit (commit 7c45f2c, started 2026-12-26 20:09) had given these figures when this page was written, and had not finished: step after trim 202.82, 204.32 and 202.43 ps at codes 9, 22 and 12 (tt, ss_cold, ff_hot), zero-interval offset 1, 1 and 1, power 1.675 mW at tt, code error at the placed intervals 0.665 and 1.000 step at tt and ff_hot, and from the model at ss_cold a DNL of 0.175 to 0.224 step and an INL of 0.157 to 0.347 step in samples 1, 2, 4, 5, 6 and 8, against 0.52 to 0.98 and up to 1.24 before, and at ff_hot a DNL of 0.111 to 0.131 and a fine-step width error of 0.082 to 0.114 step in the same samples. In samples 3 and 7 at every corner of that run the latch bench's second sampler read 50 to 140 ps later than the first (71 ps of clock skew measured on the latch deck of tt sample 3), from the mismatch of its own clock copy, which the core does not have, and the model took that skew as latch offsets (DNL 0.675 and 0.514 step at ss_cold, 0.401 and 0.385 at tt, fine-step width error 0.257 and 0.309 at ff_hot); commit c1c383a refers each sampler to its own clock, and tt samples 1 to 3 then gave a DNL of 0.163, 0.127 and 0.098 step (`signoff sim`). The Stop swept over one ring period on the transistor core (row `latch_widths`) gives a largest fine-code width error of 0.385 and 0.163 step in two ss_cold samples, against the project's 0.25, after three recorded attempts; it stands in `signoff/pending` as unmet. The table itself is the one that `signoff run signoff/tailtimer.toml` wrote in the fresh-clone `.ci/run` of commit 0e7cc1c (2026-12-25, 98.3 min on 8 cores, empty HOME), on the circuit before the latch change. In it 28 of the 40 spec items of `tailtimer` passed, and it ended SIGNOFF FAIL, because three misses of that run were not yet on the list of open items: the INL at ss_cold (1.24 step in sample 1, no value in three samples), the code reversals (no value in the same three samples) and the start delay, which is -64.42 ps at ff_hot and which signoff does not judge by its sign against a lone maximum. "Not measured" rows gave no value at ss_cold: there the latches read the zero-interval conversion before the ring is released, so `intervals` stops, and in model samples 5, 7 and 8 a latch of the block run had not decided by the end of the run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

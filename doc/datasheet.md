@@ -156,7 +156,7 @@ The ring core (four delay cells with a dummy at each end, eight phase buffers, e
 - At ss_cold the latches used to decide late and lopsided: the mids crossed near the input pair's threshold and the drawn latch coupled its clock and tail unevenly. Low-Vt latch nfets, mirrored latch tracks and a 1.68 um first-stage pfet in the buffers cut the largest fine-code width error of the Stop sweep on transistors from 1.004 and 1.144 step to 0.385 and 0.163 step in two mismatch samples, against the project's 0.25; after three recorded attempts the row stands in `signoff/pending` as unmet with that figure. The rest follows the mismatch of the buffers' minimum first-stage nfet and of the ring (failure note on the fine-code widths at ss_cold).
 - The ring's step in a conversion depends on the conversions before it, by up to 0.6% at tt, because the bias lines recover slowly from each release and freeze. The model does not carry it, which is why it reads one code below the circuit at 21.7 ns in `agree`.
 - In the earlier design the noise at 400 ns was about twice the 0.3 step limit at tt and ff_hot, with the stage's flicker and the shared lines' white noise both over their budgets after three recorded attempts each (`doc/attempts/`). The present design's noise is in the noise notes.
-- The model's rows in the table above (DNL, INL, code reversals, fine-step widths, sigma) are from the circuit before the latch change (b). On the present circuit the unfinished CI run of 7c45f2c gave a DNL of 0.175 to 0.224 step and an INL of 0.157 to 0.347 step at ss_cold in samples 1, 2, 4, 5 and 6, and with the latch bench's samplers referred to their own clocks (commit c1c383a) tt samples 1 to 3 gave a DNL of 0.163, 0.127 and 0.098 step; the README gives the rest of that run.
+- The model's rows in the table above (DNL, INL, code reversals, fine-step widths, sigma) are from the circuit before the latch change (b). On the present circuit the unfinished CI run of 7c45f2c gave a DNL of 0.175 to 0.224 step and an INL of 0.157 to 0.347 step at ss_cold in samples 1, 2, 4, 5, 6 and 8, and with the latch bench's samplers referred to their own clocks (commit c1c383a) tt samples 1 to 3 gave a DNL of 0.163, 0.127 and 0.098 step; the README gives the rest of that run.
 - At ss, 85 C and 1.62 V the bias misses its 1 us start-up at every trim code, up to 1.63 us at code 0, and the bypass opens with the ring current still up to 3.9% off (`bias` bench at the crossing `ss_hot_low_supply` on commit 11e164b, see the crossings notes).
 - On the present design too, the step at ss, 85 C and 1.62 V stays above 212 ps at trim code 31, the trim's fastest, so no code reaches the specification's window there: 231.42 ps with typical R and C, with the analog core on transistors (`signoff sim crossings/crossings.toml trim --corner ss_hot_low_supply --samples 0` on commit 2096137). The earlier design gave 220 ps there.
 - At the other crossings of the earlier design the trim did not cover every case either: at ff, 85 C and 1.98 V with high R and C code 31 is needed, and at ff, -40 C and 1.98 V the ring is not starved (see the crossings notes).
