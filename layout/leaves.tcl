@@ -277,9 +277,9 @@ proc finish {pins} {
 # StrongARM latch. The input pair is one common-centroid quad (inp inn inn inp) sharing the tail,
 # and every other device has its mirror image across the axis. The cell is as wide as a buffer
 # slot so that the two rows keep one pitch. The input pair, the regenerating nfets and the hold
-# devices are low-Vt: at ss, -40 C and 1.62 V the mids cross at about 0.6 V, at the threshold
-# of a normal nfet, and with normal devices the latch neither integrated nor regenerated within a
-# step there. The tracks keep the two sides alike where they can: in the lane an empty track
+# devices are low-Vt: at ss, -40 C and 1.62 V a normal nfet barely conducts at the mids'
+# crossing (about 0.96 V with the buffer's 1.68 um first-stage pfet, 0.59 V with 0.84 um), and
+# with normal devices the latch neither integrated nor regenerated within a step there. The tracks keep the two sides alike where they can: in the lane an empty track
 # lies between the inputs and the outputs and another between the outputs and the clock, which
 # must stay at the top of the lane since its p gates are contacted there, and in the n band the
 # tail runs on both sides of the xn and xp tracks, so the tail kicks both sides alike.
