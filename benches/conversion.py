@@ -33,6 +33,10 @@ ARM_TO_START = 2e-9
 # Ready comes about 9 ns after Stop with the typical SDF and about 18 ns
 # with the slow one.
 SETTLE = 24e-9
+# A session of one conversion needs its code only once ready has risen, so it may end sooner at
+# the faster logic corners: ready came 9.20, 17.62 and 6.46 ns after stop_q at tt, ss_cold and
+# ff_hot (logic_smoke bench, see the logic document), and a late ready fails the readout.
+SETTLE_BY_LOGIC = {"typical": 15e-9, "slow": 24e-9, "fast": 12e-9}
 
 
 @dataclasses.dataclass
@@ -43,14 +47,14 @@ class Conversion:
     read: float
 
 
-def schedule(intervals, first_arm=1e-9, rest=1e-9):
-    """Pin times for back-to-back conversions, `rest` apart. Arm is high from time 0, so the
-    operating point is cleared."""
+def schedule(intervals, first_arm=1e-9, rest=1e-9, settle=SETTLE):
+    """Pin times for back-to-back conversions, `rest` apart, each read `settle` after the later of
+    its Start and Stop. Arm is high from time 0, so the operating point is cleared."""
     found, arm = [], first_arm
     for interval in intervals:
         start = arm + ARM_WIDTH + ARM_TO_START
         stop = start + interval
-        read = max(start, stop) + SETTLE
+        read = max(start, stop) + settle
         found.append(Conversion(start, stop, arm, read))
         arm = read + rest
     return found
@@ -83,6 +87,14 @@ def logic_image():
     if not image.is_file():
         raise ngspice.SimulationError(f"{image} is missing: run make rtl")
     return image
+
+
+def single_settle():
+    """Time from Stop to the read for a session of one conversion, at the corner's logic image."""
+    process = os.environ.get("SIGNOFF_PROCESS", "tt")
+    if process not in LOGIC_SDF:
+        raise ngspice.SimulationError(f"no logic image for process {process}")
+    return SETTLE_BY_LOGIC[LOGIC_SDF[process]]
 
 
 def logic_model(folder, vcd=False):
@@ -143,6 +155,12 @@ cload_ready ready 0 10f
 
 
 APERTURE_RUNS = 10
+# Largest time step of a latch decision run. The print step of 2 ps alone would cap it at 2 ps;
+# against that cap, 20 ps moved the eight flip times of the model's latch deck by at most 1.0 ps,
+# and by at most 0.9 ps against the latch clock, at tt and ss_cold (tt sample 4 and ss_cold
+# sample 1 of the CI run of 7c45f2c), and took about a quarter of the time. The edges' own
+# truncation error still sets the step through each decision.
+LATCH_MAX_STEP = "20p"
 
 
 def sampler(name, phases, sample):
@@ -186,6 +204,7 @@ vsupply vdd 0 dc {vdd}
 {ring_ramp("negative", "phase4", low, high, "t_cross", rising=False)}
 {rest}
 {sampler("core", phases, "sample")}
+{trim.SOLVER}
 .end
 """
 
@@ -203,7 +222,7 @@ def aperture_control(path):
         "  set ap_middle = \"$&ap_mid\"",
         "  alterparam t_cross = $ap_middle",
         "  reset",
-        "  tran 2p 2.2n",
+        f"  tran 2p 2.2n 0 {LATCH_MAX_STEP}",
         "  let ap_out = v(core_ln0)[length(v(core_ln0)) - 1]",
         "  let ap_half = 0.5*v(vdd)[0]",
         "  if ap_out < ap_half",
@@ -250,13 +269,14 @@ def trim_values(text, name):
 
 
 def session(name, conversions, vdd, end=None, enable=None, extra="", saves=(), more_starts=(), more_stops=(), step=10e-12,
-            known=None, currents=(), top="tailtimer", vcd=False, folder=None):
+            known=None, currents=(), top="tailtimer", vcd=False, folder=None, max_step=None):
     """Trim search, then one transient of the whole circuit. Returns the trim result and the waveform table.
 
     With `known`, the values of an earlier session of the same bench at the same corner, the
     search and the aperture are not run again and the whole circuit takes that trim code.
     `currents` names voltage sources of `extra` whose currents go into the table under their names.
-    `folder` gives sessions that run side by side a folder each.
+    `folder` gives sessions that run side by side a folder each. `max_step` lets the whole-circuit
+    transient take steps longer than its print step `step`, which otherwise caps them.
     """
     folder = Path(folder) if folder else ngspice.run_folder(name)
     folder.mkdir(parents=True, exist_ok=True)
@@ -264,6 +284,7 @@ def session(name, conversions, vdd, end=None, enable=None, extra="", saves=(), m
     nodes = [*PHASES, SAMPLE, RUN, *CODE, "ready", *saves]
     vectors = " ".join([*(f"v({node})" for node in nodes), *(f"i({source})" for source in currents)])
     columns = [*nodes, *currents, "supply"]
+    longest = f" 0 {max_step:.3e}" if max_step else ""
     circuit = dict(enable=enable, extra=extra, more_starts=more_starts, more_stops=more_stops, top=top, vcd=vcd)
     if known is not None:
         text = deck(conversions, vdd, folder, trim_code=known["trim_code"], **circuit)
@@ -271,7 +292,7 @@ def session(name, conversions, vdd, end=None, enable=None, extra="", saves=(), m
 .control
 set num_threads=1
 save {vectors} i(vsupply)
-tran {step:.3e} {end:.6e}
+tran {step:.3e} {end:.6e}{longest}
 wrdata waves.txt {vectors} i(vsupply)
 echo "whole_circuit_done = 1"
 .endc
@@ -294,7 +315,7 @@ alter vtrim2 dc = $trim_v2
 alter vtrim3 dc = $trim_v3
 alter vtrim4 dc = $trim_v4
 save {vectors} i(vsupply)
-tran {step:.3e} {end:.6e}
+tran {step:.3e} {end:.6e}{longest}
 wrdata waves.txt {vectors} i(vsupply)
 echo "whole_circuit_done = 1"
 """

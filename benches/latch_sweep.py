@@ -43,7 +43,9 @@ READ_AFTER = 3e-9
 LOW, HIGH = 0.3, 0.7
 P0 = "xcore.p0"
 OUTPUTS = [f"lp{k}" for k in range(8)] + [f"ln{k}" for k in range(8)]
-WORKERS = int(os.environ.get("BENCH_WORKERS", "4" if os.environ.get("CI") else "2"))
+# Its sessions run side by side, four by default: signoff starts this bench late in a run,
+# when other benches are ending, so its sessions in turn make the end of the run.
+WORKERS = int(os.environ.get("BENCH_WORKERS", "4"))
 
 
 def fine_code(decision):
@@ -67,8 +69,6 @@ def deck(header, stops, code=None, search=False):
     """The converting core, one transient for each Stop time. With `search` the trim search runs
     first and picks the code, and one transient with no Stop writes P0 to p0.txt; else `code` is
     set."""
-    root = ngspice.ROOT
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     saved = " ".join(f"v({node})" for node in [P0, *OUTPUTS])
     control = ["set num_threads=1", f"save {saved}"]
     if search:
@@ -84,19 +84,7 @@ def deck(header, stops, code=None, search=False):
         finals = " ".join(f"$&f{k}" for k in range(16))
         control += [f"let f{k} = v({node})[length(v({node})) - 1]" for k, node in enumerate(OUTPUTS)]
         control.append(f"echo \"point {index} {finals}\"")
-    return f"""* Stop sweep over one ring period on the converting core
-{header}
-.include {pdk}/{trim.STANDARD_CELLS}
-.include {root}/spice/tdc_core.spice
-.include {root}/spice/front_end.spice
-.include {root}/spice/inner_counter.spice
-
-{trim.core_lines()}
-.control
-{chr(10).join(control)}
-.endc
-.end
-"""
+    return trim.core_deck(header, "Stop sweep over one ring period on the converting core", control)
 
 
 def points(text, count):

@@ -77,6 +77,7 @@ def latch_deck(header, level, low, high, slope):
     lines = [f"* latch flip times, edges crossing at {level:.3f} V", header,
              f".include {pdk}/{trim.STANDARD_CELLS}",
              f".include {ngspice.ROOT}/spice/front_end.spice",
+             trim.SOLVER,
              "vdd vdd 0 {vdd}",
              ramp("sample", "sample", f"{CLOCK_AT:.4e}", True)]
     for k in range(8):
@@ -96,7 +97,7 @@ def latch_deck(header, level, low, high, slope):
         control += [f"  let middle = 0.5*($low_{k} + $high_{k})",
                     f"  set middle_{k} = \"$&middle\"",
                     f"  alterparam cross_{k} = $middle_{k}"]
-    control += ["  reset", f"  tran 2p {CLOCK_AT + FLIP_RANGE + 1.5e-9:.4e}", "  let half = 0.5*v(vdd)[0]"]
+    control += ["  reset", f"  tran 2p {CLOCK_AT + FLIP_RANGE + 1.5e-9:.4e} 0 {conversion.LATCH_MAX_STEP}", "  let half = 0.5*v(vdd)[0]"]
     for k in range(8):
         # outn low means the latch's own phase ended above its complement, so the pair crossed
         # before the flip time

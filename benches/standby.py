@@ -16,6 +16,11 @@ QUIET = 1.5e-6
 WINDOW = 100e-9
 SETTLE = 5e-9
 RESET = "xdut.xcore.xinner.rst"
+# The quiet time needs no 10 ps steps, so the transient may take steps of up to 100 ps. At tt,
+# code 9, on the run deck of the CI run of 7c45f2c, that took 7 minutes, against about 55 at the
+# 10 ps cap in that run, and gave the same code (30) and ring edges (0), 0.1131 uA against
+# 0.1131 uA at the end and 3.712 uA against 3.707 uA in the early window.
+MAX_STEP = 100e-12
 
 
 def main():
@@ -30,7 +35,8 @@ def main():
     try:
         # pins keep toggling with enable low, and the host sends no arm
         values, table = conversion.session("standby", conversions, vdd, end=end, enable=enable, saves=[RESET],
-                                           more_starts=toggles, more_stops=[time + 1e-9 for time in toggles])
+                                           more_starts=toggles, more_stops=[time + 1e-9 for time in toggles],
+                                           max_step=MAX_STEP)
         code, expected, _, _ = conversion.conversion_result(table, one, vdd, values["aperture"])
         time = table["time"]
         phases = [table[node] for node in conversion.PHASES]

@@ -40,7 +40,9 @@ PLACE_WINDOW = 0.05
 PLACEMENT_RETRIES = 1
 
 # Each session is one ngspice thread in its own folder.
-WORKERS = int(os.environ.get("BENCH_WORKERS", "4" if os.environ.get("CI") else "2"))
+# Its sessions run side by side, four by default: signoff starts this bench late in a run,
+# when other benches are ending, so its sessions in turn make the end of the run.
+WORKERS = int(os.environ.get("BENCH_WORKERS", "4"))
 
 # The decoder's windows hold for an advance strictly between these, half a step of margin
 # included (see the logic document).
@@ -114,7 +116,7 @@ class Pool:
         folder = self.folders.get()
         try:
             began = time.monotonic()
-            one = conversion.schedule([interval])[0]
+            one = conversion.schedule([interval], settle=conversion.single_settle())[0]
             _, table = conversion.session(label, [one], self.vdd, known=self.values, folder=folder)
             self.longest = max(self.longest, time.monotonic() - began)
             return measure(table, one, self.vdd, self.values)

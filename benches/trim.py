@@ -17,6 +17,9 @@ TIME_STEP_PS = 20
 CODES = 32
 LINE_HZ = 1e6
 FIRST_ROUND = 8
+# runs of the trim search at most, and of those the ones that may interpolate
+SEARCH_RUNS = 10
+INTERPOLATED_RUNS = 6
 PHASES = 8
 
 # starving devices of the delay cell (W, L, fingers), copied onto the lines in the line deck
@@ -90,10 +93,28 @@ def search_control(phase="p0", supply="vdd", stop_ns=STOP_NS, settle_ns=SETTLE_N
                 "wrdata $trim_phases " + " ".join(f"v({node})" for node in phase_nodes),
             ]
 
-    # Binary search for the boundary. The step falls as the code rises, so lo keeps the side at or
-    # above the target. Five runs close 0..31 to two adjacent codes.
-    lines += ["while trim_hi - trim_lo > 1 and trim_pass < 8",
-              "  let trim_code_next = floor((trim_lo + trim_hi)/2)"]
+    # Search for the boundary. The step falls as the code rises, so lo keeps the side at or above
+    # the target. Until both ends of the bracket have run, the next code halves it (15 first).
+    # Then the ring's frequency, which the DAC's current moves nearly in proportion to the code,
+    # is taken as linear between the two ends, and the next code is the one at or below the
+    # target's frequency, kept inside the bracket: on the steps that the halving search found at
+    # tt, ss_cold and ff_hot, that closes the bracket in four, three and four runs, against five.
+    # After INTERPOLATED_RUNS runs the search only halves, so a curved step cannot keep it going.
+    lines += [f"while trim_hi - trim_lo > 1 and trim_pass < {SEARCH_RUNS}",
+              f"  if trim_pass < {INTERPOLATED_RUNS} and trim_steps[$&trim_lo] > 0 and trim_steps[$&trim_hi] > 0",
+              "    let trim_f_lo = 1/trim_steps[$&trim_lo]",
+              "    let trim_f_hi = 1/trim_steps[$&trim_hi]",
+              f"    let trim_guess = trim_lo + (1/{target_ps} - trim_f_lo)/(trim_f_hi - trim_f_lo)*(trim_hi - trim_lo)",
+              "    let trim_code_next = floor(trim_guess)",
+              "    if trim_code_next < trim_lo + 1",
+              "      let trim_code_next = trim_lo + 1",
+              "    end",
+              "    if trim_code_next > trim_hi - 1",
+              "      let trim_code_next = trim_hi - 1",
+              "    end",
+              "  else",
+              "    let trim_code_next = floor((trim_lo + trim_hi)/2)",
+              "  end"]
     lines += ["  " + line for line in probe]
     lines += [
         "  if trim_step = 0",
@@ -185,17 +206,20 @@ xovf vdd 0 0 vdd vdd ovf sky130_fd_sc_hd__inv_2
 """
 
 
-def deck(header, stop_ns=STOP_NS, settle_ns=SETTLE_NS, phases=False):
+# The kit's sparse solver fails the direct Newton step of this circuit's operating point and
+# falls back on gmin stepping, about 20 s a run at tt; KLU finds the same point directly, and
+# runs the transient about 1.8 times as fast with the same edges (measured on the trim run of the
+# converting core, code 9 at tt: identical P0 rises to seven digits).
+SOLVER = ".options klu"
+
+
+def core_deck(header, title, control):
+    """A deck of the analog core in its converting state (core_lines), with the kit's standard
+    cells and the blocks' netlists included, and `control` (lines) as its .control section."""
     root = ngspice.ROOT
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    phase_nodes = [f"xcore.p{k}" for k in range(PHASES)] if phases else None
-    control = "\n".join(search_control(phase="xcore.p0", waves=True, run="xcore.run", stop_ns=stop_ns,
-                                        settle_ns=settle_ns, line_nodes=("xcore.vbn", "xcore.vbp"),
-                                        phase_nodes=phase_nodes))
-    saved = ["xcore.p0", "xcore.run", "xcore.vbn", "xcore.vbp"]
-    if phases:
-        saved += [f"xcore.p{k}" for k in range(1, PHASES)]
-    return f"""* trim search on the analog core in its converting state
+    body = "\n".join(control)
+    return f"""* {title}
 {header}
 .include {pdk}/{STANDARD_CELLS}
 .include {root}/spice/tdc_core.spice
@@ -203,13 +227,25 @@ def deck(header, stop_ns=STOP_NS, settle_ns=SETTLE_NS, phases=False):
 .include {root}/spice/inner_counter.spice
 
 {core_lines()}
+{SOLVER}
+
 .control
-set num_threads=1
-save {" ".join(saved)}
-{control}
+{body}
 .endc
 .end
 """
+
+
+def deck(header, stop_ns=STOP_NS, settle_ns=SETTLE_NS, phases=False):
+    phase_nodes = [f"xcore.p{k}" for k in range(PHASES)] if phases else None
+    control = search_control(phase="xcore.p0", waves=True, run="xcore.run", stop_ns=stop_ns,
+                             settle_ns=settle_ns, line_nodes=("xcore.vbn", "xcore.vbp"),
+                             phase_nodes=phase_nodes)
+    saved = ["xcore.p0", "xcore.run", "xcore.vbn", "xcore.vbp"]
+    if phases:
+        saved += [f"xcore.p{k}" for k in range(1, PHASES)]
+    return core_deck(header, "trim search on the analog core in its converting state",
+                     ["set num_threads=1", f"save {' '.join(saved)}", *control])
 
 
 def rising_edges(times, values, level):

@@ -1,4 +1,6 @@
 import math
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -377,3 +379,57 @@ def test_starving_copy_matches_the_cell_formulas():
     assert line.endswith("ad=1.16 as=1.16 pd=8.58 ps=8.58")
     line = trim.starving_copy("xg", "vbn", 11.2, 1.5, 2)
     assert "nfet_01v8_lvt" in line and "ad=1.624 as=3.248" in line
+
+
+def behavioural_search(tmp_path, f0, per_code, curve=0.0):
+    """The trim search on a behavioural P0 whose frequency is f0 + per_code*code + curve*code^2."""
+    deck = "\n".join([
+        "* behavioural ring for the trim search",
+        ".param trim_code = 16",
+        f".param step = {{1/({f0} + {per_code}*trim_code + {curve}*trim_code*trim_code)}}",
+        "vdd vdd 0 1.8",
+        "bring p0 0 v = 0.9 + 0.9*tanh(30*sin(2*3.14159265358979*time/(8*step)))",
+        ".control",
+        "set num_threads=1",
+        *trim.search_control(phase="p0"),
+        ".endc",
+        ".end",
+    ])
+    (tmp_path / "search.sp").write_text(deck + "\n")
+    result = subprocess.run(["ngspice", "-b", "search.sp"], cwd=tmp_path, capture_output=True, text=True)
+    text = result.stdout + result.stderr
+    assert result.returncode == 0, text
+    runs = [int(code) for code in re.findall(r"^trim_run (\d+) ", text, re.M)]
+    return trim.found(text), runs
+
+
+def nearest_bracket_code(f0, per_code, curve=0.0):
+    """The code that the search must give: of the two adjacent codes around the target, the one
+    whose step lies nearer it."""
+    steps = [1e12 / (f0 + per_code * code + curve * code * code) for code in range(trim.CODES)]
+    for code in range(trim.CODES - 1):
+        if steps[code] >= trim.TARGET_PS > steps[code + 1]:
+            lo, hi = code, code + 1
+            return lo if abs(steps[lo] - trim.TARGET_PS) <= abs(steps[hi] - trim.TARGET_PS) else hi
+    raise AssertionError("the case has no bracket")
+
+
+@pytest.mark.parametrize("f0, per_code, curve", [
+    (4.0e9, 0.05e9, 0.0),       # boundary at 18/19
+    (4.60e9, 0.030e9, 0.0),     # near the bottom of the range (tt-like slope)
+    (4.55e9, 0.0125e9, 0.0),    # flat, as at ss_cold, boundary in the upper codes
+    (3.0e9, 0.13e9, 0.0),       # steep, as at ff_hot
+    (4.2e9, 0.01e9, 1.0e6),     # curved frequency
+    (4.85e9, 0.005e9, 0.0),     # boundary at the first codes
+])
+def test_search_finds_the_nearest_code_of_the_bracket(tmp_path, f0, per_code, curve):
+    (code, _), runs = behavioural_search(tmp_path, f0, per_code, curve)
+    assert code == nearest_bracket_code(f0, per_code, curve)
+    assert len(runs) == len(set(runs)), f"a code ran twice: {runs}"
+    assert len(runs) <= 6, runs
+
+
+def test_search_closes_a_linear_frequency_in_four_runs(tmp_path):
+    (code, _), runs = behavioural_search(tmp_path, 4.0e9, 0.05e9)
+    assert runs[:2] == [15, 23]
+    assert len(runs) == 4, runs

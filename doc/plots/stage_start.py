@@ -4,7 +4,6 @@
 /usr/bin/python3 doc/plots/stage_start.py DIR/spec/trim/tt 10 doc/plots/stage_start.png
 """
 
-import os
 import sys
 from pathlib import Path
 
@@ -25,28 +24,17 @@ WINDOW = 2.4e-9
 
 
 def deck(run, code):
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    core = trim.core_lines().replace(".param trim_code = 16", f".param trim_code = {code}")
     phases = " ".join(f"v(xcore.p{k})" for k in range(trim.PHASES))
     rails = " ".join(f"v({STAGE}.{rail})" for rail in RAILS)
-    return f"""* ring start at one trim code
-.include {run}/header.spice
-.include {run}/cells.spice
-.include {pdk}/{trim.STANDARD_CELLS}
-.include {ngspice.ROOT}/spice/tdc_core.spice
-.include {ngspice.ROOT}/spice/front_end.spice
-.include {ngspice.ROOT}/spice/inner_counter.spice
-
-{core}
-.control
-set num_threads=1
-save {" ".join(f"xcore.p{k}" for k in range(trim.PHASES))} xcore.run {" ".join(f"{STAGE}.{rail}" for rail in RAILS)}
-tran 5p {STOP_NS}n
-wrdata phases {phases} v(xcore.run)
-wrdata rails {rails}
-.endc
-.end
-"""
+    control = ["set num_threads=1",
+               f"save {' '.join(f'xcore.p{k}' for k in range(trim.PHASES))} xcore.run "
+               f"{' '.join(f'{STAGE}.{rail}' for rail in RAILS)}",
+               f"tran 5p {STOP_NS}n",
+               f"wrdata phases {phases} v(xcore.run)",
+               f"wrdata rails {rails}"]
+    header = f".include {run}/header.spice\n.include {run}/cells.spice"
+    text = trim.core_deck(header, "ring start at one trim code", control)
+    return text.replace(".param trim_code = 16", f".param trim_code = {code}")
 
 
 def at(times, values, when):

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Step of the converting core at every trim code, for the datasheet curve (outside CI)."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -14,8 +13,6 @@ SETTLE_NS = 14
 
 
 def deck(header):
-    root = ngspice.ROOT
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     control = ["set num_threads=1", "save xcore.p0", "let code = 0"]
     control += [
         f"while code < {trim.CODES}",
@@ -38,19 +35,7 @@ def deck(header):
         "  let code = code + 1",
         "end",
     ]
-    return f"""* step at every trim code, core in its converting state
-{header}
-.include {pdk}/{trim.STANDARD_CELLS}
-.include {root}/spice/tdc_core.spice
-.include {root}/spice/front_end.spice
-.include {root}/spice/inner_counter.spice
-
-{trim.core_lines()}
-.control
-{chr(10).join(control)}
-.endc
-.end
-"""
+    return trim.core_deck(header, "step at every trim code, core in its converting state", control)
 
 
 def main():

@@ -21,7 +21,7 @@ A conversion's error is taken twice, and the worse figure is the bench's `code_e
 
 `make convert` takes any interval from 0 to 420 ns. A conversion shorter than the 20 ns settling plus four periods (about 27 ns) has no settled ring step, and the output says so instead of printing `ring_step_ps`. Past full scale the outer counter's wrap sets the Stop flop, and a code of 2047 counts as right against both references. Run at tt on commit 77c9c42: `INTERVAL_NS=0.05` gave code 2 with the ring's own count 2 and an interval error of 0.39 step, and `INTERVAL_NS=420` gave 2047, with the latch clock 2.6 ns (13 steps) after the overflow, before the Stop itself, in 16 minutes of CPU.
 
-`sweep` runs each conversion as its own short session instead. After the trim search and the aperture, every session starts from the same settled state (arm high at the operating point, one arm pulse, one conversion), so a conversion does not depend on the ones before it. The sessions run side by side on a fixed number of workers, each one ngspice thread in its own run folder: 4 when `CI` is set and 2 otherwise, or `BENCH_WORKERS`. Its only error is the one against the ring's own steps, because it has no zero-interval conversion.
+`sweep` runs each conversion as its own short session instead. After the trim search and the aperture, every session starts from the same settled state (arm high at the operating point, one arm pulse, one conversion), so a conversion does not depend on the ones before it. The sessions run side by side on a fixed number of workers, each one ngspice thread in its own run folder: 4, or `BENCH_WORKERS`. Signoff starts this bench late in a run, behind the benches of the locked rows, so its sessions make the end of the run. Each session is read 15 ns after the later of Start and Stop with the typical logic image, 12 ns with the fast one and 24 ns with the slow one, since its one code is needed only once `ready` has risen (a late `ready` fails the readout). Its only error is the one against the ring's own steps, because it has no zero-interval conversion.
 
 | Bench | What it does | Figures |
 |---|---|---|
@@ -30,7 +30,7 @@ A conversion's error is taken twice, and the worse figure is the bench's `code_e
 | `sweep` | trim search alone; a probe conversion sampled 16 steps past the last target records the ring's steps after Start and the Stop-to-sample latency; then 32 conversions, each its own session, sampled 0.1 and 0.9 step into every fine code of the first inner period (codes 0 to 7) and of codes 124 to 131 around the first outer increment; a sample more than 0.05 step from its target is placed once more from its own run. Fine codes 0 and 1 of the first period lie below the zero-interval code and need the Stop before the Start | `code_error_steps` against the ring's own count, `advance_steps` and `advance_min_steps` (the ring's travel from the sample to its last step, over the conversions whose Stop follows the Start), the same for the Stop-before-Start ones, each sample's position, code and advance, `cpu_minutes` and `wall_minutes` |
 | `zero` | Start and Stop together, Stop one step early, Stop four steps late | `offset_steps`, which is the zero-interval code, or the four-step code less four when the zero-interval code is 0 |
 | `power` | one conversion of 200 ns with each block on its own supply, the power from 2 ns after Start to Stop, and the logic's power from the same run (see below) | `power_mw`, the share of each block, `logic_mw` |
-| `standby` | a finished conversion, then `enable` low while Start and Stop toggle eight times, then 1.5 us quiet for the line filters to run down (at 200 ns the supply still fell from 31 to 5.8 uA at ff_hot; the 1.5 us run at ff_hot had not finished after 30 minutes in its one trial, so its figure and cost are not known yet) | `ring_edges` counted from the first toggle, `supply_ua` over the last 100 ns, `supply_early_ua` over the 100 ns ending 200 ns after the last toggle, `counter_reset` |
+| `standby` | a finished conversion, then `enable` low while Start and Stop toggle eight times, then 1.5 us quiet for the line filters to run down (at 200 ns the supply still fell from 31 to 5.8 uA at ff_hot), with time steps of up to 100 ps, since nothing in the quiet time needs 10 ps | `ring_edges` counted from the first toggle, `supply_ua` over the last 100 ns, `supply_early_ua` over the 100 ns ending 200 ns after the last toggle, `counter_reset` |
 
 The five placed conversions sample 10 ps before the end of fine code 1, 10 ps before a phase boundary at inner count 11, 10 ps before the first outer increment, mid-step near 41 ns, and 10 ps after a P0 edge near 57 ns. The two wrap conversions place the fall of `run` 5 ps before and 5 ps after the sixteenth P0 rise after release, which wraps the inner counter, so the last inner stage can stop between levels and the decoder must take the outer parity from `g`. The bench fails when neither wrap freeze lands within 15 ps of its edge.
 
@@ -58,7 +58,7 @@ The bench took 9.1 to 10.7 CPU minutes a corner on a shared machine, about 7 of 
 
 | Bench | What it does | Figures |
 |---|---|---|
-| `trim` | binary search of the trim code for a 204 ps step; time error of the early P0 edges against a line fitted after 20 ns; the start of the line through the settled P0 rises against the release; the steps between the first eight phase-pair crossings after release; each line's capacitance from an ac run and its shift over the first round | `step_ps`, `code`, `release_error_ps`, `start_delay_ps`, `first_round_ratio` (longest first-round step over the settled step), `release_charge_fc` |
+| `trim` | search of the trim code for a 204 ps step (halving until both ends of the bracket have run, then the code at the target's frequency on the line between the ends, three or four runs at tt, ss_cold and ff_hot against five); time error of the early P0 edges against a line fitted after 20 ns; the start of the line through the settled P0 rises against the release; the steps between the first eight phase-pair crossings after release; each line's capacitance from an ac run and its shift over the first round | `step_ps`, `code`, `release_error_ps`, `start_delay_ps`, `first_round_ratio` (longest first-round step over the settled step), `release_charge_fc` |
 | `bias` | `enable` through a real driver edge, at trim codes 0, 31 and 16 in turn | `settle_ns` to 95% of the operating-point stage current, `bypass_ns` and `bypass_error_pct`, each the worst of the three codes and also printed for each |
 | `bias_loop` | Tian probe at the follower loop's cut (d1/d1f), then a 100 mV supply step on the settled bias | `phase_margin_deg`, `unity_gain_mhz`, overshoot and late ripple of the stage current |
 | `bias_noise` | `.noise` of vbn as starving-nfet current, and a resistor's noise against 4kTR | `inoise_ppm`, `rnoise_ratio` |
