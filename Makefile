@@ -53,7 +53,11 @@ signoff: all
 crossings: all
 	crossings/run.sh
 
+# outside CI: the Stop swept over one ring period on the converting core, ss_cold, two mismatch samples
+latch-sweep: all
+	signoff sim extra/latch_sweep.toml latch_sweep --corner ss_cold --samples 2
+
 clean:
 	rm -rf build
 
-.PHONY: all cells clean convert test signoff layout layout-plot datasheet-plots crossings
+.PHONY: all cells clean convert test signoff layout layout-plot datasheet-plots crossings latch-sweep

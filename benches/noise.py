@@ -364,6 +364,7 @@ xcore start stop arm enable armed ovf trim0 trim1 trim2 trim3 trim4
 
 * logic input loads
 {loads}
+{trim.SOLVER}
 
 .control
 set num_threads=1

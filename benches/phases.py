@@ -11,8 +11,10 @@ import ngspice  # noqa: E402
 import readout  # noqa: E402
 import trim  # noqa: E402
 
-SEARCH_NS = 30
-SEARCH_SETTLE_NS = 14
+# The widths are taken against their own mean, so a search of 24 ns runs (P0 rises after 12 ns)
+# serves here, as in the model's block runs.
+SEARCH_NS = 24
+SEARCH_SETTLE_NS = 12
 SETTLE = 12e-9
 STOP = 25e-9
 END = 27e-9
@@ -52,7 +54,6 @@ end
 
 def ring_deck(header):
     """The trim search on the converting core, then one run at the found code with a Stop."""
-    # The widths are taken against their own mean, so a shorter search serves here.
     return search_then_run(header, [*PHASES, CLOCK, *OUTPUTS], STOP, END, "phases")
 
 

@@ -35,6 +35,15 @@ PROBE_BEYOND = 16
 # moves every other target of the region.
 PILOT = 4.1
 
+# Largest time step of a session. The figure is each code against the ring's own count of steps
+# in the same session, and every target is placed from sessions at the same step, so what a
+# coarser step moves in the ring's timing moves code and count together. At tt, on the session of
+# target 128.1 of the CI run of 7c45f2c, 20 ps against the 10 ps print step took 113 s against
+# 198 s and gave the same code and count (128), a sample 2.4 ps later, a position 0.046 step lower
+# (128.055) and a freeze lag of 1.551 against 1.551 step; the ring's last step after the freeze
+# moved by 40 ps.
+MAX_STEP = 20e-12
+
 # A sample this far from its target, in steps, is placed again from its own run.
 PLACE_WINDOW = 0.05
 PLACEMENT_RETRIES = 1
@@ -117,7 +126,8 @@ class Pool:
         try:
             began = time.monotonic()
             one = conversion.schedule([interval], settle=conversion.single_settle())[0]
-            _, table = conversion.session(label, [one], self.vdd, known=self.values, folder=folder)
+            _, table = conversion.session(label, [one], self.vdd, known=self.values, folder=folder,
+                                          max_step=MAX_STEP)
             self.longest = max(self.longest, time.monotonic() - began)
             return measure(table, one, self.vdd, self.values)
         finally:

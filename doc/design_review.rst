@@ -316,7 +316,7 @@ bench runs on the extracted core.
        fine widths missed by 1.1 step.
      - high
      - Low-Vt latch nfets, mirrored latch tracks, wider buffer first stage.
-     - ``latch_sweep`` (row ``latch_widths``), ``model``.
+     - ``latch_sweep`` (row ``latch_widths``, outside CI by ``make latch-sweep``), ``model``.
 
 A conversion outside every bench of the project gave one more case.
 

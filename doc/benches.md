@@ -68,7 +68,7 @@ The bench took 9.1 to 10.7 CPU minutes a corner on a shared machine, about 7 of 
 | `reset` | the routed netlist in Icarus, every input driven, `arm` pulsed, no corners | `unknown_outputs` |
 | `flow` | OpenSTA on the routed logic at the slow and fast Liberty corners with a 5% derate, no corners (`doc/flow.md`) | `route_violations`, setup and hold slacks |
 | `phases` | the trim search on the converting core, then one run at the found code with a Stop at 25 ns; eight latches beside it, each driven by a complementary pair of ring-like edges and bisected on the pair's crossing time, give eight flip times | `wrong_decisions`, and `fine_dnl_steps` with the eight widths, flip times and slopes (the fine-step row is judged on the `model` bench, which makes the same measurement in its mismatch samples) |
-| `latch_sweep` | the converting core as the product runs it (extracted ring core, bias core, trim DAC, line filters, front end, inner counter, the logic's input loads on every latch output); the trim search picks the code, the ring's own period comes from a run without a Stop, and then the Stop is swept over one period from 6 ns after the release in 50 ps steps, each Stop its own transient, with three bisections at every code change; the fine code is decoded from `lp & ~ln` 3 ns after the Stop as the logic's decoder does | `fine_width_error_steps` (row `latch_widths`, ss_cold, two mismatch samples), the eight widths in steps of the ring's own period, each boundary's offset from a uniform line, `code_jumps` and `undecided_outputs` (outputs between 30 and 70% of the supply at the read) |
+| `latch_sweep` | the converting core as the product runs it (extracted ring core, bias core, trim DAC, line filters, front end, inner counter, the logic's input loads on every latch output); the trim search picks the code, the ring's own period comes from a run without a Stop, and then the Stop is swept over one period from 6 ns after the release in 50 ps steps, each Stop its own transient, with three bisections at every code change; the fine code is decoded from `lp & ~ln` 3 ns after the Stop as the logic's decoder does | `fine_width_error_steps` (row `latch_widths`, ss_cold, two mismatch samples, in `extra/latch_sweep.toml`, run outside CI by `make latch-sweep`), the eight widths in steps of the ring's own period, each boundary's offset from a uniform line, `code_jumps` and `undecided_outputs` (outputs between 30 and 70% of the supply at the read) |
 
 ## Fine-step widths
 

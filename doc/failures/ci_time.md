@@ -16,6 +16,10 @@ Fix:
 - The standby bench lets the whole circuit take steps of up to 100 ps. At tt on the CI run's deck: 7 minutes, the same code and ring edges, and a supply current of 0.1131 uA at the end in both.
 - Every deck of the analog core, the latch decks and the aperture deck use KLU (`.options klu`). A 24 ns trim run of tt sample 4 took 44 s against 78 s, with the same P0 rises to seven digits; a nominal 40 ns trim run at tt took 82 s against 98 s.
 - The trim search interpolates the ring's frequency once both ends of its bracket have run. It finds the same code in three or four runs at tt, ss_cold and ff_hot (`signoff sim signoff/tailtimer.toml trim --corner ss_cold`: codes 15, 23 and 22, code 22 at 204.32 ps as before).
-- The sweep runs four sessions side by side, and a session of one conversion is read 15 ns after its Stop with the typical logic image and 12 ns with the fast one (24 ns with the slow one, as before).
+- The sweep runs four sessions side by side, and a session of one conversion is read 15 ns after its Stop with the typical logic image and 12 ns with the fast one (24 ns with the slow one, as before). Its sessions take steps of up to 20 ps: on the session of target 128.1 at tt that took 113 s instead of 198 s with the same code and count (128); the ring's position at the sample moved by 0.046 step after 128 steps, and its last step after the freeze by 40 ps. The sweep judges each code against the ring's own count in the same session and places its targets from sessions at the same step, so that shift moves code and count together.
+- The phases bench searches the trim code with 24 ns runs, as the model's block runs do.
+- The Stop sweep on transistors (row `latch_widths`) runs outside CI (`make latch-sweep`): its two samples took about 100 CPU minutes in the run of 7c45f2c.
 
-Not changed: the whole-circuit print step of 10 ps. With 20 ps a sweep session at tt took 113 s instead of 198 s, but the ring's position at the sample moved by 0.046 step after 128 steps and its last step after the freeze by 40 ps, so the ring's own timing is not settled at that step.
+A fresh-clone run of f5df1b3, which had all of these changes except the sweep's 20 ps step, the phases search and the Stop sweep's move out of CI, was stopped after 44 minutes: projected from its finished runs (model runs 8.5 to 8.9 minutes each, standby 12 minutes a corner, zero 10), it would have taken about 126 minutes in all.
+
+Not changed: the whole-circuit print step of 10 ps in every other bench. There the ring's own timing is set against the trim search's step or the model's, and a 0.046 step shift over 128 steps is a large part of the code error's limit.
