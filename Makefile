@@ -57,7 +57,11 @@ crossings: all
 latch-sweep: all
 	signoff sim extra/latch_sweep.toml latch_sweep --corner ss_cold --samples 2
 
+# outside CI: Stops 0.1 and 0.9 step into every fine code, each its own session, at the three corners
+fine-sweep: all
+	signoff sim extra/fine_sweep.toml sweep
+
 clean:
 	rm -rf build
 
-.PHONY: all cells clean convert test signoff layout layout-plot datasheet-plots crossings latch-sweep
+.PHONY: all cells clean convert test signoff layout layout-plot datasheet-plots crossings latch-sweep fine-sweep

@@ -43,8 +43,7 @@ READ_AFTER = 3e-9
 LOW, HIGH = 0.3, 0.7
 P0 = "xcore.p0"
 OUTPUTS = [f"lp{k}" for k in range(8)] + [f"ln{k}" for k in range(8)]
-# Its sessions run side by side, four by default: signoff starts this bench late in a run,
-# when other benches are ending, so its sessions in turn make the end of the run.
+# Its sessions run side by side, four by default.
 WORKERS = int(os.environ.get("BENCH_WORKERS", "4"))
 
 

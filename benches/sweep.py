@@ -49,8 +49,7 @@ PLACE_WINDOW = 0.05
 PLACEMENT_RETRIES = 1
 
 # Each session is one ngspice thread in its own folder.
-# Its sessions run side by side, four by default: signoff starts this bench late in a run,
-# when other benches are ending, so its sessions in turn make the end of the run.
+# Its sessions run side by side, four by default.
 WORKERS = int(os.environ.get("BENCH_WORKERS", "4"))
 
 # The decoder's windows hold for an advance strictly between these, half a step of margin

@@ -297,7 +297,7 @@ bench runs on the extracted core.
        core as a sampler, so the aperture includes the buffers, and the lag is taken from the
        instant the latches read.
      - ``intervals`` with Stops read 10 ps before the end of fine codes 1 and 5 at every corner,
-       and ``sweep`` (row ``fine_sweep``).
+       and ``sweep`` (row ``fine_sweep``, outside CI by ``make fine-sweep``).
    * - R30
      - The power table missed about 0.1 mW of buffers and their short-circuit current.
      - medium
@@ -339,5 +339,5 @@ A conversion outside every bench of the project gave one more case.
        set from it with half a step of margin: fine 0 to 3 trust the inner count, fine 4 to 7
        take the parity from ``h``. They hold for an advance from 0.5 to 3.5 steps. The model's
        counters rest a measured coast past the freeze.
-     - ``sweep`` at every corner (row ``fine_sweep``), the decoder testbenches, ``logic_smoke``
+     - ``sweep`` at every corner (row ``fine_sweep``, outside CI by ``make fine-sweep``), the decoder testbenches, ``logic_smoke``
        and the logic bench with the advance at both ends of its budget.
