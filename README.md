@@ -19,27 +19,32 @@ Tailtimer is a time-to-digital converter hard macro for a SPAD time-of-flight se
 
 The whole converter is signed off in `signoff/tailtimer.toml`. Every whole-circuit bench simulates the drawn ring core (`layout/ring_core.tcl`, 11245 um2) from its extraction, capacitance only, with the bias core, trim DAC, line filters, front end and inner counter as schematics. Each ring node carries 13.78 to 14.26 fF of extracted wiring and each buffer output 9.11 to 9.13 fF (see `doc/layout.md`). signoff labels every transistor row "on the schematic", because the undrawn blocks are schematics in the same runs. The model rows (DNL, INL, code reversals, sigma, fine-step width) come from the timed model fed by block runs on the same netlists at the same corner and sample, and the flow and logic rows come from the routed netlist. The status column is signoff's, and the Where column names the corner (and sample) of the worst figure. Every row that is not met stands in `signoff/pending` with its reason, and so do the parts not built.
 
-The latches were changed after the table below was made: low-Vt nfets in the latch, mirror-image latch tracks, and a first-stage pfet of 1.68 um in the phase buffers and the clock copy, so that at ss_cold the mids cross at about 0.96 V instead of 0.59 V and the latches decide within a few hundred ps (`doc/failures/latch_widths_ss_cold.md`). A fresh-clone `.ci/run` of that circuit (commit 7c45f2c, started 2026-12-26 20:09) had given these figures when this page was written, and had not finished: step after trim 202.82, 204.32 and 202.43 ps at codes 9, 22 and 12 (tt, ss_cold, ff_hot), zero-interval offset 1, 1 and 1, power 1.675 mW at tt, code error at the placed intervals 0.665 and 1.000 step at tt and ff_hot, and from the model at ss_cold a DNL of 0.175 to 0.224 step and an INL of 0.157 to 0.347 step in samples 1, 2, 4, 5, 6 and 8, against 0.52 to 0.98 and up to 1.24 before, and at ff_hot a DNL of 0.111 to 0.131 and a fine-step width error of 0.082 to 0.114 step in the same samples. In samples 3 and 7 at every corner of that run the latch bench's second sampler read 50 to 140 ps later than the first (71 ps of clock skew measured on the latch deck of tt sample 3), from the mismatch of its own clock copy, which the core does not have, and the model took that skew as latch offsets (DNL 0.675 and 0.514 step at ss_cold, 0.401 and 0.385 at tt, fine-step width error 0.257 and 0.309 at ff_hot); commit c1c383a refers each sampler to its own clock, and tt samples 1 to 3 then gave a DNL of 0.163, 0.127 and 0.098 step (`signoff sim`). The Stop swept over one ring period on the transistor core (row `latch_widths`) gives a largest fine-code width error of 0.385 and 0.163 step in two ss_cold samples, against the project's 0.25, after three recorded attempts; it stands in `signoff/pending` as unmet. The table itself is the one that `signoff run signoff/tailtimer.toml` wrote in the fresh-clone `.ci/run` of commit 0e7cc1c (2026-12-25, 98.3 min on 8 cores, empty HOME), on the circuit before the latch change. In it 28 of the 40 spec items of `tailtimer` passed, and it ended SIGNOFF FAIL, because three misses of that run were not yet on the list of open items: the INL at ss_cold (1.24 step in sample 1, no value in three samples), the code reversals (no value in the same three samples) and the start delay, which is -64.42 ps at ff_hot and which signoff does not judge by its sign against a lone maximum. "Not measured" rows gave no value at ss_cold: there the latches read the zero-interval conversion before the ring is released, so `intervals` stops, and in model samples 5, 7 and 8 a latch of the block run had not decided by the end of the run.
+The table below is the one that `signoff run signoff/tailtimer.toml` wrote in the fresh-clone `.ci/run` of commit 50876bf (2026-12-27, started 02:39, empty HOME). That run took longer than the two hours that CI allows (its spec check alone took 105 minutes), and it ended SIGNOFF FAIL; the commits after it change what CI runs, not the circuit, and no complete CI run of them was made. In it 29 of the 40 spec items passed. The misses that were not on the list of open items were two:
+
+- The standby rows at ss_cold and ff_hot gave no value: with steps of up to 100 ps in that bench, ngspice stepped back after the logic had moved on, and the Icarus shim of d_cosim reported a time reversal. The bench's largest step was lowered after the run (`benches/standby.py`).
+- The sweep of every fine code gave a code error of 2 at ss_cold. Every code there sits 1 or 2 above the ring's own count at the instant that the benches take for the latches' read, and that instant comes from the aperture search, which is pinned at the end of its bracket at ss_cold and 1.3 steps early (`doc/failures/intervals_ss_cold_zero_sample.md`). The same cause stops `intervals` at ss_cold. The sweep now runs outside CI (`make fine-sweep`), and the row stands in `signoff/pending` with this cause.
+
+The rows that the latch change of commit 5111ae9 was made for hold in that run on the extracted core: at ss_cold the model gives a DNL of 0.115 to 0.195 step and an INL of 0.114 to 0.206 step in all 8 samples (0.52 to 0.98 and up to 1.24 before, with three samples undecided), no code falls in any sample, the fine-step width error as the latches see the phases is at most 0.227 step, and no latch decides against its own pair at any corner. The Stop swept over one ring period on transistors (row `latch_widths`, now outside CI with `make latch-sweep`) gave 0.385 and 0.163 step in two ss_cold samples (`signoff sim` on 5111ae9), against the project's 0.25, after three recorded attempts, and stands in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Step, with the trim code chosen at the corner | at least 196, at most 212 | 201.93 | ps | tt | 201.93 | 204.22 | met on the schematic |
+| Step, with the trim code chosen at the corner | at least 196, at most 212 | 202.43 | ps | ff_hot | 202.43 | 204.32 | met on the schematic |
 | Code error at five intervals from 1 to 60 ns, two within 20 ps of a phase boundary and one within 20 ps of an outer-counter increment | at most 1 |  | step |  |  |  | not measured |
-| Whole circuit converts one interval at typical | at most 1 | 1 | step | tt | 1 | 1 | met on the schematic |
-| Code at zero interval, before any offset subtraction | at least 0, at most 3 | 0 | step | tt | 0 | 1 | met on the schematic |
+| Whole circuit converts one interval at typical | at most 1 | 0.497 | step | tt | 0.497 | 0.497 | met on the schematic |
+| Code at zero interval, before any offset subtraction | at least 0, at most 3 | 1 | step | tt | 1 | 1 | met on the schematic |
 | Bias at 95% of its final current after enable | at most 1000 | 568.28 | ns | ss_cold | 503.5 | 568.28 | met on the schematic |
 | Phase margin of the bias follower loop, probed without breaking its operating point | at least 45 | 63.268 | deg | ff_hot | 63.268 | 90.053 | met on the schematic |
-| Power while converting | at most 1.5 | 1.6442 | mW | tt | 1.6442 | 1.6442 | missed on the schematic |
-| Ring edges with enable low while Start and Stop toggle | at most 0 | 0 | edges | tt | 0 | 0 | met on the schematic |
-| Supply current with enable low (leakage only) | at most 10 | 4.1783 | uA | ff_hot | 0.0481 | 4.1783 | met on the schematic |
-| Largest \|DNL\| over the full range, fixed-seed mismatch | at most 0.35 |  | step |  |  |  | not measured |
-| Largest \|INL\| after an endpoint fit over the full range, fixed-seed mismatch | at most 1 |  | step |  |  |  | not measured |
-| Codes that fall as the interval grows, over the full range, fixed-seed mismatch | at most 0 |  | codes |  |  |  | not measured |
-| Single-shot sigma at a 400 ns interval, quantization excluded (estimate from .noise) | at most 0.3 | 0.13631 | step | ff_hot | 0.10899 | 0.13631 | met on the schematic |
-| Stretch: largest \|DNL\|, fixed-seed mismatch | at most 0.2 |  | step |  |  |  | not measured (stretch) |
-| Stretch: single-shot sigma at 400 ns | at most 0.2 | 0.13631 | step | ff_hot | 0.10899 | 0.13631 | met on the schematic (stretch) |
-| Model step against the transistor step | at most 3 | 0.001 | % | tt | 0 | 0.001 | met on the schematic |
-| Model code against the whole-circuit transistor code at the same intervals | at most 1 | 1 | step | ss_cold | 0 | 1 | met on the schematic |
+| Power while converting | at most 1.5 | 1.6749 | mW | tt | 1.6749 | 1.6749 | missed on the schematic |
+| Ring edges with enable low while Start and Stop toggle | at most 0 |  | edges |  |  |  | not measured |
+| Supply current with enable low (leakage only) | at most 10 |  | uA |  |  |  | not measured |
+| Largest \|DNL\| over the full range, fixed-seed mismatch | at most 0.35 | 0.195 | step | ss_cold sample 4 | 0.0823 | 0.195 | met on the schematic |
+| Largest \|INL\| after an endpoint fit over the full range, fixed-seed mismatch | at most 1 | 0.2058 | step | ss_cold sample 8 | 0.0696 | 0.2058 | met on the schematic |
+| Codes that fall as the interval grows, over the full range, fixed-seed mismatch | at most 0 | 0 | codes | tt sample 1 | 0 | 0 | met on the schematic |
+| Single-shot sigma at a 400 ns interval, quantization excluded (estimate from .noise) | at most 0.3 | 0.13293 | step | ff_hot | 0.10283 | 0.13293 | met on the schematic |
+| Stretch: largest \|DNL\|, fixed-seed mismatch | at most 0.2 | 0.195 | step | ss_cold sample 4 | 0.0823 | 0.195 | met on the schematic (stretch) |
+| Stretch: single-shot sigma at 400 ns | at most 0.2 | 0.13293 | step | ff_hot | 0.10283 | 0.13293 | met on the schematic (stretch) |
+| Model step against the transistor step | at most 3 | 0.002 | % | ff_hot | 0.001 | 0.002 | met on the schematic |
+| Model code against the whole-circuit transistor code at the same intervals | at most 1 | 1 | step | tt | 1 | 1 | met on the schematic |
 | Self-checking logic bench around the model | at most 0 | 0 | checks | tt | 0 | 0 | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met |
 | Routing violations after the stock OpenROAD flow | at most 0 | 0 | violations | tt | 0 | 0 | met |
@@ -49,26 +54,26 @@ The latches were changed after the table below was made: low-Vt nfets in the lat
 | Worst hold slack, fast corner, 5% derate | at least 0 | 0.1805 | ns | tt | 0.1805 | 0.1805 | met |
 | Step of the ring as it converts, from the settled P0 rises of the longest conversion | at least 196, at most 212 |  | ps |  |  |  | not measured |
 | Code error of conversions frozen within 15 ps of the P0 edge of the first inner wrap | at most 1 |  | step |  |  |  | not measured |
-| Code error against the ring's own count of Stops 0.1 and 0.9 step into every fine code, in the first inner period and across the first outer increment | at most 1 | 1 | step | tt | 1 | 1 | met on the schematic |
-| Largest fine-step width error against the mean width, as the latches see the phases, fixed-seed mismatch | at most 0.25 |  | step |  |  |  | not measured |
-| Latches whose decision disagrees with the sign of their own phase pair at the sample | at most 0 | 1 | latches | ss_cold | 0 | 1 | missed on the schematic |
-| Delay cell's own jitter at 400 ns, white and flicker, estimate from .noise | at most 0.15 | 0.11495 | step | ff_hot | 0.084249 | 0.11495 | met on the schematic |
-| Shared bias lines' relative current noise times 400 ns, estimate from .noise | at most 0.12 | 0.072862 | step | tt | 0.066893 | 0.072862 | met on the schematic |
-| Time error of the ring in the first 20 ns after release, at most 0.3 step | at most 61 | 0.82 | ps | ff_hot | 0.14 | 0.82 | met on the schematic |
+| Code error against the ring's own count of Stops 0.1 and 0.9 step into every fine code, in the first inner period and across the first outer increment | at most 1 | 2 | step | ss_cold | 1 | 2 | missed on the schematic |
+| Largest fine-step width error against the mean width, as the latches see the phases, fixed-seed mismatch | at most 0.25 | 0.2273 | step | ss_cold sample 7 | 0.0479 | 0.2273 | met on the schematic |
+| Latches whose decision disagrees with the sign of their own phase pair at the sample | at most 0 | 0 | latches | tt | 0 | 0 | met on the schematic |
+| Delay cell's own jitter at 400 ns, white and flicker, estimate from .noise | at most 0.15 | 0.11213 | step | ff_hot | 0.083361 | 0.11213 | met on the schematic |
+| Shared bias lines' relative current noise times 400 ns, estimate from .noise | at most 0.12 | 0.071141 | step | tt | 0.061494 | 0.071141 | met on the schematic |
+| Time error of the ring in the first 20 ns after release, at most 0.3 step | at most 61 | 0.53 | ps | ff_hot | 0.04 | 0.53 | met on the schematic |
 | Ring start after release: intercept of the line through the settled P0 rises less the release time, at most 0.3 step | at most 61 |  | ps |  |  |  | not measured |
-| Longest step between the first eight step events after release (phase-pair crossings) over the settled step | at most 1.15 | 1.1165 |  | ff_hot | 1.0458 | 1.1165 | met on the schematic |
+| Longest step between the first eight step events after release (phase-pair crossings) over the settled step | at most 1.15 | 1.1072 |  | ff_hot | 1.0406 | 1.1072 | met on the schematic |
 | Ripple of the ring stage current 600 ns after a 100 mV supply step (bias loop stability) | at most 0.1 | 0.043821 | % | ss_cold | 0.019954 | 0.043821 | met on the schematic |
 | Noise of the bias resistor in .noise against 4kTR (the kit resistor makes noise) | at least 0.8, at most 1.2 | 0.88157 |  | ss_cold | 0.88157 | 1.0926 | met on the schematic |
 | Ring stage current against its operating point while the line filter's bypass opens and for 300 ns after | at most 0.1 | 0.6037 | % | tt | 0.16157 | 0.6037 | missed on the schematic |
 | Line filter's bypass open after enable | at most 2000 | 1947.1 | ns | ss_cold | 1706.7 | 1947.1 | met on the schematic |
 | Noise of the line filter's resistor in .noise against 4kTR (the kit resistor makes noise) | at least 0.8, at most 1.2 | 0.88157 |  | ss_cold | 0.88157 | 1.0926 | met on the schematic |
-| Net charge the ring takes from a filtered bias line by the end of its first round after release, the larger line | at most 1 | 32.433 | fC | ff_hot | 17.03 | 32.433 | missed on the schematic |
+| Net charge the ring takes from a filtered bias line by the end of its first round after release, the larger line | at most 1 | 29.375 | fC | ff_hot | 17.341 | 29.375 | missed on the schematic |
 | Gate netlist of the logic in d_cosim: plain, boundary, overflow, Stop-before-Start and mixed wrap-reading codes | at most 0 | 0 | checks | tt | 0 | 0 | met on the schematic |
-| Inner counter held in reset with enable low after a finished conversion | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Inner counter held in reset with enable low after a finished conversion | at least 1 |  |  |  |  |  | not measured |
 
-The drawn ring core's own configuration, `signoff/ring_core.toml`, passes DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction. Its one row, the step of the extracted core, gives 202.82, 204.32 and 202.43 ps at trim codes 9, 22 and 12 at tt, ss_cold and ff_hot (fresh-clone CI run of 7c45f2c, SIGNOFF OPEN), and stays open only because signoff counts it as met on the schematic, since the trim bench also needs the undrawn bias, DAC, filters and front end (see `signoff/pending`).
+The drawn ring core's own configuration, `signoff/ring_core.toml`, passes DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction. Its one row, the step of the extracted core, gives 202.82, 204.32 and 202.43 ps at trim codes 9, 22 and 12 at tt, ss_cold and ff_hot (fresh-clone CI run of 50876bf, SIGNOFF OPEN), and stays open only because signoff counts it as met on the schematic, since the trim bench also needs the undrawn bias, DAC, filters and front end (see `signoff/pending`).
 
-The planted faults are `latch_inputs_swapped` (one latch with its inputs swapped, in the schematic and the drawn core, row `latch_decisions`) and `logic_code_reset` (the code register without its reset, row `logic_bench`). In the run of 0e7cc1c the logic fault was caught, and the latch fault could not be, because its row failed without it at ss_cold; with the present latches that row holds at ss_cold (`phases`, no wrong latch), so the latch fault no longer stands in the open items, and the next CI run judges it. The layout fault (`tests/faults/layout_long_phase_wire.patch`) and the model fault (`tests/faults/starving_minimum_size.patch`) are built but not entered (see `signoff/pending`).
+The planted faults are `latch_inputs_swapped` (one latch with its inputs swapped, in the schematic and the drawn core, row `latch_decisions`) and `logic_code_reset` (the code register without its reset, row `logic_bench`). In the run of 50876bf the logic fault was caught. The latch fault was not: the row `latch_decisions` holds without it at every corner now, but with it the phases bench stops, because the swapped latch's flip lies at the end of the latch deck's search range, so the row gets no value instead of a failing count, and signoff counts only a pass turned fail. It stands in `signoff/pending`.
 
 ## Use
 

@@ -39,11 +39,11 @@ A Start edge releases a four-stage gated ring oscillator from a fixed state, and
 | `code` settled at its pins before `ready` rises | 2.02 ns | 0.74 ns | same |
 | Stop pin to `ready` in the whole circuit | 17.8 ns (ss_cold) | 6.5 ns (ff_hot) | `logic_smoke`, routed netlist with the corner's SDF, from `stop_q` |
 
-The code counts steps from the ring's release and carries a fixed offset of 0 to 3 codes, which the host measures once with Start and Stop driven together and subtracts. On the extracted core the `zero` bench read 0, 0 and 1 at tt, ss_cold and ff_hot (fresh-clone CI run of commit 0e7cc1c). An interval longer than the range sets the overflow, which stops the conversion and gives 2047. A Stop before Start gives a code no higher than the zero-interval code. With `enable` low, the bias is off, the ring and its replica stages are held in their preset states, the inner counter is held in reset, and the pin receivers ignore Start and Stop.
+The code counts steps from the ring's release and carries a fixed offset of 0 to 3 codes, which the host measures once with Start and Stop driven together and subtracts. On the extracted core the `zero` bench read 1, 1 and 1 at tt, ss_cold and ff_hot (fresh-clone CI run of commit 50876bf). An interval longer than the range sets the overflow, which stops the conversion and gives 2047. A Stop before Start gives a code no higher than the zero-interval code. With `enable` low, the bias is off, the ring and its replica stages are held in their preset states, the inner counter is held in reset, and the pin receivers ignore Start and Stop.
 
 ## Performance
 
-Figures marked (a) are from the fresh-clone `.ci/run` of commit 7c45f2c, the present circuit with low-Vt latch nfets, mirrored latch tracks and a 1.68 um first-stage pfet in the buffers (`signoff run signoff/tailtimer.toml`, bench by bench as named, read from each bench's log in `build/signoff/tailtimer/spec`). Figures marked (b) are from the fresh-clone run of 0e7cc1c, the circuit before those changes, where that run had not yet given the bench's figure when this page was written; they are not the present circuit's. Figures marked (c) are from `signoff sim` runs of the present circuit named in the failure notes on the fine-code widths at ss_cold and on the latch turned over at ss_cold. Every transistor run simulates the drawn ring core from its extraction (capacitance only) and the other analog blocks from their schematics with estimated wire loads. "Extracted" figures are such transistor runs. "Model" figures come from the timed model, whose parameters are block runs on the same netlists at that corner and sample. "Logic" figures come from the routed gate netlist of the stock OpenROAD flow. The corners are tt (27 C, 1.8 V), ss_cold (-40 C, 1.62 V, high resistance and capacitance) and ff_hot (85 C, 1.98 V, low resistance and capacitance). A range is the least and greatest over the 8 fixed-seed mismatch samples of that corner. Figures that miss their limit stand in `signoff/pending` with their reasons.
+Figures marked (a) are from the fresh-clone `.ci/run` of commit 50876bf (2026-12-27), the present circuit with low-Vt latch nfets, mirrored latch tracks and a 1.68 um first-stage pfet in the buffers (`signoff run signoff/tailtimer.toml`, bench by bench as named, read from each bench's log in `build/signoff/tailtimer/spec`). That run took longer than the two hours of CI, and its sweep of every fine code now runs outside CI (`make fine-sweep`). Figures marked (c) are from `signoff sim` runs of the present circuit named in the failure note on the fine-code widths at ss_cold. Every transistor run simulates the drawn ring core from its extraction (capacitance only) and the other analog blocks from their schematics with estimated wire loads. "Extracted" figures are such transistor runs. "Model" figures come from the timed model, whose parameters are block runs on the same netlists at that corner and sample. "Logic" figures come from the routed gate netlist of the stock OpenROAD flow. The corners are tt (27 C, 1.8 V), ss_cold (-40 C, 1.62 V, high resistance and capacitance) and ff_hot (85 C, 1.98 V, low resistance and capacitance). A range is the least and greatest over the 8 fixed-seed mismatch samples of that corner. Figures that miss their limit stand in `signoff/pending` with their reasons.
 
 | Parameter | Source | tt | ss_cold | ff_hot | Specification |
 |---|---|---|---|---|---|
@@ -54,29 +54,29 @@ Figures marked (a) are from the fresh-clone `.ci/run` of commit 7c45f2c, the pre
 | Time error after release (ps) (a) | extracted, `trim` | 0.04 | 0.29 | 0.53 | at most 61 (project) |
 | Step while converting (ps) (a) | extracted, `intervals` | 202.74 | no value | 202.38 | 196 to 212 (project) |
 | Code error at five placed intervals (steps) (a) | extracted, `intervals` | 0.665 | no value | 1.000 | at most 1 |
-| Code error at two freezes on the first inner wrap (steps) (a) | extracted, `intervals` | 0.191 | no value | 0.253 | at most 1 (project) |
-| Code error at 37.3 ns (steps) (a) | extracted, `convert` | 0.499 | | | at most 1 |
+| Code error at two freezes on the first inner wrap (steps) (a) | extracted, `intervals` | 0.189 | no value | 0.257 | at most 1 (project) |
+| Code error at 37.3 ns (steps) (a) | extracted, `convert` | 0.497 | | | at most 1 |
 | Zero-interval offset (steps) (a) | extracted, `zero` | 1 | 1 | 1 | 0 to 3 |
-| Code error of Stops 0.1 and 0.9 step into every fine code, against the ring's own count (steps) (b) | extracted, `sweep` | 1 | 1 | 1 | at most 1 (project) |
-| Latches deciding against their own phase pair, tt and ff_hot (b), ss_cold (c) | extracted, `phases` | 0 | 0 | 0 | 0 (project) |
-| Largest \|DNL\| (steps) (b) | model, `model` | 0.14 to 0.30 | 0.52 to 0.98 (5 of 8 samples) | 0.08 to 0.27 | at most 0.35 (stretch 0.2) |
-| Largest \|INL\|, endpoint fit (steps) (b) | model, `model` | 0.15 to 0.34 | 0.67 to 1.24 (5 of 8 samples) | 0.09 to 0.21 | at most 1.0 |
-| Codes falling as the interval grows (b) | model, `model` | 0 to 0 | 0 to 0 (5 of 8 samples) | 0 to 0 | 0 |
-| Largest fine-step width error as the latches see it (steps) (b) | extracted block runs, `model` | 0.16 to 0.30 | 0.29 to 0.90 (5 of 8 samples) | 0.11 to 0.23 | at most 0.25 (project) |
+| Code error of Stops 0.1 and 0.9 step into every fine code, against the ring's own count at the read instant that the aperture search gives (steps) (a) | extracted, `sweep` | 1 | 2 | 1 | at most 1 (project) |
+| Latches deciding against their own phase pair (a) | extracted, `phases` | 0 | 0 | 0 | 0 (project) |
+| Largest \|DNL\| (steps) (a) | model, `model` | 0.098 to 0.179 | 0.115 to 0.195 | 0.082 to 0.131 | at most 0.35 (stretch 0.2) |
+| Largest \|INL\|, endpoint fit (steps) (a) | model, `model` | 0.077 to 0.167 | 0.114 to 0.206 | 0.070 to 0.132 | at most 1.0 |
+| Codes falling as the interval grows (a) | model, `model` | 0 to 0 | 0 to 0 | 0 to 0 | 0 |
+| Largest fine-step width error as the latches see it (steps) (a) | extracted block runs, `model` | 0.067 to 0.224 | 0.066 to 0.227 | 0.048 to 0.174 | at most 0.25 (project) |
 | Largest fine-code width error, Stop swept over one ring period on the converting core (steps) (c) | extracted, `latch_sweep` | | 0.385 and 0.163 (samples 1 and 2) | | at most 0.25 (project) |
-| Single-shot sigma at 400 ns, quantization excluded, estimate from .noise (steps) (b) | model, `model` | 0.126 | 0.109 | 0.136 | at most 0.3 (stretch 0.2) |
-| Model step against the transistor step (%) (b) | model and extracted, `agree` | 0.001 | 0.000 | 0.001 | at most 3 |
-| Model code against the transistor code (steps) (b) | model and extracted, `agree` | 0 | 1 | 1 | at most 1 |
-| Stage jitter at 400 ns, estimate from .noise (steps) (b) | schematic with the extracted wiring, `noise` | 0.102 | 0.084 | 0.115 | at most 0.15 (project) |
-| Shared-line noise at 400 ns, estimate from .noise (steps) (b) | schematic, `noise` | 0.073 | 0.067 | 0.070 | at most 0.12 (project) |
-| Bias settling to 95% (ns) (b) | schematic, `bias` | 566.4 | 568.3 | 503.5 | at most 1000 |
-| Phase margin of the bias follower loop (deg) (b) | schematic, `bias_loop` | 67.6 | 90.1 | 63.3 | at least 45 |
-| Bypass of the line filters after enable (ns) (b) | schematic, `bias` | 1881 | 1947 | 1707 | at most 2000 (project) |
-| Ring current from its operating point at the bypass, worst of codes 0, 16 and 31 (%) (b) | schematic, `bias` | 0.604 | 0.162 | 0.555 | at most 0.1 (project) |
+| Single-shot sigma at 400 ns, quantization excluded, estimate from .noise (steps) (a) | model, `model` | 0.123 | 0.103 | 0.133 | at most 0.3 (stretch 0.2) |
+| Model step against the transistor step (%) (a) | model and extracted, `agree` | 0.001 | 0.001 | 0.002 | at most 3 |
+| Model code against the transistor code (steps) (a) | model and extracted, `agree` | 1 | 1 | 1 | at most 1 |
+| Stage jitter at 400 ns, estimate from .noise (steps) (a) | schematic with the extracted wiring, `noise` | 0.100 | 0.083 | 0.112 | at most 0.15 (project) |
+| Shared-line noise at 400 ns, estimate from .noise (steps) (a) | schematic, `noise` | 0.071 | 0.061 | 0.069 | at most 0.12 (project) |
+| Bias settling to 95% (ns) (a) | schematic, `bias` | 566.4 | 568.3 | 503.5 | at most 1000 |
+| Phase margin of the bias follower loop (deg) (a) | schematic, `bias_loop` | 67.6 | 90.1 | 63.3 | at least 45 |
+| Bypass of the line filters after enable (ns) (a) | schematic, `bias` | 1881 | 1947 | 1707 | at most 2000 (project) |
+| Ring current from its operating point at the bypass, worst of codes 0, 16 and 31 (%) (a) | schematic, `bias` | 0.604 | 0.162 | 0.555 | at most 0.1 (project) |
 | Net charge from a filtered line in the first round (fC) (a) | extracted, `trim` | 17.3 | 21.1 | 29.4 | at most 1 (project) |
 | Power while converting (mW) (a) | extracted and logic, `power` | 1.675 | | | at most 1.5 at tt |
-| Supply current, enable low, after 1.5 us (uA) (b) | extracted, `standby` | 0.115 | 0.048 | 4.178 | at most 10 |
-| Ring edges, enable low, pins toggling (b) | extracted, `standby` | 0 | 0 | 0 | 0 |
+| Supply current, enable low, after 1.5 us (uA) (a) | extracted, `standby` | 0.113 | no value | no value | at most 10 |
+| Ring edges, enable low, pins toggling (a) | extracted, `standby` | 0 | no value | no value | 0 |
 
 | Logic | Source | Slow corner | Fast corner | Specification |
 |---|---|---|---|---|
@@ -90,7 +90,7 @@ The error against the interval is the code plus one half, less the ring's positi
 
 ## Power
 
-The converter draws 1.675 mW while converting at tt, against the specification's 1.5 mW, so the row is missed and stands in `signoff/pending`. Each block of the analog core is fed from its own 0 V sense source on the one supply in the `power` bench, during one conversion of 200 ns, and its share is its mean power from 2 ns after Start to Stop. In the extracted core the ring's share is every transistor with its drain or source on a phase or on a stage's own net, and the rest of the core (buffers, latches, clock copy and drivers, and the dummy stages' leakage) is the second row. The shares add up to the single supply to within 0.01% (0.000% in this run, and the bench fails beyond 1%). The logic's figure is OpenSTA's `report_power` on the routed netlist with the switching that the same run dumped from arm to `ready`. The figures come from the fresh-clone CI run of 7c45f2c, at tt only, where the specification sets its limit. The wider first stage of the buffers and the low-Vt latches added 0.031 mW against the run of 0e7cc1c (1.644 mW).
+The converter draws 1.675 mW while converting at tt, against the specification's 1.5 mW, so the row is missed and stands in `signoff/pending`. Each block of the analog core is fed from its own 0 V sense source on the one supply in the `power` bench, during one conversion of 200 ns, and its share is its mean power from 2 ns after Start to Stop. In the extracted core the ring's share is every transistor with its drain or source on a phase or on a stage's own net, and the rest of the core (buffers, latches, clock copy and drivers, and the dummy stages' leakage) is the second row. The shares add up to the single supply to within 0.01% (0.000% in this run, and the bench fails beyond 1%). The logic's figure is OpenSTA's `report_power` on the routed netlist with the switching that the same run dumped from arm to `ready`. The figures come from the fresh-clone CI run of 50876bf, at tt only, where the specification sets its limit. The wider first stage of the buffers and the low-Vt latches added 0.031 mW against the run of 0e7cc1c (1.644 mW).
 
 | Block (mW, converting, tt) | Extracted core | Plan |
 |---|---|---|
@@ -105,13 +105,13 @@ The converter draws 1.675 mW while converting at tt, against the specification's
 
 The ring and the buffers draw more than the plan, because the resized stage draws about 2.4 times the earlier stage's current and the buffers' first stages drive the latch inputs and the drawn wiring. The bias core and DAC draw about twice their row. The replica stages run only between the sample and the freeze, so the front end draws almost nothing while the ring runs.
 
-In the run of 0e7cc1c, once the conversion was over and the ring frozen, the core drew 0.696 mW at tt, of which the frozen ring takes 0.313 mW, most of it through the steering pairs. A converter that is enabled and waiting therefore draws about that much at typical.
+In the run of 50876bf, once the conversion was over and the ring frozen, the core drew 0.707 mW at tt, of which the frozen ring takes 0.314 mW, most of it through the steering pairs. A converter that is enabled and waiting therefore draws about that much at typical.
 
 ## Area
 
 | Block | Area (um2) | Source |
 |---|---|---|
-| Ring core (4 delay cells, 8 phase buffers, 8 latches, clock copy and drivers, dummies) | 11245 | drawn, `ring_core.area_um2` of `signoff/ring_core.toml`, fresh-clone CI run of 7c45f2c |
+| Ring core (4 delay cells, 8 phase buffers, 8 latches, clock copy and drivers, dummies) | 11245 | drawn, `ring_core.area_um2` of `signoff/ring_core.toml`, fresh-clone CI run of 50876bf |
 | Logic | 7129 (2992 of cells) | the flow's die, 84.4 um square at 35% use |
 | Bias core and trim DAC | about 8200 | estimate: twice the device area of their schematics (2226 and 1899 um2), not drawn |
 | Front end and inner counter | about 2100 | estimate: twice the device area, not drawn |
@@ -147,7 +147,7 @@ The eight phases at release and the sample and freeze after Stop, bench `convert
 
 ## Layout
 
-The ring core (four delay cells with a dummy at each end, eight phase buffers, eight latches, the latch clock's copy of a buffer stage and its two drivers) is drawn by `layout/ring_core.tcl` in Magic, in columns of one stage with its two buffers and two latches. It measures 143 um by 79 um (11245 um2), is DRC clean in the kit's KLayout deck and in Magic's full rules, and matches its schematic in LVS (fresh-clone CI run of 7c45f2c). The eight phases run as equal tracks in one channel and carry 13.78 to 14.26 fF of extracted wiring each, and every transistor figure of this datasheet's Performance table comes from a run with the extracted core. The ring core layout notes give the floorplan and the matching.
+The ring core (four delay cells with a dummy at each end, eight phase buffers, eight latches, the latch clock's copy of a buffer stage and its two drivers) is drawn by `layout/ring_core.tcl` in Magic, in columns of one stage with its two buffers and two latches. It measures 143 um by 79 um (11245 um2), is DRC clean in the kit's KLayout deck and in Magic's full rules, and matches its schematic in LVS (fresh-clone CI run of 50876bf). The eight phases run as equal tracks in one channel and carry 13.78 to 14.26 fF of extracted wiring each, and every transistor figure of this datasheet's Performance table comes from a run with the extracted core. The ring core layout notes give the floorplan and the matching.
 
 ![Ring core layout](plots/ring_core.png)
 
@@ -156,7 +156,7 @@ The ring core (four delay cells with a dummy at each end, eight phase buffers, e
 - At ss_cold the latches used to decide late and lopsided: the mids crossed near the input pair's threshold and the drawn latch coupled its clock and tail unevenly. Low-Vt latch nfets, mirrored latch tracks and a 1.68 um first-stage pfet in the buffers cut the largest fine-code width error of the Stop sweep on transistors from 1.004 and 1.144 step to 0.385 and 0.163 step in two mismatch samples, against the project's 0.25; after three recorded attempts the row stands in `signoff/pending` as unmet with that figure. The rest follows the mismatch of the buffers' minimum first-stage nfet and of the ring (failure note on the fine-code widths at ss_cold).
 - The ring's step in a conversion depends on the conversions before it, by up to 0.6% at tt, because the bias lines recover slowly from each release and freeze. The model does not carry it, which is why it reads one code below the circuit at 21.7 ns in `agree`.
 - In the earlier design the noise at 400 ns was about twice the 0.3 step limit at tt and ff_hot, with the stage's flicker and the shared lines' white noise both over their budgets after three recorded attempts each (`doc/attempts/`). The present design's noise is in the noise notes.
-- The model's rows in the table above (DNL, INL, code reversals, fine-step widths, sigma) are from the circuit before the latch change (b). On the present circuit the unfinished CI run of 7c45f2c gave a DNL of 0.175 to 0.224 step and an INL of 0.157 to 0.347 step at ss_cold in samples 1, 2, 4, 5, 6 and 8, and with the latch bench's samplers referred to their own clocks (commit c1c383a) tt samples 1 to 3 gave a DNL of 0.163, 0.127 and 0.098 step; the README gives the rest of that run.
+- The whole-circuit benches take the latches' read instant from an aperture search whose bracket ends before the latch clock's crossing at ss_cold (-280 ps against the -20 ps of the model's latch deck, run of 50876bf). At ss_cold that makes `intervals` stop with "the sample comes before the release" and makes the sweep's codes read 1 or 2 above the ring's own count at that instant; the search is not mended yet (see the failure note on the zero-interval sample at ss_cold).
 - At ss, 85 C and 1.62 V the bias misses its 1 us start-up at every trim code, up to 1.63 us at code 0, and the bypass opens with the ring current still up to 3.9% off (`bias` bench at the crossing `ss_hot_low_supply` on commit 11e164b, see the crossings notes).
 - On the present design too, the step at ss, 85 C and 1.62 V stays above 212 ps at trim code 31, the trim's fastest, so no code reaches the specification's window there: 231.42 ps with typical R and C, with the analog core on transistors (`signoff sim crossings/crossings.toml trim --corner ss_hot_low_supply --samples 0` on commit 2096137). The earlier design gave 220 ps there.
 - At the other crossings of the earlier design the trim did not cover every case either: at ff, 85 C and 1.98 V with high R and C code 31 is needed, and at ff, -40 C and 1.98 V the ring is not starved (see the crossings notes).

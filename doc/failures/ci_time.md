@@ -19,7 +19,10 @@ Fix:
 - The sweep runs four sessions side by side, and a session of one conversion is read 15 ns after its Stop with the typical logic image and 12 ns with the fast one (24 ns with the slow one, as before). Its sessions take steps of up to 20 ps: on the session of target 128.1 at tt that took 113 s instead of 198 s with the same code and count (128); the ring's position at the sample moved by 0.046 step after 128 steps, and its last step after the freeze by 40 ps. The sweep judges each code against the ring's own count in the same session and places its targets from sessions at the same step, so that shift moves code and count together.
 - The phases bench searches the trim code with 24 ns runs, as the model's block runs do.
 - The Stop sweep on transistors (row `latch_widths`) runs outside CI (`make latch-sweep`): its two samples took about 100 CPU minutes in the run of 7c45f2c.
+- The sweep of every fine code (row `fine_sweep`) runs outside CI too (`make fine-sweep`): in the run of 50876bf its sessions took 50, 52 and 47 CPU minutes at tt, ss_cold and ff_hot and ran from 04:00 to 04:29, at the end of the run, while signoff counted each corner as one job.
 
 A fresh-clone run of f5df1b3, which had all of these changes except the sweep's 20 ps step, the phases search and the Stop sweep's move out of CI, was stopped after 44 minutes: projected from its finished runs (model runs 8.5 to 8.9 minutes each, standby 12 minutes a corner, zero 10), it would have taken about 126 minutes in all.
 
 Not changed: the whole-circuit print step of 10 ps in every other bench. There the ring's own timing is set against the trim search's step or the model's, and a 0.046 step shift over 128 steps is a large part of the code error's limit.
+
+The fresh-clone run of 50876bf (started 02:39) took 121 minutes, one more than CI allows: the build and the ring core's configuration took 8 minutes, the spec check 105 and the faults 8; the locked rows' benches ended at 03:59 (the 27 model runs 8.5 to 9.9 minutes each, `intervals` about an hour a corner), and the sweep, `noise`, `phases` and the faults came after. In the same run the standby bench failed at ss_cold and ff_hot: with steps of up to 100 ps, ngspice went back in time after the logic had moved on, and the Icarus shim of d_cosim reported "time reversal" (at 3.78 ns at ss_cold, during the first conversion). tt ran through. After that run the sweep moved out of CI and the standby's largest step came down (see `benches/standby.py` for the value and its trial).
