@@ -16,11 +16,14 @@ QUIET = 1.5e-6
 WINDOW = 100e-9
 SETTLE = 5e-9
 RESET = "xdut.xcore.xinner.rst"
-# The quiet time needs no 10 ps steps, so the transient may take steps of up to 100 ps. At tt,
-# code 9, on the run deck of the CI run of 7c45f2c, that took 7 minutes, against about 55 at the
-# 10 ps cap in that run, and gave the same code (30) and ring edges (0), 0.1131 uA against
-# 0.1131 uA at the end and 3.712 uA against 3.707 uA in the early window.
-MAX_STEP = 100e-12
+# The quiet time needs no 10 ps steps, so the transient may take steps of up to 20 ps. Longer
+# steps make ngspice step back after the logic has moved on, and the Icarus shim of d_cosim then
+# reports a time reversal: 100 ps did at ss_cold and ff_hot in the CI run of 50876bf, and 50 ps at
+# all three corners in a trial. With 20 ps, `signoff sim signoff/tailtimer.toml standby` gave no
+# such error at tt, ss_cold and ff_hot, 0 ring edges, 0.1131, 0.0430 and 4.444 uA at the end
+# (0.1131 uA at tt with 10 ps steps in the CI run of 7c45f2c), and took about 30 minutes a corner
+# against about 55 at 10 ps.
+MAX_STEP = 20e-12
 
 
 def main():

@@ -30,7 +30,7 @@ A conversion's error is taken twice, and the worse figure is the bench's `code_e
 | `sweep` | trim search alone; a probe conversion sampled 16 steps past the last target records the ring's steps after Start and the Stop-to-sample latency; then 32 conversions, each its own session, sampled 0.1 and 0.9 step into every fine code of the first inner period (codes 0 to 7) and of codes 124 to 131 around the first outer increment; a sample more than 0.05 step from its target is placed once more from its own run. Fine codes 0 and 1 of the first period lie below the zero-interval code and need the Stop before the Start | `code_error_steps` against the ring's own count, `advance_steps` and `advance_min_steps` (the ring's travel from the sample to its last step, over the conversions whose Stop follows the Start), the same for the Stop-before-Start ones, each sample's position, code and advance, `cpu_minutes` and `wall_minutes` |
 | `zero` | Start and Stop together, Stop one step early, Stop four steps late | `offset_steps`, which is the zero-interval code, or the four-step code less four when the zero-interval code is 0 |
 | `power` | one conversion of 200 ns with each block on its own supply, the power from 2 ns after Start to Stop, and the logic's power from the same run (see below) | `power_mw`, the share of each block, `logic_mw` |
-| `standby` | a finished conversion, then `enable` low while Start and Stop toggle eight times, then 1.5 us quiet for the line filters to run down (at 200 ns the supply still fell from 31 to 5.8 uA at ff_hot), with time steps of up to 100 ps, since nothing in the quiet time needs 10 ps | `ring_edges` counted from the first toggle, `supply_ua` over the last 100 ns, `supply_early_ua` over the 100 ns ending 200 ns after the last toggle, `counter_reset` |
+| `standby` | a finished conversion, then `enable` low while Start and Stop toggle eight times, then 1.5 us quiet for the line filters to run down (at 200 ns the supply still fell from 31 to 5.8 uA at ff_hot), with time steps of up to 20 ps (longer ones make d_cosim's Icarus shim report a time reversal) | `ring_edges` counted from the first toggle, `supply_ua` over the last 100 ns, `supply_early_ua` over the 100 ns ending 200 ns after the last toggle, `counter_reset` |
 
 The five placed conversions sample 10 ps before the end of fine code 1, 10 ps before a phase boundary at inner count 11, 10 ps before the first outer increment, mid-step near 41 ns, and 10 ps after a P0 edge near 57 ns. The two wrap conversions place the fall of `run` 5 ps before and 5 ps after the sixteenth P0 rise after release, which wraps the inner counter, so the last inner stage can stop between levels and the decoder must take the outer parity from `g`. The bench fails when neither wrap freeze lands within 15 ps of its edge.
 

@@ -43,7 +43,7 @@ The code counts steps from the ring's release and carries a fixed offset of 0 to
 
 ## Performance
 
-Figures marked (a) are from the fresh-clone `.ci/run` of commit 50876bf (2026-12-27), the present circuit with low-Vt latch nfets, mirrored latch tracks and a 1.68 um first-stage pfet in the buffers (`signoff run signoff/tailtimer.toml`, bench by bench as named, read from each bench's log in `build/signoff/tailtimer/spec`). That run took longer than the two hours of CI, and its sweep of every fine code now runs outside CI (`make fine-sweep`). Figures marked (c) are from `signoff sim` runs of the present circuit named in the failure note on the fine-code widths at ss_cold. Every transistor run simulates the drawn ring core from its extraction (capacitance only) and the other analog blocks from their schematics with estimated wire loads. "Extracted" figures are such transistor runs. "Model" figures come from the timed model, whose parameters are block runs on the same netlists at that corner and sample. "Logic" figures come from the routed gate netlist of the stock OpenROAD flow. The corners are tt (27 C, 1.8 V), ss_cold (-40 C, 1.62 V, high resistance and capacitance) and ff_hot (85 C, 1.98 V, low resistance and capacitance). A range is the least and greatest over the 8 fixed-seed mismatch samples of that corner. Figures that miss their limit stand in `signoff/pending` with their reasons.
+Figures marked (a) are from the fresh-clone `.ci/run` of commit 50876bf (2026-12-27), the present circuit with low-Vt latch nfets, mirrored latch tracks and a 1.68 um first-stage pfet in the buffers (`signoff run signoff/tailtimer.toml`, bench by bench as named, read from each bench's log in `build/signoff/tailtimer/spec`). That run took longer than the two hours of CI, and its sweep of every fine code now runs outside CI (`make fine-sweep`). Figures marked (c) are from `signoff sim` runs of the present circuit: the fine-code widths at ss_cold (named in their failure note) and the standby rows with the bench's 20 ps step (run on 2026-12-27 after the CI run). Every transistor run simulates the drawn ring core from its extraction (capacitance only) and the other analog blocks from their schematics with estimated wire loads. "Extracted" figures are such transistor runs. "Model" figures come from the timed model, whose parameters are block runs on the same netlists at that corner and sample. "Logic" figures come from the routed gate netlist of the stock OpenROAD flow. The corners are tt (27 C, 1.8 V), ss_cold (-40 C, 1.62 V, high resistance and capacitance) and ff_hot (85 C, 1.98 V, low resistance and capacitance). A range is the least and greatest over the 8 fixed-seed mismatch samples of that corner. Figures that miss their limit stand in `signoff/pending` with their reasons.
 
 | Parameter | Source | tt | ss_cold | ff_hot | Specification |
 |---|---|---|---|---|---|
@@ -75,8 +75,8 @@ Figures marked (a) are from the fresh-clone `.ci/run` of commit 50876bf (2026-12
 | Ring current from its operating point at the bypass, worst of codes 0, 16 and 31 (%) (a) | schematic, `bias` | 0.604 | 0.162 | 0.555 | at most 0.1 (project) |
 | Net charge from a filtered line in the first round (fC) (a) | extracted, `trim` | 17.3 | 21.1 | 29.4 | at most 1 (project) |
 | Power while converting (mW) (a) | extracted and logic, `power` | 1.675 | | | at most 1.5 at tt |
-| Supply current, enable low, after 1.5 us (uA) (a) | extracted, `standby` | 0.113 | no value | no value | at most 10 |
-| Ring edges, enable low, pins toggling (a) | extracted, `standby` | 0 | no value | no value | 0 |
+| Supply current, enable low, after 1.5 us (uA) (c) | extracted, `standby` | 0.113 | 0.043 | 4.444 | at most 10 |
+| Ring edges, enable low, pins toggling (c) | extracted, `standby` | 0 | 0 | 0 | 0 |
 
 | Logic | Source | Slow corner | Fast corner | Specification |
 |---|---|---|---|---|

@@ -13,7 +13,7 @@ Cause, from the run folders of that run (file times) and from single runs of the
 Fix:
 
 - Latch decision runs may take steps of up to 20 ps. On the model's latch deck this moved the flip times by at most 1.0 ps (0.9 ps against the latch clock) at tt and ss_cold, and a bisection run took 4.9 s instead of 22.4 s. The whole latch deck at tt took 1.5 minutes in `signoff sim signoff/tailtimer.toml phases --corner tt`.
-- The standby bench lets the whole circuit take steps of up to 100 ps. At tt on the CI run's deck: 7 minutes, the same code and ring edges, and a supply current of 0.1131 uA at the end in both.
+- The standby bench lets the whole circuit take steps of up to 20 ps (100 ps at first: at tt on the CI run's deck 7 minutes, the same code and ring edges and 0.1131 uA at the end, but see below). With 20 ps: no time reversal at any corner, 0.1131, 0.0430 and 4.444 uA at tt, ss_cold and ff_hot, about 30 minutes a corner (`signoff sim signoff/tailtimer.toml standby`).
 - Every deck of the analog core, the latch decks and the aperture deck use KLU (`.options klu`). A 24 ns trim run of tt sample 4 took 44 s against 78 s, with the same P0 rises to seven digits; a nominal 40 ns trim run at tt took 82 s against 98 s.
 - The trim search interpolates the ring's frequency once both ends of its bracket have run. It finds the same code in three or four runs at tt, ss_cold and ff_hot (`signoff sim signoff/tailtimer.toml trim --corner ss_cold`: codes 15, 23 and 22, code 22 at 204.32 ps as before).
 - The sweep runs four sessions side by side, and a session of one conversion is read 15 ns after its Stop with the typical logic image and 12 ns with the fast one (24 ns with the slow one, as before). Its sessions take steps of up to 20 ps: on the session of target 128.1 at tt that took 113 s instead of 198 s with the same code and count (128); the ring's position at the sample moved by 0.046 step after 128 steps, and its last step after the freeze by 40 ps. The sweep judges each code against the ring's own count in the same session and places its targets from sessions at the same step, so that shift moves code and count together.
@@ -25,4 +25,4 @@ A fresh-clone run of f5df1b3, which had all of these changes except the sweep's 
 
 Not changed: the whole-circuit print step of 10 ps in every other bench. There the ring's own timing is set against the trim search's step or the model's, and a 0.046 step shift over 128 steps is a large part of the code error's limit.
 
-The fresh-clone run of 50876bf (started 02:39) took 121 minutes, one more than CI allows: the build and the ring core's configuration took 8 minutes, the spec check 105 and the faults 8; the locked rows' benches ended at 03:59 (the 27 model runs 8.5 to 9.9 minutes each, `intervals` about an hour a corner), and the sweep, `noise`, `phases` and the faults came after. In the same run the standby bench failed at ss_cold and ff_hot: with steps of up to 100 ps, ngspice went back in time after the logic had moved on, and the Icarus shim of d_cosim reported "time reversal" (at 3.78 ns at ss_cold, during the first conversion). tt ran through. After that run the sweep moved out of CI and the standby's largest step came down (see `benches/standby.py` for the value and its trial).
+The fresh-clone run of 50876bf (started 02:39) took 121 minutes, one more than CI allows: the build and the ring core's configuration took 8 minutes, the spec check 105 and the faults 8; the locked rows' benches ended at 03:59 (the 27 model runs 8.5 to 9.9 minutes each, `intervals` about an hour a corner), and the sweep, `noise`, `phases` and the faults came after. In the same run the standby bench failed at ss_cold and ff_hot: with steps of up to 100 ps, ngspice went back in time after the logic had moved on, and the Icarus shim of d_cosim reported "time reversal" (at 3.78 ns at ss_cold, during the first conversion). tt ran through. After that run the sweep moved out of CI, and the standby's largest step came down to 20 ps; 50 ps also gave time reversals, at all three corners, in a trial.
