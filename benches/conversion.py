@@ -79,11 +79,16 @@ def pulses(times, width, vdd):
     return edges(sorted(t for time in times for t in (time, time + width)), vdd)
 
 
-def logic_image():
+def logic_corner():
+    """The SDF corner of the logic image at the process corner of the run."""
     process = os.environ.get("SIGNOFF_PROCESS", "tt")
     if process not in LOGIC_SDF:
         raise ngspice.SimulationError(f"no logic image for process {process}")
-    image = ngspice.ROOT / "build" / "rtl" / f"tailtimer_logic_{LOGIC_SDF[process]}.vvp"
+    return LOGIC_SDF[process]
+
+
+def logic_image():
+    image = ngspice.ROOT / "build" / "rtl" / f"tailtimer_logic_{logic_corner()}.vvp"
     if not image.is_file():
         raise ngspice.SimulationError(f"{image} is missing: run make rtl")
     return image
@@ -91,10 +96,7 @@ def logic_image():
 
 def single_settle():
     """Time from Stop to the read for a session of one conversion, at the corner's logic image."""
-    process = os.environ.get("SIGNOFF_PROCESS", "tt")
-    if process not in LOGIC_SDF:
-        raise ngspice.SimulationError(f"no logic image for process {process}")
-    return SETTLE_BY_LOGIC[LOGIC_SDF[process]]
+    return SETTLE_BY_LOGIC[logic_corner()]
 
 
 def logic_model(folder, vcd=False):

@@ -171,9 +171,10 @@ LOGIC_INPUTS = [f"lp{k}" for k in range(8)] + [f"ln{k}" for k in range(8)] + \
     [f"q{k}" for k in range(8)] + ["h", "g", "stop_q"]
 
 
-def core_lines(prefix="xcore"):
+def core_lines(prefix="xcore", code=16):
     """The analog core exactly as it converts, its pins driven through 50 ohm and its logic
-    inputs and outputs stood in for by standard cells and the logic's input loads."""
+    inputs and outputs stood in for by standard cells and the logic's input loads, the trim pins
+    at `code` until a search alters it."""
     latches = " ".join(f"lp{k}" for k in range(8)) + " " + " ".join(f"ln{k}" for k in range(8))
     loads = "\n".join(f"cin_{node} {node} 0 {LOGIC_INPUT}" for node in LOGIC_INPUTS)
     return f"""vdd vdd 0 {{vdd}}
@@ -181,7 +182,7 @@ def core_lines(prefix="xcore"):
 * static pins
 venable enable_src 0 {{vdd}}
 renable enable_src enable 50
-{chr(10).join(trim_pins())}
+{chr(10).join(trim_pins(code))}
 
 * arm ends at 0.5 ns, Start at the release time, Stop only where stop_at is set
 .param stop_at = 1
@@ -206,16 +207,17 @@ xovf vdd 0 0 vdd vdd ovf sky130_fd_sc_hd__inv_2
 """
 
 
-# The kit's sparse solver fails the direct Newton step of this circuit's operating point and
-# falls back on gmin stepping, about 20 s a run at tt; KLU finds the same point directly, and
-# runs the transient about 1.8 times as fast with the same edges (measured on the trim run of the
-# converting core, code 9 at tt: identical P0 rises to seven digits).
+# On tt mismatch sample 4 the kit's sparse solver failed the direct Newton step of this circuit's
+# operating point and fell back on gmin stepping, 20 s a run; KLU found the same point in 2 s,
+# and a 24 ns trim run took 44 s against 78 s with the same P0 rises to seven digits. On the
+# nominal tt corner a 40 ns run at code 9 took 82 s against 98 s, with the same P0 rises.
 SOLVER = ".options klu"
 
 
-def core_deck(header, title, control):
-    """A deck of the analog core in its converting state (core_lines), with the kit's standard
-    cells and the blocks' netlists included, and `control` (lines) as its .control section."""
+def core_deck(header, title, control, code=16):
+    """A deck of the analog core in its converting state (core_lines, trim pins at `code`), with
+    the kit's standard cells and the blocks' netlists included, and `control` (lines) as its
+    .control section."""
     root = ngspice.ROOT
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     body = "\n".join(control)
@@ -226,7 +228,7 @@ def core_deck(header, title, control):
 .include {root}/spice/front_end.spice
 .include {root}/spice/inner_counter.spice
 
-{core_lines()}
+{core_lines(code=code)}
 {SOLVER}
 
 .control

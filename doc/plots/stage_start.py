@@ -33,8 +33,7 @@ def deck(run, code):
                f"wrdata phases {phases} v(xcore.run)",
                f"wrdata rails {rails}"]
     header = f".include {run}/header.spice\n.include {run}/cells.spice"
-    text = trim.core_deck(header, "ring start at one trim code", control)
-    return text.replace(".param trim_code = 16", f".param trim_code = {code}")
+    return trim.core_deck(header, "ring start at one trim code", control, code=code)
 
 
 def at(times, values, when):

@@ -108,7 +108,7 @@ The first holds the whole converter to the specification, the second the drawn r
 
 The other tools are the kit's (`$PDK_ROOT/sky130A`), ngspice with d_cosim, xschem, Magic, KLayout, Yosys, Icarus Verilog, and OpenROAD with OpenSTA and the stock flow scripts in `$FLOW_HOME`. `.ci/run` installs Debian's `python3-pytest` when it is missing, builds everything from source (cell netlists, the logic through the stock OpenROAD flow, the d_cosim images with the flow's SDF, the timed model and the layout), runs the tests and runs signoff on both configurations.
 
-Outside CI, `make crossings` runs the shortest bench of each block at the crossings of the supply, temperature and passive ranges, `make latch-sweep` sweeps the Stop over one ring period on the converting core at ss_cold in two mismatch samples (row `latch_widths` of `extra/latch_sweep.toml`, about 50 CPU minutes a sample), `make fine-sweep` places Stops 0.1 and 0.9 step into every fine code at the three corners (row `fine_sweep` of `extra/fine_sweep.toml`, about 100 CPU minutes), both outside CI because its two hours do not hold them with the rest, `make datasheet-plots` makes the runs and the curves of the datasheet (`doc/plots/`), and `make layout-plot` redraws the layout plot. The results of the crossings are kept in `doc/crossings.md`.
+Outside CI, `make crossings` runs the shortest bench of each block at the crossings of the supply, temperature and passive ranges, `make latch-sweep` sweeps the Stop over one ring period on the converting core at ss_cold in two mismatch samples (row `latch_widths` of `extra/latch_sweep.toml`, about 50 CPU minutes a sample), `make fine-sweep` places Stops 0.1 and 0.9 step into every fine code at the three corners (row `fine_sweep` of `extra/fine_sweep.toml`, about 150 CPU minutes in the CI run of 50876bf), both outside CI because its two hours do not hold them with the rest, `make datasheet-plots` makes the runs and the curves of the datasheet (`doc/plots/`), and `make layout-plot` redraws the layout plot. The results of the crossings are kept in `doc/crossings.md`.
 
 ## Layout of the repository
 

@@ -21,7 +21,7 @@ A conversion's error is taken twice, and the worse figure is the bench's `code_e
 
 `make convert` takes any interval from 0 to 420 ns. A conversion shorter than the 20 ns settling plus four periods (about 27 ns) has no settled ring step, and the output says so instead of printing `ring_step_ps`. Past full scale the outer counter's wrap sets the Stop flop, and a code of 2047 counts as right against both references. Run at tt on commit 77c9c42: `INTERVAL_NS=0.05` gave code 2 with the ring's own count 2 and an interval error of 0.39 step, and `INTERVAL_NS=420` gave 2047, with the latch clock 2.6 ns (13 steps) after the overflow, before the Stop itself, in 16 minutes of CPU.
 
-`sweep` runs each conversion as its own short session instead. After the trim search and the aperture, every session starts from the same settled state (arm high at the operating point, one arm pulse, one conversion), so a conversion does not depend on the ones before it. The sessions run side by side on a fixed number of workers, each one ngspice thread in its own run folder: 4, or `BENCH_WORKERS`. The bench runs outside CI (`make fine-sweep`, `extra/fine_sweep.toml`), since its sessions take about 100 CPU minutes for the three corners. Its sessions take steps of up to 20 ps, since the code is judged against the ring's own count in the same session (see the failure note on the CI time). Each session is read 15 ns after the later of Start and Stop with the typical logic image, 12 ns with the fast one and 24 ns with the slow one, since its one code is needed only once `ready` has risen (a late `ready` fails the readout). Its only error is the one against the ring's own steps, because it has no zero-interval conversion.
+`sweep` runs each conversion as its own short session instead. After the trim search and the aperture, every session starts from the same settled state (arm high at the operating point, one arm pulse, one conversion), so a conversion does not depend on the ones before it. The sessions run side by side on a fixed number of workers, each one ngspice thread in its own run folder: 4, or `BENCH_WORKERS`. The bench runs outside CI (`make fine-sweep`, `extra/fine_sweep.toml`), since its sessions took 50, 52 and 47 CPU minutes at tt, ss_cold and ff_hot in the CI run of 50876bf. Its sessions take steps of up to 20 ps, since the code is judged against the ring's own count in the same session (see the failure note on the CI time). Each session is read 15 ns after the later of Start and Stop with the typical logic image, 12 ns with the fast one and 24 ns with the slow one, since its one code is needed only once `ready` has risen (a late `ready` fails the readout). Its only error is the one against the ring's own steps, because it has no zero-interval conversion.
 
 | Bench | What it does | Figures |
 |---|---|---|
